@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+"""Types out the macro benches benches/macro_sequence.sp and benches/read_split.sp.
+
+Both decks drive the macro like a host would: every input comes from a
+stimulus on the bench supply through a kit buffer, changing 0.5 ns after a
+rising edge of CLK, and every Q pin drives a kit buffer.
+"""
+from pathlib import Path
+
+PERIOD = 20.0
+FIRST_EDGE = 10.0
+EDGE_RATE = 0.1
+SETUP_AFTER_EDGE = 0.5
+STROBE_AFTER_EDGE = 19.0
+RAMP_NS = 100.0
+RESET_RELEASE_EDGE = 6
+WAKE_CYCLES = 2
+BITS = 16
+ROWS = 16
+SETTLE_NS = 20000.0
+WINDOW_NS = 1000.0
+
+HERE = Path(__file__).parent
+
+
+def edge(k):
+    return FIRST_EDGE + k * PERIOD
+
+
+def checkerboard(row):
+    return sum(1 << bit for bit in range(BITS) if (row + bit) % 2 == 0)
+
+
+class Host:
+    """Input levels of the host, set 0.5 ns after chosen rising edges."""
+
+    def __init__(self):
+        self.levels = {}
+
+    def set(self, after_edge, **pins):
+        for pin, value in pins.items():
+            self.levels.setdefault(pin, []).append((edge(after_edge) + SETUP_AFTER_EDGE, value))
+
+    def access(self, after_edge, row, write=False, word=0):
+        pins = {"CE": 1, "WE": int(write)}
+        pins.update({f"A{bit}": (row >> bit) & 1 for bit in range(4)})
+        if write:
+            pins.update({f"D{bit}": (word >> bit) & 1 for bit in range(BITS)})
+        self.set(after_edge, **pins)
+
+    def pwl(self, pin):
+        points = [(0.0, 0)]
+        for time, value in sorted(self.levels.get(pin, [])):
+            level = points[-1][1]
+            if value != level:
+                points += [(time, level), (time + EDGE_RATE, value)]
+        return " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in points)
+
+
+def clock_source(edges):
+    points = ["0 0"]
+    for k in edges:
+        rise = edge(k)
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.2f}n 0", f"{rise + EDGE_RATE:.2f}n {{vdd}}",
+                   f"{fall:.2f}n {{vdd}}", f"{fall + EDGE_RATE:.2f}n 0"]
+    return " ".join(points)
+
+
+def netlist(host, clock_edges):
+    pins = ["RST_N", "SLEEP", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+    address = " ".join(f"a{bit}" for bit in range(4))
+    data = " ".join(f"d{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    lines = [
+        ".include $ROOT/circuits/napwell_column.spice",
+        ".include $ROOT/circuits/napwell_sram.spice",
+        "",
+        "* supplies: the macro's own and the host's",
+        f"vmacro vddm 0 pwl(0 0 {RAMP_NS:.0f}n {{vdd}})",
+        "vbench vbench 0 {vdd}",
+        "",
+        "* macro",
+        f"xmacro vddm 0 clk rst_n sleep ce we {address} {data} {outputs} ready napwell_sram",
+        "",
+        "* host stimulus through kit buffers",
+        f"vclk clk_h 0 pwl({clock_source(clock_edges)})",
+        "xbuf_clk clk clk_h vbench 0 sg13g2_buf_4",
+    ]
+    for pin in pins:
+        lines.append(f"v{pin.lower()} {pin.lower()}_h 0 pwl({host.pwl(pin)})")
+        lines.append(f"xbuf_{pin.lower()} {pin.lower()} {pin.lower()}_h vbench 0 sg13g2_buf_1")
+    lines += ["", "* Q and READY loads"]
+    lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
+    lines += ["xload_ready readyo ready vbench 0 sg13g2_buf_1", ""]
+    return lines
+
+
+def power_on(host):
+    """Every input starts low, so reset is held over the supply ramp."""
+    host.set(RESET_RELEASE_EDGE, RST_N=1)
+
+
+def macro_sequence():
+    host = Host()
+    power_on(host)
+    reads = []
+
+    # checkerboard
+    first = 14
+    for row in range(ROWS):
+        host.access(first + row - 1, row, write=True, word=checkerboard(row))
+    accept = first + ROWS
+
+    # read each row, then write its inverse; SLEEP rises with the last write
+    for row in range(ROWS):
+        host.access(accept - 1, row)
+        reads.append((accept, checkerboard(row)))
+        host.access(accept, row, write=True, word=checkerboard(row) ^ 0xFFFF)
+        accept += 2
+    last_write = accept - 1
+    host.set(last_write - 1, SLEEP=1)
+    active_from, active_to = edge(first + ROWS), edge(last_write - 1)
+
+    # retention: the read request for row 15 is held from here through the wake
+    host.access(last_write, ROWS - 1)
+    stop_after = last_write + WAKE_CYCLES + 1
+    resume = stop_after + 51
+    sleep_fall = resume + 1
+    host.set(sleep_fall, SLEEP=0)
+    wake_accept = sleep_fall + WAKE_CYCLES + 2
+
+    # read back from row 15 down to row 0
+    for index, row in enumerate(reversed(range(ROWS))):
+        accept = wake_accept + index
+        if index:
+            host.access(accept - 1, row)
+        reads.append((accept, checkerboard(row) ^ 0xFFFF))
+    last_read = wake_accept + ROWS - 1
+
+    # one-cycle SLEEP pulse, then one more read, held until accepted
+    host.set(last_read, SLEEP=1, CE=0)
+    host.set(last_read + 1, SLEEP=0)
+    host.access(last_read + 1, 1)
+    pulse_accept = last_read + 3
+    reads.append((pulse_accept, checkerboard(1) ^ 0xFFFF))
+    end = pulse_accept + 1
+
+    clock_edges = [k for k in range(end + 1) if not stop_after < k < resume]
+    lines = ["Napwell macro sequence: checkerboard, inverse, retention, wake",
+             "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
+    lines += netlist(host, clock_edges)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save vbench vddm#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
+        f"tran 0.1n {edge(end):.1f}n 0 2n",
+        "",
+        "* start-up",
+        "let half = vecmax(v(vbench)) / 2",
+        f"meas tran ready_rise when v(ready)=half rise=1 td={edge(RESET_RELEASE_EDGE):.1f}n",
+        f"let power_on_ready_ns = (ready_rise - {edge(RESET_RELEASE_EDGE) + SETUP_AFTER_EDGE:.2f}e-9) * 1e9",
+        "",
+        "* supply current, alternating reads and writes",
+        f"meas tran supply_avg avg vddm#branch from={active_from:.1f}n to={active_to:.1f}n",
+        "let active_current_ua = -supply_avg * 1e6",
+        "",
+        "* read data, each read the complement of the one before",
+        "let bit_errors = 0",
+    ]
+    for number, (accept, word) in enumerate(reads):
+        strobe = edge(accept) + STROBE_AFTER_EDGE
+        for bit in range(BITS):
+            expected = (word >> bit) & 1
+            lines.append(f"meas tran r{number}_{bit} find v(q{bit}) at={strobe:.1f}n")
+            test = "lt" if expected else "gt"
+            lines.append(f"let bit_errors = bit_errors + (r{number}_{bit} {test} half)")
+    lines += ["", "* wake from retention and from the one-cycle pulse, at the last Q bit to cross"]
+    for name, fall in (("retention", sleep_fall), ("pulse", last_read + 1)):
+        start = edge(fall) + SETUP_AFTER_EDGE
+        for bit in range(BITS):
+            lines.append(f"meas tran {name}_q{bit} when v(q{bit})=half cross=1 td={start:.2f}n")
+        lines.append(f"let {name}_last = {name}_q0")
+        for bit in range(1, BITS):
+            lines += [f"if {name}_q{bit} > {name}_last", f"  let {name}_last = {name}_q{bit}", "end"]
+        lines.append(f"let {name}_wake_ns = ({name}_last - {start:.2f}e-9) * 1e9")
+    lines += [
+        "let wake_to_read_ns = retention_wake_ns",
+        "if pulse_wake_ns > retention_wake_ns",
+        "  let wake_to_read_ns = pulse_wake_ns",
+        "end",
+        "",
+        "print bit_errors power_on_ready_ns active_current_ua",
+        "print retention_wake_ns pulse_wake_ns wake_to_read_ns",
+        ".endc",
+        ".end",
+        "",
+    ]
+    (HERE / "macro_sequence.sp").write_text("\n".join(lines))
+
+
+def read_split():
+    host = Host()
+    power_on(host)
+    first = 14
+    host.access(first - 1, 0, write=True, word=checkerboard(0))
+    host.access(first, ROWS - 1, write=True, word=checkerboard(ROWS - 1) ^ 0xFFFF)
+    host.access(first + 1, 0)
+    host.access(first + 2, ROWS - 1)
+    end = first + 4
+
+    lines = ["Napwell bitline split at sense enable",
+             "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
+    lines += netlist(host, range(end + 1))
+    bitlines = " ".join(f"xmacro.bl{bit} xmacro.blb{bit}" for bit in range(BITS))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save vbench xmacro.sae {bitlines}",
+        f"tran 0.1n {edge(end):.1f}n 0 2n",
+        "let half = vecmax(v(vbench)) / 2",
+        "",
+        "* split of every column at both reads",
+    ]
+    for read in (1, 2):
+        for bit in range(BITS):
+            lines.append(f"meas tran split{read}_{bit} find v(xmacro.bl{bit},xmacro.blb{bit}) "
+                         f"when v(xmacro.sae)=half rise={read}")
+    lines.append("let split_mv = abs(split1_0) * 1e3")
+    for read in (1, 2):
+        for bit in range(BITS):
+            lines += [f"if abs(split{read}_{bit}) * 1e3 < split_mv",
+                      f"  let split_mv = abs(split{read}_{bit}) * 1e3", "end"]
+    lines += ["print split_mv", ".endc", ".end", ""]
+    (HERE / "read_split.sp").write_text("\n".join(lines))
+
+
+def retention():
+    host = Host()
+    power_on(host)
+    first = 14
+    for row in range(ROWS):
+        host.access(first + row - 1, row, write=True, word=checkerboard(row))
+    host.set(first + ROWS - 2, CE=0)
+
+    # sleep from ACTIVE, with CLK stopped after WAKE_CYCLES + 2 edges seen with SLEEP high
+    sleep_rise = first + ROWS - 1
+    host.set(sleep_rise, SLEEP=1)
+    stop = sleep_rise + WAKE_CYCLES + 2
+    settle = int(SETTLE_NS / PERIOD)
+    first_window = edge(stop) + PERIOD / 2 + SETTLE_NS
+
+    # wake, and SLEEP again while still in WAKE
+    resume = stop + settle + 2
+    host.set(resume, SLEEP=0)
+    host.set(resume + 1, SLEEP=1)
+    stop_again = resume + 1 + WAKE_CYCLES + 2
+    end_ns = edge(stop_again) + PERIOD / 2 + SETTLE_NS
+    clock_edges = [k for k in range(stop_again + 1) if not stop < k < resume]
+
+    lines = ["Napwell retention current with CLK stopped",
+             "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
+    lines += netlist(host, clock_edges)
+    switch = "n.xmacro.xswitch"
+    devices = {"head_a": "array", "clamp": "array", "head_p": "periphery"}
+    probes = " ".join(f"@{switch}.x{name}.nsg13_lv_pmos[ids]" for name in devices)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save vddm#branch xmacro.vdda xmacro.vddp {probes}",
+        f"tran 1n {end_ns:.1f}n 0 20n",
+        "",
+    ]
+    for window, stop_ns in (("entry", first_window), ("rewake", end_ns)):
+        start_ns = stop_ns - WINDOW_NS
+        lines += [
+            f"* {window} window, the last {WINDOW_NS:.0f} ns of the settling time",
+            f"meas tran {window}_vdda_start find v(xmacro.vdda) at={start_ns:.1f}n",
+            f"meas tran {window}_vdda_end find v(xmacro.vdda) at={stop_ns:.1f}n",
+            f"meas tran {window}_vddp_start find v(xmacro.vddp) at={start_ns:.1f}n",
+            f"meas tran {window}_vddp_end find v(xmacro.vddp) at={stop_ns:.1f}n",
+            f"let {window}_vdda_slope = abs({window}_vdda_end - {window}_vdda_start) / {WINDOW_NS / 1e3:.3f} * 1e3",
+            f"let {window}_vddp_slope = abs({window}_vddp_end - {window}_vddp_start) / {WINDOW_NS / 1e3:.3f} * 1e3",
+            f"meas tran {window}_supply avg vddm#branch from={start_ns:.1f}n to={stop_ns:.1f}n",
+            f"let {window}_current_ua = -{window}_supply * 1e6",
+        ]
+        for name, share in devices.items():
+            lines.append(f"meas tran {window}_{name} avg @{switch}.x{name}.nsg13_lv_pmos[ids] "
+                         f"from={start_ns:.1f}n to={stop_ns:.1f}n")
+        lines += [
+            f"let {window}_array_ua = (abs({window}_head_a) + abs({window}_clamp)) * 1e6",
+            f"let {window}_periphery_ua = abs({window}_head_p) * 1e6",
+            f"let {window}_always_on_ua = {window}_current_ua - {window}_array_ua - {window}_periphery_ua",
+            f"print {window}_current_ua {window}_array_ua {window}_periphery_ua {window}_always_on_ua",
+            f"print {window}_vdda_end {window}_vdda_slope {window}_vddp_slope",
+            "",
+        ]
+    lines += [
+        "* Rails still moving at the end of a window means the bench never reached",
+        "* retention, so no current is printed and the row fails.",
+        "let settled = (entry_vdda_slope < 1) * (entry_vddp_slope < 1) * (rewake_vdda_slope < 1) * (rewake_vddp_slope < 1)",
+        "if settled > 0.5",
+        "  let retention_current_ua = entry_current_ua",
+        "  if rewake_current_ua > entry_current_ua",
+        "    let retention_current_ua = rewake_current_ua",
+        "  end",
+        "  let array_ua = rewake_array_ua",
+        "  let periphery_ua = rewake_periphery_ua",
+        "  let always_on_ua = rewake_always_on_ua",
+        "  let vdda_retention_v = rewake_vdda_end",
+        "  print retention_current_ua array_ua periphery_ua always_on_ua vdda_retention_v",
+        "else",
+        "  echo error: VDDA or VDDP still moving by 1 mV/us or more",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    (HERE / "retention.sp").write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    macro_sequence()
+    read_split()
+    retention()

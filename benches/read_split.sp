@@ -1,0 +1,223 @@
+Napwell bitline split at sense enable
+* Typed out by benches/make_macro_benches.py; edit the script, not this file.
+
+.include $ROOT/circuits/napwell_column.spice
+.include $ROOT/circuits/napwell_sram.spice
+
+* supplies: the macro's own and the host's
+vmacro vddm 0 pwl(0 0 100n {vdd})
+vbench vbench 0 {vdd}
+
+* macro
+xmacro vddm 0 clk rst_n sleep ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ready napwell_sram
+
+* host stimulus through kit buffers
+vclk clk_h 0 pwl(0 0 10.00n 0 10.10n {vdd} 20.00n {vdd} 20.10n 0 30.00n 0 30.10n {vdd} 40.00n {vdd} 40.10n 0 50.00n 0 50.10n {vdd} 60.00n {vdd} 60.10n 0 70.00n 0 70.10n {vdd} 80.00n {vdd} 80.10n 0 90.00n 0 90.10n {vdd} 100.00n {vdd} 100.10n 0 110.00n 0 110.10n {vdd} 120.00n {vdd} 120.10n 0 130.00n 0 130.10n {vdd} 140.00n {vdd} 140.10n 0 150.00n 0 150.10n {vdd} 160.00n {vdd} 160.10n 0 170.00n 0 170.10n {vdd} 180.00n {vdd} 180.10n 0 190.00n 0 190.10n {vdd} 200.00n {vdd} 200.10n 0 210.00n 0 210.10n {vdd} 220.00n {vdd} 220.10n 0 230.00n 0 230.10n {vdd} 240.00n {vdd} 240.10n 0 250.00n 0 250.10n {vdd} 260.00n {vdd} 260.10n 0 270.00n 0 270.10n {vdd} 280.00n {vdd} 280.10n 0 290.00n 0 290.10n {vdd} 300.00n {vdd} 300.10n 0 310.00n 0 310.10n {vdd} 320.00n {vdd} 320.10n 0 330.00n 0 330.10n {vdd} 340.00n {vdd} 340.10n 0 350.00n 0 350.10n {vdd} 360.00n {vdd} 360.10n 0 370.00n 0 370.10n {vdd} 380.00n {vdd} 380.10n 0)
+xbuf_clk clk clk_h vbench 0 sg13g2_buf_4
+vrst_n rst_n_h 0 pwl(0.00n 0 130.50n 0 130.60n {vdd})
+xbuf_rst_n rst_n rst_n_h vbench 0 sg13g2_buf_1
+vsleep sleep_h 0 pwl(0.00n 0)
+xbuf_sleep sleep sleep_h vbench 0 sg13g2_buf_1
+vce ce_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_ce ce ce_h vbench 0 sg13g2_buf_1
+vwe we_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd} 310.50n {vdd} 310.60n 0)
+xbuf_we we we_h vbench 0 sg13g2_buf_1
+va0 a0_h 0 pwl(0.00n 0 290.50n 0 290.60n {vdd} 310.50n {vdd} 310.60n 0 330.50n 0 330.60n {vdd})
+xbuf_a0 a0 a0_h vbench 0 sg13g2_buf_1
+va1 a1_h 0 pwl(0.00n 0 290.50n 0 290.60n {vdd} 310.50n {vdd} 310.60n 0 330.50n 0 330.60n {vdd})
+xbuf_a1 a1 a1_h vbench 0 sg13g2_buf_1
+va2 a2_h 0 pwl(0.00n 0 290.50n 0 290.60n {vdd} 310.50n {vdd} 310.60n 0 330.50n 0 330.60n {vdd})
+xbuf_a2 a2 a2_h vbench 0 sg13g2_buf_1
+va3 a3_h 0 pwl(0.00n 0 290.50n 0 290.60n {vdd} 310.50n {vdd} 310.60n 0 330.50n 0 330.60n {vdd})
+xbuf_a3 a3 a3_h vbench 0 sg13g2_buf_1
+vd0 d0_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d0 d0 d0_h vbench 0 sg13g2_buf_1
+vd1 d1_h 0 pwl(0.00n 0)
+xbuf_d1 d1 d1_h vbench 0 sg13g2_buf_1
+vd2 d2_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d2 d2 d2_h vbench 0 sg13g2_buf_1
+vd3 d3_h 0 pwl(0.00n 0)
+xbuf_d3 d3 d3_h vbench 0 sg13g2_buf_1
+vd4 d4_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d4 d4 d4_h vbench 0 sg13g2_buf_1
+vd5 d5_h 0 pwl(0.00n 0)
+xbuf_d5 d5 d5_h vbench 0 sg13g2_buf_1
+vd6 d6_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d6 d6 d6_h vbench 0 sg13g2_buf_1
+vd7 d7_h 0 pwl(0.00n 0)
+xbuf_d7 d7 d7_h vbench 0 sg13g2_buf_1
+vd8 d8_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d8 d8 d8_h vbench 0 sg13g2_buf_1
+vd9 d9_h 0 pwl(0.00n 0)
+xbuf_d9 d9 d9_h vbench 0 sg13g2_buf_1
+vd10 d10_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d10 d10 d10_h vbench 0 sg13g2_buf_1
+vd11 d11_h 0 pwl(0.00n 0)
+xbuf_d11 d11 d11_h vbench 0 sg13g2_buf_1
+vd12 d12_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d12 d12 d12_h vbench 0 sg13g2_buf_1
+vd13 d13_h 0 pwl(0.00n 0)
+xbuf_d13 d13 d13_h vbench 0 sg13g2_buf_1
+vd14 d14_h 0 pwl(0.00n 0 270.50n 0 270.60n {vdd})
+xbuf_d14 d14 d14_h vbench 0 sg13g2_buf_1
+vd15 d15_h 0 pwl(0.00n 0)
+xbuf_d15 d15 d15_h vbench 0 sg13g2_buf_1
+
+* Q and READY loads
+xload_q0 qo0 q0 vbench 0 sg13g2_buf_1
+xload_q1 qo1 q1 vbench 0 sg13g2_buf_1
+xload_q2 qo2 q2 vbench 0 sg13g2_buf_1
+xload_q3 qo3 q3 vbench 0 sg13g2_buf_1
+xload_q4 qo4 q4 vbench 0 sg13g2_buf_1
+xload_q5 qo5 q5 vbench 0 sg13g2_buf_1
+xload_q6 qo6 q6 vbench 0 sg13g2_buf_1
+xload_q7 qo7 q7 vbench 0 sg13g2_buf_1
+xload_q8 qo8 q8 vbench 0 sg13g2_buf_1
+xload_q9 qo9 q9 vbench 0 sg13g2_buf_1
+xload_q10 qo10 q10 vbench 0 sg13g2_buf_1
+xload_q11 qo11 q11 vbench 0 sg13g2_buf_1
+xload_q12 qo12 q12 vbench 0 sg13g2_buf_1
+xload_q13 qo13 q13 vbench 0 sg13g2_buf_1
+xload_q14 qo14 q14 vbench 0 sg13g2_buf_1
+xload_q15 qo15 q15 vbench 0 sg13g2_buf_1
+xload_ready readyo ready vbench 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save vbench xmacro.sae xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15
+tran 0.1n 370.0n 0 2n
+let half = vecmax(v(vbench)) / 2
+
+* split of every column at both reads
+meas tran split1_0 find v(xmacro.bl0,xmacro.blb0) when v(xmacro.sae)=half rise=1
+meas tran split1_1 find v(xmacro.bl1,xmacro.blb1) when v(xmacro.sae)=half rise=1
+meas tran split1_2 find v(xmacro.bl2,xmacro.blb2) when v(xmacro.sae)=half rise=1
+meas tran split1_3 find v(xmacro.bl3,xmacro.blb3) when v(xmacro.sae)=half rise=1
+meas tran split1_4 find v(xmacro.bl4,xmacro.blb4) when v(xmacro.sae)=half rise=1
+meas tran split1_5 find v(xmacro.bl5,xmacro.blb5) when v(xmacro.sae)=half rise=1
+meas tran split1_6 find v(xmacro.bl6,xmacro.blb6) when v(xmacro.sae)=half rise=1
+meas tran split1_7 find v(xmacro.bl7,xmacro.blb7) when v(xmacro.sae)=half rise=1
+meas tran split1_8 find v(xmacro.bl8,xmacro.blb8) when v(xmacro.sae)=half rise=1
+meas tran split1_9 find v(xmacro.bl9,xmacro.blb9) when v(xmacro.sae)=half rise=1
+meas tran split1_10 find v(xmacro.bl10,xmacro.blb10) when v(xmacro.sae)=half rise=1
+meas tran split1_11 find v(xmacro.bl11,xmacro.blb11) when v(xmacro.sae)=half rise=1
+meas tran split1_12 find v(xmacro.bl12,xmacro.blb12) when v(xmacro.sae)=half rise=1
+meas tran split1_13 find v(xmacro.bl13,xmacro.blb13) when v(xmacro.sae)=half rise=1
+meas tran split1_14 find v(xmacro.bl14,xmacro.blb14) when v(xmacro.sae)=half rise=1
+meas tran split1_15 find v(xmacro.bl15,xmacro.blb15) when v(xmacro.sae)=half rise=1
+meas tran split2_0 find v(xmacro.bl0,xmacro.blb0) when v(xmacro.sae)=half rise=2
+meas tran split2_1 find v(xmacro.bl1,xmacro.blb1) when v(xmacro.sae)=half rise=2
+meas tran split2_2 find v(xmacro.bl2,xmacro.blb2) when v(xmacro.sae)=half rise=2
+meas tran split2_3 find v(xmacro.bl3,xmacro.blb3) when v(xmacro.sae)=half rise=2
+meas tran split2_4 find v(xmacro.bl4,xmacro.blb4) when v(xmacro.sae)=half rise=2
+meas tran split2_5 find v(xmacro.bl5,xmacro.blb5) when v(xmacro.sae)=half rise=2
+meas tran split2_6 find v(xmacro.bl6,xmacro.blb6) when v(xmacro.sae)=half rise=2
+meas tran split2_7 find v(xmacro.bl7,xmacro.blb7) when v(xmacro.sae)=half rise=2
+meas tran split2_8 find v(xmacro.bl8,xmacro.blb8) when v(xmacro.sae)=half rise=2
+meas tran split2_9 find v(xmacro.bl9,xmacro.blb9) when v(xmacro.sae)=half rise=2
+meas tran split2_10 find v(xmacro.bl10,xmacro.blb10) when v(xmacro.sae)=half rise=2
+meas tran split2_11 find v(xmacro.bl11,xmacro.blb11) when v(xmacro.sae)=half rise=2
+meas tran split2_12 find v(xmacro.bl12,xmacro.blb12) when v(xmacro.sae)=half rise=2
+meas tran split2_13 find v(xmacro.bl13,xmacro.blb13) when v(xmacro.sae)=half rise=2
+meas tran split2_14 find v(xmacro.bl14,xmacro.blb14) when v(xmacro.sae)=half rise=2
+meas tran split2_15 find v(xmacro.bl15,xmacro.blb15) when v(xmacro.sae)=half rise=2
+let split_mv = abs(split1_0) * 1e3
+if abs(split1_0) * 1e3 < split_mv
+  let split_mv = abs(split1_0) * 1e3
+end
+if abs(split1_1) * 1e3 < split_mv
+  let split_mv = abs(split1_1) * 1e3
+end
+if abs(split1_2) * 1e3 < split_mv
+  let split_mv = abs(split1_2) * 1e3
+end
+if abs(split1_3) * 1e3 < split_mv
+  let split_mv = abs(split1_3) * 1e3
+end
+if abs(split1_4) * 1e3 < split_mv
+  let split_mv = abs(split1_4) * 1e3
+end
+if abs(split1_5) * 1e3 < split_mv
+  let split_mv = abs(split1_5) * 1e3
+end
+if abs(split1_6) * 1e3 < split_mv
+  let split_mv = abs(split1_6) * 1e3
+end
+if abs(split1_7) * 1e3 < split_mv
+  let split_mv = abs(split1_7) * 1e3
+end
+if abs(split1_8) * 1e3 < split_mv
+  let split_mv = abs(split1_8) * 1e3
+end
+if abs(split1_9) * 1e3 < split_mv
+  let split_mv = abs(split1_9) * 1e3
+end
+if abs(split1_10) * 1e3 < split_mv
+  let split_mv = abs(split1_10) * 1e3
+end
+if abs(split1_11) * 1e3 < split_mv
+  let split_mv = abs(split1_11) * 1e3
+end
+if abs(split1_12) * 1e3 < split_mv
+  let split_mv = abs(split1_12) * 1e3
+end
+if abs(split1_13) * 1e3 < split_mv
+  let split_mv = abs(split1_13) * 1e3
+end
+if abs(split1_14) * 1e3 < split_mv
+  let split_mv = abs(split1_14) * 1e3
+end
+if abs(split1_15) * 1e3 < split_mv
+  let split_mv = abs(split1_15) * 1e3
+end
+if abs(split2_0) * 1e3 < split_mv
+  let split_mv = abs(split2_0) * 1e3
+end
+if abs(split2_1) * 1e3 < split_mv
+  let split_mv = abs(split2_1) * 1e3
+end
+if abs(split2_2) * 1e3 < split_mv
+  let split_mv = abs(split2_2) * 1e3
+end
+if abs(split2_3) * 1e3 < split_mv
+  let split_mv = abs(split2_3) * 1e3
+end
+if abs(split2_4) * 1e3 < split_mv
+  let split_mv = abs(split2_4) * 1e3
+end
+if abs(split2_5) * 1e3 < split_mv
+  let split_mv = abs(split2_5) * 1e3
+end
+if abs(split2_6) * 1e3 < split_mv
+  let split_mv = abs(split2_6) * 1e3
+end
+if abs(split2_7) * 1e3 < split_mv
+  let split_mv = abs(split2_7) * 1e3
+end
+if abs(split2_8) * 1e3 < split_mv
+  let split_mv = abs(split2_8) * 1e3
+end
+if abs(split2_9) * 1e3 < split_mv
+  let split_mv = abs(split2_9) * 1e3
+end
+if abs(split2_10) * 1e3 < split_mv
+  let split_mv = abs(split2_10) * 1e3
+end
+if abs(split2_11) * 1e3 < split_mv
+  let split_mv = abs(split2_11) * 1e3
+end
+if abs(split2_12) * 1e3 < split_mv
+  let split_mv = abs(split2_12) * 1e3
+end
+if abs(split2_13) * 1e3 < split_mv
+  let split_mv = abs(split2_13) * 1e3
+end
+if abs(split2_14) * 1e3 < split_mv
+  let split_mv = abs(split2_14) * 1e3
+end
+if abs(split2_15) * 1e3 < split_mv
+  let split_mv = abs(split2_15) * 1e3
+end
+print split_mv
+.endc
+.end

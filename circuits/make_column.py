@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""Types out circuits/napwell_column.spice, a regular netlist of 16 cells."""
+from pathlib import Path
+
+ROWS = 16
+WIRE_FF = 9  # about 45 um of Metal2 over 16 cells
+
+wordlines = " ".join(f"WL{row}" for row in range(ROWS))
+lines = [
+    "* Napwell column: 16 bitcells, precharge, write driver and sense amplifier",
+    "* Typed out by circuits/make_column.py; edit the script, not this file.",
+    f".subckt napwell_column BL BLB {wordlines} PRE_N WEN SAE D SAO SAOB VDDA VDDP VNW VSS",
+    "",
+    "* cells",
+]
+lines += [f"xcell{row} BL BLB WL{row} VDDA VSS napwell_bitcell" for row in range(ROWS)]
+lines += [
+    "",
+    "* column periphery",
+    "xpre BL BLB PRE_N VDDP VNW napwell_precharge",
+    "xwd D WEN BL BLB VDDP VNW VSS napwell_write_driver",
+    "xsa BL BLB SAE SAO SAOB VDDP VNW VSS napwell_sense_amp",
+    "",
+    "* bitline wire",
+    f"xwire_bl BL VSS cparasitic c={WIRE_FF}f",
+    f"xwire_blb BLB VSS cparasitic c={WIRE_FF}f",
+    ".ends napwell_column",
+    "",
+]
+Path(__file__).with_name("napwell_column.spice").write_text("\n".join(lines))

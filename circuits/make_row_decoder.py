@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Types out circuits/napwell_row_decoder.spice."""
+from pathlib import Path
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+WIRE_FF = 8  # wordline, about 40 um of Metal1 over 16 columns
+
+
+def device(name, drain, gate, source, bulk, model, width):
+    return f"x{name} {drain} {gate} {source} {bulk} {model} w={width}u l=0.13u ng=1"
+
+
+def inverter(name, out, inp, wp=0.6, wn=0.3):
+    return [device(f"{name}_p", out, inp, "VDDP", "VNW", PMOS, wp),
+            device(f"{name}_n", out, inp, "VSS", "VSS", NMOS, wn)]
+
+
+def nand(name, out, inputs, wp=0.6, wn=0.6):
+    lines = [device(f"{name}_p{k}", out, inp, "VDDP", "VNW", PMOS, wp) for k, inp in enumerate(inputs)]
+    node = out
+    for k, inp in enumerate(inputs):
+        below = "VSS" if k == len(inputs) - 1 else f"{name}_s{k}"
+        lines.append(device(f"{name}_n{k}", node, inp, below, "VSS", NMOS, wn))
+        node = below
+    return lines
+
+
+wordlines = " ".join(f"WL{row}" for row in range(16))
+lines = [
+    "* Napwell row decoder: 2-to-4 predecoders gated by WLEN, NAND wordline drivers, clamps",
+    "* Typed out by circuits/make_row_decoder.py; edit the script, not this file.",
+    f".subckt napwell_row_decoder A0 A1 A2 A3 WLEN WL_CLAMP {wordlines} VDDP VNW VSS",
+    "",
+    "* address complements",
+]
+for bit in range(4):
+    lines += inverter(f"abar{bit}", f"ab{bit}", f"A{bit}")
+
+for group, (low, high) in enumerate([(0, 1), (2, 3)]):
+    lines += ["", f"* predecoder of A{high}:A{low}"]
+    for code in range(4):
+        first = f"A{low}" if code & 1 else f"ab{low}"
+        second = f"A{high}" if code & 2 else f"ab{high}"
+        lines += nand(f"pre{group}{code}", f"pn{group}{code}", [first, second, "WLEN"], wp=0.6, wn=0.9)
+        lines += inverter(f"prei{group}{code}", f"p{group}{code}", f"pn{group}{code}", wp=1.2, wn=0.6)
+
+lines += ["", "* wordline drivers, 32 access gates and the wire on each"]
+for row in range(16):
+    lines += nand(f"wln{row}", f"wlb{row}", [f"p0{row % 4}", f"p1{row // 4}"])
+    lines += inverter(f"wld{row}", f"WL{row}", f"wlb{row}", wp=2.0, wn=1.0)
+
+lines += ["", "* wordline clamps, on VDD levels while the periphery is unpowered"]
+lines += [device(f"clamp{row}", f"WL{row}", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5) for row in range(16)]
+
+lines += ["", "* wordline wire"]
+lines += [f"xwire{row} WL{row} VSS cparasitic c={WIRE_FF}f" for row in range(16)]
+lines += [".ends napwell_row_decoder", ""]
+
+Path(__file__).with_name("napwell_row_decoder.spice").write_text("\n".join(lines))

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Types out circuits/napwell_sram.spice, the macro's top level."""
+from pathlib import Path
+
+BITS = 16
+ROWS = 16
+
+address = [f"A{bit}" for bit in range(4)]
+data = [f"D{bit}" for bit in range(BITS)]
+outputs = [f"Q{bit}" for bit in range(BITS)]
+wordlines = [f"WL{row}" for row in range(ROWS)]
+
+lines = [
+    "* Napwell macro top level, 16 words of 16 bits",
+    "* Typed out by circuits/make_sram.py; edit the script, not this file.",
+    ".subckt napwell_sram VDD VSS CLK RST_N SLEEP CE WE " + " ".join(address + data + outputs) + " READY",
+    "",
+    "* sequencer and rails",
+    "xseq CLK RST_N SLEEP READY ARRAY_SLEEP PERIPH_SLEEP WL_CLAMP PRE_FORCE VDD VSS napwell_sequencer",
+    "xswitch VDD VDDA VDDP VSS ARRAY_SLEEP PERIPH_SLEEP napwell_retention_switch",
+    "",
+    "* access request, CE and READY",
+    "* READY comes from VDD and lands on gates only, so the unpowered periphery draws nothing.",
+    "xacc_p1 acc_n CE    VDDP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1",
+    "xacc_p2 acc_n READY VDDP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1",
+    "xacc_n1 acc_n CE    acc_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1",
+    "xacc_n2 acc_s READY VSS   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1",
+    "xacc_ip acc_d acc_n VDDP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1",
+    "xacc_in acc_d acc_n VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1",
+    "",
+    "* input registers",
+    "xreg_acc CLK acc_d access VDDP VDD VSS napwell_input_register",
+    "xreg_we CLK WE we VDDP VDD VSS napwell_input_register",
+]
+lines += [f"xreg_a{bit} CLK A{bit} a{bit} VDDP VDD VSS napwell_input_register" for bit in range(4)]
+lines += [f"xreg_d{bit} CLK D{bit} d{bit} VDDP VDD VSS napwell_input_register" for bit in range(BITS)]
+lines += [
+    "",
+    "* control and decoder",
+    "xcontrol CLK access we PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control",
+    "xdecoder a0 a1 a2 a3 wlen WL_CLAMP " + " ".join(wordlines) + " VDDP VDD VSS napwell_row_decoder",
+    "",
+    "* columns",
+]
+lines += [
+    f"xcol{bit} bl{bit} blb{bit} " + " ".join(wordlines)
+    + f" pre_n wen sae d{bit} sao{bit} saob{bit} VDDA VDDP VDD VSS napwell_column"
+    for bit in range(BITS)
+]
+lines += ["", "* output latches"]
+lines += [f"xout{bit} sao{bit} saob{bit} sae WL_CLAMP Q{bit} VDD VSS napwell_output_latch" for bit in range(BITS)]
+lines += [
+    "",
+    "* wire loads across the 16 columns",
+    "xwire_pre pre_n VSS cparasitic c=12f",
+    "xwire_wen wen VSS cparasitic c=12f",
+    "xwire_sae sae VSS cparasitic c=12f",
+    "xwire_vdda VDDA VSS cparasitic c=60f",
+    "xwire_vddp VDDP VSS cparasitic c=150f",
+    ".ends napwell_sram",
+    "",
+]
+Path(__file__).with_name("napwell_sram.spice").write_text("\n".join(lines))

@@ -1,0 +1,93 @@
+* Napwell access control: precharge, wordline and write enables, SAE chain
+.subckt napwell_control CLK ACCESS WE PRE_FORCE PRE_N WLEN WEN SAE VDDP VNW VSS
+
+* access enable, off while the sequencer forces precharge
+xacb_p accb ACCESS VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xacb_n accb ACCESS VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xen_p1 en_p  accb      VDDP VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xen_p2 en    PRE_FORCE en_p VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xen_n1 en    accb      VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xen_n2 en    PRE_FORCE VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xenb_p enb en VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xenb_n enb en VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* clock delay
+* Six stages hold WLEN back until the registered address has passed the
+* predecoder inputs, so the previous row never opens at the rising edge.
+xcd1_p cd1 CLK VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xcd1_n cd1 CLK VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcd2_p cd2 cd1 VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xcd2_n cd2 cd1 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcd3_p cd3 cd2 VDDP VNW sg13_lv_pmos w=0.6u l=0.26u ng=1
+xcd3_n cd3 cd2 VSS  VSS sg13_lv_nmos w=0.3u l=0.26u ng=1
+xcd4_p cd4 cd3 VDDP VNW sg13_lv_pmos w=0.6u l=0.26u ng=1
+xcd4_n cd4 cd3 VSS  VSS sg13_lv_nmos w=0.3u l=0.26u ng=1
+xcd5_p cd5 cd4 VDDP VNW sg13_lv_pmos w=0.6u l=0.26u ng=1
+xcd5_n cd5 cd4 VSS  VSS sg13_lv_nmos w=0.3u l=0.26u ng=1
+xcd6_p clkd cd5 VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xcd6_n clkd cd5 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* precharge release: PRE_N rises with CLK and falls only after CLKD
+xidle_p1 idle_p CLK  VDDP   VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xidle_p2 idle   clkd idle_p VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xidle_n1 idle   CLK  VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xidle_n2 idle   clkd VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpr_p1 pr_p idle VDDP VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xpr_p2 pr   enb  pr_p VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xpr_n1 pr   idle VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpr_n2 pr   enb  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* PRE_N buffer, 48 precharge gates and the wire
+xprb_p prb pr VDDP VNW sg13_lv_pmos w=1.6u l=0.13u ng=1
+xprb_n prb pr VSS  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+xpro_p PRE_N prb VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
+xpro_n PRE_N prb VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* WLEN: rises after CLKD, falls with CLK
+xwl_p1 wln CLK  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xwl_p2 wln clkd VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xwl_p3 wln en   VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xwl_n1 wln CLK  wl_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xwl_n2 wl_s1 clkd wl_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xwl_n3 wl_s2 en VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xwlo_p WLEN wln VDDP VNW sg13_lv_pmos w=2.4u l=0.13u ng=1
+xwlo_n WLEN wln VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* write enable for the whole wordline pulse
+xweb_p web WE VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xweb_n web WE VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwe_p1 wen_n WLEN VDDP VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xwe_p2 wen_n WE   VDDP VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xwe_n1 wen_n WLEN we_s VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwe_n2 we_s  WE   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xweo_p WEN wen_n VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
+xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* SAE chain from WLEN
+* Sized at ss, 1.08 V, -40 C for a 120 mV split. The chain starts at WLEN,
+* so the decoder and wordline delay sit inside the interval that it times.
+xsc1_p sc1 WLEN VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsc1_n sc1 WLEN VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsc2_p sc2 sc1 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
+xsc2_n sc2 sc1 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xsc3_p sc3 sc2 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
+xsc3_n sc3 sc2 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xsc4_p sc4 sc3 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
+xsc4_n sc4 sc3 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xsc5_p sc5 sc4 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
+xsc5_n sc5 sc4 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xsc6_p sc6 sc5 VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsc6_n sc6 sc5 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* SAE for reads only, falls with WLEN
+xsa_p1 saen WLEN VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_p2 saen sc6  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_p3 saen web  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_n1 saen WLEN sa_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xsa_n2 sa_s1 sc6 sa_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xsa_n3 sa_s2 web VSS   VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xsab_p sab saen VDDP VNW sg13_lv_pmos w=1.6u l=0.13u ng=1
+xsab_n sab saen VSS  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+xsao_p SAE sab VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
+xsao_n SAE sab VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+.ends napwell_control

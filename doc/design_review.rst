@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each
+finding below holds for the plan as reviewed, and each names the bench and
+sign-off row (or test) that covers it. "Not yet" marks a part that is not built,
+and such parts are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With CLK running in RETAIN at ff, 1.32 V, 85 C the sequencer's flip-flops
+       burn several uA against the 1.5 uA retention limit.
+     - high
+     - CLK is held low in RETAIN and restarted before SLEEP falls.
+     - ``retention`` bench, CLK stopped, row ``retention_current``. The
+       current with CLK running is a datasheet figure, not yet.
+   * - F2
+     - Inputs held only to the falling edge let the next word reach the
+       bitlines while the previous wordline is still high.
+     - high
+     - A, D, CE and WE are registered on the rising edge by transistor
+       flip-flops; the host changes them 0.5 ns after the edge.
+     - ``macro_sequence`` (inputs through kit buffers, 0.5 ns after each
+       rising edge), rows ``function_tt`` and ``function``
+   * - F3
+     - SLEEP rising with the last write switched the clamps inside that
+       write's high phase and lost it.
+     - high
+     - The sequencer decides at the rising edge and changes its outputs at
+       the falling edge.
+     - ``macro_sequence`` (SLEEP rises with the last inverse write, CE held
+       high through the wake). The Icarus check that no output moves while
+       CLK is high is not yet (``sequencer_bench``).
+   * - F4
+     - A one-cycle SLEEP pulse went through RETAIN and WAKE and missed the
+       100 ns wake limit.
+     - high
+     - ENTER returns to ACTIVE when SLEEP is low at its next edge.
+     - ``macro_sequence`` one-cycle pulse (``pulse_wake_ns``, which enters
+       ``wake_to_read_ns``), row ``wake_time``
+   * - F5
+     - A read after wake that returned the word already on Q, and a wake from
+       rails still near VDD, passed the wake row without a real read.
+     - high
+     - Q is held by latches on VDD, every read returns the complement of the
+       read before on every bit, VDDP is pulled to VSS in RETAIN, and the
+       wake time is taken at the last Q bit to cross.
+     - ``macro_sequence``, rows ``function`` and ``wake_time``. The planted
+       fault that kills SAE is not yet.
+   * - F6
+     - The first leakage split at ff, 1.32 V, 85 C came to 1.2 to 2.0 uA
+       against 1.5 uA.
+     - high
+     - Budget split branch by branch, leakage-critical devices at minimum
+       width and L = 0.13 um.
+     - ``retention`` bench prints the total with the array, periphery and
+       always-on shares, row ``retention_current``
+   * - F7
+     - An operating point of 256 latches with no initial state can leave a
+       cell at its saddle point and pull VDDA low.
+     - medium
+     - Every storage node is set by .nodeset to a checkerboard, and the bench
+       fails when a cell sits near mid-rail.
+     - ``hold_snm`` bench (``least_separation_v``, ``vdda_retention_v``), row
+       ``hold_snm_retention``
+   * - F8
+     - With the array n-well at VDD, the body bias on the clamped rail cost
+       hold SNM at fs, 1.08 V, 85 C.
+     - medium
+     - The bitcell n-well is VDDA.
+     - ``napwell_bitcell`` (pull-up bulk at VDDA), row ``hold_snm_retention``
+       at all five corners
+   * - F9
+     - Six 20-minute macro runs and late faults put CI at 40 minutes or more.
+     - high
+     - macro_sequence within 15 minutes a corner on one core, faults on short
+       rows.
+     - The timed CI run of each landing. Faults are not yet.
+
+Second review
+-------------
+
+A second reading of the plan gave five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Writes are simulated only with nominal devices, while the read SNM
+       target weakens the access device that a write needs, worst at
+       sf, 1.08 V, -40 C.
+     - high
+     - A bitline write-margin bench with 30 mismatch samples at every corner.
+     - ``write_margin`` bench, this project's row ``write_margin`` (mean minus
+       3 sigma above zero)
+   * - R2
+     - If each offset bisection step drew new mismatch, the offset spread
+       would crowd towards zero and sigma would read low.
+     - high
+     - The bench reads a mismatch-dependent quantity of the amplifier at the
+       first and last step and fails if they differ.
+     - ``sa_offset`` bench, row ``sa_offset_sigma``
+   * - R3
+     - At ss, -40 C the array leaks so little that a 1 us sleep never brings
+       VDDA to the clamp level, so the wake is judged from a full rail.
+     - medium
+     - A wake from VDDA already at its clamp level, with VDDA checked at the
+       first wordline pulse.
+     - Not yet, listed in ``signoff/pending``
+   * - R4
+     - READY is low in ENTER too, so a host that stops CLK on READY can leave
+       the macro in ENTER with both headers on.
+     - high
+     - CLK may stop only after WAKE_CYCLES + 2 rising edges with SLEEP high.
+       The retention bench stops it exactly there, also after SLEEP rises
+       during WAKE.
+     - ``retention`` bench (two entries, from ACTIVE and from WAKE), row
+       ``retention_current``
+   * - R5
+     - wake_to_read_ns was printed twice, so the later short-pulse value could
+       hide a slow wake from retention.
+     - medium
+     - The bench prints ``retention_wake_ns`` and ``pulse_wake_ns`` and one
+       ``wake_to_read_ns``, the larger; a missing crossing fails the run.
+     - ``macro_sequence``, row ``wake_time``

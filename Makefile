@@ -21,7 +21,8 @@ $(RTL_BUILD)/napwell_sequencer.spice: $(RTL_BUILD)/napwell_sequencer.json rtl/ne
 
 # Typed-out netlists and benches
 GENERATED := circuits/napwell_column.spice circuits/napwell_row_decoder.spice \
-  circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/retention.sp
+  circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/retention.sp \
+  benches/hold_snm.sp
 
 .PHONY: generated
 generated:
@@ -29,6 +30,7 @@ generated:
 	python3 circuits/make_row_decoder.py
 	python3 circuits/make_sram.py
 	python3 benches/make_macro_benches.py
+	python3 benches/make_hold_snm.py
 
 # Python packages that the measurement code and its tests import
 .PHONY: deps

@@ -1,4 +1,5 @@
 * Napwell hold static noise margin on the retention rail
+* Typed out by benches/make_hold_snm.py; edit the script, not this file.
 
 * The whole array in RETAIN, its rail VDDA held by the retention switch's
 * clamp, then two loop-broken sweeps of one separate bitcell on that VDDA.

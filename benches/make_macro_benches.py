@@ -153,7 +153,7 @@ def macro_sequence():
     lines += [
         ".control",
         "set num_threads=1",
-        "save vbench vddm#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
+        "save vbench vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
         f"tran 0.1n {edge(end):.1f}n 0 2n",
         "",
         "* start-up",
@@ -162,7 +162,7 @@ def macro_sequence():
         f"let power_on_ready_ns = (ready_rise - {edge(RESET_RELEASE_EDGE) + SETUP_AFTER_EDGE:.2f}e-9) * 1e9",
         "",
         "* supply current, alternating reads and writes",
-        f"meas tran supply_avg avg vddm#branch from={active_from:.1f}n to={active_to:.1f}n",
+        f"meas tran supply_avg avg vmacro#branch from={active_from:.1f}n to={active_to:.1f}n",
         "let active_current_ua = -supply_avg * 1e6",
         "",
         "* read data, each read the complement of the one before",
@@ -222,9 +222,10 @@ def read_split():
         "",
         "* split of every column at both reads",
     ]
+    lines += [f"let difference{bit} = v(xmacro.bl{bit}) - v(xmacro.blb{bit})" for bit in range(BITS)]
     for read in (1, 2):
         for bit in range(BITS):
-            lines.append(f"meas tran split{read}_{bit} find v(xmacro.bl{bit},xmacro.blb{bit}) "
+            lines.append(f"meas tran split{read}_{bit} find difference{bit} "
                          f"when v(xmacro.sae)=half rise={read}")
     lines.append("let split_mv = abs(split1_0) * 1e3")
     for read in (1, 2):
@@ -267,7 +268,7 @@ def retention():
     lines += [
         ".control",
         "set num_threads=1",
-        f"save vddm#branch xmacro.vdda xmacro.vddp {probes}",
+        f"save vmacro#branch xmacro.vdda xmacro.vddp {probes}",
         f"tran 1n {end_ns:.1f}n 0 20n",
         "",
     ]
@@ -281,7 +282,7 @@ def retention():
             f"meas tran {window}_vddp_end find v(xmacro.vddp) at={stop_ns:.1f}n",
             f"let {window}_vdda_slope = abs({window}_vdda_end - {window}_vdda_start) / {WINDOW_NS / 1e3:.3f} * 1e3",
             f"let {window}_vddp_slope = abs({window}_vddp_end - {window}_vddp_start) / {WINDOW_NS / 1e3:.3f} * 1e3",
-            f"meas tran {window}_supply avg vddm#branch from={start_ns:.1f}n to={stop_ns:.1f}n",
+            f"meas tran {window}_supply avg vmacro#branch from={start_ns:.1f}n to={stop_ns:.1f}n",
             f"let {window}_current_ua = -{window}_supply * 1e6",
         ]
         for name, share in devices.items():

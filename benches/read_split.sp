@@ -89,38 +89,54 @@ tran 0.1n 370.0n 0 2n
 let half = vecmax(v(vbench)) / 2
 
 * split of every column at both reads
-meas tran split1_0 find v(xmacro.bl0,xmacro.blb0) when v(xmacro.sae)=half rise=1
-meas tran split1_1 find v(xmacro.bl1,xmacro.blb1) when v(xmacro.sae)=half rise=1
-meas tran split1_2 find v(xmacro.bl2,xmacro.blb2) when v(xmacro.sae)=half rise=1
-meas tran split1_3 find v(xmacro.bl3,xmacro.blb3) when v(xmacro.sae)=half rise=1
-meas tran split1_4 find v(xmacro.bl4,xmacro.blb4) when v(xmacro.sae)=half rise=1
-meas tran split1_5 find v(xmacro.bl5,xmacro.blb5) when v(xmacro.sae)=half rise=1
-meas tran split1_6 find v(xmacro.bl6,xmacro.blb6) when v(xmacro.sae)=half rise=1
-meas tran split1_7 find v(xmacro.bl7,xmacro.blb7) when v(xmacro.sae)=half rise=1
-meas tran split1_8 find v(xmacro.bl8,xmacro.blb8) when v(xmacro.sae)=half rise=1
-meas tran split1_9 find v(xmacro.bl9,xmacro.blb9) when v(xmacro.sae)=half rise=1
-meas tran split1_10 find v(xmacro.bl10,xmacro.blb10) when v(xmacro.sae)=half rise=1
-meas tran split1_11 find v(xmacro.bl11,xmacro.blb11) when v(xmacro.sae)=half rise=1
-meas tran split1_12 find v(xmacro.bl12,xmacro.blb12) when v(xmacro.sae)=half rise=1
-meas tran split1_13 find v(xmacro.bl13,xmacro.blb13) when v(xmacro.sae)=half rise=1
-meas tran split1_14 find v(xmacro.bl14,xmacro.blb14) when v(xmacro.sae)=half rise=1
-meas tran split1_15 find v(xmacro.bl15,xmacro.blb15) when v(xmacro.sae)=half rise=1
-meas tran split2_0 find v(xmacro.bl0,xmacro.blb0) when v(xmacro.sae)=half rise=2
-meas tran split2_1 find v(xmacro.bl1,xmacro.blb1) when v(xmacro.sae)=half rise=2
-meas tran split2_2 find v(xmacro.bl2,xmacro.blb2) when v(xmacro.sae)=half rise=2
-meas tran split2_3 find v(xmacro.bl3,xmacro.blb3) when v(xmacro.sae)=half rise=2
-meas tran split2_4 find v(xmacro.bl4,xmacro.blb4) when v(xmacro.sae)=half rise=2
-meas tran split2_5 find v(xmacro.bl5,xmacro.blb5) when v(xmacro.sae)=half rise=2
-meas tran split2_6 find v(xmacro.bl6,xmacro.blb6) when v(xmacro.sae)=half rise=2
-meas tran split2_7 find v(xmacro.bl7,xmacro.blb7) when v(xmacro.sae)=half rise=2
-meas tran split2_8 find v(xmacro.bl8,xmacro.blb8) when v(xmacro.sae)=half rise=2
-meas tran split2_9 find v(xmacro.bl9,xmacro.blb9) when v(xmacro.sae)=half rise=2
-meas tran split2_10 find v(xmacro.bl10,xmacro.blb10) when v(xmacro.sae)=half rise=2
-meas tran split2_11 find v(xmacro.bl11,xmacro.blb11) when v(xmacro.sae)=half rise=2
-meas tran split2_12 find v(xmacro.bl12,xmacro.blb12) when v(xmacro.sae)=half rise=2
-meas tran split2_13 find v(xmacro.bl13,xmacro.blb13) when v(xmacro.sae)=half rise=2
-meas tran split2_14 find v(xmacro.bl14,xmacro.blb14) when v(xmacro.sae)=half rise=2
-meas tran split2_15 find v(xmacro.bl15,xmacro.blb15) when v(xmacro.sae)=half rise=2
+let difference0 = v(xmacro.bl0) - v(xmacro.blb0)
+let difference1 = v(xmacro.bl1) - v(xmacro.blb1)
+let difference2 = v(xmacro.bl2) - v(xmacro.blb2)
+let difference3 = v(xmacro.bl3) - v(xmacro.blb3)
+let difference4 = v(xmacro.bl4) - v(xmacro.blb4)
+let difference5 = v(xmacro.bl5) - v(xmacro.blb5)
+let difference6 = v(xmacro.bl6) - v(xmacro.blb6)
+let difference7 = v(xmacro.bl7) - v(xmacro.blb7)
+let difference8 = v(xmacro.bl8) - v(xmacro.blb8)
+let difference9 = v(xmacro.bl9) - v(xmacro.blb9)
+let difference10 = v(xmacro.bl10) - v(xmacro.blb10)
+let difference11 = v(xmacro.bl11) - v(xmacro.blb11)
+let difference12 = v(xmacro.bl12) - v(xmacro.blb12)
+let difference13 = v(xmacro.bl13) - v(xmacro.blb13)
+let difference14 = v(xmacro.bl14) - v(xmacro.blb14)
+let difference15 = v(xmacro.bl15) - v(xmacro.blb15)
+meas tran split1_0 find difference0 when v(xmacro.sae)=half rise=1
+meas tran split1_1 find difference1 when v(xmacro.sae)=half rise=1
+meas tran split1_2 find difference2 when v(xmacro.sae)=half rise=1
+meas tran split1_3 find difference3 when v(xmacro.sae)=half rise=1
+meas tran split1_4 find difference4 when v(xmacro.sae)=half rise=1
+meas tran split1_5 find difference5 when v(xmacro.sae)=half rise=1
+meas tran split1_6 find difference6 when v(xmacro.sae)=half rise=1
+meas tran split1_7 find difference7 when v(xmacro.sae)=half rise=1
+meas tran split1_8 find difference8 when v(xmacro.sae)=half rise=1
+meas tran split1_9 find difference9 when v(xmacro.sae)=half rise=1
+meas tran split1_10 find difference10 when v(xmacro.sae)=half rise=1
+meas tran split1_11 find difference11 when v(xmacro.sae)=half rise=1
+meas tran split1_12 find difference12 when v(xmacro.sae)=half rise=1
+meas tran split1_13 find difference13 when v(xmacro.sae)=half rise=1
+meas tran split1_14 find difference14 when v(xmacro.sae)=half rise=1
+meas tran split1_15 find difference15 when v(xmacro.sae)=half rise=1
+meas tran split2_0 find difference0 when v(xmacro.sae)=half rise=2
+meas tran split2_1 find difference1 when v(xmacro.sae)=half rise=2
+meas tran split2_2 find difference2 when v(xmacro.sae)=half rise=2
+meas tran split2_3 find difference3 when v(xmacro.sae)=half rise=2
+meas tran split2_4 find difference4 when v(xmacro.sae)=half rise=2
+meas tran split2_5 find difference5 when v(xmacro.sae)=half rise=2
+meas tran split2_6 find difference6 when v(xmacro.sae)=half rise=2
+meas tran split2_7 find difference7 when v(xmacro.sae)=half rise=2
+meas tran split2_8 find difference8 when v(xmacro.sae)=half rise=2
+meas tran split2_9 find difference9 when v(xmacro.sae)=half rise=2
+meas tran split2_10 find difference10 when v(xmacro.sae)=half rise=2
+meas tran split2_11 find difference11 when v(xmacro.sae)=half rise=2
+meas tran split2_12 find difference12 when v(xmacro.sae)=half rise=2
+meas tran split2_13 find difference13 when v(xmacro.sae)=half rise=2
+meas tran split2_14 find difference14 when v(xmacro.sae)=half rise=2
+meas tran split2_15 find difference15 when v(xmacro.sae)=half rise=2
 let split_mv = abs(split1_0) * 1e3
 if abs(split1_0) * 1e3 < split_mv
   let split_mv = abs(split1_0) * 1e3

@@ -84,7 +84,7 @@ xload_ready readyo ready vbench 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save vddm#branch xmacro.vdda xmacro.vddp @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xhead_p.nsg13_lv_pmos[ids]
+save vmacro#branch xmacro.vdda xmacro.vddp @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xhead_p.nsg13_lv_pmos[ids]
 tran 1n 40820.0n 0 20n
 
 * entry window, the last 1000 ns of the settling time
@@ -94,7 +94,7 @@ meas tran entry_vddp_start find v(xmacro.vddp) at=19680.0n
 meas tran entry_vddp_end find v(xmacro.vddp) at=20680.0n
 let entry_vdda_slope = abs(entry_vdda_end - entry_vdda_start) / 1.000 * 1e3
 let entry_vddp_slope = abs(entry_vddp_end - entry_vddp_start) / 1.000 * 1e3
-meas tran entry_supply avg vddm#branch from=19680.0n to=20680.0n
+meas tran entry_supply avg vmacro#branch from=19680.0n to=20680.0n
 let entry_current_ua = -entry_supply * 1e6
 meas tran entry_head_a avg @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] from=19680.0n to=20680.0n
 meas tran entry_clamp avg @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] from=19680.0n to=20680.0n
@@ -112,7 +112,7 @@ meas tran rewake_vddp_start find v(xmacro.vddp) at=39820.0n
 meas tran rewake_vddp_end find v(xmacro.vddp) at=40820.0n
 let rewake_vdda_slope = abs(rewake_vdda_end - rewake_vdda_start) / 1.000 * 1e3
 let rewake_vddp_slope = abs(rewake_vddp_end - rewake_vddp_start) / 1.000 * 1e3
-meas tran rewake_supply avg vddm#branch from=39820.0n to=40820.0n
+meas tran rewake_supply avg vmacro#branch from=39820.0n to=40820.0n
 let rewake_current_ua = -rewake_supply * 1e6
 meas tran rewake_head_a avg @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] from=39820.0n to=40820.0n
 meas tran rewake_clamp avg @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] from=39820.0n to=40820.0n

@@ -10,6 +10,7 @@ data = [f"D{bit}" for bit in range(BITS)]
 outputs = [f"Q{bit}" for bit in range(BITS)]
 wordlines = [f"WL{row}" for row in range(ROWS)]
 
+# Inner nets never reuse a port name in another case, since SPICE would join them.
 lines = [
     "* Napwell macro top level, 16 words of 16 bits",
     "* Typed out by circuits/make_sram.py; edit the script, not this file.",
@@ -30,21 +31,21 @@ lines = [
     "",
     "* input registers",
     "xreg_acc CLK acc_d access VDDP VDD VSS napwell_input_register",
-    "xreg_we CLK WE we VDDP VDD VSS napwell_input_register",
+    "xreg_we CLK WE write VDDP VDD VSS napwell_input_register",
 ]
-lines += [f"xreg_a{bit} CLK A{bit} a{bit} VDDP VDD VSS napwell_input_register" for bit in range(4)]
-lines += [f"xreg_d{bit} CLK D{bit} d{bit} VDDP VDD VSS napwell_input_register" for bit in range(BITS)]
+lines += [f"xreg_a{bit} CLK A{bit} address{bit} VDDP VDD VSS napwell_input_register" for bit in range(4)]
+lines += [f"xreg_d{bit} CLK D{bit} data{bit} VDDP VDD VSS napwell_input_register" for bit in range(BITS)]
 lines += [
     "",
     "* control and decoder",
-    "xcontrol CLK access we PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control",
-    "xdecoder a0 a1 a2 a3 wlen WL_CLAMP " + " ".join(wordlines) + " VDDP VDD VSS napwell_row_decoder",
+    "xcontrol CLK access write PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control",
+    "xdecoder address0 address1 address2 address3 wlen WL_CLAMP " + " ".join(wordlines) + " VDDP VDD VSS napwell_row_decoder",
     "",
     "* columns",
 ]
 lines += [
     f"xcol{bit} bl{bit} blb{bit} " + " ".join(wordlines)
-    + f" pre_n wen sae d{bit} sao{bit} saob{bit} VDDA VDDP VDD VSS napwell_column"
+    + f" pre_n wen sae data{bit} sao{bit} saob{bit} VDDA VDDP VDD VSS napwell_column"
     for bit in range(BITS)
 ]
 lines += ["", "* output latches"]

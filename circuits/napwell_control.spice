@@ -86,8 +86,10 @@ xsa_p3 saen web  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_n1 saen WLEN sa_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 xsa_n2 sa_s1 sc6 sa_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 xsa_n3 sa_s2 web VSS   VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-xsab_p sab saen VDDP VNW sg13_lv_pmos w=1.6u l=0.13u ng=1
-xsab_n sab saen VSS  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-xsao_p SAE sab VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
-xsao_n SAE sab VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xsab_p sab saen VDDP VNW sg13_lv_pmos w=0.8u l=0.13u ng=1
+xsab_n sab saen VSS  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+xsac_p sac sab VDDP VNW sg13_lv_pmos w=2.4u l=0.13u ng=1
+xsac_n sac sab VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xsao_p SAE sac VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
+xsao_n SAE sac VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends napwell_control

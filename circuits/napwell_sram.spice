@@ -17,49 +17,49 @@ xacc_in acc_d acc_n VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * input registers
 xreg_acc CLK acc_d access VDDP VDD VSS napwell_input_register
-xreg_we CLK WE we VDDP VDD VSS napwell_input_register
-xreg_a0 CLK A0 a0 VDDP VDD VSS napwell_input_register
-xreg_a1 CLK A1 a1 VDDP VDD VSS napwell_input_register
-xreg_a2 CLK A2 a2 VDDP VDD VSS napwell_input_register
-xreg_a3 CLK A3 a3 VDDP VDD VSS napwell_input_register
-xreg_d0 CLK D0 d0 VDDP VDD VSS napwell_input_register
-xreg_d1 CLK D1 d1 VDDP VDD VSS napwell_input_register
-xreg_d2 CLK D2 d2 VDDP VDD VSS napwell_input_register
-xreg_d3 CLK D3 d3 VDDP VDD VSS napwell_input_register
-xreg_d4 CLK D4 d4 VDDP VDD VSS napwell_input_register
-xreg_d5 CLK D5 d5 VDDP VDD VSS napwell_input_register
-xreg_d6 CLK D6 d6 VDDP VDD VSS napwell_input_register
-xreg_d7 CLK D7 d7 VDDP VDD VSS napwell_input_register
-xreg_d8 CLK D8 d8 VDDP VDD VSS napwell_input_register
-xreg_d9 CLK D9 d9 VDDP VDD VSS napwell_input_register
-xreg_d10 CLK D10 d10 VDDP VDD VSS napwell_input_register
-xreg_d11 CLK D11 d11 VDDP VDD VSS napwell_input_register
-xreg_d12 CLK D12 d12 VDDP VDD VSS napwell_input_register
-xreg_d13 CLK D13 d13 VDDP VDD VSS napwell_input_register
-xreg_d14 CLK D14 d14 VDDP VDD VSS napwell_input_register
-xreg_d15 CLK D15 d15 VDDP VDD VSS napwell_input_register
+xreg_we CLK WE write VDDP VDD VSS napwell_input_register
+xreg_a0 CLK A0 address0 VDDP VDD VSS napwell_input_register
+xreg_a1 CLK A1 address1 VDDP VDD VSS napwell_input_register
+xreg_a2 CLK A2 address2 VDDP VDD VSS napwell_input_register
+xreg_a3 CLK A3 address3 VDDP VDD VSS napwell_input_register
+xreg_d0 CLK D0 data0 VDDP VDD VSS napwell_input_register
+xreg_d1 CLK D1 data1 VDDP VDD VSS napwell_input_register
+xreg_d2 CLK D2 data2 VDDP VDD VSS napwell_input_register
+xreg_d3 CLK D3 data3 VDDP VDD VSS napwell_input_register
+xreg_d4 CLK D4 data4 VDDP VDD VSS napwell_input_register
+xreg_d5 CLK D5 data5 VDDP VDD VSS napwell_input_register
+xreg_d6 CLK D6 data6 VDDP VDD VSS napwell_input_register
+xreg_d7 CLK D7 data7 VDDP VDD VSS napwell_input_register
+xreg_d8 CLK D8 data8 VDDP VDD VSS napwell_input_register
+xreg_d9 CLK D9 data9 VDDP VDD VSS napwell_input_register
+xreg_d10 CLK D10 data10 VDDP VDD VSS napwell_input_register
+xreg_d11 CLK D11 data11 VDDP VDD VSS napwell_input_register
+xreg_d12 CLK D12 data12 VDDP VDD VSS napwell_input_register
+xreg_d13 CLK D13 data13 VDDP VDD VSS napwell_input_register
+xreg_d14 CLK D14 data14 VDDP VDD VSS napwell_input_register
+xreg_d15 CLK D15 data15 VDDP VDD VSS napwell_input_register
 
 * control and decoder
-xcontrol CLK access we PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control
-xdecoder a0 a1 a2 a3 wlen WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS napwell_row_decoder
+xcontrol CLK access write PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control
+xdecoder address0 address1 address2 address3 wlen WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS napwell_row_decoder
 
 * columns
-xcol0 bl0 blb0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d0 sao0 saob0 VDDA VDDP VDD VSS napwell_column
-xcol1 bl1 blb1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d1 sao1 saob1 VDDA VDDP VDD VSS napwell_column
-xcol2 bl2 blb2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d2 sao2 saob2 VDDA VDDP VDD VSS napwell_column
-xcol3 bl3 blb3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d3 sao3 saob3 VDDA VDDP VDD VSS napwell_column
-xcol4 bl4 blb4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d4 sao4 saob4 VDDA VDDP VDD VSS napwell_column
-xcol5 bl5 blb5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d5 sao5 saob5 VDDA VDDP VDD VSS napwell_column
-xcol6 bl6 blb6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d6 sao6 saob6 VDDA VDDP VDD VSS napwell_column
-xcol7 bl7 blb7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d7 sao7 saob7 VDDA VDDP VDD VSS napwell_column
-xcol8 bl8 blb8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d8 sao8 saob8 VDDA VDDP VDD VSS napwell_column
-xcol9 bl9 blb9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d9 sao9 saob9 VDDA VDDP VDD VSS napwell_column
-xcol10 bl10 blb10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d10 sao10 saob10 VDDA VDDP VDD VSS napwell_column
-xcol11 bl11 blb11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d11 sao11 saob11 VDDA VDDP VDD VSS napwell_column
-xcol12 bl12 blb12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d12 sao12 saob12 VDDA VDDP VDD VSS napwell_column
-xcol13 bl13 blb13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d13 sao13 saob13 VDDA VDDP VDD VSS napwell_column
-xcol14 bl14 blb14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d14 sao14 saob14 VDDA VDDP VDD VSS napwell_column
-xcol15 bl15 blb15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae d15 sao15 saob15 VDDA VDDP VDD VSS napwell_column
+xcol0 bl0 blb0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data0 sao0 saob0 VDDA VDDP VDD VSS napwell_column
+xcol1 bl1 blb1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data1 sao1 saob1 VDDA VDDP VDD VSS napwell_column
+xcol2 bl2 blb2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data2 sao2 saob2 VDDA VDDP VDD VSS napwell_column
+xcol3 bl3 blb3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data3 sao3 saob3 VDDA VDDP VDD VSS napwell_column
+xcol4 bl4 blb4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data4 sao4 saob4 VDDA VDDP VDD VSS napwell_column
+xcol5 bl5 blb5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data5 sao5 saob5 VDDA VDDP VDD VSS napwell_column
+xcol6 bl6 blb6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data6 sao6 saob6 VDDA VDDP VDD VSS napwell_column
+xcol7 bl7 blb7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data7 sao7 saob7 VDDA VDDP VDD VSS napwell_column
+xcol8 bl8 blb8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data8 sao8 saob8 VDDA VDDP VDD VSS napwell_column
+xcol9 bl9 blb9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data9 sao9 saob9 VDDA VDDP VDD VSS napwell_column
+xcol10 bl10 blb10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data10 sao10 saob10 VDDA VDDP VDD VSS napwell_column
+xcol11 bl11 blb11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data11 sao11 saob11 VDDA VDDP VDD VSS napwell_column
+xcol12 bl12 blb12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data12 sao12 saob12 VDDA VDDP VDD VSS napwell_column
+xcol13 bl13 blb13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data13 sao13 saob13 VDDA VDDP VDD VSS napwell_column
+xcol14 bl14 blb14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data14 sao14 saob14 VDDA VDDP VDD VSS napwell_column
+xcol15 bl15 blb15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data15 sao15 saob15 VDDA VDDP VDD VSS napwell_column
 
 * output latches
 xout0 sao0 saob0 sae WL_CLAMP Q0 VDD VSS napwell_output_latch

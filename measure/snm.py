@@ -1,54 +1,5 @@
 #!/usr/bin/env python3
-"""Static noise margin of a 6T cell from its butterfly curve.
-
-The butterfly lives in the plane X = V(Q), Y = V(QB). Its two curves are:
-
-  curve 1: the inverter that drives QB (pull-up xpu_qb, pull-down xpd_qb),
-           swept with Q forced: points (X, Y) = (V(Q), V(QB)) as swept.
-  curve 2: the inverter that drives Q (xpu_q, xpd_q), swept with QB forced:
-           swept as (V(QB), V(Q)), and mirrored (axes swapped) into the
-           plane, so its points are (X, Y) = (V(Q), V(QB)) = (output, input).
-
-Both are decreasing curves. They cross at the two stable states and at the
-metastable point between them, and enclose two lobes: the one at X < Y,
-around the state Q = 0, and the one at X > Y, around Q = 1.
-
-The static noise margin of a lobe is the side of the largest square, with
-sides parallel to the axes, that fits in it. Such a square fits between two
-decreasing curves exactly when its lower-left corner lies beyond the one
-curve and its upper-right corner within the other (every other point of the
-square then lies between them too). Its two corners lie on one line of
-slope 1, so in coordinates rotated by 45 degrees,
-
-  u = (X - Y) / sqrt2,   v = (X + Y) / sqrt2,
-
-they share u and lie s * sqrt2 apart in v. Each curve is a function v(u)
-(u grows strictly along a curve whose slope dY/dX is below 1, as an
-inverter's is), and the largest square of a lobe has the side
-
-  s = max over u in the lobe of |v1(u) - v2(u)| / sqrt2.
-
-With d(u) = v1(u) - v2(u), d falls through zero at the metastable point
-(loop gain above 1) and rises through zero at the stable states, so the
-lobe at Q = 0 is the run d > 0 just before the falling crossing and the lobe
-at Q = 1 the run d < 0 just after it. The SNM is the smaller lobe.
-
-Library:  butterfly_snm(curve1, curve2, rail=None) -> Snm
-Command:  python3 measure/snm.py read|hold   (from the project root, with
-          $SIGNOFF_DIR the run folder holding the deck's butterfly.txt)
-          prints 'read_snm_mv = VALUE' or 'hold_snm_mv = VALUE'.
-
-butterfly.txt is written by the benches with ngspice's wrdata after
-'set wr_vecnames': a header line of names, then one line a sweep point, each
-vector as a pair of columns (sweep value, vector value). The vectors are
-
-  q_fwd  qb_fwd   sweep 1: V(Q) forced, V(QB) read   (curve 1)
-  qb_rev q_rev    sweep 2: V(QB) forced, V(Q) read   (curve 2, as swept)
-  rail            the cell's supply during the sweeps
-
-Any problem raises SnmError; the command then exits with status 1 and
-prints no figure.
-"""
+"""Static noise margin of a 6T cell from its butterfly curve."""
 import dataclasses
 import math
 import os
@@ -126,6 +77,13 @@ def _runs(sign):
 def butterfly_snm(curve1, curve2, rail=None):
     """The two lobes' squares of a butterfly, as Snm.
 
+    We work in the plane X = V(Q), Y = V(QB), rotated by 45 degrees to
+    u = (X - Y) / sqrt2, v = (X + Y) / sqrt2. A square with sides parallel to
+    the axes has its opposite corners on one line of slope 1, so they share u
+    and lie side * sqrt2 apart in v, and the largest square of a lobe has the
+    side max |v1(u) - v2(u)| / sqrt2 over that lobe. The difference falls
+    through zero at the metastable point and the lobes lie either side of it.
+
     curve1: (V(Q), V(QB)) of the sweep with Q forced, the QB-side inverter.
     curve2: (V(QB), V(Q)) of the sweep with QB forced, the Q-side inverter, as swept
             (input first); it is mirrored here.
@@ -164,7 +122,11 @@ def butterfly_snm(curve1, curve2, rail=None):
 
 
 def read_butterfly(path):
-    """(curve1, curve2, rail) from a wrdata file with the header of VECTORS."""
+    """(curve1, curve2, rail) from the benches' wrdata file.
+
+    The file has a header of names, then a (sweep, value) pair of columns for
+    each of q_fwd, qb_fwd (Q forced), qb_rev, q_rev (QB forced) and rail.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()

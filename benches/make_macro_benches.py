@@ -5,6 +5,7 @@ Both decks drive the macro like a host would: every input comes from a
 stimulus on the bench supply through a kit buffer, changing 0.5 ns after a
 rising edge of CLK, and every Q pin drives a kit buffer.
 """
+import random
 from pathlib import Path
 
 PERIOD = 20.0
@@ -19,6 +20,8 @@ BITS = 16
 ROWS = 16
 SETTLE_NS = 20000.0
 WINDOW_NS = 1000.0
+POWER_UP_SEED = 7
+POWER_UP_TIP_V = 0.05
 
 HERE = Path(__file__).parent
 
@@ -93,7 +96,28 @@ def netlist(host, clock_edges):
     lines += ["", "* Q and READY loads"]
     lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["xload_ready readyo ready vbench 0 sg13g2_buf_1", ""]
+    lines += power_up_state()
     return lines
+
+
+def power_up_state():
+    """A fixed random tip for every cell at t = 0.
+
+    Nominal devices have no mismatch, so a cell powered up from 0 V sits at its
+    metastable point, and all 256 tipping over at the same moment stall the time
+    step. Each cell starts with 50 mV on one node, as mismatch would give it.
+    The transient starts from these values (uic) rather than an operating point,
+    which at ss, -40 C takes longer than the run itself.
+    """
+    chooser = random.Random(POWER_UP_SEED)
+    lines = ["* power-up state of the cells"]
+    for bit in range(BITS):
+        tips = []
+        for row in range(ROWS):
+            node = "q" if chooser.random() < 0.5 else "qb"
+            tips.append(f"v(xmacro.xcol{bit}.xcell{row}.{node})={POWER_UP_TIP_V}")
+        lines.append(".ic " + " ".join(tips))
+    return lines + [""]
 
 
 def power_on(host):
@@ -154,7 +178,7 @@ def macro_sequence():
         ".control",
         "set num_threads=1",
         "save vbench vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
-        f"tran 0.1n {edge(end):.1f}n 0 2n",
+        f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "",
         "* start-up",
         "let half = vecmax(v(vbench)) / 2",
@@ -182,11 +206,11 @@ def macro_sequence():
             lines.append(f"meas tran {name}_q{bit} when v(q{bit})=half cross=1 td={start:.2f}n")
         lines.append(f"let {name}_last = {name}_q0")
         for bit in range(1, BITS):
-            lines += [f"if {name}_q{bit} > {name}_last", f"  let {name}_last = {name}_q{bit}", "end"]
+            lines += [f"if {name}_q{bit} gt {name}_last", f"  let {name}_last = {name}_q{bit}", "end"]
         lines.append(f"let {name}_wake_ns = ({name}_last - {start:.2f}e-9) * 1e9")
     lines += [
         "let wake_to_read_ns = retention_wake_ns",
-        "if pulse_wake_ns > retention_wake_ns",
+        "if pulse_wake_ns gt retention_wake_ns",
         "  let wake_to_read_ns = pulse_wake_ns",
         "end",
         "",
@@ -217,7 +241,7 @@ def read_split():
         ".control",
         "set num_threads=1",
         f"save vbench xmacro.sae {bitlines}",
-        f"tran 0.1n {edge(end):.1f}n 0 2n",
+        f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "let half = vecmax(v(vbench)) / 2",
         "",
         "* split of every column at both reads",
@@ -230,7 +254,7 @@ def read_split():
     lines.append("let split_mv = abs(split1_0) * 1e3")
     for read in (1, 2):
         for bit in range(BITS):
-            lines += [f"if abs(split{read}_{bit}) * 1e3 < split_mv",
+            lines += [f"if abs(split{read}_{bit}) * 1e3 lt split_mv",
                       f"  let split_mv = abs(split{read}_{bit}) * 1e3", "end"]
     lines += ["print split_mv", ".endc", ".end", ""]
     (HERE / "read_split.sp").write_text("\n".join(lines))
@@ -268,8 +292,11 @@ def retention():
     lines += [
         ".control",
         "set num_threads=1",
-        f"save vmacro#branch xmacro.vdda xmacro.vddp {probes}",
-        f"tran 1n {end_ns:.1f}n 0 20n",
+        f"save vbench vmacro#branch xmacro.vdda xmacro.vddp {probes}",
+        f"tran 1n {end_ns + PERIOD:.1f}n 0 20n uic",
+        "",
+        "* the wake between the windows must bring VDDP up, or the second entry is no test",
+        f"meas tran rewake_vddp_peak max v(xmacro.vddp) from={first_window:.1f}n to={end_ns - SETTLE_NS:.1f}n",
         "",
     ]
     for window, stop_ns in (("entry", first_window), ("rewake", end_ns)):
@@ -299,10 +326,11 @@ def retention():
     lines += [
         "* Rails still moving at the end of a window means the bench never reached",
         "* retention, so no current is printed and the row fails.",
-        "let settled = (entry_vdda_slope < 1) * (entry_vddp_slope < 1) * (rewake_vdda_slope < 1) * (rewake_vddp_slope < 1)",
-        "if settled > 0.5",
+        "let settled = (entry_vdda_slope lt 1) * (entry_vddp_slope lt 1) * (rewake_vdda_slope lt 1) * (rewake_vddp_slope lt 1)",
+        "let woke = rewake_vddp_peak gt vecmax(v(vbench)) / 2",
+        "if settled * woke gt 0.5",
         "  let retention_current_ua = entry_current_ua",
-        "  if rewake_current_ua > entry_current_ua",
+        "  if rewake_current_ua gt entry_current_ua",
         "    let retention_current_ua = rewake_current_ua",
         "  end",
         "  let array_ua = rewake_array_ua",
@@ -311,7 +339,7 @@ def retention():
         "  let vdda_retention_v = rewake_vdda_end",
         "  print retention_current_ua array_ua periphery_ua always_on_ua vdda_retention_v",
         "else",
-        "  echo error: VDDA or VDDP still moving by 1 mV/us or more",
+        "  echo error: VDDA or VDDP still moving by 1 mV/us or more, or no wake between the entries",
         "end",
         ".endc",
         ".end",

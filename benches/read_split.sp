@@ -82,10 +82,28 @@ xload_q14 qo14 q14 vbench 0 sg13g2_buf_1
 xload_q15 qo15 q15 vbench 0 sg13g2_buf_1
 xload_ready readyo ready vbench 0 sg13g2_buf_1
 
+* power-up state of the cells
+.ic v(xmacro.xcol0.xcell0.q)=0.05 v(xmacro.xcol0.xcell1.q)=0.05 v(xmacro.xcol0.xcell2.qb)=0.05 v(xmacro.xcol0.xcell3.q)=0.05 v(xmacro.xcol0.xcell4.qb)=0.05 v(xmacro.xcol0.xcell5.q)=0.05 v(xmacro.xcol0.xcell6.q)=0.05 v(xmacro.xcol0.xcell7.qb)=0.05 v(xmacro.xcol0.xcell8.q)=0.05 v(xmacro.xcol0.xcell9.q)=0.05 v(xmacro.xcol0.xcell10.q)=0.05 v(xmacro.xcol0.xcell11.q)=0.05 v(xmacro.xcol0.xcell12.q)=0.05 v(xmacro.xcol0.xcell13.qb)=0.05 v(xmacro.xcol0.xcell14.q)=0.05 v(xmacro.xcol0.xcell15.q)=0.05
+.ic v(xmacro.xcol1.xcell0.qb)=0.05 v(xmacro.xcol1.xcell1.qb)=0.05 v(xmacro.xcol1.xcell2.qb)=0.05 v(xmacro.xcol1.xcell3.q)=0.05 v(xmacro.xcol1.xcell4.qb)=0.05 v(xmacro.xcol1.xcell5.q)=0.05 v(xmacro.xcol1.xcell6.qb)=0.05 v(xmacro.xcol1.xcell7.q)=0.05 v(xmacro.xcol1.xcell8.q)=0.05 v(xmacro.xcol1.xcell9.q)=0.05 v(xmacro.xcol1.xcell10.q)=0.05 v(xmacro.xcol1.xcell11.qb)=0.05 v(xmacro.xcol1.xcell12.q)=0.05 v(xmacro.xcol1.xcell13.qb)=0.05 v(xmacro.xcol1.xcell14.qb)=0.05 v(xmacro.xcol1.xcell15.q)=0.05
+.ic v(xmacro.xcol2.xcell0.qb)=0.05 v(xmacro.xcol2.xcell1.q)=0.05 v(xmacro.xcol2.xcell2.q)=0.05 v(xmacro.xcol2.xcell3.q)=0.05 v(xmacro.xcol2.xcell4.qb)=0.05 v(xmacro.xcol2.xcell5.q)=0.05 v(xmacro.xcol2.xcell6.q)=0.05 v(xmacro.xcol2.xcell7.qb)=0.05 v(xmacro.xcol2.xcell8.q)=0.05 v(xmacro.xcol2.xcell9.q)=0.05 v(xmacro.xcol2.xcell10.qb)=0.05 v(xmacro.xcol2.xcell11.qb)=0.05 v(xmacro.xcol2.xcell12.q)=0.05 v(xmacro.xcol2.xcell13.qb)=0.05 v(xmacro.xcol2.xcell14.qb)=0.05 v(xmacro.xcol2.xcell15.qb)=0.05
+.ic v(xmacro.xcol3.xcell0.qb)=0.05 v(xmacro.xcol3.xcell1.q)=0.05 v(xmacro.xcol3.xcell2.qb)=0.05 v(xmacro.xcol3.xcell3.q)=0.05 v(xmacro.xcol3.xcell4.q)=0.05 v(xmacro.xcol3.xcell5.qb)=0.05 v(xmacro.xcol3.xcell6.q)=0.05 v(xmacro.xcol3.xcell7.q)=0.05 v(xmacro.xcol3.xcell8.q)=0.05 v(xmacro.xcol3.xcell9.qb)=0.05 v(xmacro.xcol3.xcell10.qb)=0.05 v(xmacro.xcol3.xcell11.qb)=0.05 v(xmacro.xcol3.xcell12.qb)=0.05 v(xmacro.xcol3.xcell13.q)=0.05 v(xmacro.xcol3.xcell14.qb)=0.05 v(xmacro.xcol3.xcell15.qb)=0.05
+.ic v(xmacro.xcol4.xcell0.qb)=0.05 v(xmacro.xcol4.xcell1.q)=0.05 v(xmacro.xcol4.xcell2.qb)=0.05 v(xmacro.xcol4.xcell3.qb)=0.05 v(xmacro.xcol4.xcell4.q)=0.05 v(xmacro.xcol4.xcell5.qb)=0.05 v(xmacro.xcol4.xcell6.q)=0.05 v(xmacro.xcol4.xcell7.qb)=0.05 v(xmacro.xcol4.xcell8.qb)=0.05 v(xmacro.xcol4.xcell9.qb)=0.05 v(xmacro.xcol4.xcell10.qb)=0.05 v(xmacro.xcol4.xcell11.q)=0.05 v(xmacro.xcol4.xcell12.q)=0.05 v(xmacro.xcol4.xcell13.qb)=0.05 v(xmacro.xcol4.xcell14.q)=0.05 v(xmacro.xcol4.xcell15.q)=0.05
+.ic v(xmacro.xcol5.xcell0.q)=0.05 v(xmacro.xcol5.xcell1.q)=0.05 v(xmacro.xcol5.xcell2.q)=0.05 v(xmacro.xcol5.xcell3.qb)=0.05 v(xmacro.xcol5.xcell4.q)=0.05 v(xmacro.xcol5.xcell5.q)=0.05 v(xmacro.xcol5.xcell6.q)=0.05 v(xmacro.xcol5.xcell7.qb)=0.05 v(xmacro.xcol5.xcell8.q)=0.05 v(xmacro.xcol5.xcell9.q)=0.05 v(xmacro.xcol5.xcell10.qb)=0.05 v(xmacro.xcol5.xcell11.qb)=0.05 v(xmacro.xcol5.xcell12.qb)=0.05 v(xmacro.xcol5.xcell13.qb)=0.05 v(xmacro.xcol5.xcell14.q)=0.05 v(xmacro.xcol5.xcell15.q)=0.05
+.ic v(xmacro.xcol6.xcell0.q)=0.05 v(xmacro.xcol6.xcell1.qb)=0.05 v(xmacro.xcol6.xcell2.qb)=0.05 v(xmacro.xcol6.xcell3.q)=0.05 v(xmacro.xcol6.xcell4.q)=0.05 v(xmacro.xcol6.xcell5.q)=0.05 v(xmacro.xcol6.xcell6.q)=0.05 v(xmacro.xcol6.xcell7.q)=0.05 v(xmacro.xcol6.xcell8.qb)=0.05 v(xmacro.xcol6.xcell9.q)=0.05 v(xmacro.xcol6.xcell10.q)=0.05 v(xmacro.xcol6.xcell11.q)=0.05 v(xmacro.xcol6.xcell12.q)=0.05 v(xmacro.xcol6.xcell13.qb)=0.05 v(xmacro.xcol6.xcell14.qb)=0.05 v(xmacro.xcol6.xcell15.qb)=0.05
+.ic v(xmacro.xcol7.xcell0.qb)=0.05 v(xmacro.xcol7.xcell1.qb)=0.05 v(xmacro.xcol7.xcell2.qb)=0.05 v(xmacro.xcol7.xcell3.q)=0.05 v(xmacro.xcol7.xcell4.qb)=0.05 v(xmacro.xcol7.xcell5.qb)=0.05 v(xmacro.xcol7.xcell6.qb)=0.05 v(xmacro.xcol7.xcell7.qb)=0.05 v(xmacro.xcol7.xcell8.q)=0.05 v(xmacro.xcol7.xcell9.q)=0.05 v(xmacro.xcol7.xcell10.q)=0.05 v(xmacro.xcol7.xcell11.qb)=0.05 v(xmacro.xcol7.xcell12.q)=0.05 v(xmacro.xcol7.xcell13.q)=0.05 v(xmacro.xcol7.xcell14.q)=0.05 v(xmacro.xcol7.xcell15.q)=0.05
+.ic v(xmacro.xcol8.xcell0.q)=0.05 v(xmacro.xcol8.xcell1.q)=0.05 v(xmacro.xcol8.xcell2.q)=0.05 v(xmacro.xcol8.xcell3.q)=0.05 v(xmacro.xcol8.xcell4.q)=0.05 v(xmacro.xcol8.xcell5.q)=0.05 v(xmacro.xcol8.xcell6.q)=0.05 v(xmacro.xcol8.xcell7.qb)=0.05 v(xmacro.xcol8.xcell8.qb)=0.05 v(xmacro.xcol8.xcell9.q)=0.05 v(xmacro.xcol8.xcell10.q)=0.05 v(xmacro.xcol8.xcell11.q)=0.05 v(xmacro.xcol8.xcell12.q)=0.05 v(xmacro.xcol8.xcell13.q)=0.05 v(xmacro.xcol8.xcell14.qb)=0.05 v(xmacro.xcol8.xcell15.qb)=0.05
+.ic v(xmacro.xcol9.xcell0.q)=0.05 v(xmacro.xcol9.xcell1.q)=0.05 v(xmacro.xcol9.xcell2.q)=0.05 v(xmacro.xcol9.xcell3.q)=0.05 v(xmacro.xcol9.xcell4.q)=0.05 v(xmacro.xcol9.xcell5.q)=0.05 v(xmacro.xcol9.xcell6.qb)=0.05 v(xmacro.xcol9.xcell7.q)=0.05 v(xmacro.xcol9.xcell8.q)=0.05 v(xmacro.xcol9.xcell9.qb)=0.05 v(xmacro.xcol9.xcell10.qb)=0.05 v(xmacro.xcol9.xcell11.q)=0.05 v(xmacro.xcol9.xcell12.qb)=0.05 v(xmacro.xcol9.xcell13.q)=0.05 v(xmacro.xcol9.xcell14.qb)=0.05 v(xmacro.xcol9.xcell15.qb)=0.05
+.ic v(xmacro.xcol10.xcell0.qb)=0.05 v(xmacro.xcol10.xcell1.qb)=0.05 v(xmacro.xcol10.xcell2.q)=0.05 v(xmacro.xcol10.xcell3.q)=0.05 v(xmacro.xcol10.xcell4.q)=0.05 v(xmacro.xcol10.xcell5.qb)=0.05 v(xmacro.xcol10.xcell6.qb)=0.05 v(xmacro.xcol10.xcell7.qb)=0.05 v(xmacro.xcol10.xcell8.q)=0.05 v(xmacro.xcol10.xcell9.q)=0.05 v(xmacro.xcol10.xcell10.qb)=0.05 v(xmacro.xcol10.xcell11.qb)=0.05 v(xmacro.xcol10.xcell12.qb)=0.05 v(xmacro.xcol10.xcell13.qb)=0.05 v(xmacro.xcol10.xcell14.qb)=0.05 v(xmacro.xcol10.xcell15.qb)=0.05
+.ic v(xmacro.xcol11.xcell0.q)=0.05 v(xmacro.xcol11.xcell1.qb)=0.05 v(xmacro.xcol11.xcell2.q)=0.05 v(xmacro.xcol11.xcell3.q)=0.05 v(xmacro.xcol11.xcell4.q)=0.05 v(xmacro.xcol11.xcell5.q)=0.05 v(xmacro.xcol11.xcell6.q)=0.05 v(xmacro.xcol11.xcell7.qb)=0.05 v(xmacro.xcol11.xcell8.qb)=0.05 v(xmacro.xcol11.xcell9.q)=0.05 v(xmacro.xcol11.xcell10.qb)=0.05 v(xmacro.xcol11.xcell11.qb)=0.05 v(xmacro.xcol11.xcell12.qb)=0.05 v(xmacro.xcol11.xcell13.q)=0.05 v(xmacro.xcol11.xcell14.q)=0.05 v(xmacro.xcol11.xcell15.q)=0.05
+.ic v(xmacro.xcol12.xcell0.q)=0.05 v(xmacro.xcol12.xcell1.q)=0.05 v(xmacro.xcol12.xcell2.qb)=0.05 v(xmacro.xcol12.xcell3.qb)=0.05 v(xmacro.xcol12.xcell4.qb)=0.05 v(xmacro.xcol12.xcell5.q)=0.05 v(xmacro.xcol12.xcell6.qb)=0.05 v(xmacro.xcol12.xcell7.qb)=0.05 v(xmacro.xcol12.xcell8.q)=0.05 v(xmacro.xcol12.xcell9.qb)=0.05 v(xmacro.xcol12.xcell10.qb)=0.05 v(xmacro.xcol12.xcell11.qb)=0.05 v(xmacro.xcol12.xcell12.qb)=0.05 v(xmacro.xcol12.xcell13.q)=0.05 v(xmacro.xcol12.xcell14.q)=0.05 v(xmacro.xcol12.xcell15.qb)=0.05
+.ic v(xmacro.xcol13.xcell0.q)=0.05 v(xmacro.xcol13.xcell1.qb)=0.05 v(xmacro.xcol13.xcell2.qb)=0.05 v(xmacro.xcol13.xcell3.q)=0.05 v(xmacro.xcol13.xcell4.q)=0.05 v(xmacro.xcol13.xcell5.qb)=0.05 v(xmacro.xcol13.xcell6.qb)=0.05 v(xmacro.xcol13.xcell7.q)=0.05 v(xmacro.xcol13.xcell8.q)=0.05 v(xmacro.xcol13.xcell9.q)=0.05 v(xmacro.xcol13.xcell10.qb)=0.05 v(xmacro.xcol13.xcell11.qb)=0.05 v(xmacro.xcol13.xcell12.q)=0.05 v(xmacro.xcol13.xcell13.qb)=0.05 v(xmacro.xcol13.xcell14.qb)=0.05 v(xmacro.xcol13.xcell15.qb)=0.05
+.ic v(xmacro.xcol14.xcell0.q)=0.05 v(xmacro.xcol14.xcell1.qb)=0.05 v(xmacro.xcol14.xcell2.q)=0.05 v(xmacro.xcol14.xcell3.q)=0.05 v(xmacro.xcol14.xcell4.qb)=0.05 v(xmacro.xcol14.xcell5.qb)=0.05 v(xmacro.xcol14.xcell6.qb)=0.05 v(xmacro.xcol14.xcell7.qb)=0.05 v(xmacro.xcol14.xcell8.q)=0.05 v(xmacro.xcol14.xcell9.qb)=0.05 v(xmacro.xcol14.xcell10.qb)=0.05 v(xmacro.xcol14.xcell11.q)=0.05 v(xmacro.xcol14.xcell12.q)=0.05 v(xmacro.xcol14.xcell13.q)=0.05 v(xmacro.xcol14.xcell14.q)=0.05 v(xmacro.xcol14.xcell15.qb)=0.05
+.ic v(xmacro.xcol15.xcell0.q)=0.05 v(xmacro.xcol15.xcell1.q)=0.05 v(xmacro.xcol15.xcell2.q)=0.05 v(xmacro.xcol15.xcell3.qb)=0.05 v(xmacro.xcol15.xcell4.q)=0.05 v(xmacro.xcol15.xcell5.q)=0.05 v(xmacro.xcol15.xcell6.qb)=0.05 v(xmacro.xcol15.xcell7.qb)=0.05 v(xmacro.xcol15.xcell8.q)=0.05 v(xmacro.xcol15.xcell9.qb)=0.05 v(xmacro.xcol15.xcell10.qb)=0.05 v(xmacro.xcol15.xcell11.qb)=0.05 v(xmacro.xcol15.xcell12.qb)=0.05 v(xmacro.xcol15.xcell13.q)=0.05 v(xmacro.xcol15.xcell14.q)=0.05 v(xmacro.xcol15.xcell15.q)=0.05
+
 .control
 set num_threads=1
 save vbench xmacro.sae xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15
-tran 0.1n 370.0n 0 2n
+tran 0.1n 370.0n 0 2n uic
 let half = vecmax(v(vbench)) / 2
 
 * split of every column at both reads
@@ -138,100 +156,100 @@ meas tran split2_13 find difference13 when v(xmacro.sae)=half rise=2
 meas tran split2_14 find difference14 when v(xmacro.sae)=half rise=2
 meas tran split2_15 find difference15 when v(xmacro.sae)=half rise=2
 let split_mv = abs(split1_0) * 1e3
-if abs(split1_0) * 1e3 < split_mv
+if abs(split1_0) * 1e3 lt split_mv
   let split_mv = abs(split1_0) * 1e3
 end
-if abs(split1_1) * 1e3 < split_mv
+if abs(split1_1) * 1e3 lt split_mv
   let split_mv = abs(split1_1) * 1e3
 end
-if abs(split1_2) * 1e3 < split_mv
+if abs(split1_2) * 1e3 lt split_mv
   let split_mv = abs(split1_2) * 1e3
 end
-if abs(split1_3) * 1e3 < split_mv
+if abs(split1_3) * 1e3 lt split_mv
   let split_mv = abs(split1_3) * 1e3
 end
-if abs(split1_4) * 1e3 < split_mv
+if abs(split1_4) * 1e3 lt split_mv
   let split_mv = abs(split1_4) * 1e3
 end
-if abs(split1_5) * 1e3 < split_mv
+if abs(split1_5) * 1e3 lt split_mv
   let split_mv = abs(split1_5) * 1e3
 end
-if abs(split1_6) * 1e3 < split_mv
+if abs(split1_6) * 1e3 lt split_mv
   let split_mv = abs(split1_6) * 1e3
 end
-if abs(split1_7) * 1e3 < split_mv
+if abs(split1_7) * 1e3 lt split_mv
   let split_mv = abs(split1_7) * 1e3
 end
-if abs(split1_8) * 1e3 < split_mv
+if abs(split1_8) * 1e3 lt split_mv
   let split_mv = abs(split1_8) * 1e3
 end
-if abs(split1_9) * 1e3 < split_mv
+if abs(split1_9) * 1e3 lt split_mv
   let split_mv = abs(split1_9) * 1e3
 end
-if abs(split1_10) * 1e3 < split_mv
+if abs(split1_10) * 1e3 lt split_mv
   let split_mv = abs(split1_10) * 1e3
 end
-if abs(split1_11) * 1e3 < split_mv
+if abs(split1_11) * 1e3 lt split_mv
   let split_mv = abs(split1_11) * 1e3
 end
-if abs(split1_12) * 1e3 < split_mv
+if abs(split1_12) * 1e3 lt split_mv
   let split_mv = abs(split1_12) * 1e3
 end
-if abs(split1_13) * 1e3 < split_mv
+if abs(split1_13) * 1e3 lt split_mv
   let split_mv = abs(split1_13) * 1e3
 end
-if abs(split1_14) * 1e3 < split_mv
+if abs(split1_14) * 1e3 lt split_mv
   let split_mv = abs(split1_14) * 1e3
 end
-if abs(split1_15) * 1e3 < split_mv
+if abs(split1_15) * 1e3 lt split_mv
   let split_mv = abs(split1_15) * 1e3
 end
-if abs(split2_0) * 1e3 < split_mv
+if abs(split2_0) * 1e3 lt split_mv
   let split_mv = abs(split2_0) * 1e3
 end
-if abs(split2_1) * 1e3 < split_mv
+if abs(split2_1) * 1e3 lt split_mv
   let split_mv = abs(split2_1) * 1e3
 end
-if abs(split2_2) * 1e3 < split_mv
+if abs(split2_2) * 1e3 lt split_mv
   let split_mv = abs(split2_2) * 1e3
 end
-if abs(split2_3) * 1e3 < split_mv
+if abs(split2_3) * 1e3 lt split_mv
   let split_mv = abs(split2_3) * 1e3
 end
-if abs(split2_4) * 1e3 < split_mv
+if abs(split2_4) * 1e3 lt split_mv
   let split_mv = abs(split2_4) * 1e3
 end
-if abs(split2_5) * 1e3 < split_mv
+if abs(split2_5) * 1e3 lt split_mv
   let split_mv = abs(split2_5) * 1e3
 end
-if abs(split2_6) * 1e3 < split_mv
+if abs(split2_6) * 1e3 lt split_mv
   let split_mv = abs(split2_6) * 1e3
 end
-if abs(split2_7) * 1e3 < split_mv
+if abs(split2_7) * 1e3 lt split_mv
   let split_mv = abs(split2_7) * 1e3
 end
-if abs(split2_8) * 1e3 < split_mv
+if abs(split2_8) * 1e3 lt split_mv
   let split_mv = abs(split2_8) * 1e3
 end
-if abs(split2_9) * 1e3 < split_mv
+if abs(split2_9) * 1e3 lt split_mv
   let split_mv = abs(split2_9) * 1e3
 end
-if abs(split2_10) * 1e3 < split_mv
+if abs(split2_10) * 1e3 lt split_mv
   let split_mv = abs(split2_10) * 1e3
 end
-if abs(split2_11) * 1e3 < split_mv
+if abs(split2_11) * 1e3 lt split_mv
   let split_mv = abs(split2_11) * 1e3
 end
-if abs(split2_12) * 1e3 < split_mv
+if abs(split2_12) * 1e3 lt split_mv
   let split_mv = abs(split2_12) * 1e3
 end
-if abs(split2_13) * 1e3 < split_mv
+if abs(split2_13) * 1e3 lt split_mv
   let split_mv = abs(split2_13) * 1e3
 end
-if abs(split2_14) * 1e3 < split_mv
+if abs(split2_14) * 1e3 lt split_mv
   let split_mv = abs(split2_14) * 1e3
 end
-if abs(split2_15) * 1e3 < split_mv
+if abs(split2_15) * 1e3 lt split_mv
   let split_mv = abs(split2_15) * 1e3
 end
 print split_mv

@@ -82,10 +82,31 @@ xload_q14 qo14 q14 vbench 0 sg13g2_buf_1
 xload_q15 qo15 q15 vbench 0 sg13g2_buf_1
 xload_ready readyo ready vbench 0 sg13g2_buf_1
 
+* power-up state of the cells
+.ic v(xmacro.xcol0.xcell0.q)=0.05 v(xmacro.xcol0.xcell1.q)=0.05 v(xmacro.xcol0.xcell2.qb)=0.05 v(xmacro.xcol0.xcell3.q)=0.05 v(xmacro.xcol0.xcell4.qb)=0.05 v(xmacro.xcol0.xcell5.q)=0.05 v(xmacro.xcol0.xcell6.q)=0.05 v(xmacro.xcol0.xcell7.qb)=0.05 v(xmacro.xcol0.xcell8.q)=0.05 v(xmacro.xcol0.xcell9.q)=0.05 v(xmacro.xcol0.xcell10.q)=0.05 v(xmacro.xcol0.xcell11.q)=0.05 v(xmacro.xcol0.xcell12.q)=0.05 v(xmacro.xcol0.xcell13.qb)=0.05 v(xmacro.xcol0.xcell14.q)=0.05 v(xmacro.xcol0.xcell15.q)=0.05
+.ic v(xmacro.xcol1.xcell0.qb)=0.05 v(xmacro.xcol1.xcell1.qb)=0.05 v(xmacro.xcol1.xcell2.qb)=0.05 v(xmacro.xcol1.xcell3.q)=0.05 v(xmacro.xcol1.xcell4.qb)=0.05 v(xmacro.xcol1.xcell5.q)=0.05 v(xmacro.xcol1.xcell6.qb)=0.05 v(xmacro.xcol1.xcell7.q)=0.05 v(xmacro.xcol1.xcell8.q)=0.05 v(xmacro.xcol1.xcell9.q)=0.05 v(xmacro.xcol1.xcell10.q)=0.05 v(xmacro.xcol1.xcell11.qb)=0.05 v(xmacro.xcol1.xcell12.q)=0.05 v(xmacro.xcol1.xcell13.qb)=0.05 v(xmacro.xcol1.xcell14.qb)=0.05 v(xmacro.xcol1.xcell15.q)=0.05
+.ic v(xmacro.xcol2.xcell0.qb)=0.05 v(xmacro.xcol2.xcell1.q)=0.05 v(xmacro.xcol2.xcell2.q)=0.05 v(xmacro.xcol2.xcell3.q)=0.05 v(xmacro.xcol2.xcell4.qb)=0.05 v(xmacro.xcol2.xcell5.q)=0.05 v(xmacro.xcol2.xcell6.q)=0.05 v(xmacro.xcol2.xcell7.qb)=0.05 v(xmacro.xcol2.xcell8.q)=0.05 v(xmacro.xcol2.xcell9.q)=0.05 v(xmacro.xcol2.xcell10.qb)=0.05 v(xmacro.xcol2.xcell11.qb)=0.05 v(xmacro.xcol2.xcell12.q)=0.05 v(xmacro.xcol2.xcell13.qb)=0.05 v(xmacro.xcol2.xcell14.qb)=0.05 v(xmacro.xcol2.xcell15.qb)=0.05
+.ic v(xmacro.xcol3.xcell0.qb)=0.05 v(xmacro.xcol3.xcell1.q)=0.05 v(xmacro.xcol3.xcell2.qb)=0.05 v(xmacro.xcol3.xcell3.q)=0.05 v(xmacro.xcol3.xcell4.q)=0.05 v(xmacro.xcol3.xcell5.qb)=0.05 v(xmacro.xcol3.xcell6.q)=0.05 v(xmacro.xcol3.xcell7.q)=0.05 v(xmacro.xcol3.xcell8.q)=0.05 v(xmacro.xcol3.xcell9.qb)=0.05 v(xmacro.xcol3.xcell10.qb)=0.05 v(xmacro.xcol3.xcell11.qb)=0.05 v(xmacro.xcol3.xcell12.qb)=0.05 v(xmacro.xcol3.xcell13.q)=0.05 v(xmacro.xcol3.xcell14.qb)=0.05 v(xmacro.xcol3.xcell15.qb)=0.05
+.ic v(xmacro.xcol4.xcell0.qb)=0.05 v(xmacro.xcol4.xcell1.q)=0.05 v(xmacro.xcol4.xcell2.qb)=0.05 v(xmacro.xcol4.xcell3.qb)=0.05 v(xmacro.xcol4.xcell4.q)=0.05 v(xmacro.xcol4.xcell5.qb)=0.05 v(xmacro.xcol4.xcell6.q)=0.05 v(xmacro.xcol4.xcell7.qb)=0.05 v(xmacro.xcol4.xcell8.qb)=0.05 v(xmacro.xcol4.xcell9.qb)=0.05 v(xmacro.xcol4.xcell10.qb)=0.05 v(xmacro.xcol4.xcell11.q)=0.05 v(xmacro.xcol4.xcell12.q)=0.05 v(xmacro.xcol4.xcell13.qb)=0.05 v(xmacro.xcol4.xcell14.q)=0.05 v(xmacro.xcol4.xcell15.q)=0.05
+.ic v(xmacro.xcol5.xcell0.q)=0.05 v(xmacro.xcol5.xcell1.q)=0.05 v(xmacro.xcol5.xcell2.q)=0.05 v(xmacro.xcol5.xcell3.qb)=0.05 v(xmacro.xcol5.xcell4.q)=0.05 v(xmacro.xcol5.xcell5.q)=0.05 v(xmacro.xcol5.xcell6.q)=0.05 v(xmacro.xcol5.xcell7.qb)=0.05 v(xmacro.xcol5.xcell8.q)=0.05 v(xmacro.xcol5.xcell9.q)=0.05 v(xmacro.xcol5.xcell10.qb)=0.05 v(xmacro.xcol5.xcell11.qb)=0.05 v(xmacro.xcol5.xcell12.qb)=0.05 v(xmacro.xcol5.xcell13.qb)=0.05 v(xmacro.xcol5.xcell14.q)=0.05 v(xmacro.xcol5.xcell15.q)=0.05
+.ic v(xmacro.xcol6.xcell0.q)=0.05 v(xmacro.xcol6.xcell1.qb)=0.05 v(xmacro.xcol6.xcell2.qb)=0.05 v(xmacro.xcol6.xcell3.q)=0.05 v(xmacro.xcol6.xcell4.q)=0.05 v(xmacro.xcol6.xcell5.q)=0.05 v(xmacro.xcol6.xcell6.q)=0.05 v(xmacro.xcol6.xcell7.q)=0.05 v(xmacro.xcol6.xcell8.qb)=0.05 v(xmacro.xcol6.xcell9.q)=0.05 v(xmacro.xcol6.xcell10.q)=0.05 v(xmacro.xcol6.xcell11.q)=0.05 v(xmacro.xcol6.xcell12.q)=0.05 v(xmacro.xcol6.xcell13.qb)=0.05 v(xmacro.xcol6.xcell14.qb)=0.05 v(xmacro.xcol6.xcell15.qb)=0.05
+.ic v(xmacro.xcol7.xcell0.qb)=0.05 v(xmacro.xcol7.xcell1.qb)=0.05 v(xmacro.xcol7.xcell2.qb)=0.05 v(xmacro.xcol7.xcell3.q)=0.05 v(xmacro.xcol7.xcell4.qb)=0.05 v(xmacro.xcol7.xcell5.qb)=0.05 v(xmacro.xcol7.xcell6.qb)=0.05 v(xmacro.xcol7.xcell7.qb)=0.05 v(xmacro.xcol7.xcell8.q)=0.05 v(xmacro.xcol7.xcell9.q)=0.05 v(xmacro.xcol7.xcell10.q)=0.05 v(xmacro.xcol7.xcell11.qb)=0.05 v(xmacro.xcol7.xcell12.q)=0.05 v(xmacro.xcol7.xcell13.q)=0.05 v(xmacro.xcol7.xcell14.q)=0.05 v(xmacro.xcol7.xcell15.q)=0.05
+.ic v(xmacro.xcol8.xcell0.q)=0.05 v(xmacro.xcol8.xcell1.q)=0.05 v(xmacro.xcol8.xcell2.q)=0.05 v(xmacro.xcol8.xcell3.q)=0.05 v(xmacro.xcol8.xcell4.q)=0.05 v(xmacro.xcol8.xcell5.q)=0.05 v(xmacro.xcol8.xcell6.q)=0.05 v(xmacro.xcol8.xcell7.qb)=0.05 v(xmacro.xcol8.xcell8.qb)=0.05 v(xmacro.xcol8.xcell9.q)=0.05 v(xmacro.xcol8.xcell10.q)=0.05 v(xmacro.xcol8.xcell11.q)=0.05 v(xmacro.xcol8.xcell12.q)=0.05 v(xmacro.xcol8.xcell13.q)=0.05 v(xmacro.xcol8.xcell14.qb)=0.05 v(xmacro.xcol8.xcell15.qb)=0.05
+.ic v(xmacro.xcol9.xcell0.q)=0.05 v(xmacro.xcol9.xcell1.q)=0.05 v(xmacro.xcol9.xcell2.q)=0.05 v(xmacro.xcol9.xcell3.q)=0.05 v(xmacro.xcol9.xcell4.q)=0.05 v(xmacro.xcol9.xcell5.q)=0.05 v(xmacro.xcol9.xcell6.qb)=0.05 v(xmacro.xcol9.xcell7.q)=0.05 v(xmacro.xcol9.xcell8.q)=0.05 v(xmacro.xcol9.xcell9.qb)=0.05 v(xmacro.xcol9.xcell10.qb)=0.05 v(xmacro.xcol9.xcell11.q)=0.05 v(xmacro.xcol9.xcell12.qb)=0.05 v(xmacro.xcol9.xcell13.q)=0.05 v(xmacro.xcol9.xcell14.qb)=0.05 v(xmacro.xcol9.xcell15.qb)=0.05
+.ic v(xmacro.xcol10.xcell0.qb)=0.05 v(xmacro.xcol10.xcell1.qb)=0.05 v(xmacro.xcol10.xcell2.q)=0.05 v(xmacro.xcol10.xcell3.q)=0.05 v(xmacro.xcol10.xcell4.q)=0.05 v(xmacro.xcol10.xcell5.qb)=0.05 v(xmacro.xcol10.xcell6.qb)=0.05 v(xmacro.xcol10.xcell7.qb)=0.05 v(xmacro.xcol10.xcell8.q)=0.05 v(xmacro.xcol10.xcell9.q)=0.05 v(xmacro.xcol10.xcell10.qb)=0.05 v(xmacro.xcol10.xcell11.qb)=0.05 v(xmacro.xcol10.xcell12.qb)=0.05 v(xmacro.xcol10.xcell13.qb)=0.05 v(xmacro.xcol10.xcell14.qb)=0.05 v(xmacro.xcol10.xcell15.qb)=0.05
+.ic v(xmacro.xcol11.xcell0.q)=0.05 v(xmacro.xcol11.xcell1.qb)=0.05 v(xmacro.xcol11.xcell2.q)=0.05 v(xmacro.xcol11.xcell3.q)=0.05 v(xmacro.xcol11.xcell4.q)=0.05 v(xmacro.xcol11.xcell5.q)=0.05 v(xmacro.xcol11.xcell6.q)=0.05 v(xmacro.xcol11.xcell7.qb)=0.05 v(xmacro.xcol11.xcell8.qb)=0.05 v(xmacro.xcol11.xcell9.q)=0.05 v(xmacro.xcol11.xcell10.qb)=0.05 v(xmacro.xcol11.xcell11.qb)=0.05 v(xmacro.xcol11.xcell12.qb)=0.05 v(xmacro.xcol11.xcell13.q)=0.05 v(xmacro.xcol11.xcell14.q)=0.05 v(xmacro.xcol11.xcell15.q)=0.05
+.ic v(xmacro.xcol12.xcell0.q)=0.05 v(xmacro.xcol12.xcell1.q)=0.05 v(xmacro.xcol12.xcell2.qb)=0.05 v(xmacro.xcol12.xcell3.qb)=0.05 v(xmacro.xcol12.xcell4.qb)=0.05 v(xmacro.xcol12.xcell5.q)=0.05 v(xmacro.xcol12.xcell6.qb)=0.05 v(xmacro.xcol12.xcell7.qb)=0.05 v(xmacro.xcol12.xcell8.q)=0.05 v(xmacro.xcol12.xcell9.qb)=0.05 v(xmacro.xcol12.xcell10.qb)=0.05 v(xmacro.xcol12.xcell11.qb)=0.05 v(xmacro.xcol12.xcell12.qb)=0.05 v(xmacro.xcol12.xcell13.q)=0.05 v(xmacro.xcol12.xcell14.q)=0.05 v(xmacro.xcol12.xcell15.qb)=0.05
+.ic v(xmacro.xcol13.xcell0.q)=0.05 v(xmacro.xcol13.xcell1.qb)=0.05 v(xmacro.xcol13.xcell2.qb)=0.05 v(xmacro.xcol13.xcell3.q)=0.05 v(xmacro.xcol13.xcell4.q)=0.05 v(xmacro.xcol13.xcell5.qb)=0.05 v(xmacro.xcol13.xcell6.qb)=0.05 v(xmacro.xcol13.xcell7.q)=0.05 v(xmacro.xcol13.xcell8.q)=0.05 v(xmacro.xcol13.xcell9.q)=0.05 v(xmacro.xcol13.xcell10.qb)=0.05 v(xmacro.xcol13.xcell11.qb)=0.05 v(xmacro.xcol13.xcell12.q)=0.05 v(xmacro.xcol13.xcell13.qb)=0.05 v(xmacro.xcol13.xcell14.qb)=0.05 v(xmacro.xcol13.xcell15.qb)=0.05
+.ic v(xmacro.xcol14.xcell0.q)=0.05 v(xmacro.xcol14.xcell1.qb)=0.05 v(xmacro.xcol14.xcell2.q)=0.05 v(xmacro.xcol14.xcell3.q)=0.05 v(xmacro.xcol14.xcell4.qb)=0.05 v(xmacro.xcol14.xcell5.qb)=0.05 v(xmacro.xcol14.xcell6.qb)=0.05 v(xmacro.xcol14.xcell7.qb)=0.05 v(xmacro.xcol14.xcell8.q)=0.05 v(xmacro.xcol14.xcell9.qb)=0.05 v(xmacro.xcol14.xcell10.qb)=0.05 v(xmacro.xcol14.xcell11.q)=0.05 v(xmacro.xcol14.xcell12.q)=0.05 v(xmacro.xcol14.xcell13.q)=0.05 v(xmacro.xcol14.xcell14.q)=0.05 v(xmacro.xcol14.xcell15.qb)=0.05
+.ic v(xmacro.xcol15.xcell0.q)=0.05 v(xmacro.xcol15.xcell1.q)=0.05 v(xmacro.xcol15.xcell2.q)=0.05 v(xmacro.xcol15.xcell3.qb)=0.05 v(xmacro.xcol15.xcell4.q)=0.05 v(xmacro.xcol15.xcell5.q)=0.05 v(xmacro.xcol15.xcell6.qb)=0.05 v(xmacro.xcol15.xcell7.qb)=0.05 v(xmacro.xcol15.xcell8.q)=0.05 v(xmacro.xcol15.xcell9.qb)=0.05 v(xmacro.xcol15.xcell10.qb)=0.05 v(xmacro.xcol15.xcell11.qb)=0.05 v(xmacro.xcol15.xcell12.qb)=0.05 v(xmacro.xcol15.xcell13.q)=0.05 v(xmacro.xcol15.xcell14.q)=0.05 v(xmacro.xcol15.xcell15.q)=0.05
+
 .control
 set num_threads=1
-save vmacro#branch xmacro.vdda xmacro.vddp @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xhead_p.nsg13_lv_pmos[ids]
-tran 1n 40820.0n 0 20n
+save vbench vmacro#branch xmacro.vdda xmacro.vddp @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xhead_p.nsg13_lv_pmos[ids]
+tran 1n 40840.0n 0 20n uic
+
+* the wake between the windows must bring VDDP up, or the second entry is no test
+meas tran rewake_vddp_peak max v(xmacro.vddp) from=20680.0n to=20820.0n
 
 * entry window, the last 1000 ns of the settling time
 meas tran entry_vdda_start find v(xmacro.vdda) at=19680.0n
@@ -125,10 +146,11 @@ print rewake_vdda_end rewake_vdda_slope rewake_vddp_slope
 
 * Rails still moving at the end of a window means the bench never reached
 * retention, so no current is printed and the row fails.
-let settled = (entry_vdda_slope < 1) * (entry_vddp_slope < 1) * (rewake_vdda_slope < 1) * (rewake_vddp_slope < 1)
-if settled > 0.5
+let settled = (entry_vdda_slope lt 1) * (entry_vddp_slope lt 1) * (rewake_vdda_slope lt 1) * (rewake_vddp_slope lt 1)
+let woke = rewake_vddp_peak gt vecmax(v(vbench)) / 2
+if settled * woke gt 0.5
   let retention_current_ua = entry_current_ua
-  if rewake_current_ua > entry_current_ua
+  if rewake_current_ua gt entry_current_ua
     let retention_current_ua = rewake_current_ua
   end
   let array_ua = rewake_array_ua
@@ -137,7 +159,7 @@ if settled > 0.5
   let vdda_retention_v = rewake_vdda_end
   print retention_current_ua array_ua periphery_ua always_on_ua vdda_retention_v
 else
-  echo error: VDDA or VDDP still moving by 1 mV/us or more
+  echo error: VDDA or VDDP still moving by 1 mV/us or more, or no wake between the entries
 end
 .endc
 .end

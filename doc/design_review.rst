@@ -111,8 +111,9 @@ A second reading of the plan gave five more cases.
      - If each offset bisection step drew new mismatch, the offset spread
        would crowd towards zero and sigma would read low.
      - high
-     - The bench reads a mismatch-dependent quantity of the amplifier at the
-       first and last step and fails if they differ.
+     - The bench reads the amplifier's tail node at the first step and again
+       in a closing run at the same input after the last step, and fails if
+       the two differ. Over 30 samples at tt they were equal in every sample.
      - ``sa_offset`` bench, row ``sa_offset_sigma``
    * - R3
      - At ss, -40 C the array leaks so little that a 1 us sleep never brings

@@ -33,7 +33,67 @@ standard cells for the transistor benches.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet, so none comes
+from an extracted layout or from the model). Runs are named in the last column:
+"sim" is `signoff sim signoff/napwell.toml BENCH --corner CORNER` on the
+committed deck, with 30 mismatch samples where the row has samples, and
+"deck" is ngspice 45 on the same committed deck with the kit's models of that
+corner, outside signoff. All were run on 2026-12-24; CI repeats every row at
+every corner of its own.
+
+| Row | Specification | Figure | Corner | Run |
+|---|---|---|---|---|
+| function_tt, bit errors | 0 | 0 | tt | deck `macro_sequence` |
+| function, bit errors | 0, every corner | 0 at tt and ss_cold | tt, ss_cold | deck and sim `macro_sequence` |
+| startup, reset release to READY | at most 200 ns | 110 ns | ss_cold | sim `macro_sequence` |
+| wake_time, wake to first correct read | at most 100 ns | 82.8 ns | ss_cold | sim `macro_sequence` |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 104.8 uA | tt | deck `macro_sequence` |
+| low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | sim `macro_sequence`, before the last sense-amplifier change |
+| split_slow, bitline split at SAE | at least 90 mV | 985 mV | ss_cold | sim `read_split` |
+| sa_offset_sigma | at most 12 mV | 7.42 mV (mean -1.94 mV) | tt | sim `sa_offset` |
+| read_snm, mean minus 3 sigma | at least 60 mV | 159 mV (worst) | fs_hot | sim `read_snm`, all five corners |
+| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 279 mV (worst) | fs_hot | sim `hold_snm`, all five corners |
+| retention_current, CLK stopped | at most 1.5 uA | 0.945 uA | ff_hot | sim `retention` |
+| retention_current_stretch | at most 0.5 uA | 0.945 uA, not met | ff_hot | sim `retention` |
+| write_margin (this project's row), mean minus 3 sigma | above 0 | 151 mV (worst) | sf_cold | sim `write_margin`, all five corners |
+| model_agreement, read_fail_sigma | | no model yet | | |
+
+Other figures of the same runs:
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.430 uA | ff_hot | sim `retention` |
+| VDDA in retention | 1.034 V | ff_hot | sim `retention` |
+| VDDA in retention | 0.847 V (VDD - 0.233 V) | ss_cold | sim `hold_snm`, sample mean |
+| wake from the one-cycle SLEEP pulse | 41.7 ns | tt | deck `macro_sequence` |
+| access time, CLK rise to the last Q bit | 2.3 ns at tt, 3.3 ns at ss_cold | tt, ss_cold | deck and sim `macro_sequence`, wake time less 79.5 ns |
+
+The split at SAE is far above the 120 mV that the SAE chain was meant to give at
+ss, 1.08 V, -40 C, because a 16-cell bitline is short (see the design notes).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V always-on supply and ground |
+| CLK | input | 50 MHz; an access runs in the high phase, precharge in the low phase |
+| RST_N | input | sequencer reset, asserted asynchronously, released through two flip-flops |
+| SLEEP | input | retention request, synchronous to CLK |
+| READY | output | high while accesses are accepted, changes at the falling edge of CLK |
+| CE, WE | input | access request and write enable |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read and through retention |
+
+A, D, CE and WE are registered at the rising edge of CLK, and the host should
+change them about 0.5 ns after it. An access is accepted at a rising edge where
+CE and READY are both high, so a host can hold a request until READY rises.
+
+CLK may be held low only in RETAIN. Because READY is low in the states on
+either side of RETAIN as well, the host counts rising edges instead: CLK may
+stop low after the falling edge that follows the fourth rising edge with SLEEP
+high (WAKE_CYCLES + 2, with WAKE_CYCLES = 2), which covers a SLEEP that rises
+while the macro is still waking. CLK must run again before SLEEP falls.
 
 ## Blocks
 

@@ -33,3 +33,48 @@ explicitly (2 ns for the access benches, 20 ns for retention).
 `let half = vdd / 2` fails in a .control block because `vdd` is a netlist
 parameter, not a vector. The benches take the level from the saved bench
 supply, `vecmax(v(vbench)) / 2`.
+
+## Cells stuck at their metastable point after power-up
+
+With nominal devices a bitcell has no mismatch, so when VDDA comes up from
+0 V through the clamp every cell sits with both nodes at the same level (about
+0.5 V at ss, -40 C), drawing crowbar current. In the ss_cold macro run all 256
+tipped over in the same picosecond, about 10 ns after the header turned on,
+and the transient stopped with "timestep too small". The benches now start
+each cell with 50 mV on one node, in a fixed random pattern, as mismatch would
+give it. The circuit is unchanged.
+
+## Operating point at ss, -40 C
+
+The operating point of the macro with VDD at 0 V did not finish in 30 minutes
+at ss, -40 C, so the first ss_cold runs of `read_split` and `macro_sequence`
+timed out. The benches start the transient from zero (uic) with the cells'
+power-up values, which is also what a real supply ramp does.
+
+## Comparisons in the control language
+
+`let settled = (slope < 1)` in a .control block is read as an input
+redirection, so the retention bench failed without a figure. The benches use
+`lt` and `gt` in expressions.
+
+## Sense-amplifier offset
+
+The first sense amplifier had a 2 by 0.26 um input pair and gave an offset
+sigma near 35 mV at tt, with 3 of 30 samples beyond 60 mV. With the gates at
+the precharge level the input pair ends in triode, and the latch NMOS decided
+the outcome. A 2 by 1 um input pair, 2 um2 latch NMOS, weak late PMOS and a
+MOS capacitor on each internal node bring it to 7.4 mV (30 samples, tt). The
+capacitors cost about 140 fC a read.
+
+## Bitline split far above its target
+
+The SAE chain was to give about 120 mV of split at ss, 1.08 V, -40 C. A
+16-cell bitline carries only about 20 fF of its own plus the sense
+amplifier's input gate, and the cell discharges it at about 1.5 V/ns there, so
+120 mV comes about 0.1 ns after the wordline rises, less than one gate delay
+after WLEN reaches the decoder. The chain as drawn fires about 0.8 ns after the
+wordline and sees 985 mV at ss_cold. The row's 90 mV holds with a wide margin,
+and we keep the chain until the extracted column and the model give the
+bitline's real load. When SAE fires, the input pair's gate capacitance also
+pulls the high bitline down by about 0.4 V, which the precharge restores in the
+low phase.

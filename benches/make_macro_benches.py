@@ -97,6 +97,13 @@ def netlist(host, clock_edges):
     lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["xload_ready readyo ready vbench 0 sg13g2_buf_1", ""]
     lines += power_up_state()
+    lines += [
+        "* At sf and ss, -40 C, the sequencer's flip-flops stay undecided until the",
+        "* supply ramp passes about 0.58 V and then tip over together; with the",
+        "* default reltol the time step collapses there.",
+        ".option reltol=1e-4",
+        "",
+    ]
     return lines
 
 

@@ -100,6 +100,11 @@ xload_ready readyo ready vbench 0 sg13g2_buf_1
 .ic v(xmacro.xcol14.xcell0.q)=0.05 v(xmacro.xcol14.xcell1.qb)=0.05 v(xmacro.xcol14.xcell2.q)=0.05 v(xmacro.xcol14.xcell3.q)=0.05 v(xmacro.xcol14.xcell4.qb)=0.05 v(xmacro.xcol14.xcell5.qb)=0.05 v(xmacro.xcol14.xcell6.qb)=0.05 v(xmacro.xcol14.xcell7.qb)=0.05 v(xmacro.xcol14.xcell8.q)=0.05 v(xmacro.xcol14.xcell9.qb)=0.05 v(xmacro.xcol14.xcell10.qb)=0.05 v(xmacro.xcol14.xcell11.q)=0.05 v(xmacro.xcol14.xcell12.q)=0.05 v(xmacro.xcol14.xcell13.q)=0.05 v(xmacro.xcol14.xcell14.q)=0.05 v(xmacro.xcol14.xcell15.qb)=0.05
 .ic v(xmacro.xcol15.xcell0.q)=0.05 v(xmacro.xcol15.xcell1.q)=0.05 v(xmacro.xcol15.xcell2.q)=0.05 v(xmacro.xcol15.xcell3.qb)=0.05 v(xmacro.xcol15.xcell4.q)=0.05 v(xmacro.xcol15.xcell5.q)=0.05 v(xmacro.xcol15.xcell6.qb)=0.05 v(xmacro.xcol15.xcell7.qb)=0.05 v(xmacro.xcol15.xcell8.q)=0.05 v(xmacro.xcol15.xcell9.qb)=0.05 v(xmacro.xcol15.xcell10.qb)=0.05 v(xmacro.xcol15.xcell11.qb)=0.05 v(xmacro.xcol15.xcell12.qb)=0.05 v(xmacro.xcol15.xcell13.q)=0.05 v(xmacro.xcol15.xcell14.q)=0.05 v(xmacro.xcol15.xcell15.q)=0.05
 
+* At sf and ss, -40 C, the sequencer's flip-flops stay undecided until the
+* supply ramp passes about 0.58 V and then tip over together; with the
+* default reltol the time step collapses there.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save vbench vmacro#branch xmacro.vdda xmacro.vddp @n.xmacro.xswitch.xhead_a.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xclamp.nsg13_lv_pmos[ids] @n.xmacro.xswitch.xhead_p.nsg13_lv_pmos[ids]

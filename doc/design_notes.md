@@ -78,3 +78,13 @@ and we keep the chain until the extracted column and the model give the
 bitline's real load. When SAE fires, the input pair's gate capacitance also
 pulls the high bitline down by about 0.4 V, which the precharge restores in the
 low phase.
+
+## Supply ramp at sf and ss, -40 C
+
+In the first CI run the macro bench stopped with "timestep too small" 54 ns
+into the supply ramp at sf_cold (and at 0.9 V at tt). At -40 C the standard
+cells do not switch until the ramp passes about 0.58 V, so the sequencer's
+flip-flops sit undecided with their outputs near mid-rail and then tip over
+together. With reltol at 1e-4 the step control gets through (checked to 150 ns
+at sf_cold), so the macro benches set it in their decks. Their run time about
+doubles.

@@ -33,43 +33,43 @@ standard cells for the transistor benches.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet, so none comes
-from an extracted layout or from the model). Runs are named in the last column:
-"sim" is `signoff sim signoff/napwell.toml BENCH --corner CORNER` on the
-committed deck, with 30 mismatch samples where the row has samples, and
-"deck" is ngspice 45 on the same committed deck with the kit's models of that
-corner, outside signoff. All were run on 2026-12-24; CI repeats every row at
-every corner of its own.
+Every figure below is from the schematic: no block is drawn yet, so none comes
+from an extracted layout, and the model is not written yet. All come from one
+run of `.ci/run` (`signoff run signoff/napwell.toml`, whole) in a fresh clone of
+commit a61f641 on 2026-12-24, which ended SIGNOFF OPEN in 43 minutes. Rows with
+samples use 30 fixed-seed mismatch samples, and the worst corner is given.
 
-| Row | Specification | Figure | Corner | Run |
-|---|---|---|---|---|
-| function_tt, bit errors | 0 | 0 | tt | deck `macro_sequence` |
-| function, bit errors | 0, every corner | 0 at tt and ss_cold | tt, ss_cold | deck and sim `macro_sequence` |
-| startup, reset release to READY | at most 200 ns | 110 ns | ss_cold | sim `macro_sequence` |
-| wake_time, wake to first correct read | at most 100 ns | 82.8 ns | ss_cold | sim `macro_sequence` |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 104.8 uA | tt | deck `macro_sequence` |
-| low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | sim `macro_sequence`, before the last sense-amplifier change |
-| split_slow, bitline split at SAE | at least 90 mV | 985 mV | ss_cold | sim `read_split` |
-| sa_offset_sigma | at most 12 mV | 7.42 mV (mean -1.94 mV) | tt | sim `sa_offset` |
-| read_snm, mean minus 3 sigma | at least 60 mV | 159 mV (worst) | fs_hot | sim `read_snm`, all five corners |
-| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 279 mV (worst) | fs_hot | sim `hold_snm`, all five corners |
-| retention_current, CLK stopped | at most 1.5 uA | 0.945 uA | ff_hot | sim `retention` |
-| retention_current_stretch | at most 0.5 uA | 0.945 uA, not met | ff_hot | sim `retention` |
-| write_margin (this project's row), mean minus 3 sigma | above 0 | 151 mV (worst) | sf_cold | sim `write_margin`, all five corners |
-| model_agreement, read_fail_sigma | | no model yet | | |
-
-Other figures of the same runs:
-
-| Figure | Value | Corner | Run |
+| Row | Specification | Figure | Corner |
 |---|---|---|---|
-| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.430 uA | ff_hot | sim `retention` |
-| VDDA in retention | 1.034 V | ff_hot | sim `retention` |
-| VDDA in retention | 0.847 V (VDD - 0.233 V) | ss_cold | sim `hold_snm`, sample mean |
-| wake from the one-cycle SLEEP pulse | 41.7 ns | tt | deck `macro_sequence` |
-| access time, CLK rise to the last Q bit | 2.3 ns at tt, 3.3 ns at ss_cold | tt, ss_cold | deck and sim `macro_sequence`, wake time less 79.5 ns |
+| function_tt, bit errors | 0 | 0 | tt |
+| function, bit errors | 0 at every corner | 0 at all five corners | every corner |
+| startup, reset release to READY | at most 200 ns | 110.1 ns | ss_cold (worst) |
+| wake_time, wake to first correct read | at most 100 ns | 82.7 ns | ss_cold |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 106.2 uA | tt |
+| low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt |
+| split_slow, bitline split at SAE | at least 90 mV | 983.5 mV | ss_cold |
+| sa_offset_sigma | at most 12 mV | 7.42 mV | tt |
+| read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) |
+| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 280.0 mV | fs_hot (worst) |
+| retention_current, CLK stopped | at most 1.5 uA | 0.945 uA | ff_hot |
+| retention_current_stretch | at most 0.5 uA | 0.945 uA, not met | ff_hot |
+| write_margin (this project's row), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) |
+| model_agreement, read_fail_sigma (stretch) | at most 10 mV, at least 6 | not measured, no model yet | |
 
-The split at SAE is far above the 120 mV that the SAE chain was meant to give at
-ss, 1.08 V, -40 C, because a 16-cell bitline is short (see the design notes).
+Other figures of the same run:
+
+| Figure | Value | Corner |
+|---|---|---|
+| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.430 uA | ff_hot |
+| VDDA in retention | 1.034 V | ff_hot |
+| wake from the one-cycle SLEEP pulse | 41.8 ns at tt, 42.7 ns at ss_cold | tt, ss_cold |
+| access time, CLK rise to the last Q bit (wake time less 79.5 ns) | 2.3 ns at tt, 3.2 ns at ss_cold | tt, ss_cold |
+| supply current at 50 MHz | 129.5 uA at ff_hot, 91.4 uA at ss_cold | ff_hot, ss_cold |
+
+The split at SAE is far above the 120 mV that the SAE chain was meant to give
+at ss, 1.08 V, -40 C, because a 16-cell bitline is short (see the design
+notes). Each macro_sequence run took about 30 minutes of one core in that run,
+twice the 15 minutes that the run-time budget allows.
 
 ## Ports
 

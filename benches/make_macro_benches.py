@@ -13,7 +13,7 @@ FIRST_EDGE = 10.0
 EDGE_RATE = 0.1
 SETUP_AFTER_EDGE = 0.5
 STROBE_AFTER_EDGE = 19.0
-RAMP_NS = 100.0
+RAMP_NS = 1.0
 RESET_RELEASE_EDGE = 6
 WAKE_CYCLES = 2
 BITS = 16
@@ -63,6 +63,9 @@ class Host:
 def clock_source(edges):
     points = ["0 0"]
     for k in edges:
+        # The host starts its clock once the supply is up.
+        if edge(k) < RAMP_NS:
+            continue
         rise = edge(k)
         fall = rise + PERIOD / 2
         points += [f"{rise:.2f}n 0", f"{rise + EDGE_RATE:.2f}n {{vdd}}",
@@ -80,6 +83,9 @@ def netlist(host, clock_edges):
         ".include $ROOT/circuits/napwell_sram.spice",
         "",
         "* supplies: the macro's own and the host's",
+        "* The macro's supply switches on in 1 ns. With a slower ramp at ss and sf,",
+        "* -40 C, the sequencer and the cells sit undecided near half supply and the",
+        "* time step collapses unless reltol is tightened for the whole run.",
         f"vmacro vddm 0 pwl(0 0 {RAMP_NS:.0f}n {{vdd}})",
         "vbench vbench 0 {vdd}",
         "",
@@ -97,13 +103,6 @@ def netlist(host, clock_edges):
     lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["xload_ready readyo ready vbench 0 sg13g2_buf_1", ""]
     lines += power_up_state()
-    lines += [
-        "* At sf and ss, -40 C, the sequencer's flip-flops stay undecided until the",
-        "* supply ramp passes about 0.58 V and then tip over together; with the",
-        "* default reltol the time step collapses there.",
-        ".option reltol=1e-4",
-        "",
-    ]
     return lines
 
 
@@ -125,6 +124,20 @@ def power_up_state():
             tips.append(f"v(xmacro.xcol{bit}.xcell{row}.{node})={POWER_UP_TIP_V}")
         lines.append(".ic " + " ".join(tips))
     return lines + [""]
+
+
+def extreme(name, values, keep="gt"):
+    """Control lines that set name to the largest (gt) or least (lt) of values."""
+    lines = [f"let {name} = {values[0]}"]
+    for value in values[1:]:
+        lines += [f"if {value} {keep} {name}", f"  let {name} = {value}", "end"]
+    return lines
+
+
+def last_q_crossing(name, start_ns):
+    """Measures of every Q bit's first crossing after start_ns, and the last of them."""
+    lines = [f"meas tran {name}_q{bit} when v(q{bit})=half cross=1 td={start_ns:.2f}n" for bit in range(BITS)]
+    return lines + extreme(f"{name}_last", [f"{name}_q{bit}" for bit in range(BITS)])
 
 
 def power_on(host):
@@ -209,17 +222,10 @@ def macro_sequence():
     lines += ["", "* wake from retention and from the one-cycle pulse, at the last Q bit to cross"]
     for name, fall in (("retention", sleep_fall), ("pulse", last_read + 1)):
         start = edge(fall) + SETUP_AFTER_EDGE
-        for bit in range(BITS):
-            lines.append(f"meas tran {name}_q{bit} when v(q{bit})=half cross=1 td={start:.2f}n")
-        lines.append(f"let {name}_last = {name}_q0")
-        for bit in range(1, BITS):
-            lines += [f"if {name}_q{bit} gt {name}_last", f"  let {name}_last = {name}_q{bit}", "end"]
+        lines += last_q_crossing(name, start)
         lines.append(f"let {name}_wake_ns = ({name}_last - {start:.2f}e-9) * 1e9")
+    lines += extreme("wake_to_read_ns", ["retention_wake_ns", "pulse_wake_ns"])
     lines += [
-        "let wake_to_read_ns = retention_wake_ns",
-        "if pulse_wake_ns gt retention_wake_ns",
-        "  let wake_to_read_ns = pulse_wake_ns",
-        "end",
         "",
         "print bit_errors power_on_ready_ns active_current_ua",
         "print retention_wake_ns pulse_wake_ns wake_to_read_ns",
@@ -231,39 +237,71 @@ def macro_sequence():
 
 
 def read_split():
+    """Rows 0 and 15 hold complementary words and are read 0, 15, 0.
+
+    Every column sees both data values, and the second and third reads flip
+    every Q bit, which times the access.
+    """
     host = Host()
     power_on(host)
     first = 14
     host.access(first - 1, 0, write=True, word=checkerboard(0))
-    host.access(first, ROWS - 1, write=True, word=checkerboard(ROWS - 1) ^ 0xFFFF)
-    host.access(first + 1, 0)
-    host.access(first + 2, ROWS - 1)
-    end = first + 4
+    host.access(first, ROWS - 1, write=True, word=checkerboard(ROWS - 1))
+    reads = [(first + 2, 0), (first + 3, ROWS - 1), (first + 4, 0)]
+    for accept, row in reads:
+        host.access(accept - 1, row)
+    host.set(reads[-1][0], CE=0)
+    end = reads[-1][0] + 1
 
     lines = ["Napwell bitline split at sense enable",
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, range(end + 1))
     bitlines = " ".join(f"xmacro.bl{bit} xmacro.blb{bit}" for bit in range(BITS))
+    wordlines = " ".join(sorted({f"xmacro.wl{row}" for _, row in reads}))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines += [
         ".control",
         "set num_threads=1",
-        f"save vbench xmacro.sae {bitlines}",
+        f"save vbench clk xmacro.sae {wordlines} {bitlines} {outputs}",
         f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "let half = vecmax(v(vbench)) / 2",
         "",
-        "* split of every column at both reads",
+        "* split of every column at SAE's half-supply crossing",
     ]
     lines += [f"let difference{bit} = v(xmacro.bl{bit}) - v(xmacro.blb{bit})" for bit in range(BITS)]
-    for read in (1, 2):
+    splits = []
+    for number, (accept, row) in enumerate(reads, 1):
+        start = edge(accept)
+        lines += [
+            "",
+            f"* read {number}, row {row}",
+            f"meas tran wordline{number} when v(xmacro.wl{row})=half rise=1 td={start:.1f}n",
+            f"meas tran sae{number} when v(xmacro.sae)=half rise=1 td={start:.1f}n",
+            f"let wordline_to_sae{number}_ps = (sae{number} - wordline{number}) * 1e12",
+        ]
         for bit in range(BITS):
-            lines.append(f"meas tran split{read}_{bit} find difference{bit} "
-                         f"when v(xmacro.sae)=half rise={read}")
-    lines.append("let split_mv = abs(split1_0) * 1e3")
-    for read in (1, 2):
+            lines.append(f"meas tran split{number}_{bit} find difference{bit} "
+                         f"when v(xmacro.sae)=half rise=1 td={start:.1f}n")
+            splits.append(f"abs(split{number}_{bit})")
+        lines.append(f"let read{number}_errors = 0")
+        word = checkerboard(row)
         for bit in range(BITS):
-            lines += [f"if abs(split{read}_{bit}) * 1e3 lt split_mv",
-                      f"  let split_mv = abs(split{read}_{bit}) * 1e3", "end"]
-    lines += ["print split_mv", ".endc", ".end", ""]
+            test = "lt" if (word >> bit) & 1 else "gt"
+            lines += [f"meas tran data{number}_{bit} find v(q{bit}) at={start + STROBE_AFTER_EDGE:.1f}n",
+                      f"let read{number}_errors = read{number}_errors + (data{number}_{bit} {test} half)"]
+        if number > 1:
+            lines.append(f"meas tran clock{number} when v(clk)=half rise=1 td={start - 1:.1f}n")
+            lines += last_q_crossing(f"access{number}", start)
+            lines.append(f"let access{number}_ns = (access{number}_last - clock{number}) * 1e9")
+    lines += ["", "* least split, longest access"]
+    lines += extreme("split_mv", splits, keep="lt")
+    lines += [
+        "let split_mv = split_mv * 1e3",
+        "let bit_errors = " + " + ".join(f"read{number}_errors" for number in range(1, len(reads) + 1)),
+    ]
+    lines += extreme("access_ns", [f"access{number}_ns" for number in range(2, len(reads) + 1)])
+    intervals = " ".join(f"wordline_to_sae{number}_ps" for number in range(1, len(reads) + 1))
+    lines += [f"print split_mv {intervals} access_ns bit_errors", ".endc", ".end", ""]
     (HERE / "read_split.sp").write_text("\n".join(lines))
 
 

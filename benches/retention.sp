@@ -5,7 +5,10 @@ Napwell retention current with CLK stopped
 .include $ROOT/circuits/napwell_sram.spice
 
 * supplies: the macro's own and the host's
-vmacro vddm 0 pwl(0 0 100n {vdd})
+* The macro's supply switches on in 1 ns. With a slower ramp at ss and sf,
+* -40 C, the sequencer and the cells sit undecided near half supply and the
+* time step collapses unless reltol is tightened for the whole run.
+vmacro vddm 0 pwl(0 0 1n {vdd})
 vbench vbench 0 {vdd}
 
 * macro
@@ -99,11 +102,6 @@ xload_ready readyo ready vbench 0 sg13g2_buf_1
 .ic v(xmacro.xcol13.xcell0.q)=0.05 v(xmacro.xcol13.xcell1.qb)=0.05 v(xmacro.xcol13.xcell2.qb)=0.05 v(xmacro.xcol13.xcell3.q)=0.05 v(xmacro.xcol13.xcell4.q)=0.05 v(xmacro.xcol13.xcell5.qb)=0.05 v(xmacro.xcol13.xcell6.qb)=0.05 v(xmacro.xcol13.xcell7.q)=0.05 v(xmacro.xcol13.xcell8.q)=0.05 v(xmacro.xcol13.xcell9.q)=0.05 v(xmacro.xcol13.xcell10.qb)=0.05 v(xmacro.xcol13.xcell11.qb)=0.05 v(xmacro.xcol13.xcell12.q)=0.05 v(xmacro.xcol13.xcell13.qb)=0.05 v(xmacro.xcol13.xcell14.qb)=0.05 v(xmacro.xcol13.xcell15.qb)=0.05
 .ic v(xmacro.xcol14.xcell0.q)=0.05 v(xmacro.xcol14.xcell1.qb)=0.05 v(xmacro.xcol14.xcell2.q)=0.05 v(xmacro.xcol14.xcell3.q)=0.05 v(xmacro.xcol14.xcell4.qb)=0.05 v(xmacro.xcol14.xcell5.qb)=0.05 v(xmacro.xcol14.xcell6.qb)=0.05 v(xmacro.xcol14.xcell7.qb)=0.05 v(xmacro.xcol14.xcell8.q)=0.05 v(xmacro.xcol14.xcell9.qb)=0.05 v(xmacro.xcol14.xcell10.qb)=0.05 v(xmacro.xcol14.xcell11.q)=0.05 v(xmacro.xcol14.xcell12.q)=0.05 v(xmacro.xcol14.xcell13.q)=0.05 v(xmacro.xcol14.xcell14.q)=0.05 v(xmacro.xcol14.xcell15.qb)=0.05
 .ic v(xmacro.xcol15.xcell0.q)=0.05 v(xmacro.xcol15.xcell1.q)=0.05 v(xmacro.xcol15.xcell2.q)=0.05 v(xmacro.xcol15.xcell3.qb)=0.05 v(xmacro.xcol15.xcell4.q)=0.05 v(xmacro.xcol15.xcell5.q)=0.05 v(xmacro.xcol15.xcell6.qb)=0.05 v(xmacro.xcol15.xcell7.qb)=0.05 v(xmacro.xcol15.xcell8.q)=0.05 v(xmacro.xcol15.xcell9.qb)=0.05 v(xmacro.xcol15.xcell10.qb)=0.05 v(xmacro.xcol15.xcell11.qb)=0.05 v(xmacro.xcol15.xcell12.qb)=0.05 v(xmacro.xcol15.xcell13.q)=0.05 v(xmacro.xcol15.xcell14.q)=0.05 v(xmacro.xcol15.xcell15.q)=0.05
-
-* At sf and ss, -40 C, the sequencer's flip-flops stay undecided until the
-* supply ramp passes about 0.58 V and then tip over together; with the
-* default reltol the time step collapses there.
-.option reltol=1e-4
 
 .control
 set num_threads=1

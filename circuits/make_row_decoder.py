@@ -30,7 +30,7 @@ wordlines = " ".join(f"WL{row}" for row in range(16))
 lines = [
     "* Napwell row decoder: 2-to-4 predecoders gated by WLEN, NAND wordline drivers, clamps",
     "* Typed out by circuits/make_row_decoder.py; edit the script, not this file.",
-    f".subckt napwell_row_decoder A0 A1 A2 A3 WLEN WL_CLAMP {wordlines} VDDP VNW VSS",
+    f".subckt napwell_row_decoder A0 A1 A2 A3 WLEN WL_CLAMP {wordlines} DWL VDDP VNW VSS",
     "",
     "* address complements",
 ]
@@ -50,11 +50,26 @@ for row in range(16):
     lines += nand(f"wln{row}", f"wlb{row}", [f"p0{row % 4}", f"p1{row // 4}"])
     lines += inverter(f"wld{row}", f"WL{row}", f"wlb{row}", wp=2.0, wn=1.0)
 
+lines += [
+    "",
+    "* dummy row for the SAE timing",
+    "* It is selected on every access and built like a real row, with the same",
+    "* predecoder, fanout, driver, clamp and wire, so DWL rises with the open",
+    "* wordline at every corner. Its gate load sits in the columns.",
+]
+lines += nand("dpre", "dpn", ["VDDP", "VDDP", "WLEN"], wp=0.6, wn=0.9)
+lines += inverter("dprei", "dp", "dpn", wp=1.2, wn=0.6)
+lines += nand("dwln", "dwlb", ["dp", "dp"])
+lines += nand("dfan", "dfan_out", ["dp", "dp"])
+lines += inverter("dwld", "DWL", "dwlb", wp=2.0, wn=1.0)
+
 lines += ["", "* wordline clamps, on VDD levels while the periphery is unpowered"]
 lines += [device(f"clamp{row}", f"WL{row}", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5) for row in range(16)]
+lines.append(device("dclamp", "DWL", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5))
 
 lines += ["", "* wordline wire"]
 lines += [f"xwire{row} WL{row} VSS cparasitic c={WIRE_FF}f" for row in range(16)]
+lines.append(f"xwire_dummy DWL VSS cparasitic c={WIRE_FF}f")
 lines += [".ends napwell_row_decoder", ""]
 
 Path(__file__).with_name("napwell_row_decoder.spice").write_text("\n".join(lines))

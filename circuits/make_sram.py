@@ -38,14 +38,14 @@ lines += [f"xreg_d{bit} CLK D{bit} data{bit} VDDP VDD VSS napwell_input_register
 lines += [
     "",
     "* control and decoder",
-    "xcontrol CLK access write PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control",
-    "xdecoder address0 address1 address2 address3 wlen WL_CLAMP " + " ".join(wordlines) + " VDDP VDD VSS napwell_row_decoder",
+    "xcontrol CLK access write PRE_FORCE dwl pre_n wlen wen sae VDDP VDD VSS napwell_control",
+    "xdecoder address0 address1 address2 address3 wlen WL_CLAMP " + " ".join(wordlines) + " dwl VDDP VDD VSS napwell_row_decoder",
     "",
     "* columns",
 ]
 lines += [
     f"xcol{bit} bl{bit} blb{bit} " + " ".join(wordlines)
-    + f" pre_n wen sae data{bit} sao{bit} saob{bit} VDDA VDDP VDD VSS napwell_column"
+    + f" dwl pre_n wen sae data{bit} sao{bit} saob{bit} VDDA VDDP VDD VSS napwell_column"
     for bit in range(BITS)
 ]
 lines += ["", "* output latches"]

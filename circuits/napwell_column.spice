@@ -1,6 +1,6 @@
 * Napwell column: 16 bitcells, precharge, write driver and sense amplifier
 * Typed out by circuits/make_column.py; edit the script, not this file.
-.subckt napwell_column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN SAE D SAO SAOB VDDA VDDP VNW VSS
+.subckt napwell_column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL PRE_N WEN SAE D SAO SAOB VDDA VDDP VNW VSS
 
 * cells
 xcell0 BL BLB WL0 VDDA VSS napwell_bitcell
@@ -19,6 +19,12 @@ xcell12 BL BLB WL12 VDDA VSS napwell_bitcell
 xcell13 BL BLB WL13 VDDA VSS napwell_bitcell
 xcell14 BL BLB WL14 VDDA VSS napwell_bitcell
 xcell15 BL BLB WL15 VDDA VSS napwell_bitcell
+
+* dummy row load, two access gates as a read sees them
+* One has its channel at VSS like the access device on the 0 side, the
+* other at VDDP like the one on the precharged 1 side. Neither draws current.
+xdummy_low VSS DWL VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+xdummy_high VDDP DWL VDDP VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 
 * column periphery
 xpre BL BLB PRE_N VDDP VNW napwell_precharge

@@ -1,5 +1,5 @@
 * Napwell access control: precharge, wordline and write enables, SAE chain
-.subckt napwell_control CLK ACCESS WE PRE_FORCE PRE_N WLEN WEN SAE VDDP VNW VSS
+.subckt napwell_control CLK ACCESS WE PRE_FORCE DWL PRE_N WLEN WEN SAE VDDP VNW VSS
 
 * access enable, off while the sequencer forces precharge
 xacb_p accb ACCESS VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -63,33 +63,14 @@ xwe_n2 we_s  WE   VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xweo_p WEN wen_n VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
 xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* SAE chain from WLEN
-* Sized at ss, 1.08 V, -40 C for a 120 mV split. The chain starts at WLEN,
-* so the decoder and wordline delay sit inside the interval that it times.
-xsc1_p sc1 WLEN VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsc1_n sc1 WLEN VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsc2_p sc2 sc1 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
-xsc2_n sc2 sc1 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xsc3_p sc3 sc2 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
-xsc3_n sc3 sc2 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xsc4_p sc4 sc3 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
-xsc4_n sc4 sc3 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xsc5_p sc5 sc4 VDDP VNW sg13_lv_pmos w=0.6u l=0.5u ng=1
-xsc5_n sc5 sc4 VSS  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-xsc6_p sc6 sc5 VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsc6_n sc6 sc5 VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* SAE for reads only, falls with WLEN
-xsa_p1 saen WLEN VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsa_p2 saen sc6  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsa_p3 saen web  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsa_n1 saen WLEN sa_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-xsa_n2 sa_s1 sc6 sa_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-xsa_n3 sa_s2 web VSS   VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-xsab_p sab saen VDDP VNW sg13_lv_pmos w=0.8u l=0.13u ng=1
-xsab_n sab saen VSS  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-xsac_p sac sab VDDP VNW sg13_lv_pmos w=2.4u l=0.13u ng=1
-xsac_n sac sab VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-xsao_p SAE sac VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
-xsao_n SAE sac VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* SAE from the dummy wordline
+* The chain starts at DWL, which rises with the open wordline, so the decoder,
+* the wordline driver and the wordline load sit outside the interval that it
+* times. Two stages give the least split of about 180 mV at the worst corner.
+xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=2u l=0.13u ng=1
+xsa_p2 saen web VDDP VNW sg13_lv_pmos w=2u l=0.13u ng=1
+xsa_n1 saen DWL sa_s VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xsa_n2 sa_s web VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xsao_p SAE saen VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
+xsao_n SAE saen VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends napwell_control

@@ -1,6 +1,6 @@
 * Napwell row decoder: 2-to-4 predecoders gated by WLEN, NAND wordline drivers, clamps
 * Typed out by circuits/make_row_decoder.py; edit the script, not this file.
-.subckt napwell_row_decoder A0 A1 A2 A3 WLEN WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VNW VSS
+.subckt napwell_row_decoder A0 A1 A2 A3 WLEN WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VDDP VNW VSS
 
 * address complements
 xabar0_p ab0 A0 VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -178,6 +178,29 @@ xwln15_n1 wln15_s0 p13 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xwld15_p WL15 wlb15 VDDP VNW sg13_lv_pmos w=2.0u l=0.13u ng=1
 xwld15_n WL15 wlb15 VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 
+* dummy row for the SAE timing
+* It is selected on every access and built like a real row, with the same
+* predecoder, fanout, driver, clamp and wire, so DWL rises with the open
+* wordline at every corner. Its gate load sits in the columns.
+xdpre_p0 dpn VDDP VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdpre_p1 dpn VDDP VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdpre_p2 dpn WLEN VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdpre_n0 dpn VDDP dpre_s0 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xdpre_n1 dpre_s0 VDDP dpre_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xdpre_n2 dpre_s1 WLEN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xdprei_p dp dpn VDDP VNW sg13_lv_pmos w=1.2u l=0.13u ng=1
+xdprei_n dp dpn VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdwln_p0 dwlb dp VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdwln_p1 dwlb dp VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdwln_n0 dwlb dp dwln_s0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdwln_n1 dwln_s0 dp VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdfan_p0 dfan_out dp VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdfan_p1 dfan_out dp VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdfan_n0 dfan_out dp dfan_s0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdfan_n1 dfan_s0 dp VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdwld_p DWL dwlb VDDP VNW sg13_lv_pmos w=2.0u l=0.13u ng=1
+xdwld_n DWL dwlb VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+
 * wordline clamps, on VDD levels while the periphery is unpowered
 xclamp0 WL0 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclamp1 WL1 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -195,6 +218,7 @@ xclamp12 WL12 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclamp13 WL13 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclamp14 WL14 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclamp15 WL15 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdclamp DWL WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * wordline wire
 xwire0 WL0 VSS cparasitic c=8f
@@ -213,4 +237,5 @@ xwire12 WL12 VSS cparasitic c=8f
 xwire13 WL13 VSS cparasitic c=8f
 xwire14 WL14 VSS cparasitic c=8f
 xwire15 WL15 VSS cparasitic c=8f
+xwire_dummy DWL VSS cparasitic c=8f
 .ends napwell_row_decoder

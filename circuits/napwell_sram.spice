@@ -40,26 +40,26 @@ xreg_d14 CLK D14 data14 VDDP VDD VSS napwell_input_register
 xreg_d15 CLK D15 data15 VDDP VDD VSS napwell_input_register
 
 * control and decoder
-xcontrol CLK access write PRE_FORCE pre_n wlen wen sae VDDP VDD VSS napwell_control
-xdecoder address0 address1 address2 address3 wlen WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS napwell_row_decoder
+xcontrol CLK access write PRE_FORCE dwl pre_n wlen wen sae VDDP VDD VSS napwell_control
+xdecoder address0 address1 address2 address3 wlen WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl VDDP VDD VSS napwell_row_decoder
 
 * columns
-xcol0 bl0 blb0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data0 sao0 saob0 VDDA VDDP VDD VSS napwell_column
-xcol1 bl1 blb1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data1 sao1 saob1 VDDA VDDP VDD VSS napwell_column
-xcol2 bl2 blb2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data2 sao2 saob2 VDDA VDDP VDD VSS napwell_column
-xcol3 bl3 blb3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data3 sao3 saob3 VDDA VDDP VDD VSS napwell_column
-xcol4 bl4 blb4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data4 sao4 saob4 VDDA VDDP VDD VSS napwell_column
-xcol5 bl5 blb5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data5 sao5 saob5 VDDA VDDP VDD VSS napwell_column
-xcol6 bl6 blb6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data6 sao6 saob6 VDDA VDDP VDD VSS napwell_column
-xcol7 bl7 blb7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data7 sao7 saob7 VDDA VDDP VDD VSS napwell_column
-xcol8 bl8 blb8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data8 sao8 saob8 VDDA VDDP VDD VSS napwell_column
-xcol9 bl9 blb9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data9 sao9 saob9 VDDA VDDP VDD VSS napwell_column
-xcol10 bl10 blb10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data10 sao10 saob10 VDDA VDDP VDD VSS napwell_column
-xcol11 bl11 blb11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data11 sao11 saob11 VDDA VDDP VDD VSS napwell_column
-xcol12 bl12 blb12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data12 sao12 saob12 VDDA VDDP VDD VSS napwell_column
-xcol13 bl13 blb13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data13 sao13 saob13 VDDA VDDP VDD VSS napwell_column
-xcol14 bl14 blb14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data14 sao14 saob14 VDDA VDDP VDD VSS napwell_column
-xcol15 bl15 blb15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_n wen sae data15 sao15 saob15 VDDA VDDP VDD VSS napwell_column
+xcol0 bl0 blb0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data0 sao0 saob0 VDDA VDDP VDD VSS napwell_column
+xcol1 bl1 blb1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data1 sao1 saob1 VDDA VDDP VDD VSS napwell_column
+xcol2 bl2 blb2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data2 sao2 saob2 VDDA VDDP VDD VSS napwell_column
+xcol3 bl3 blb3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data3 sao3 saob3 VDDA VDDP VDD VSS napwell_column
+xcol4 bl4 blb4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data4 sao4 saob4 VDDA VDDP VDD VSS napwell_column
+xcol5 bl5 blb5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data5 sao5 saob5 VDDA VDDP VDD VSS napwell_column
+xcol6 bl6 blb6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data6 sao6 saob6 VDDA VDDP VDD VSS napwell_column
+xcol7 bl7 blb7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data7 sao7 saob7 VDDA VDDP VDD VSS napwell_column
+xcol8 bl8 blb8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data8 sao8 saob8 VDDA VDDP VDD VSS napwell_column
+xcol9 bl9 blb9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data9 sao9 saob9 VDDA VDDP VDD VSS napwell_column
+xcol10 bl10 blb10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data10 sao10 saob10 VDDA VDDP VDD VSS napwell_column
+xcol11 bl11 blb11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data11 sao11 saob11 VDDA VDDP VDD VSS napwell_column
+xcol12 bl12 blb12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data12 sao12 saob12 VDDA VDDP VDD VSS napwell_column
+xcol13 bl13 blb13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data13 sao13 saob13 VDDA VDDP VDD VSS napwell_column
+xcol14 bl14 blb14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data14 sao14 saob14 VDDA VDDP VDD VSS napwell_column
+xcol15 bl15 blb15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 dwl pre_n wen sae data15 sao15 saob15 VDDA VDDP VDD VSS napwell_column
 
 * output latches
 xout0 sao0 saob0 sae WL_CLAMP Q0 VDD VSS napwell_output_latch

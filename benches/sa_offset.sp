@@ -1,16 +1,22 @@
-* Napwell sense-amplifier input offset, column bench
+* Napwell sense-amplifier input offset, column bench with floating bitlines
 
 .include $ROOT/circuits/napwell_column.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Requested split dv (V), positive for BL high. The pull current is sized from
+* a bitline estimate, so the split that counts is the one measured.
 .param dv=0
-.param rsource=2k
+.param cbitline=18f
+.param tpull=200p
+.param ipull_bl={max(-dv, 0) * cbitline / tpull}
+.param ipull_blb={max(dv, 0) * cbitline / tpull}
 
 * supplies
 vvdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
 
-* column, wordlines low, precharge and write driver off
-xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sae 0 sao saob vdd vdd vdd 0 napwell_column
+* column, wordlines low, write driver off
+xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 sae 0 sao saob vdd vdd vdd 0 napwell_column
 
 * stored data, alternating down the column
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)=0 v(xcol.xcell3.q)={vdd}
@@ -22,33 +28,44 @@ xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sae 0 sao saob vdd vdd vdd 0 n
 .ic v(xcol.xcell8.qb)={vdd} v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.qb)=0
 .ic v(xcol.xcell12.qb)={vdd} v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.qb)=0
 
-* bitline split, a common level and two half-splits
-vcommon common 0 {vdd}
-vsplit_bl bl_source common {dv/2}
-vsplit_blb blb_source common {-dv/2}
-rsource_bl bl_source bl {rsource}
-rsource_blb blb_source blb {rsource}
+* precharge, released at 0.2 ns
+vpre pre_source 0 pulse(0 {vdd} 0.2n 100p 100p 20n 40n)
+xpre_buffer pre_n pre_source vbench 0 sg13g2_buf_1
 
-* sense enable through a kit buffer
-vsae sae_source 0 pulse(0 {vdd} 0.5n 100p 100p 8n 20n)
-xsae_buffer sae sae_source vdd 0 sg13g2_buf_2
+* split, one bitline pulled for 200 ps as a read discharges one side
+ipull_bl bl 0 pulse(0 {ipull_bl} 0.5n 20p 20p 180p 40n)
+ipull_blb blb 0 pulse(0 {ipull_blb} 0.5n 20p 20p 180p 40n)
 
-* output latch inputs
-xload_sao sao_load sao vdd 0 sg13g2_inv_1
-xload_saob saob_load saob vdd 0 sg13g2_inv_1
+* sense enable, its source starts at 0.8 ns where the split is read
+vsae sae_source 0 pulse(0 {vdd} 0.8n 100p 100p 20n 40n)
+xsae_buffer sae sae_source vbench 0 sg13g2_buf_1
+xwire_sae sae 0 cparasitic c=1f
+
+* next stage, the output latch
+xlatch sao saob sae 0 q vdd 0 napwell_output_latch
+.ic v(xlatch.qi)=0 v(xlatch.qb)={vdd}
+xq_load q_load q vbench 0 sg13g2_buf_1
 xwire_sao sao 0 cparasitic c=1f
 xwire_saob saob 0 cparasitic c=1f
+
+.save v(bl) v(blb) v(sao) v(saob) v(sae) v(vdd) v(xcol.xsa.ntail)
 
 .control
 set num_threads=1
 
-* search range, 13 halvings to 15 uV
+* The split is v(bl) - v(blb) at 0.8 ns, after the pull current has stopped
+* (0.72 ns) and before the SAE buffer's input starts to move.
+set tsplit = 0.8n
+
+* search range of the requested split, 13 halvings to 15 uV
 setplot const
 let low = -0.06
 let high = 0.06
+let split_low = 0
+let split_high = 0
 
 * The tail node floats at a level set by the input pair's thresholds while
-* SAE is low. We read it at dV = 0 in the first step and again in a closing
+* SAE is low. We read it at dv = 0 in the first step and again in a closing
 * run, and stop if the two differ, because the search must see one sample.
 repeat 13
   setplot const
@@ -57,10 +74,14 @@ repeat 13
   let middle = $middle
   alterparam dv = $middle
   reset
-  tran 5p 6n
+  tran 5p 6.5n
+  set run = "$curplot"
   let last = length(time) - 1
   let outcome = v(sao)[last] - v(saob)[last]
   let tail = v(xcol.xsa.ntail)[0]
+  meas tran bl_split find v(bl) at=$tsplit
+  meas tran blb_split find v(blb) at=$tsplit
+  let split = bl_split - blb_split
   if abs(outcome) < 0.8 * v(vdd)[last]
     echo "sa_offset: no decision at dv = $middle"
     quit 1
@@ -71,16 +92,18 @@ repeat 13
   if outcome > 0
     setplot const
     let high = middle
+    let split_high = {$run}.split
   else
     setplot const
     let low = middle
+    let split_low = {$run}.split
   end
 end
 
 * closing run at the first step's split
 alterparam dv = 0
 reset
-tran 5p 6n
+tran 5p 6.5n
 let last = length(time) - 1
 let outcome = v(sao)[last] - v(saob)[last]
 let outcome_first = {$first}.outcome
@@ -92,17 +115,48 @@ if tail_first_v <> tail_last_v
   quit 1
 end
 if outcome * outcome_first <= 0
-  echo "sa_offset: the decision at dV = 0 changed during the search"
+  echo "sa_offset: the decision at dv = 0 changed during the search"
   quit 1
 end
 
 * A bound that never moved means the offset lies outside the range.
+setplot const
 if low <= -0.06 | high >= 0.06
   echo "sa_offset: offset outside +/-60 mV"
   quit 1
 end
-let offset_mv = 1000 * (low + high) / 2
-print offset_mv
+if split_low >= split_high
+  echo "sa_offset: measured split does not follow the requested one"
+  quit 1
+end
+let offset_mv = 1000 * (split_low + split_high) / 2
+let offset_abs_mv = abs(offset_mv)
+print offset_mv offset_abs_mv
+
+* kick, BL high by about 180 mV
+alterparam dv = 0.18
+reset
+tran 5p 6.5n
+let last = length(time) - 1
+meas tran bl_before find v(bl) at=$tsplit
+meas tran blb_before find v(blb) at=$tsplit
+meas tran bl_least min v(bl) from=$tsplit to=6.5n
+meas tran blb_least min v(blb) from=$tsplit to=6.5n
+let sae_low = 0.1 * v(vdd)[last]
+let sae_high = 0.9 * v(vdd)[last]
+set sae_low = "$&sae_low"
+set sae_high = "$&sae_high"
+meas tran sae_start when v(sae)=$sae_low rise=1
+meas tran sae_end when v(sae)=$sae_high rise=1
+if v(sao)[last] - v(saob)[last] < 0.8 * v(vdd)[last]
+  echo "sa_offset: SAO not high with BL the high side"
+  quit 1
+end
+let kick_split_mv = 1000 * (bl_before - blb_before)
+let kick_mv = 1000 * (bl_before - bl_least)
+let kick_low_mv = 1000 * (blb_before - blb_least)
+let sae_rise_ps = 1e12 * (sae_end - sae_start)
+print kick_split_mv kick_mv kick_low_mv sae_rise_ps
 .endc
 
 .end

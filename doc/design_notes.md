@@ -88,3 +88,46 @@ flip-flops sit undecided with their outputs near mid-rail and then tip over
 together. With reltol at 1e-4 the step control gets through (checked to 150 ns
 at sf_cold), so the macro benches set it in their decks. Their run time about
 doubles.
+
+## Bitline kick when SAE fires
+
+While SAE is low the amplifier's tail floats about one threshold below the
+bitlines, so the 2 by 1 um input pair is just off and adds little to the
+bitline. When SAE rises the tail falls to VSS, the pair's channels form, and
+their charge comes from the bitlines, which float in a read. Both bitlines
+drop by several hundred millivolts. The latch then pulls the winner's drain to
+VSS while the loser's stays up, so the high bitline is kicked about 90 mV
+further than the low one, against the split. At these splits the difference
+shrinks to about 85 mV but never reverses, and SAO still ends high.
+
+The table gives schematic figures from `sa_offset`, whose last run holds BL
+about 180 mV above BLB. They come from
+`signoff sim signoff/napwell.toml sa_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 --out build/run_sa/nominal_corners`.
+
+| Corner | Split before SAE | High bitline drop | Low bitline drop | Nominal offset |
+|---|---|---|---|---|
+| tt | 175.9 mV | 563.8 mV | 472.2 mV | 0.021 mV |
+| ss_cold | 166.7 mV | 434.1 mV | 351.1 mV | 0.021 mV |
+| ff_hot | 185.4 mV | 701.1 mV | 600.2 mV | 0.039 mV |
+| sf_cold | 175.1 mV | 462.6 mV | 372.5 mV | 0.036 mV |
+| fs_hot | 174.2 mV | 518.1 mV | 428.7 mV | 0.006 mV |
+
+The earlier offset bench drove the bitlines through 2 kOhm from ideal sources,
+which put back part of the kick during the decision. The bench now precharges
+the column with its own precharge, splits it with a bench current that stops
+before SAE, and leaves the bitlines floating, so the kick is part of every
+decision in the search. The split is taken at 0.8 ns, after the current stops
+and before SAE leaves VSS. With floating bitlines the sigma over 30 samples at
+tt is 5.90 mV (schematic,
+`signoff sim signoff/napwell.toml sa_offset --corner tt --samples 30 --out build/run_sa/final_tt_30`),
+against 7.42 mV from the old bench with the same seeds in the CI run of
+a61f641. The 2 kOhm bench therefore did not read low at tt. One sample (seed
+20) sits at +20.0 mV, and the other 29 give 4.3 mV.
+
+Both the sigma and the nominal offset meet their targets, so the amplifier is
+unchanged and the kick is the same before and after this work. The cost is
+charge: precharge puts back about 19 fC on each column after a read (18.4 fF
+of bitline at tt times both drops), and the cell's high node sees its bitline
+near 0.7 V while the wordline is still up. Isolating the latch from the
+bitlines during the decision would remove most of the kick if either becomes a
+problem.

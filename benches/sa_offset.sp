@@ -40,10 +40,14 @@ ipull_blb blb 0 pulse(0 {ipull_blb} 0.5n 20p 20p 180p 40n)
 vsae sae_source 0 pulse(0 {vdd} 0.8n 100p 100p 20n 40n)
 xsae_buffer sae sae_source vbench 0 sg13g2_buf_1
 xwire_sae sae 0 cparasitic c=1f
+
+* SAE current of the amplifier alone, for its load
 vsae_column sae sae_column 0
 
 * next stage, the output latch
 xlatch sao saob sae 0 q vdd 0 napwell_output_latch
+
+* Start the latch at a rail, since its operating point sits at mid-supply.
 .ic v(xlatch.qi)=0 v(xlatch.qb)={vdd}
 xq_load q_load q vbench 0 sg13g2_buf_1
 xwire_sao sao 0 cparasitic c=1f

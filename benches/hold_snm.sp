@@ -15,22 +15,22 @@ xswitch vdd vdda vddp 0 vdd vdd napwell_retention_switch
 * 16 columns: wordlines clamped to VSS, PRE_N, WEN, SAE and D at VSS,
 * periphery n-wells at VDD, bitlines left to settle.
 * ports: BL BLB WL0..WL15 PRE_N WEN SAE D SAO SAOB VDDA VDDP VNW VSS
-xcol0 bl0 blb0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao0 saob0 vdda vddp vdd 0 napwell_column
-xcol1 bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao1 saob1 vdda vddp vdd 0 napwell_column
-xcol2 bl2 blb2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao2 saob2 vdda vddp vdd 0 napwell_column
-xcol3 bl3 blb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao3 saob3 vdda vddp vdd 0 napwell_column
-xcol4 bl4 blb4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao4 saob4 vdda vddp vdd 0 napwell_column
-xcol5 bl5 blb5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao5 saob5 vdda vddp vdd 0 napwell_column
-xcol6 bl6 blb6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao6 saob6 vdda vddp vdd 0 napwell_column
-xcol7 bl7 blb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao7 saob7 vdda vddp vdd 0 napwell_column
-xcol8 bl8 blb8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao8 saob8 vdda vddp vdd 0 napwell_column
-xcol9 bl9 blb9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao9 saob9 vdda vddp vdd 0 napwell_column
-xcol10 bl10 blb10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao10 saob10 vdda vddp vdd 0 napwell_column
-xcol11 bl11 blb11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao11 saob11 vdda vddp vdd 0 napwell_column
-xcol12 bl12 blb12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao12 saob12 vdda vddp vdd 0 napwell_column
-xcol13 bl13 blb13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao13 saob13 vdda vddp vdd 0 napwell_column
-xcol14 bl14 blb14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao14 saob14 vdda vddp vdd 0 napwell_column
-xcol15 bl15 blb15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao15 saob15 vdda vddp vdd 0 napwell_column
+xcol0 bl0 blb0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao0 saob0 vdda vddp vdd 0 napwell_column
+xcol1 bl1 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao1 saob1 vdda vddp vdd 0 napwell_column
+xcol2 bl2 blb2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao2 saob2 vdda vddp vdd 0 napwell_column
+xcol3 bl3 blb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao3 saob3 vdda vddp vdd 0 napwell_column
+xcol4 bl4 blb4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao4 saob4 vdda vddp vdd 0 napwell_column
+xcol5 bl5 blb5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao5 saob5 vdda vddp vdd 0 napwell_column
+xcol6 bl6 blb6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao6 saob6 vdda vddp vdd 0 napwell_column
+xcol7 bl7 blb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao7 saob7 vdda vddp vdd 0 napwell_column
+xcol8 bl8 blb8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao8 saob8 vdda vddp vdd 0 napwell_column
+xcol9 bl9 blb9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao9 saob9 vdda vddp vdd 0 napwell_column
+xcol10 bl10 blb10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao10 saob10 vdda vddp vdd 0 napwell_column
+xcol11 bl11 blb11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao11 saob11 vdda vddp vdd 0 napwell_column
+xcol12 bl12 blb12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao12 saob12 vdda vddp vdd 0 napwell_column
+xcol13 bl13 blb13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao13 saob13 vdda vddp vdd 0 napwell_column
+xcol14 bl14 blb14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao14 saob14 vdda vddp vdd 0 napwell_column
+xcol15 bl15 blb15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao15 saob15 vdda vddp vdd 0 napwell_column
 
 * Checkerboard: the cell at column c, row r stores (r + c) mod 2 on Q. A
 * symmetric cell left to itself can settle at its saddle point and draw

@@ -107,7 +107,7 @@ wrdata butterfly.txt q_fwd qb_fwd qb_rev q_rev rail
 
 
 def column(index):
-    grounded = " ".join(["0"] * (ROWS + 4))
+    grounded = " ".join(["0"] * (ROWS + 5))
     return f"xcol{index} bl{index} blb{index} {grounded} sao{index} saob{index} vdda vddp vdd 0 napwell_column"
 
 

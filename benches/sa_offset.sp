@@ -16,7 +16,7 @@ vvdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * column, wordlines low, write driver off
-xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 sae_column 0 sao saob vdd vdd vdd 0 napwell_column
+xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 sae_column 0 sao saob vdd vdd vdd 0 napwell_column
 
 * stored data, alternating down the column
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)=0 v(xcol.xcell3.q)={vdd}

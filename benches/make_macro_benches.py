@@ -13,7 +13,6 @@ FIRST_EDGE = 10.0
 EDGE_RATE = 0.1
 SETUP_AFTER_EDGE = 0.5
 STROBE_AFTER_EDGE = 19.0
-RAMP_NS = 1.0
 RESET_RELEASE_EDGE = 6
 WAKE_CYCLES = 2
 BITS = 16
@@ -21,7 +20,6 @@ ROWS = 16
 SETTLE_NS = 20000.0
 WINDOW_NS = 1000.0
 POWER_UP_SEED = 7
-POWER_UP_TIP_V = 0.05
 
 HERE = Path(__file__).parent
 
@@ -63,9 +61,6 @@ class Host:
 def clock_source(edges):
     points = ["0 0"]
     for k in edges:
-        # The host starts its clock once the supply is up.
-        if edge(k) < RAMP_NS:
-            continue
         rise = edge(k)
         fall = rise + PERIOD / 2
         points += [f"{rise:.2f}n 0", f"{rise + EDGE_RATE:.2f}n {{vdd}}",
@@ -83,10 +78,7 @@ def netlist(host, clock_edges):
         ".include $ROOT/circuits/napwell_sram.spice",
         "",
         "* supplies: the macro's own and the host's",
-        "* The macro's supply switches on in 1 ns. With a slower ramp at ss and sf,",
-        "* -40 C, the sequencer and the cells sit undecided near half supply and the",
-        "* time step collapses unless reltol is tightened for the whole run.",
-        f"vmacro vddm 0 pwl(0 0 {RAMP_NS:.0f}n {{vdd}})",
+        "vmacro vddm 0 {vdd}",
         "vbench vbench 0 {vdd}",
         "",
         "* macro",
@@ -107,22 +99,30 @@ def netlist(host, clock_edges):
 
 
 def power_up_state():
-    """A fixed random tip for every cell at t = 0.
+    """The state of a slow power-up, at t = 0, in a fixed random pattern.
 
-    Nominal devices have no mismatch, so a cell powered up from 0 V sits at its
-    metastable point, and all 256 tipping over at the same moment stall the time
-    step. Each cell starts with 50 mV on one node, as mismatch would give it.
-    The transient starts from these values (uic) rather than an operating point,
-    which at ss, -40 C takes longer than the run itself.
+    The supply is present from t = 0 and the transient starts from these
+    values (uic). Every cell and every output latch holds a rail, and VDDA is
+    at the supply. Started from 0 V instead, the nominal cells sit near their
+    metastable point on the clamped rail at ss and sf, -40 C, and all 256 tip
+    over together when the first wake turns the array header on, which stalls
+    the time step unless reltol is tightened for the whole run.
     """
     chooser = random.Random(POWER_UP_SEED)
-    lines = ["* power-up state of the cells"]
+    lines = ["* power-up state: cells, output latches and the array rail",
+             ".ic v(xmacro.vdda)={vdd}"]
     for bit in range(BITS):
-        tips = []
+        levels = []
         for row in range(ROWS):
-            node = "q" if chooser.random() < 0.5 else "qb"
-            tips.append(f"v(xmacro.xcol{bit}.xcell{row}.{node})={POWER_UP_TIP_V}")
-        lines.append(".ic " + " ".join(tips))
+            one = chooser.random() < 0.5
+            cell = f"xmacro.xcol{bit}.xcell{row}"
+            levels.append(f"v({cell}.q)={'{vdd}' if one else '0'} v({cell}.qb)={'0' if one else '{vdd}'}")
+        lines.append(".ic " + " ".join(levels))
+    latches = []
+    for bit in range(BITS):
+        one = chooser.random() < 0.5
+        latches.append(f"v(xmacro.xout{bit}.qi)={'{vdd}' if one else '0'} v(xmacro.xout{bit}.qb)={'0' if one else '{vdd}'}")
+    lines.append(".ic " + " ".join(latches))
     return lines + [""]
 
 

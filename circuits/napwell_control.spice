@@ -67,10 +67,10 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * The chain starts at DWL, which rises with the open wordline, so the decoder,
 * the wordline driver and the wordline load sit outside the interval that it
 * times. Two stages give the least split of about 180 mV at the worst corner.
-xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=2u l=0.13u ng=1
-xsa_p2 saen web VDDP VNW sg13_lv_pmos w=2u l=0.13u ng=1
-xsa_n1 saen DWL sa_s VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xsa_n2 sa_s web VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xsao_p SAE saen VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
-xsao_n SAE saen VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_p2 saen web VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_n1 saen DWL sa_s VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xsa_n2 sa_s web VSS  VSS sg13_lv_nmos w=6u l=0.13u ng=3
+xsao_p SAE saen VDDP VNW sg13_lv_pmos w=20u l=0.13u ng=10
+xsao_n SAE saen VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 .ends napwell_control

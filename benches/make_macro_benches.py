@@ -95,6 +95,12 @@ def netlist(host, clock_edges):
     lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["xload_ready readyo ready vbench 0 sg13g2_buf_1", ""]
     lines += power_up_state()
+    lines += [
+        "* KLU gets the first wake at ss, -40 C through at the default tolerance,",
+        "* where Sparse stalls as the periphery and array rails come up together.",
+        ".option klu",
+        "",
+    ]
     return lines
 
 

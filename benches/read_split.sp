@@ -102,6 +102,10 @@ xload_ready readyo ready vbench 0 sg13g2_buf_1
 .ic v(xmacro.xcol15.xcell0.q)={vdd} v(xmacro.xcol15.xcell0.qb)=0 v(xmacro.xcol15.xcell1.q)={vdd} v(xmacro.xcol15.xcell1.qb)=0 v(xmacro.xcol15.xcell2.q)={vdd} v(xmacro.xcol15.xcell2.qb)=0 v(xmacro.xcol15.xcell3.q)=0 v(xmacro.xcol15.xcell3.qb)={vdd} v(xmacro.xcol15.xcell4.q)={vdd} v(xmacro.xcol15.xcell4.qb)=0 v(xmacro.xcol15.xcell5.q)={vdd} v(xmacro.xcol15.xcell5.qb)=0 v(xmacro.xcol15.xcell6.q)=0 v(xmacro.xcol15.xcell6.qb)={vdd} v(xmacro.xcol15.xcell7.q)=0 v(xmacro.xcol15.xcell7.qb)={vdd} v(xmacro.xcol15.xcell8.q)={vdd} v(xmacro.xcol15.xcell8.qb)=0 v(xmacro.xcol15.xcell9.q)=0 v(xmacro.xcol15.xcell9.qb)={vdd} v(xmacro.xcol15.xcell10.q)=0 v(xmacro.xcol15.xcell10.qb)={vdd} v(xmacro.xcol15.xcell11.q)=0 v(xmacro.xcol15.xcell11.qb)={vdd} v(xmacro.xcol15.xcell12.q)=0 v(xmacro.xcol15.xcell12.qb)={vdd} v(xmacro.xcol15.xcell13.q)={vdd} v(xmacro.xcol15.xcell13.qb)=0 v(xmacro.xcol15.xcell14.q)={vdd} v(xmacro.xcol15.xcell14.qb)=0 v(xmacro.xcol15.xcell15.q)={vdd} v(xmacro.xcol15.xcell15.qb)=0
 .ic v(xmacro.xout0.qi)={vdd} v(xmacro.xout0.qb)=0 v(xmacro.xout1.qi)=0 v(xmacro.xout1.qb)={vdd} v(xmacro.xout2.qi)={vdd} v(xmacro.xout2.qb)=0 v(xmacro.xout3.qi)={vdd} v(xmacro.xout3.qb)=0 v(xmacro.xout4.qi)=0 v(xmacro.xout4.qb)={vdd} v(xmacro.xout5.qi)=0 v(xmacro.xout5.qb)={vdd} v(xmacro.xout6.qi)={vdd} v(xmacro.xout6.qb)=0 v(xmacro.xout7.qi)=0 v(xmacro.xout7.qb)={vdd} v(xmacro.xout8.qi)=0 v(xmacro.xout8.qb)={vdd} v(xmacro.xout9.qi)=0 v(xmacro.xout9.qb)={vdd} v(xmacro.xout10.qi)={vdd} v(xmacro.xout10.qb)=0 v(xmacro.xout11.qi)=0 v(xmacro.xout11.qb)={vdd} v(xmacro.xout12.qi)={vdd} v(xmacro.xout12.qb)=0 v(xmacro.xout13.qi)={vdd} v(xmacro.xout13.qb)=0 v(xmacro.xout14.qi)=0 v(xmacro.xout14.qb)={vdd} v(xmacro.xout15.qi)=0 v(xmacro.xout15.qb)={vdd}
 
+* KLU gets the first wake at ss, -40 C through at the default tolerance,
+* where Sparse stalls as the periphery and array rails come up together.
+.option klu
+
 .control
 set num_threads=1
 save vbench clk xmacro.sae xmacro.wl0 xmacro.wl15 xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

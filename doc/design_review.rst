@@ -138,3 +138,121 @@ A second reading of the plan gave five more cases.
      - The bench prints ``retention_wake_ns`` and ``pulse_wake_ns`` and one
        ``wake_to_read_ns``, the larger; a missing crossing fails the run.
      - ``macro_sequence``, row ``wake_time``
+
+Review of the first cut
+-----------------------
+
+The first cut was read and ``read_split`` was run at ss_cold with the
+wordline, SAE, bitline and sense-amplifier nodes saved. Four findings came out
+of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - SAE fired 0.78 ns after the wordline at ss_cold, when the low bitline
+       had fallen to 0.12 V, so the split at SAE was 983.5 mV and the chain
+       timed nothing that the bitline had not already decided.
+     - high
+     - SAE is timed from a dummy wordline, built like a real row (predecoder,
+       fanout, driver, clamp, wire and two access-gate loads in every
+       column), through two skewed stages. The least split is now about
+       200 mV at the worst corner on the schematic.
+     - ``read_split`` at all five corners, rows ``split_slow`` and
+       ``split_corners`` (this project's, at least 90 mV at every corner); the
+       deck prints the wordline-to-SAE interval of each read and the access
+       time. Fault ``sae_from_wlen`` must fail ``split_slow``.
+   * - C2
+     - The input pair's gate charge kicks the floating bitlines down when SAE
+       fires, and the offset bench drove the bitlines through 2 kOhm, which
+       absorbs part of the kick.
+     - high
+     - ``sa_offset`` now precharges the column with its own precharge and
+       splits it with a bench current that stops before SAE, so the
+       bitlines float as in a read. The kick is written in the design notes.
+       The amplifier met both offset rows on the new bench, so it is
+       unchanged.
+     - ``sa_offset``, rows ``sa_offset_sigma`` (30 samples at tt) and
+       ``sa_offset_nominal`` (this project's, nominal devices, at most 5 mV at
+       every corner)
+   * - C3
+     - The wake was never judged from a settled clamp level: at ss_cold the
+       1 us sleep leaves VDDA near the supply.
+     - medium
+     - A bench that finds the clamp's settled level in its own run and wakes
+       the macro from it with a read held.
+     - ``wake_from_clamp``, rows ``wake_from_clamp`` and
+       ``wake_from_clamp_errors`` (this project's, at ss_cold)
+   * - C4
+     - ``macro_sequence`` took 30 to 37 CPU-minutes a corner, because
+       ``reltol = 1e-4`` was set for the whole run to get through the supply
+       ramp at sf and ss, -40 C.
+     - high
+     - The macro benches start from a defined power-up state and solve with
+       KLU at the default tolerance (see the design notes).
+     - CI's total CPU time, printed at the end of ``.ci/run``
+
+Cases on the revised plan
+-------------------------
+
+The revised plan (SAE re-timed, wake from the clamp level, the column drawn,
+the read-path model) was read once more and five cases were worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At a split near 180 mV both input devices conduct when SAE fires, the
+       winner's gate is kicked harder, and a bench that drives the bitlines
+       through a resistor reads the offset low.
+     - high
+     - Offset measured on floating bitlines, as in a read.
+     - As C2: ``sa_offset``, rows ``sa_offset_sigma`` and
+       ``sa_offset_nominal``
+   * - G2
+     - At about 1.7 mV/ps, 1.5 times the row leaves 26 ps of SAE timing, and
+       a dummy wordline that stays schematic while the real ones are
+       extracted moves by the extraction difference.
+     - high
+     - Least split aimed at about twice the row on the schematic, the dummy
+       wordline driven like the others and loaded by access gates inside the
+       column, so that extraction reaches it too, and the interval printed at
+       every corner.
+     - ``read_split`` at five corners on the schematic (C1). On the
+       extracted column, not yet: it waits for the column layout.
+   * - G3
+     - The default tolerance stops in the supply ramp at sf_cold, and
+       changing the tolerance part-way has no effect in ngspice 45.
+     - medium
+     - As C4: the bench no longer simulates the ramp, and the whole run uses
+       the default tolerance.
+     - CI's total CPU time printed by ``.ci/run``
+   * - G4
+     - At the design split 10 mV is about 6 ps and 7% of the split, so the
+       model's current, capacitance and interval must each be right to a few
+       per cent, and the bitline capacitance is more than its wire.
+     - high
+     - The model bench measures its parameters at each corner on the
+       extracted column.
+     - Not yet: the read-path model and its ``model_agreement`` row
+   * - G5
+     - A transistor Monte Carlo early enough to count failures runs the cell
+       in weak inversion, and a 30-sample sigma is itself uncertain by -20%
+       to +34%.
+     - medium
+     - Importance sampling checked against plain Monte Carlo of the model,
+       the model's physics against shifted-threshold transistor runs, and the
+       sigma printed with the bound of the 30-sample interval.
+     - Not yet: the read-path model

@@ -131,3 +131,54 @@ of bitline at tt times both drops), and the cell's high node sees its bitline
 near 0.7 V while the wordline is still up. Isolating the latch from the
 bitlines during the decision would remove most of the kick if either becomes a
 problem.
+
+## SAE timed from a dummy wordline
+
+The first cut's chain of ten gates from WLEN fired 0.78 ns after the wordline
+at ss_cold, at a split of 983.5 mV. SAE now starts at a dummy wordline. The
+decoder holds a dummy row that is selected on every access and built like a
+real one (a predecoder NAND3 and its inverter with the same fanout, a row
+NAND2, the same driver, clamp and wire), and each column carries two access
+gates on it. DWL therefore crosses half supply about 20 to 30 ps after the open
+wordline at every corner, and the chain after it only has to cover the
+bitline's own development.
+
+At sf_cold (fast PMOS, slow NMOS) the split grows at about 1.8 mV/ps, and
+about 2.9 mV/ps at tt. Tuning runs of `read_split` with the waveforms saved
+(exploration decks outside CI, schematic) gave these least splits at sf_cold:
+
+| SAE path after DWL | Wordline to SAE | Least split |
+|---|---|---|
+| NAND2 and three inverters | 322 ps | 504 mV |
+| NAND2 and one inverter | 208 ps | 317 mV |
+| the same, skewed (NAND2 NMOS 3 um, driver PMOS 16 um) | 162 ps | 234 mV |
+| the same, skewed further (NAND2 NMOS 4 and 6 um, driver PMOS 20 um) | 150 ps | 205 mV |
+
+The last row is the design. ss_cold has the longest interval (about 190 ps)
+but a split of the same size, because its PMOS-driven SAE edge is slower too.
+The NAND2's rising input is DWL on the top of the stack, and the web device is
+wider at the bottom. With two stages there is no shorter chain from DWL, so a
+smaller split would need SAE to start ahead of the wordline driver and lose the
+tracking of the wordline load.
+
+## Time step stalls at the first wake
+
+With the default tolerance the macro benches stopped with "timestep too small"
+(always reported at `array_sleep`) in three places: in a 100 ns supply ramp at
+sf and ss, -40 C (at about 0.58 V, with or without CLK running), in a 1 ns and
+a 10 ns ramp at tt and fs (at about 0.55 V), and at ss_cold at 202 ns, when
+the first WAKE turns both headers on. Saved waveforms showed the mechanism of
+the last: with the array on the clamp since power-up, VDDA sat at 0.65 V at
+ss_cold and the nominal cells, started with a 50 mV tip, still held only
+0.35 and 0.22 V when the header closed, so all 256 resolved in the same
+picoseconds as the periphery rail came up. The step before each stall was a
+large accepted one.
+
+The macro benches now start from the state of a slow power-up, with the supply
+present from t = 0: every cell and output latch holds a rail in a fixed random
+pattern and VDDA is at the supply. That removed the ramp stalls but not the
+one at the first wake, which still stopped Sparse at ss_cold at the default
+tolerance. KLU got through it, and `read_split` passed at all five corners with
+KLU at the default tolerance, so the macro decks select KLU. Tightening reltol
+to 5e-4 also worked, at about 1.45 times the run time.
+

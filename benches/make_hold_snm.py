@@ -14,6 +14,14 @@ HEAD = """* Napwell hold static noise margin on the retention rail
 
 .include $ROOT/circuits/napwell_column.spice
 
+* The array is left out after the operating point (cell_alone = 1, then a
+* reset), so each point of the sweeps solves the swept cell alone and not the
+* 6400 equations of the array. Every instance keeps its mismatch draw across
+* the reset. ngspice still expands the array inside the false .if, which costs
+* about 1.4 s.
+.param cell_alone=0 swept_rail=0 swept_bitline=0
+
+.if (cell_alone == 0)
 vvdd vdd 0 {vdd}
 
 * Retention switch in RETAIN: ARRAY_SLEEP and PERIPH_SLEEP high, so both
@@ -33,6 +41,8 @@ MIDDLE = """
 .nodeset v(vdda)={vdd-0.35} v(vddp)=0
 """
 
+ARRAY_END = ".endif"
+
 TAIL = """
 * The bitcell swept for the butterfly, on its own rail: the sweeps' current
 * must not load the array's VDDA. Its rail and bitlines are set to the
@@ -40,9 +50,9 @@ TAIL = """
 * Wordline at VSS. Loop break as in read_snm.sp: a source forces one storage
 * node of this one instance through a 1 mOhm switch resistor, 1 POhm when open.
 xcell blh blbh 0 railh 0 napwell_bitcell
-vrailh railh 0 0
-vblh blh 0 0
-vblbh blbh 0 0
+vrailh railh 0 {swept_rail}
+vblh blh 0 {swept_bitline}
+vblbh blbh 0 {swept_bitline}
 vforce_q force_q 0 0
 vforce_qb force_qb 0 0
 rbreak_q force_q xcell.q 1e-3
@@ -50,7 +60,14 @@ rbreak_qb force_qb xcell.qb 1e15
 
 .control
 set num_threads=1
-op
+"""
+
+OPERATING_POINT = """
+* Save only what the checks read. With every node of the array in the plot,
+* each v() lookup in the loop below costs milliseconds.
+"""
+
+CHECKS = """op
 let vdda_retention_v = v(vdda)
 let vddp_retention_v = v(vddp)
 print vdda_retention_v vddp_retention_v
@@ -78,15 +95,19 @@ if least_separation_v < 0.5 * vdda_retention_v
   echo "hold_snm: $least_cell holds no rail in retention (separation below VDDA / 2, or flipped)"
   quit 1
 end
+* the saves above name nodes that the reset removes
+delete all
 
-* The swept cell on the retention rail, bitlines at the array's lowest level.
-alter vrailh dc = $&vdda_retention_v
-alter vblh dc = $&bitline_low_v
-alter vblbh dc = $&bitline_low_v
+* The swept cell alone, on the retention rail, bitlines at the array's
+* lowest level.
 * 200 steps from 0 to the rail; 1 mV steps move the SNM by about 0.1 mV.
 let step_v = vdda_retention_v / 200
 set rail_v = "$&vdda_retention_v"
 set step_v = "$&step_v"
+alterparam swept_rail=$&vdda_retention_v
+alterparam swept_bitline=$&bitline_low_v
+alterparam cell_alone=1
+reset
 dc vforce_q 0 $rail_v $step_v
 alter rbreak_q resistance=1e15
 alter rbreak_qb resistance=1e-3
@@ -111,6 +132,11 @@ def column(index):
     return f"xcol{index} bl{index} blb{index} {grounded} sao{index} saob{index} vdda vddp vdd 0 napwell_column"
 
 
+def saves(index):
+    nodes = [f"xcol{index}.xcell{row}.{node}" for row in range(ROWS) for node in ("q", "qb")]
+    return f"save bl{index} blb{index} " + " ".join(nodes)
+
+
 def nodesets(index):
     lines = []
     for first in range(0, ROWS, 4):
@@ -128,5 +154,10 @@ lines += [column(index) for index in range(COLUMNS)]
 lines.append(MIDDLE.rstrip("\n"))
 for index in range(COLUMNS):
     lines += nodesets(index)
+lines.append(ARRAY_END)
 lines.append(TAIL.rstrip("\n"))
+lines.append(OPERATING_POINT.strip("\n"))
+lines.append("save vdda vddp")
+lines += [saves(index) for index in range(COLUMNS)]
+lines.append(CHECKS.rstrip("\n"))
 Path(__file__).with_name("hold_snm.sp").write_text("\n".join(lines) + "\n")

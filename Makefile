@@ -22,7 +22,7 @@ $(RTL_BUILD)/napwell_sequencer.spice: $(RTL_BUILD)/napwell_sequencer.json rtl/ne
 # Typed-out netlists and benches
 GENERATED := circuits/napwell_column.spice circuits/napwell_row_decoder.spice \
   circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/retention.sp \
-  benches/hold_snm.sp
+  benches/hold_snm.sp benches/wake_from_clamp.sp
 
 .PHONY: generated
 generated:
@@ -31,6 +31,7 @@ generated:
 	python3 circuits/make_sram.py
 	python3 benches/make_macro_benches.py
 	python3 benches/make_hold_snm.py
+	python3 benches/make_wake_from_clamp.py
 
 # Python packages that the measurement code and its tests import
 .PHONY: deps

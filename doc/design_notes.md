@@ -88,3 +88,48 @@ flip-flops sit undecided with their outputs near mid-rail and then tip over
 together. With reltol at 1e-4 the step control gets through (checked to 150 ns
 at sf_cold), so the macro benches set it in their decks. Their run time about
 doubles.
+
+## hold_snm run time
+
+A hold_snm sample took about 21 s of CPU. Loading the deck took 3.1 s, most
+of it expanding the kit's MOSFET subcircuit for every device of the array.
+The operating point took 0.6 s (12 Newton iterations), the check of the 512
+storage nodes 2.1 s and the two DC sweeps 14 s. Each sweep point solved the
+whole array again (6383 equations, about 2.8 iterations of 12 ms a point),
+although only the swept cell moves. The array now sits inside an `.if` that a
+reset drops after the operating point, so the sweeps solve one bitcell and
+take 0.03 s. The reset costs about 1.4 s, because ngspice still expands the
+subcircuits inside a false `.if`. Every `v()` lookup in the check loop
+searched a plot of all nodes, so the operating point now saves only the
+storage nodes and bitlines, and the check takes 0.14 s. On three samples at
+tt and ss_cold the figures are unchanged to the printed digits, and a sample
+takes about 6 s of CPU.
+
+## Cells at their saddle point in the macro's operating point
+
+The first wake_from_clamp deck set the cells with `.nodeset` and let the
+macro's own operating point find VDDA. The macro needs gmin stepping, which
+drops nodesets, and every cell ended at its saddle point (0.29 V on both
+nodes at tt). The crowbar current pulled VDDA down to 0.62 V, and the
+transient stopped with "timestep too small" at 95 ns. The bench now finds
+VDDA on a replica of the retention switch and the 16 columns, which converges
+in plain Newton iterations with its nodesets, as in hold_snm. The macro's
+cells, VDDA and VDDP are then held at `.ic` values through its own operating
+point.
+
+The output latch has no reset either, so in a macro that has not read yet its
+keeper also settles at the metastable point. The wake bench holds the keeper
+nodes at `.ic` values that make Q the complement of the first word read.
+
+## Macro operating point at ss, -40 C
+
+With the Sparse solver the macro's operating point in retention did not
+converge at ss_cold. Plain Newton failed even with 1000 iterations, dynamic
+gmin stepping failed, and true gmin stepping was still running after 15
+minutes. A transient op gave NaN on every sequencer node, with ARRAY_SLEEP
+named as the trouble node. Starting from the initial conditions with uic
+instead is no cure, because the kit's devices start with their internal nodes
+at 0 V. In the first picosecond VDDA moved by 50 mV and VDDP jumped to 0.45 V,
+and the wake bench's retention checks failed as they should. With `.option klu`
+the same operating point converges by dynamic gmin stepping in 340 iterations
+(33 s), so the wake bench selects KLU.

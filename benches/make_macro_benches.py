@@ -35,8 +35,9 @@ def checkerboard(row):
 class Host:
     """Input levels of the host, set 0.5 ns after chosen rising edges."""
 
-    def __init__(self):
+    def __init__(self, **initial):
         self.levels = {}
+        self.initial = initial
 
     def set(self, after_edge, **pins):
         for pin, value in pins.items():
@@ -50,7 +51,7 @@ class Host:
         self.set(after_edge, **pins)
 
     def pwl(self, pin):
-        points = [(0.0, 0)]
+        points = [(0.0, self.initial.get(pin, 0))]
         for time, value in sorted(self.levels.get(pin, [])):
             level = points[-1][1]
             if value != level:
@@ -68,15 +69,13 @@ def clock_source(edges):
     return " ".join(points)
 
 
-def netlist(host, clock_edges):
+def macro_and_host(host, clock_edges):
+    """The macro on its own supply, driven and loaded as a host would."""
     pins = ["RST_N", "SLEEP", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     address = " ".join(f"a{bit}" for bit in range(4))
     data = " ".join(f"d{bit}" for bit in range(BITS))
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines = [
-        ".include $ROOT/circuits/napwell_column.spice",
-        ".include $ROOT/circuits/napwell_sram.spice",
-        "",
         "* supplies: the macro's own and the host's",
         "vmacro vddm 0 {vdd}",
         "vbench vbench 0 {vdd}",
@@ -94,6 +93,16 @@ def netlist(host, clock_edges):
     lines += ["", "* Q and READY loads"]
     lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["xload_ready readyo ready vbench 0 sg13g2_buf_1", ""]
+    return lines
+
+
+def netlist(host, clock_edges):
+    lines = [
+        ".include $ROOT/circuits/napwell_column.spice",
+        ".include $ROOT/circuits/napwell_sram.spice",
+        "",
+    ]
+    lines += macro_and_host(host, clock_edges)
     lines += power_up_state()
     lines += [
         "* KLU gets the first wake at ss, -40 C through at the default tolerance,",

@@ -103,14 +103,20 @@ while the macro is still waking. CLK must run again before SLEEP falls.
 | Precharge | `circuits/napwell_precharge.spice` | BL BLB PRE_N VDDP VNW |
 | Write driver | `circuits/napwell_write_driver.spice` | D WEN BL BLB VDDP VNW VSS |
 | Sense amplifier | `circuits/napwell_sense_amp.spice` | BL BLB SAE SAO SAOB VDDP VNW VSS |
-| Column | `circuits/napwell_column.spice` (typed out by `make_column.py`) | BL BLB WL0..WL15 PRE_N WEN SAE D SAO SAOB VDDA VDDP VNW VSS |
+| Column | `circuits/napwell_column.spice` (typed out by `make_column.py`) | BL BLB WL0..WL15 DWL PRE_N WEN SAE D SAO SAOB VDDA VDDP VNW VSS |
 | Input register | `circuits/napwell_input_register.spice` | CLK D Q VDDP VNW VSS |
-| Row decoder | `circuits/napwell_row_decoder.spice` (typed out by `make_row_decoder.py`) | A0..A3 WLEN WL_CLAMP WL0..WL15 VDDP VNW VSS |
-| Control | `circuits/napwell_control.spice` | CLK ACCESS WE PRE_FORCE PRE_N WLEN WEN SAE VDDP VNW VSS |
+| Row decoder | `circuits/napwell_row_decoder.spice` (typed out by `make_row_decoder.py`) | A0..A3 WLEN WL_CLAMP WL0..WL15 DWL VDDP VNW VSS |
+| Control | `circuits/napwell_control.spice` | CLK ACCESS WE PRE_FORCE DWL PRE_N WLEN WEN SAE VDDP VNW VSS |
 | Output latch | `circuits/napwell_output_latch.spice` | SAO SAOB SAE WL_CLAMP Q VDD VSS |
 | Retention switch | `circuits/napwell_retention_switch.spice` | VDD VDDA VDDP VSS ARRAY_SLEEP PERIPH_SLEEP |
 | Sequencer | `rtl/napwell_sequencer.sv`, netlist built by `make rtl` | CLK RST_N SLEEP READY ARRAY_SLEEP PERIPH_SLEEP WL_CLAMP PRE_FORCE |
 | Macro | `circuits/napwell_sram.spice` (typed out by `make_sram.py`) | VDD VSS CLK RST_N SLEEP CE WE A0..A3 D0..D15 Q0..Q15 READY |
+
+SAE is timed from a dummy wordline (DWL). The decoder drives it through a
+dummy row that is selected on every access and built like a real one, and
+every column loads it with two access gates, so DWL rises with the open
+wordline at every corner. A NAND2 and one driver then fire SAE once the
+bitlines have split by about 200 mV at the worst corner.
 
 The array n-well is VDDA, so the pull-ups see no body bias on the clamped
 rail. Periphery PMOS sit in n-wells at VDD, and every signal from VDD lands on

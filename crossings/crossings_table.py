@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""Types out doc/crossings.md from what `signoff sim` left at each crossing."""
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+SCRIPT = "crossings/crossings_table.py"
+COMMAND = "make crossings"
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
+STATUS = re.compile(r"(met|missed) on the [\w ]+?( \(stretch\))?")
+FIGURE = re.compile(r"(\w+)=([-+\w.]+(?:\.\.[-+\w.]+\(sigma [-+\w.]+\))?)")
+SPREAD = re.compile(r"([-+\w.]+)\.\.([-+\w.]+)\(sigma ([-+\w.]+)\)")
+
+
+class CrossingsError(Exception):
+    """An output of the run is missing or can't be read."""
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    about: str
+    bench: str
+    stretch: bool
+
+
+@dataclass(frozen=True)
+class Config:
+    corners: list
+    benches: list
+    rows: list
+
+
+@dataclass(frozen=True)
+class Line:
+    bench: str
+    crossing: str
+    figure: str
+    row: str
+    limit: str
+    result: str
+    failed: bool = False
+    missed: bool = False
+
+
+# Configuration
+
+def _toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise CrossingsError(f"{path}: no such configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingsError(f"{path}: {error}") from None
+
+
+def load_config(path, root):
+    """Own corners of the crossings file, and benches and rows over every include."""
+    top = _toml(path)
+    corners = top.get("corner", [])
+    if not corners:
+        raise CrossingsError(f"{path}: defines no corner of its own")
+    benches, rows = [], []
+    pending, seen = [path], set()
+    while pending:
+        current = Path(pending.pop(0))
+        if current in seen:
+            continue
+        seen.add(current)
+        data = top if current == Path(path) else _toml(current)
+        included = data.get("include", [])
+        pending.extend(root / name for name in ([included] if isinstance(included, str) else included))
+        benches.extend(bench["name"] for bench in data.get("bench", []))
+        for spec in data.get("spec", []):
+            bench = spec["figure"].split(".", 1)[0]
+            rows.append(Row(spec["name"], spec.get("about", spec["name"]), bench,
+                            bool(spec.get("stretch", False))))
+    return Config(corners, benches, rows)
+
+
+# Outputs of one crossing
+
+def read_table(path):
+    """spec/table.md as a list of dicts, one a row."""
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise CrossingsError(f"{path}: missing") from None
+    if len(lines) < 2:
+        raise CrossingsError(f"{path}: no table header")
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if tuple(cells[0]) != TABLE_COLUMNS or not all(re.fullmatch(r"-+", cell) for cell in cells[1]):
+        raise CrossingsError(f"{path}: header is not {' | '.join(TABLE_COLUMNS)}")
+    entries = []
+    for number, row in enumerate(cells[2:], start=3):
+        if not lines[number - 1].startswith("|") or len(row) != len(TABLE_COLUMNS):
+            raise CrossingsError(f"{path}:{number}: {len(row)} cells, {len(TABLE_COLUMNS)} expected")
+        entries.append(dict(zip(TABLE_COLUMNS, row)))
+    return entries
+
+
+def read_values(path):
+    """spec/values.csv as {row: netlists}."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise CrossingsError(f"{path}: missing") from None
+    if not records or tuple(records[0]) != VALUES_COLUMNS:
+        raise CrossingsError(f"{path}: header is not {','.join(VALUES_COLUMNS)}")
+    netlists = {}
+    for number, record in enumerate(records[1:], start=2):
+        if len(record) != len(VALUES_COLUMNS):
+            raise CrossingsError(f"{path}:{number}: {len(record)} fields, {len(VALUES_COLUMNS)} expected")
+        try:
+            float(record[2])
+        except ValueError:
+            raise CrossingsError(f"{path}:{number}: value {record[2]!r} is not a number") from None
+        netlists.setdefault(record[0], set()).add(record[4])
+    return netlists
+
+
+def read_log(path, crossing):
+    """signoff's own lines for each bench at this crossing: {bench: [text after the colon]}."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise CrossingsError(f"{path}: missing") from None
+    pattern = re.compile(rf"^(\w+) {re.escape(crossing)}( mismatch)?: (.*)$")
+    found = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(3))
+    return found
+
+
+def read_status(path):
+    try:
+        text = Path(path).read_text().strip()
+    except FileNotFoundError:
+        raise CrossingsError(f"{path}: missing") from None
+    if not re.fullmatch(r"\d+", text):
+        raise CrossingsError(f"{path}: exit status {text!r} is not a number")
+    status = int(text)
+    # 0 is all met, 1 a miss or a failed run, both shown in the table; 2 and up
+    # mean that signoff could not read the configuration or the command line.
+    if status > 1:
+        raise CrossingsError(f"{path}: signoff sim exited with {status}")
+    return status
+
+
+def figures_of(texts):
+    """name -> value from signoff's lines; a line that is not all name=value is a failure."""
+    figures, failures = {}, []
+    for text in texts:
+        # signoff shortens a long line to its first figures and "and N more"
+        items = re.sub(r" and \d+ more$", "", text).split(", ")
+        if all(FIGURE.fullmatch(item) for item in items):
+            figures.update(FIGURE.fullmatch(item).groups() for item in items)
+        else:
+            failures.append(text)
+    return figures, failures
+
+
+# One crossing
+
+def crossing_lines(config, crossing, runs, logs, benches, printed):
+    folder = Path(runs) / crossing / "spec"
+    table = read_table(folder / "table.md")
+    values = read_values(folder / "values.csv")
+    log = read_log(Path(logs) / f"{crossing}.log", crossing)
+    read_status(Path(logs) / f"{crossing}.status")
+
+    by_about = {}
+    for row in config.rows:
+        by_about.setdefault(row.about, []).append(row)
+    entries = {}
+    for entry in table:
+        matches = by_about.get(entry["Row"], [])
+        if len(matches) != 1:
+            raise CrossingsError(f"{crossing}: table row {entry['Row']!r} names no single row of the configuration")
+        row = matches[0]
+        if entry["Status"] != "not measured" and not entry["Where"].startswith(crossing):
+            raise CrossingsError(f"{crossing}: row {row.name} was judged at {entry['Where']!r}")
+        entries[row.name] = entry
+
+    lines = []
+    for bench in benches:
+        figures, failures = figures_of(log.get(bench, []))
+        if bench not in log:
+            failures.append("signoff printed nothing for this bench")
+        rows = [row for row in config.rows if row.bench == bench]
+        if not rows and not failures:
+            failures.append("no row of the configuration judges this bench")
+        for row in rows:
+            lines.append(_row_line(bench, crossing, row, entries.get(row.name), values, failures))
+        netlists = set().union(*(values.get(row.name, set()) for row in rows))
+        source = netlists.pop() if len(netlists) == 1 else "netlist not named"
+        for name in printed.get(bench, []) if not failures else []:
+            value = figures.get(name)
+            if value and SPREAD.fullmatch(value):
+                value = "{} to {} (sigma {}) over the samples".format(*SPREAD.fullmatch(value).groups())
+            lines.append(Line(bench, crossing,
+                              f"{name} = {value}, {source}" if value else f"{name}, not printed",
+                              "none", "", "printed only" if value else "fails, no figure",
+                              failed=value is None))
+        if failures and not rows:
+            lines.append(Line(bench, crossing, "", "", "", "fails: " + _short(failures[0]), failed=True))
+    return lines
+
+
+def _row_line(bench, crossing, row, entry, values, failures):
+    label = row.name + (" (stretch)" if row.stretch else "")
+    if entry is None:
+        reason = failures[0] if failures else "the row is missing from spec/table.md"
+        return Line(bench, crossing, "", label, "", "fails: " + _short(reason), failed=True)
+    limit = f"{entry['Limit']} {entry['Unit']}".strip()
+    if entry["Status"] == "not measured" or not entry["Worst"]:
+        reason = failures[0] if failures else "no figure"
+        return Line(bench, crossing, "", label, limit, "fails: " + _short(reason), failed=True)
+    match = STATUS.fullmatch(entry["Status"])
+    if not match:
+        raise CrossingsError(f"{crossing}: row {row.name} has the status {entry['Status']!r}")
+    try:
+        float(entry["Worst"])
+    except ValueError:
+        raise CrossingsError(f"{crossing}: row {row.name} has the figure {entry['Worst']!r}") from None
+    netlists = values.get(row.name, set())
+    if len(netlists) != 1:
+        raise CrossingsError(f"{crossing}: row {row.name} has {len(netlists)} netlists in spec/values.csv")
+    netlist = next(iter(netlists))
+    how = entry["Where"][len(crossing):].lstrip(", ")
+    figure = f"{entry['Worst']} {entry['Unit']}, {netlist}" + (f", {how}" if how else "")
+    met = match.group(1) == "met"
+    if failures:
+        return Line(bench, crossing, figure, label, limit, "fails: " + _short(failures[0]), failed=True)
+    if row.stretch:
+        return Line(bench, crossing, figure, label, limit, "meets (stretch)" if met else "misses (stretch)")
+    return Line(bench, crossing, figure, label, limit, "meets" if met else "misses", missed=not met)
+
+
+def _short(text, length=110):
+    text = re.sub(r"; see \S+", "", text).replace("|", "/")
+    return text if len(text) <= length else text[:length - 3].rstrip() + "..."
+
+
+# Document
+
+def _run_facts(run_file, cpu_file):
+    facts = {}
+    try:
+        for line in Path(run_file).read_text().splitlines():
+            key, _, value = line.partition("=")
+            facts[key.strip()] = value.strip()
+    except FileNotFoundError:
+        raise CrossingsError(f"{run_file}: missing") from None
+    for key in ("date", "commit", "changes", "samples"):
+        if not facts.get(key):
+            raise CrossingsError(f"{run_file}: no {key}")
+    try:
+        user, system = (float(part) for part in Path(cpu_file).read_text().split()[-2:])
+    except FileNotFoundError:
+        raise CrossingsError(f"{cpu_file}: missing") from None
+    except ValueError:
+        raise CrossingsError(f"{cpu_file}: not two CPU times in seconds") from None
+    facts["cpu_minutes"] = (user + system) / 60
+    return facts
+
+
+def _passives(corner):
+    chosen = [f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner]
+    return ", ".join(chosen) if chosen else "typical"
+
+
+def document(config, only, lines, facts):
+    changes = "" if facts["changes"] == "0" else " with uncommitted changes"
+    run = (f"`{COMMAND}` on {facts['date']}, commit {facts['commit']}{changes}, "
+           f"{facts['cpu_minutes']:.1f} CPU-minutes")
+    out = [f"Typed out by {SCRIPT}, which `{COMMAND}` runs; edit the script, not this file.", "",
+           "# Crossings", "",
+           "Each block's shortest bench is run once at the crossings of process, supply, temperature "
+           "and passives that CI leaves out, and each figure is held to the row that judges it at the "
+           f"CI corners. Every figure below comes from one run, {run}. "
+           f"Rows with mismatch ran {facts['samples']} fixed-seed samples at each crossing, so their "
+           "sigma is a rough estimate and a figure near its limit needs the full 30-sample run. "
+           "The netlist of each figure is named beside it.", "",
+           "| Crossing | Process | VDD (V) | Temperature (C) | Passives |",
+           "|---|---|---|---|---|"]
+    for corner in config.corners:
+        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
+                   f"| {_passives(corner)} |")
+    if only:
+        out += ["", "Some benches ran at a few crossings only, to keep the run short:", ""]
+        out += [f"- {bench} at {', '.join(crossings)}" for bench, crossings in only.items()]
+    out += ["", "## Results", "",
+            "| Bench | Crossing | Figure | Row | Limit | Result |",
+            "|---|---|---|---|---|---|"]
+    for line in lines:
+        out.append(f"| {line.bench} | {line.crossing} | {line.figure} | {line.row} | {line.limit} "
+                   f"| {line.result} |")
+    bad = [line for line in lines if line.failed or line.missed]
+    out += ["", "## Misses and failures", ""]
+    if bad:
+        out += [f"- {line.bench} at {line.crossing}: {line.row or 'run'} {line.result}" for line in bad]
+    else:
+        out.append("None in this run.")
+    return "\n".join(out) + "\n"
+
+
+def parse_only(text, benches, corners):
+    """'BENCH=CROSSING,CROSSING ...' as {bench: [crossings]}; other benches run at every crossing."""
+    only = {}
+    for item in text.split():
+        bench, _, names = item.partition("=")
+        crossings = [name for name in names.split(",") if name]
+        if bench not in benches or not crossings:
+            raise CrossingsError(f"--only {item!r} is not BENCH=CROSSING,... of a bench that runs")
+        unknown = [name for name in crossings if name not in corners]
+        if unknown:
+            raise CrossingsError(f"--only {item!r}: no crossing {', '.join(unknown)}")
+        only[bench] = crossings
+    return only
+
+
+def benches_at(benches, only, crossing):
+    return [bench for bench in benches if crossing in only.get(bench, [crossing])]
+
+
+def build(config_path, runs, logs, benches, printed, only_text, root):
+    config = load_config(config_path, root)
+    unknown = [bench for bench in benches if bench not in config.benches]
+    if unknown:
+        raise CrossingsError(f"no bench {', '.join(unknown)} in {config_path}")
+    only = parse_only(only_text, benches, [corner["name"] for corner in config.corners])
+    named = {}
+    for figure in printed:
+        bench, _, name = figure.partition(".")
+        if bench not in benches or not name:
+            raise CrossingsError(f"printed figure {figure!r} is not BENCH.NAME of a bench that runs")
+        named.setdefault(bench, []).append(name)
+    lines = []
+    for corner in config.corners:
+        lines += crossing_lines(config, corner["name"], runs, logs,
+                                benches_at(benches, only, corner["name"]), named)
+    return config, only, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    corners = commands.add_parser("corners", help="print the crossings' corner names")
+    corners.add_argument("config")
+    at = commands.add_parser("benches", help="print the benches that run at one crossing")
+    at.add_argument("config")
+    at.add_argument("crossing")
+    at.add_argument("--benches", required=True)
+    at.add_argument("--only", default="")
+    table = commands.add_parser("table", help="type out the document")
+    table.add_argument("config")
+    table.add_argument("--runs", required=True, help="folder of one --out folder a crossing")
+    table.add_argument("--logs", required=True, help="folder of CROSSING.log and CROSSING.status")
+    table.add_argument("--run", required=True, help="file of date, commit, changes and samples")
+    table.add_argument("--cpu", required=True, help="file of user and system CPU seconds")
+    table.add_argument("--benches", required=True)
+    table.add_argument("--printed", default="")
+    table.add_argument("--only", default="", help="BENCH=CROSSING,... for a bench kept to some crossings")
+    table.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        if args.command == "corners":
+            print(" ".join(corner["name"] for corner in load_config(args.config, root).corners))
+            return 0
+        if args.command == "benches":
+            names = [corner["name"] for corner in load_config(args.config, root).corners]
+            if args.crossing not in names:
+                raise CrossingsError(f"no crossing {args.crossing} in {args.config}")
+            benches = args.benches.split()
+            print(" ".join(benches_at(benches, parse_only(args.only, benches, names), args.crossing)))
+            return 0
+        config, only, lines = build(args.config, args.runs, args.logs, args.benches.split(),
+                                    args.printed.split(), args.only, root)
+        text = document(config, only, lines, _run_facts(args.run, args.cpu))
+    except (CrossingsError, KeyError) as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    bad = sum(line.failed or line.missed for line in lines)
+    print(f"crossings_table: {len(lines)} lines in {args.output}, {bad} missed or failed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,3 +51,44 @@ test: deps rtl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Crossings outside CI: each block's shortest bench at the corners of
+# crossings/napwell_crossings.toml, typed out into doc/crossings.md
+CROSSING_CONFIG := crossings/napwell_crossings.toml
+CROSSING_TABLE := crossings/crossings_table.py
+CROSSING_OUT := build/crossings
+CROSSING_BENCHES := read_snm write_margin hold_snm sa_offset read_split retention
+CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v
+CROSSING_SAMPLES := 3
+CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
+
+# read_split and retention take about 5 CPU-minutes a run each, so they run
+# only at the crossings that can lose their rows, to hold the whole run near
+# 40 CPU-minutes.
+CROSSING_ONLY := read_split=ss_hot_low,sf_cold_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high
+
+CROSSINGS = $(shell python3 $(CROSSING_TABLE) corners $(CROSSING_CONFIG))
+
+.PHONY: crossings crossing-runs
+crossings: deps rtl
+	rm -rf $(CROSSING_OUT)
+	mkdir -p $(CROSSING_OUT)/logs
+	printf 'date=%s\ncommit=%s\nchanges=%s\nsamples=%s\n' "$$(date -u +%Y-%m-%d)" \
+	  "$$(git rev-parse --short HEAD)" "$$(git status --porcelain | wc -l)" \
+	  $(CROSSING_SAMPLES) > $(CROSSING_OUT)/run.txt
+	/usr/bin/time -f '%U %S' -o $(CROSSING_OUT)/cpu.txt \
+	  $(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	python3 $(CROSSING_TABLE) table $(CROSSING_CONFIG) --runs $(CROSSING_OUT)/runs \
+	  --logs $(CROSSING_OUT)/logs --run $(CROSSING_OUT)/run.txt --cpu $(CROSSING_OUT)/cpu.txt \
+	  --benches "$(CROSSING_BENCHES)" --printed "$(CROSSING_PRINTED)" --only "$(CROSSING_ONLY)" \
+	  -o doc/crossings.md
+
+crossing-runs: $(patsubst %,$(CROSSING_OUT)/logs/%.status,$(CROSSINGS))
+
+# signoff sim exits 1 on a miss or a failed run; the table shows both, so the
+# status is kept and the recipe goes on.
+$(CROSSING_OUT)/logs/%.status:
+	signoff sim $(CROSSING_CONFIG) \
+	  $$(python3 $(CROSSING_TABLE) benches $(CROSSING_CONFIG) $* --benches "$(CROSSING_BENCHES)" --only "$(CROSSING_ONLY)") \
+	  --corner $* --samples $(CROSSING_SAMPLES) -j 1 --out $(CROSSING_OUT)/runs/$* \
+	  > $(CROSSING_OUT)/logs/$*.log 2>&1; echo $$? > $@

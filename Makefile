@@ -62,12 +62,15 @@ CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v
 CROSSING_SAMPLES := 3
 CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 
-# read_split and retention take about 5 CPU-minutes a run each, so they run
+# read_split takes about 5 CPU-minutes a run and retention more, so they run
 # only at the crossings that can lose their rows, to hold the whole run near
 # 40 CPU-minutes.
 CROSSING_ONLY := read_split=ss_hot_low,sf_cold_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high
 
-CROSSINGS = $(shell python3 $(CROSSING_TABLE) corners $(CROSSING_CONFIG))
+# One run a crossing for the benches with mismatch rows and one for the rest,
+# named CROSSING.mismatch and CROSSING.nominal
+CROSSING_SELECT = --benches "$(CROSSING_BENCHES)" --only "$(CROSSING_ONLY)"
+CROSSING_RUNS = $(shell python3 $(CROSSING_TABLE) runs $(CROSSING_CONFIG) $(CROSSING_SELECT))
 
 .PHONY: crossings crossing-runs
 crossings: deps rtl
@@ -80,15 +83,16 @@ crossings: deps rtl
 	  $(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
 	python3 $(CROSSING_TABLE) table $(CROSSING_CONFIG) --runs $(CROSSING_OUT)/runs \
 	  --logs $(CROSSING_OUT)/logs --run $(CROSSING_OUT)/run.txt --cpu $(CROSSING_OUT)/cpu.txt \
-	  --benches "$(CROSSING_BENCHES)" --printed "$(CROSSING_PRINTED)" --only "$(CROSSING_ONLY)" \
-	  -o doc/crossings.md
+	  $(CROSSING_SELECT) --printed "$(CROSSING_PRINTED)" -o doc/crossings.md
 
-crossing-runs: $(patsubst %,$(CROSSING_OUT)/logs/%.status,$(CROSSINGS))
+crossing-runs: $(patsubst %,$(CROSSING_OUT)/logs/%.status,$(CROSSING_RUNS))
 
-# signoff sim exits 1 on a miss or a failed run; the table shows both, so the
+# signoff sim exits 1 on a miss or a failed run. The table shows both, so the
 # status is kept and the recipe goes on.
 $(CROSSING_OUT)/logs/%.status:
-	signoff sim $(CROSSING_CONFIG) \
-	  $$(python3 $(CROSSING_TABLE) benches $(CROSSING_CONFIG) $* --benches "$(CROSSING_BENCHES)" --only "$(CROSSING_ONLY)") \
-	  --corner $* --samples $(CROSSING_SAMPLES) -j 1 --out $(CROSSING_OUT)/runs/$* \
+	@echo "crossing run $*"
+	@signoff sim $(CROSSING_CONFIG) \
+	  $$(python3 $(CROSSING_TABLE) benches $(CROSSING_CONFIG) $* $(CROSSING_SELECT)) \
+	  --corner $(basename $*) --samples $(if $(filter .mismatch,$(suffix $*)),$(CROSSING_SAMPLES),0) \
+	  -j 1 --out $(CROSSING_OUT)/runs/$(basename $*)/$(subst .,,$(suffix $*)) \
 	  > $(CROSSING_OUT)/logs/$*.log 2>&1; echo $$? > $@

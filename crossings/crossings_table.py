@@ -27,6 +27,7 @@ class Row:
     about: str
     bench: str
     stretch: bool
+    samples: bool
 
 
 @dataclass(frozen=True)
@@ -80,8 +81,25 @@ def load_config(path, root):
         for spec in data.get("spec", []):
             bench = spec["figure"].split(".", 1)[0]
             rows.append(Row(spec["name"], spec.get("about", spec["name"]), bench,
-                            bool(spec.get("stretch", False))))
+                            bool(spec.get("stretch", False)), "samples" in spec))
     return Config(corners, benches, rows)
+
+
+def group_of(config, bench):
+    """'mismatch' for a bench with a row that has samples, else 'nominal'.
+
+    The two groups run as separate `signoff sim` calls, because --samples
+    draws samples of every bench in the call, the long ones too.
+    """
+    return "mismatch" if any(row.samples for row in config.rows if row.bench == bench) else "nominal"
+
+
+def groups_of(config, benches):
+    """{group: benches}, leaving out groups with no bench."""
+    groups = {}
+    for bench in benches:
+        groups.setdefault(group_of(config, bench), []).append(bench)
+    return groups
 
 
 # Outputs of one crossing
@@ -172,11 +190,13 @@ def figures_of(texts):
 # One crossing
 
 def crossing_lines(config, crossing, runs, logs, benches, printed):
-    folder = Path(runs) / crossing / "spec"
-    table = read_table(folder / "table.md")
-    values = read_values(folder / "values.csv")
-    log = read_log(Path(logs) / f"{crossing}.log", crossing)
-    read_status(Path(logs) / f"{crossing}.status")
+    table, values, log = [], {}, {}
+    for group in groups_of(config, benches):
+        folder = Path(runs) / crossing / group / "spec"
+        table += read_table(folder / "table.md")
+        values.update(read_values(folder / "values.csv"))
+        log.update(read_log(Path(logs) / f"{crossing}.{group}.log", crossing))
+        read_status(Path(logs) / f"{crossing}.{group}.status")
 
     by_about = {}
     for row in config.rows:
@@ -355,13 +375,14 @@ def build(config_path, runs, logs, benches, printed, only_text, root):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    corners = commands.add_parser("corners", help="print the crossings' corner names")
-    corners.add_argument("config")
-    at = commands.add_parser("benches", help="print the benches that run at one crossing")
-    at.add_argument("config")
-    at.add_argument("crossing")
-    at.add_argument("--benches", required=True)
-    at.add_argument("--only", default="")
+    runs = commands.add_parser("runs", help="print the runs as CROSSING.GROUP")
+    at = commands.add_parser("benches", help="print the benches of one run CROSSING.GROUP")
+    for command in (runs, at):
+        command.add_argument("config")
+        if command is at:
+            command.add_argument("run_name")
+        command.add_argument("--benches", required=True)
+        command.add_argument("--only", default="")
     table = commands.add_parser("table", help="type out the document")
     table.add_argument("config")
     table.add_argument("--runs", required=True, help="folder of one --out folder a crossing")
@@ -375,15 +396,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
-        if args.command == "corners":
-            print(" ".join(corner["name"] for corner in load_config(args.config, root).corners))
-            return 0
-        if args.command == "benches":
-            names = [corner["name"] for corner in load_config(args.config, root).corners]
-            if args.crossing not in names:
-                raise CrossingsError(f"no crossing {args.crossing} in {args.config}")
+        if args.command in ("runs", "benches"):
+            config = load_config(args.config, root)
+            names = [corner["name"] for corner in config.corners]
             benches = args.benches.split()
-            print(" ".join(benches_at(benches, parse_only(args.only, benches, names), args.crossing)))
+            only = parse_only(args.only, benches, names)
+            runs = {(crossing, group): group_benches for crossing in names
+                    for group, group_benches in groups_of(config, benches_at(benches, only, crossing)).items()}
+            if args.command == "runs":
+                # long nominal runs first, so that make -j fills the other cores with short ones
+                print(" ".join(f"{crossing}.{group}" for crossing, group in
+                               sorted(runs, key=lambda run: run[1] != "nominal")))
+                return 0
+            crossing, _, group = args.run_name.partition(".")
+            if (crossing, group) not in runs:
+                raise CrossingsError(f"no run {args.run_name} in {args.config}")
+            print(" ".join(runs[crossing, group]))
             return 0
         config, only, lines = build(args.config, args.runs, args.logs, args.benches.split(),
                                     args.printed.split(), args.only, root)

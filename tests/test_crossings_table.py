@@ -61,9 +61,6 @@ def test_known_run(case):
 
 
 def test_bench_kept_from_a_crossing(case):
-    (case / "logs" / "cold.log").write_text(
-        "\n".join(line for line in (case / "logs" / "cold.log").read_text().splitlines()
-                  if not line.startswith("split")))
     done = run_table(case, only="split=hot")
     assert done.returncode == 0, done.stderr
     rows = result_rows((case / "crossings.md").read_text())
@@ -71,7 +68,7 @@ def test_bench_kept_from_a_crossing(case):
 
 
 def test_bench_that_printed_nothing_fails(case):
-    log = case / "logs" / "cold.log"
+    log = case / "logs" / "cold.nominal.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("split cold")))
     done = run_table(case)
     assert done.returncode == 0, done.stderr
@@ -81,8 +78,8 @@ def test_bench_that_printed_nothing_fails(case):
 
 # Missing and garbled outputs
 
-@pytest.mark.parametrize("name", ["runs/cold/spec/table.md", "runs/hot/spec/values.csv", "logs/hot.log",
-                                  "logs/cold.status", "cpu.txt", "run.txt"])
+@pytest.mark.parametrize("name", ["runs/cold/nominal/spec/table.md", "runs/hot/mismatch/spec/values.csv",
+                                  "logs/hot.mismatch.log", "logs/cold.nominal.status", "cpu.txt", "run.txt"])
 def test_missing_output_fails(case, name):
     (case / name).unlink()
     done = run_table(case)
@@ -92,14 +89,14 @@ def test_missing_output_fails(case, name):
 
 
 @pytest.mark.parametrize("name, old, new", [
-    ("runs/hot/spec/table.md", "| Row | Limit |", "| Row | Bound |"),
-    ("runs/hot/spec/table.md", "met on the schematic", "fine"),
-    ("runs/hot/spec/table.md", "| 71.5 | mV | hot |", "| 71.5 | mV |"),
-    ("runs/hot/spec/table.md", "| 211.38 | mV |", "| 2x1.38 | mV |"),
-    ("runs/hot/spec/table.md", "| hot, 3sigma", "| tt, 3sigma"),
-    ("runs/cold/spec/values.csv", "250.1,mV", "none,mV"),
-    ("runs/hot/spec/values.csv", "split_row,hot,71.5,mV,schematic\n", ""),
-    ("logs/hot.status", "1", "2"),
+    ("runs/hot/mismatch/spec/table.md", "| Row | Limit |", "| Row | Bound |"),
+    ("runs/hot/mismatch/spec/table.md", "met on the schematic", "fine"),
+    ("runs/hot/nominal/spec/table.md", "| 71.5 | mV | hot |", "| 71.5 | mV |"),
+    ("runs/hot/mismatch/spec/table.md", "| 211.38 | mV |", "| 2x1.38 | mV |"),
+    ("runs/hot/mismatch/spec/table.md", "| hot, 3sigma", "| tt, 3sigma"),
+    ("runs/cold/mismatch/spec/values.csv", "250.1,mV", "none,mV"),
+    ("runs/hot/nominal/spec/values.csv", "split_row,hot,71.5,mV,schematic\n", ""),
+    ("logs/hot.nominal.status", "1", "2"),
     ("cpu.txt", "1500.5 30.0", "a while"),
 ])
 def test_garbled_output_fails(case, name, old, new):
@@ -115,3 +112,15 @@ def test_unknown_bench_fails(case):
     done = run_table(case, benches="margin split wake")
     assert done.returncode != 0
     assert "no bench wake" in done.stderr
+
+
+def test_runs_split_mismatch_from_nominal(case):
+    done = subprocess.run(
+        [sys.executable, str(SCRIPT), "runs", "crossings.toml", "--benches", "margin split",
+         "--only", "split=hot"], cwd=case, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["hot.nominal", "hot.mismatch", "cold.mismatch"]
+    done = subprocess.run(
+        [sys.executable, str(SCRIPT), "benches", "crossings.toml", "cold.nominal", "--benches", "margin split",
+         "--only", "split=hot"], cwd=case, capture_output=True, text=True)
+    assert done.returncode != 0

@@ -2,4 +2,3 @@
 |---|---|---|---|---|---|---|---|
 | Margin, mean minus 3 sigma | at least 60 | 211.38 | mV | hot, 3sigma of 3 samples | 211.38 | 247.83 | met on the schematic |
 | Margin, stretch | at least 400 | 236.2 | mV | hot | 236.2 | 236.2 | missed on the schematic (stretch) |
-| Split at sense enable | at least 90 | 71.5 | mV | hot | 71.5 | 71.5 | missed on the schematic |

@@ -303,14 +303,15 @@ def document(config, only, lines, facts):
     changes = "" if facts["changes"] == "0" else " with uncommitted changes"
     run = (f"`{COMMAND}` on {facts['date']}, commit {facts['commit']}{changes}, "
            f"{facts['cpu_minutes']:.1f} CPU-minutes")
-    out = [f"Typed out by {SCRIPT}, which `{COMMAND}` runs; edit the script, not this file.", "",
+    out = [f"Typed out by {SCRIPT} through `{COMMAND}`. Edit the script, not this file.", "",
            "# Crossings", "",
            "Each block's shortest bench is run once at the crossings of process, supply, temperature "
            "and passives that CI leaves out, and each figure is held to the row that judges it at the "
            f"CI corners. Every figure below comes from one run, {run}. "
-           f"Rows with mismatch ran {facts['samples']} fixed-seed samples at each crossing, so their "
-           "sigma is a rough estimate and a figure near its limit needs the full 30-sample run. "
-           "The netlist of each figure is named beside it.", "",
+           f"Benches with mismatch rows ran {facts['samples']} fixed-seed samples at each crossing, so "
+           "their sigma is a rough estimate and a figure near its limit needs the full 30-sample run. "
+           "The other benches ran once with nominal devices. The netlist of each figure is named "
+           "beside it, and a run that crashed, timed out or printed no figure is listed as failing.", "",
            "| Crossing | Process | VDD (V) | Temperature (C) | Passives |",
            "|---|---|---|---|---|"]
     for corner in config.corners:

@@ -33,6 +33,7 @@ class Row:
 @dataclass(frozen=True)
 class Config:
     corners: list
+    ci_corners: list
     benches: list
     rows: list
 
@@ -67,7 +68,7 @@ def load_config(path, root):
     corners = top.get("corner", [])
     if not corners:
         raise CrossingsError(f"{path}: defines no corner of its own")
-    benches, rows = [], []
+    benches, rows, ci_corners = [], [], []
     pending, seen = [path], set()
     while pending:
         current = Path(pending.pop(0))
@@ -78,11 +79,21 @@ def load_config(path, root):
         included = data.get("include", [])
         pending.extend(root / name for name in ([included] if isinstance(included, str) else included))
         benches.extend(bench["name"] for bench in data.get("bench", []))
+        if data is not top:
+            ci_corners.extend(data.get("corner", []))
         for spec in data.get("spec", []):
             bench = spec["figure"].split(".", 1)[0]
             rows.append(Row(spec["name"], spec.get("about", spec["name"]), bench,
                             bool(spec.get("stretch", False)), "samples" in spec))
-    return Config(corners, benches, rows)
+    return Config(corners, ci_corners, benches, rows)
+
+
+def crossings_of(config, only):
+    """The own corners, then any included corner that --only names for a bench."""
+    named = {name for crossings in only.values() for name in crossings}
+    own = [corner["name"] for corner in config.corners]
+    return config.corners + [corner for corner in config.ci_corners
+                             if corner["name"] in named and corner["name"] not in own]
 
 
 def group_of(config, bench):
@@ -224,7 +235,7 @@ def crossing_lines(config, crossing, runs, logs, benches, printed):
         netlists = set().union(*(values.get(row.name, set()) for row in rows))
         source = netlists.pop() if len(netlists) == 1 else "netlist not named"
         for name in printed.get(bench, []) if not failures else []:
-            value = figures.get(name)
+            value = figures.get(name) or _from_run_log(runs, crossing, group_of(config, bench), bench, name)
             if value and SPREAD.fullmatch(value):
                 value = "{} to {} (sigma {}) over the samples".format(*SPREAD.fullmatch(value).groups())
             lines.append(Line(bench, crossing,
@@ -234,6 +245,18 @@ def crossing_lines(config, crossing, runs, logs, benches, printed):
         if failures and not rows:
             lines.append(Line(bench, crossing, "", "", "", "fails: " + _short(failures[0]), failed=True))
     return lines
+
+
+def _from_run_log(runs, crossing, group, bench, name):
+    """A figure that signoff left out of its shortened line, from the nominal run's own logs."""
+    folder = Path(runs) / crossing / group / "spec" / bench / crossing
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            match = re.search(rf"^{re.escape(name)} = (\S+)$", path.read_text(), re.MULTILINE)
+            if match:
+                return match.group(1)
+    return None
 
 
 def _row_line(bench, crossing, row, entry, values, failures):
@@ -314,11 +337,14 @@ def document(config, only, lines, facts):
            "beside it, and a run that crashed, timed out or printed no figure is listed as failing.", "",
            "| Crossing | Process | VDD (V) | Temperature (C) | Passives |",
            "|---|---|---|---|---|"]
-    for corner in config.corners:
-        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
+    own = [corner["name"] for corner in config.corners]
+    for corner in crossings_of(config, only):
+        name = corner["name"] if corner["name"] in own else f"{corner['name']} (CI corner)"
+        out.append(f"| {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
                    f"| {_passives(corner)} |")
     if only:
-        out += ["", "Some benches ran at a few crossings only, to keep the run short:", ""]
+        out += ["", "Some benches ran at a few crossings only, to keep the run short. A CI corner "
+                "is listed where a bench runs that CI does not run there.", ""]
         out += [f"- {bench} at {', '.join(crossings)}" for bench, crossings in only.items()]
     out += ["", "## Results", "",
             "| Bench | Crossing | Figure | Row | Limit | Result |",
@@ -335,7 +361,7 @@ def document(config, only, lines, facts):
     return "\n".join(out) + "\n"
 
 
-def parse_only(text, benches, corners):
+def parse_only(text, benches, config):
     """'BENCH=CROSSING,CROSSING ...' as {bench: [crossings]}; other benches run at every crossing."""
     only = {}
     for item in text.split():
@@ -343,15 +369,18 @@ def parse_only(text, benches, corners):
         crossings = [name for name in names.split(",") if name]
         if bench not in benches or not crossings:
             raise CrossingsError(f"--only {item!r} is not BENCH=CROSSING,... of a bench that runs")
-        unknown = [name for name in crossings if name not in corners]
+        known = [corner["name"] for corner in config.corners + config.ci_corners]
+        unknown = [name for name in crossings if name not in known]
         if unknown:
             raise CrossingsError(f"--only {item!r}: no crossing {', '.join(unknown)}")
         only[bench] = crossings
     return only
 
 
-def benches_at(benches, only, crossing):
-    return [bench for bench in benches if crossing in only.get(bench, [crossing])]
+def benches_at(config, benches, only, crossing):
+    """Benches at a crossing. At an included corner only those that --only sends there run."""
+    own = crossing in [corner["name"] for corner in config.corners]
+    return [bench for bench in benches if crossing in only.get(bench, [crossing] if own else [])]
 
 
 def build(config_path, runs, logs, benches, printed, only_text, root):
@@ -359,7 +388,7 @@ def build(config_path, runs, logs, benches, printed, only_text, root):
     unknown = [bench for bench in benches if bench not in config.benches]
     if unknown:
         raise CrossingsError(f"no bench {', '.join(unknown)} in {config_path}")
-    only = parse_only(only_text, benches, [corner["name"] for corner in config.corners])
+    only = parse_only(only_text, benches, config)
     named = {}
     for figure in printed:
         bench, _, name = figure.partition(".")
@@ -367,9 +396,9 @@ def build(config_path, runs, logs, benches, printed, only_text, root):
             raise CrossingsError(f"printed figure {figure!r} is not BENCH.NAME of a bench that runs")
         named.setdefault(bench, []).append(name)
     lines = []
-    for corner in config.corners:
+    for corner in crossings_of(config, only):
         lines += crossing_lines(config, corner["name"], runs, logs,
-                                benches_at(benches, only, corner["name"]), named)
+                                benches_at(config, benches, only, corner["name"]), named)
     return config, only, lines
 
 
@@ -399,11 +428,12 @@ def main(argv=None):
     try:
         if args.command in ("runs", "benches"):
             config = load_config(args.config, root)
-            names = [corner["name"] for corner in config.corners]
             benches = args.benches.split()
-            only = parse_only(args.only, benches, names)
+            only = parse_only(args.only, benches, config)
+            names = [corner["name"] for corner in crossings_of(config, only)]
             runs = {(crossing, group): group_benches for crossing in names
-                    for group, group_benches in groups_of(config, benches_at(benches, only, crossing)).items()}
+                    for group, group_benches in
+                    groups_of(config, benches_at(config, benches, only, crossing)).items()}
             if args.command == "runs":
                 # long nominal runs first, so that make -j fills the other cores with short ones
                 print(" ".join(f"{crossing}.{group}" for crossing, group in

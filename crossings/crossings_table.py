@@ -355,7 +355,9 @@ def document(config, only, lines, facts):
     bad = [line for line in lines if line.failed or line.missed]
     out += ["", "## Misses and failures", ""]
     if bad:
-        out += [f"- {line.bench} at {line.crossing}: {line.row or 'run'} {line.result}" for line in bad]
+        for line in bad:
+            what = line.row if line.row not in ("", "none") else line.figure or "the run"
+            out.append(f"- {line.bench} at {line.crossing}: {what} {line.result}")
     else:
         out.append("None in this run.")
     return "\n".join(out) + "\n"

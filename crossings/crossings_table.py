@@ -255,7 +255,10 @@ def _from_run_log(runs, crossing, group, bench, name):
         if path.exists():
             match = re.search(rf"^{re.escape(name)} = (\S+)$", path.read_text(), re.MULTILINE)
             if match:
-                return match.group(1)
+                try:
+                    return f"{float(match.group(1)):.5g}"
+                except ValueError:
+                    return None
     return None
 
 

@@ -124,3 +124,21 @@ def test_runs_split_mismatch_from_nominal(case):
         [sys.executable, str(SCRIPT), "benches", "crossings.toml", "cold.nominal", "--benches", "margin split",
          "--only", "split=hot"], cwd=case, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_figure_cut_from_the_short_line_comes_from_the_run_log(case):
+    log = case / "logs" / "hot.mismatch.log"
+    log.write_text(log.read_text().replace("margin hot: rail_v=1.08, margin_mv=236.2",
+                                           "margin hot: margin_mv=236.2 and 1 more")
+                   .replace("margin hot mismatch: rail_v=1.08..1.08(sigma 0), ", "margin hot mismatch: "))
+    run_log = case / "runs" / "hot" / "mismatch" / "spec" / "margin" / "hot" / "run.log"
+    run_log.parent.mkdir(parents=True)
+    run_log.write_text("margin_mv = 2.362000000e+02\nrail_v = 1.0800000000e+00\n")
+    done = run_table(case)
+    assert done.returncode == 0, done.stderr
+    rows = result_rows((case / "crossings.md").read_text())
+    assert rows[2][2] == "rail_v = 1.08, schematic"
+    run_log.unlink()
+    done = run_table(case)
+    rows = result_rows((case / "crossings.md").read_text())
+    assert rows[2][2:] == ["rail_v, not printed", "none", "", "fails, no figure"]

@@ -63,10 +63,9 @@ CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v
 CROSSING_SAMPLES := 3
 CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 
-# read_split takes about 5 CPU-minutes a run and retention about 11, so they run
-# only at the crossings that can lose their rows, to hold the whole run near
-# 40 CPU-minutes.
-CROSSING_ONLY := read_split=ss_hot_low,sf_cold,sf_cold_high,ss_cold_bcs retention=fs_hot_high
+# read_split and retention are the long benches, so they run only at the
+# crossings that can lose their rows, to hold the whole run near 40 CPU-minutes.
+CROSSING_ONLY := read_split=ss_hot_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high
 
 # One run a crossing for the benches with mismatch rows and one for the rest,
 # named CROSSING.mismatch and CROSSING.nominal

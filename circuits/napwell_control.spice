@@ -66,7 +66,9 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * SAE from the dummy wordline
 * The chain starts at DWL, which rises with the open wordline, so the decoder,
 * the wordline driver and the wordline load sit outside the interval that it
-* times. Two stages give the least split of about 180 mV at the worst corner.
+* times. Sized for a least split of about 200 mV, twice the 90 mV row, at the
+* worst corners (ss and sf, -40 C), with the NAND2 and the driver skewed for
+* the rising SAE edge.
 xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_p2 saen web VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_n1 saen DWL sa_s VSS sg13_lv_nmos w=4u l=0.13u ng=2

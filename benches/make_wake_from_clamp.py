@@ -46,18 +46,14 @@ def replica():
 def retained_state(first_word):
     """Initial conditions of the macro in retention.
 
-    The transient starts from them (uic). Every cell holds the checkerboard
-    at the clamp level found on the replica, and every output latch holds the
-    complement of the first word read after the wake, so that each Q bit must
-    change. The output latch has no reset, and left free its two keeper nodes
-    would settle at the metastable point. The sequencer's outputs start at
-    their reset levels, so that neither header conducts while the reset
-    settles the flip-flops.
+    They are held through the operating point. Every cell holds the
+    checkerboard at the clamp level found on the replica, and every output
+    latch holds the complement of the first word read after the wake, so that
+    each Q bit must change. The output latch has no reset, and left free its
+    two keeper nodes would settle at the metastable point.
     """
     lines = ["* retention: checkerboard at the clamp level, Q the complement of the first read",
-             ".ic v(xmacro.vdda)={vdda_clamp} v(xmacro.vddp)=0",
-             ".ic v(xmacro.array_sleep)={vdd} v(xmacro.periph_sleep)={vdd} "
-             "v(xmacro.wl_clamp)={vdd} v(xmacro.pre_force)={vdd}"]
+             ".ic v(xmacro.vdda)={vdda_clamp} v(xmacro.vddp)=0"]
     for bit in range(BITS):
         pairs = []
         for row in range(ROWS):
@@ -82,9 +78,9 @@ def netlist(host, clock_edges, first_word):
         "* conditions through vdda_clamp, and a reset swaps the replica for the macro.",
         ".param macro_run=0 vdda_clamp=0",
         "",
-        "* The macro starts from its retained state (uic). Its operating point is",
-        "* no help there: at ss, -40 C it fails with Sparse, and with KLU it either",
-        "* converges or falls back to a transient op that leaves VDDA elsewhere.",
+        "* With Sparse the macro's operating point fails at ss, -40 C (gmin stepping",
+        "* ran for 15 minutes, and a transient op gave NaN at ARRAY_SLEEP). KLU",
+        "* finds it in about 340 iterations.",
         ".option klu",
         "",
         ".if (macro_run == 0)",
@@ -169,7 +165,7 @@ def wake_from_clamp():
         "alterparam macro_run=1",
         "reset",
         f"save vbench ready xmacro.vdda xmacro.vddp {wordlines} {outputs}",
-        f"tran 0.1n {edge(end):.1f}n 0 2n uic",
+        f"tran 0.1n {edge(end):.1f}n 0 2n",
         "let vdda_clamp_v = $clamp_level",
         "let half = vecmax(v(vbench)) / 2",
         "let supply = vecmax(v(vbench))",

@@ -226,3 +226,20 @@ at 0 V. In the first picosecond VDDA moved by 50 mV and VDDP jumped to 0.45 V,
 and the wake bench's retention checks failed as they should. With `.option klu`
 the same operating point converges by dynamic gmin stepping in 340 iterations
 (33 s), so the wake bench selects KLU.
+
+## Wake bench's operating point lost the clamp level
+
+`wake_from_clamp` holds the macro's retained state (VDDA at the level found on
+the replica, cells, output latches, VDDP discharged) through an operating
+point. Once the dummy row was in, that operating point at ss_cold failed its
+gmin and source stepping and fell back to a transient op, which released the
+initial conditions. VDDA came out at 0.768 V against the 0.848 V found on the
+replica, and the bench's own retention check (VDDA within 5 mV of the
+replica's level up to the wake) stopped the run with no figure, as it should.
+
+Starting the macro from its retained state with uic instead did not serve.
+VDDA fell to 0.56 V within the first nanosecond and was still at 0.71 V
+800 ns later, with the clamp recharging it slowly at -40 C. The likely cause
+is that under uic the kit model's internal nodes start at 0 V and are charged
+from VDDA; that was not checked node by node. The bench keeps the operating point, and its two rows stay open until
+that operating point converges again.

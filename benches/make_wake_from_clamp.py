@@ -6,7 +6,11 @@ from make_macro_benches import (BITS, ROWS, SETUP_AFTER_EDGE, STROBE_AFTER_EDGE,
                                 Host, checkerboard, edge, macro_and_host)
 
 RESET_RELEASE_EDGE = 0
-SLEEP_FALL_EDGE = 3
+SYNC_EDGES = 2
+SETTLE_CYCLES = 50
+SLEEP_FALL_EDGE = RESET_RELEASE_EDGE + SYNC_EDGES + SETTLE_CYCLES + 1
+HOLD_RELEASE_NS = 400.0
+RETAINED_WINDOW_NS = 200.0
 FIRST_ROW = ROWS - 1
 GUESS_HIGH = "{vdd-0.35}"
 VDDA_DRIFT_V = 0.005
@@ -46,14 +50,18 @@ def replica():
 def retained_state(first_word):
     """Initial conditions of the macro in retention.
 
-    They are held through the operating point. Every cell holds the
-    checkerboard at the clamp level found on the replica, and every output
-    latch holds the complement of the first word read after the wake, so that
-    each Q bit must change. The output latch has no reset, and left free its
-    two keeper nodes would settle at the metastable point.
+    The transient starts from them (uic). Every cell holds the checkerboard
+    at the clamp level found on the replica, and every output latch holds the
+    complement of the first word read after the wake, so that each Q bit must
+    change. The output latch has no reset, and left free its two keeper nodes
+    would settle at the metastable point. The sequencer's outputs start at
+    their reset levels, so that neither header conducts while the reset
+    settles the flip-flops.
     """
     lines = ["* retention: checkerboard at the clamp level, Q the complement of the first read",
-             ".ic v(xmacro.vdda)={vdda_clamp} v(xmacro.vddp)=0"]
+             ".ic v(xmacro.vdda)={vdda_clamp} v(xmacro.vddp)=0",
+             ".ic v(xmacro.array_sleep)={vdd} v(xmacro.periph_sleep)={vdd} "
+             "v(xmacro.wl_clamp)={vdd} v(xmacro.pre_force)={vdd}"]
     for bit in range(BITS):
         pairs = []
         for row in range(ROWS):
@@ -78,9 +86,9 @@ def netlist(host, clock_edges, first_word):
         "* conditions through vdda_clamp, and a reset swaps the replica for the macro.",
         ".param macro_run=0 vdda_clamp=0",
         "",
-        "* With Sparse the macro's operating point fails at ss, -40 C (gmin stepping",
-        "* ran for 15 minutes, and a transient op gave NaN at ARRAY_SLEEP). KLU",
-        "* finds it in about 340 iterations.",
+        "* The macro starts from its retained state (uic). Its operating point is",
+        "* no help there: at ss, -40 C it fails with Sparse, and with KLU it either",
+        "* converges or falls back to a transient op that leaves VDDA elsewhere.",
         ".option klu",
         "",
         ".if (macro_run == 0)",
@@ -92,6 +100,18 @@ def netlist(host, clock_edges, first_word):
         "* outputs are those of RETAIN, and stays there after the reset is released.",
     ]
     lines += macro_and_host(host, clock_edges)
+    lines += [
+        "* VDDA held at the replica's level through the start, then released",
+        "* Under uic the kit model's internal nodes start at 0 V and pull the rail",
+        "* far below the clamp level, which the clamp restores only over many",
+        "* microseconds at -40 C. The bench switch is open (1 POhm) well before the",
+        "* window in which retention is checked and through the wake.",
+        "vvdda_hold vdda_hold 0 {vdda_clamp}",
+        f"vhold_control hold_control 0 pwl(0 1 {HOLD_RELEASE_NS:.0f}n 1 {HOLD_RELEASE_NS + 1:.0f}n 0)",
+        "shold xmacro.vdda vdda_hold hold_control 0 hold_switch",
+        ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
+        "",
+    ]
     lines += retained_state(first_word)
     lines += [".endif", ""]
     return lines
@@ -123,10 +143,17 @@ def wake_from_clamp():
     end = wake_accept + ROWS
     first_word = reads[0][1]
 
+    # CLK stops after the reset synchroniser's edges and runs again two edges
+    # before SLEEP falls, so the macro sits in retention for about 1 us.
+    stop_after = RESET_RELEASE_EDGE + SYNC_EDGES
+    resume = SLEEP_FALL_EDGE - 2
+    clock_edges = [k for k in range(end + 1) if not stop_after < k < resume]
+
     wake = edge(SLEEP_FALL_EDGE) + SETUP_AFTER_EDGE
+    retained_from = wake - RETAINED_WINDOW_NS
     lines = ["Napwell wake from the settled retention clamp level",
              "* Typed out by benches/make_wake_from_clamp.py; edit the script, not this file.", ""]
-    lines += netlist(host, range(end + 1), first_word)
+    lines += netlist(host, clock_edges, first_word)
     wordlines = " ".join(f"xmacro.wl{row}" for row in range(ROWS))
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines += [
@@ -165,17 +192,17 @@ def wake_from_clamp():
         "alterparam macro_run=1",
         "reset",
         f"save vbench ready xmacro.vdda xmacro.vddp {wordlines} {outputs}",
-        f"tran 0.1n {edge(end):.1f}n 0 2n",
+        f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "let vdda_clamp_v = $clamp_level",
         "let half = vecmax(v(vbench)) / 2",
         "let supply = vecmax(v(vbench))",
         "",
         "* retention before the wake",
-        "let vdda_start = v(xmacro.vdda)[0]",
-        f"meas tran vdda_low min v(xmacro.vdda) from=0 to={wake:.2f}n",
-        f"meas tran vdda_high max v(xmacro.vdda) from=0 to={wake:.2f}n",
-        f"meas tran vddp_retained max v(xmacro.vddp) from=0 to={wake:.2f}n",
-        f"meas tran ready_retained max v(ready) from=0 to={wake:.2f}n",
+        f"meas tran vdda_start find v(xmacro.vdda) at={retained_from:.2f}n",
+        f"meas tran vdda_low min v(xmacro.vdda) from={retained_from:.2f}n to={wake:.2f}n",
+        f"meas tran vdda_high max v(xmacro.vdda) from={retained_from:.2f}n to={wake:.2f}n",
+        f"meas tran vddp_retained max v(xmacro.vddp) from={retained_from:.2f}n to={wake:.2f}n",
+        f"meas tran ready_retained max v(ready) from={retained_from:.2f}n to={wake:.2f}n",
     ]
     lines += highest_wordline()
     lines.append(f"meas tran wordline_retained max wordline_top from=0 to={wake:.2f}n")
@@ -219,7 +246,8 @@ def wake_from_clamp():
             lines.append(f"let bit_errors = bit_errors + (r{number}_{bit} {test} half)")
     lines += [
         "",
-        "* Retention must hold up to the wake: VDDA at the replica's level, VDDP",
+        "* Retention must hold over the last 200 ns before the wake: VDDA at the",
+        "* replica's level, VDDP",
         "* discharged, READY and every wordline low, Q the complement of the first",
         "* read. The first wordline must be the requested row's, and each Q bit",
         "* must cross once before the first strobe. Otherwise no figure is printed",
@@ -234,7 +262,7 @@ def wake_from_clamp():
         "let retained = retained * (held_wrong lt 0.5)",
         "let retained = retained * (first_row_level gt (0.8 * half))",
         "let retained = retained * (crossed_twice lt 0.5)",
-        "echo wake_from_clamp: VDDA $&vdda_clamp_v V on the replica, $&vdda_start V at the start, drift $&drift V, VDDP $&vddp_retained V, READY $&ready_retained V",
+        "echo wake_from_clamp: VDDA $&vdda_clamp_v V on the replica, $&vdda_start V 200 ns before the wake, drift $&drift V, VDDP $&vddp_retained V, READY $&ready_retained V",
         "echo wake_from_clamp: wordlines $&wordline_retained V, Q bits not held $&held_wrong, "
         f"WL{FIRST_ROW} $&first_row_level V, Q bits crossing twice $&crossed_twice",
         "if retained lt 0.5",

@@ -188,10 +188,8 @@ of it.
      - A bench that finds the clamp's settled level in its own run and wakes
        the macro from it with a read held.
      - ``wake_from_clamp``, rows ``wake_from_clamp`` and
-       ``wake_from_clamp_errors`` (this project's, at ss_cold). Both rows are
-       open: since the dummy row was added the bench's operating point falls
-       back to a transient op and the bench stops without a figure (design
-       notes).
+       ``wake_from_clamp_errors`` (this project's, at ss_cold); it prints
+       VDDA at the first wordline pulse
    * - C4
      - ``macro_sequence`` took 30 to 37 CPU-minutes a corner, because
        ``reltol = 1e-4`` was set for the whole run to get through the supply

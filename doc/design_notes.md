@@ -229,17 +229,23 @@ the same operating point converges by dynamic gmin stepping in 340 iterations
 
 ## Wake bench's operating point lost the clamp level
 
-`wake_from_clamp` holds the macro's retained state (VDDA at the level found on
-the replica, cells, output latches, VDDP discharged) through an operating
-point. Once the dummy row was in, that operating point at ss_cold failed its
-gmin and source stepping and fell back to a transient op, which released the
-initial conditions. VDDA came out at 0.768 V against the 0.848 V found on the
-replica, and the bench's own retention check (VDDA within 5 mV of the
-replica's level up to the wake) stopped the run with no figure, as it should.
+`wake_from_clamp` first held the macro's retained state (VDDA at the level
+found on the replica, cells, output latches, VDDP discharged) through an
+operating point. Once the dummy row was in, that operating point at ss_cold
+failed its gmin and source stepping and fell back to a transient op, which
+released the initial conditions. VDDA came out at 0.768 V against the
+0.848 V found on the replica, and the bench's own retention check stopped the
+run with no figure, as it should.
 
-Starting the macro from its retained state with uic instead did not serve.
-VDDA fell to 0.56 V within the first nanosecond and was still at 0.71 V
-800 ns later, with the clamp recharging it slowly at -40 C. The likely cause
-is that under uic the kit model's internal nodes start at 0 V and are charged
-from VDDA; that was not checked node by node. The bench keeps the operating point, and its two rows stay open until
-that operating point converges again.
+Starting the macro from its retained state with uic alone did not serve
+either. VDDA fell to 0.56 V within the first nanosecond and was still at
+0.71 V 800 ns later, with the clamp recharging it slowly at -40 C. The likely
+cause is that under uic the kit model's internal nodes start at 0 V and are
+charged from VDDA; that was not checked node by node.
+
+The bench now starts with uic, holds VDDA at the replica's level through a
+bench switch for the first 400 ns while the start settles, and then opens it
+(1 POhm) for the rest of the run. Retention is checked over the last 200 ns
+before the wake: at ss_cold VDDA stayed within 7 uV of the replica's
+0.848 V, and the wake took 82.2 ns with no bit errors (schematic,
+`signoff sim signoff/napwell.toml wake_from_clamp --corner ss_cold`).

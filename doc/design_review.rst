@@ -185,8 +185,10 @@ of it.
      - The wake was never judged from a settled clamp level: at ss_cold the
        1 us sleep leaves VDDA near the supply.
      - medium
-     - A bench that finds the clamp's settled level in its own run and wakes
-       the macro from it with a read held.
+     - A bench that finds the clamp's settled level in its own run, holds
+       VDDA there through the start of the transient, releases it, checks
+       that it stays there for the last 200 ns of retention and wakes the
+       macro with a read held.
      - ``wake_from_clamp``, rows ``wake_from_clamp`` and
        ``wake_from_clamp_errors`` (this project's, at ss_cold); it prints
        VDDA at the first wordline pulse

@@ -59,14 +59,15 @@ test: deps rtl
 CROSSING_CONFIG := crossings/napwell_crossings.toml
 CROSSING_TABLE := crossings/crossings_table.py
 CROSSING_OUT := build/crossings
-CROSSING_BENCHES := read_snm write_margin hold_snm sa_offset read_split retention
-CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v
+CROSSING_BENCHES := read_snm write_margin hold_snm sa_offset read_split retention wake_from_clamp
+CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v wake_from_clamp.vdda_clamp_v
 CROSSING_SAMPLES := 3
 CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 
 # read_split and retention are the long benches, so they run only at the
 # crossings that can lose their rows, to hold the whole run near 40 CPU-minutes.
-CROSSING_ONLY := read_split=ss_hot_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high
+CROSSING_ONLY := read_split=ss_hot_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high \
+  wake_from_clamp=ss_hot_low
 
 # One run a crossing for the benches with mismatch rows and one for the rest,
 # named CROSSING.mismatch and CROSSING.nominal

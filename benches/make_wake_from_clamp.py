@@ -24,6 +24,18 @@ def stored(row, bit):
     return (checkerboard(row) >> bit) & 1
 
 
+def cell_levels(column, high_level):
+    """The checkerboard's node levels, one line of pairs a column: high_level on the high node, 0 on the low."""
+    lines = []
+    for bit in range(BITS):
+        pairs = []
+        for row in range(ROWS):
+            high, low = ("q", "qb") if stored(row, bit) else ("qb", "q")
+            pairs.append(f"v({column}{bit}.xcell{row}.{high})={high_level} v({column}{bit}.xcell{row}.{low})=0")
+        lines.append(" ".join(pairs))
+    return lines
+
+
 def replica():
     """The retention switch and 16 columns in RETAIN, as in hold_snm, whose operating point gives VDDA."""
     grounded = " ".join(["0"] * (ROWS + 5))
@@ -38,12 +50,7 @@ def replica():
         lines.append(f"xreplica{bit} replica_bl{bit} replica_blb{bit} {grounded} replica_sao{bit} replica_saob{bit} "
                      "replica_vdda replica_vddp replica_vdd 0 napwell_column")
     lines.append(f".nodeset v(replica_vdda)={GUESS_HIGH} v(replica_vddp)=0")
-    for bit in range(BITS):
-        pairs = []
-        for row in range(ROWS):
-            high, low = ("q", "qb") if stored(row, bit) else ("qb", "q")
-            pairs.append(f"v(xreplica{bit}.xcell{row}.{high})={GUESS_HIGH} v(xreplica{bit}.xcell{row}.{low})=0")
-        lines.append(".nodeset " + " ".join(pairs))
+    lines += [".nodeset " + levels for levels in cell_levels("xreplica", GUESS_HIGH)]
     return lines + [""]
 
 
@@ -62,12 +69,7 @@ def retained_state(first_word):
              ".ic v(xmacro.vdda)={vdda_clamp} v(xmacro.vddp)=0",
              ".ic v(xmacro.array_sleep)={vdd} v(xmacro.periph_sleep)={vdd} "
              "v(xmacro.wl_clamp)={vdd} v(xmacro.pre_force)={vdd}"]
-    for bit in range(BITS):
-        pairs = []
-        for row in range(ROWS):
-            high, low = ("q", "qb") if stored(row, bit) else ("qb", "q")
-            pairs.append(f"v(xmacro.xcol{bit}.xcell{row}.{high})={{vdda_clamp}} v(xmacro.xcol{bit}.xcell{row}.{low})=0")
-        lines.append(".ic " + " ".join(pairs))
+    lines += [".ic " + levels for levels in cell_levels("xmacro.xcol", "{vdda_clamp}")]
     latches = []
     for bit in range(BITS):
         held = 1 - ((first_word >> bit) & 1)

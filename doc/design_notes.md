@@ -249,3 +249,18 @@ bench switch for the first 400 ns while the start settles, and then opens it
 before the wake: at ss_cold VDDA stayed within 7 uV of the replica's
 0.848 V, and the wake took 82.2 ns with no bit errors (schematic,
 `signoff sim signoff/napwell.toml wake_from_clamp --corner ss_cold`).
+
+## Stalls that remain sensitive to the step sequence
+
+The macro benches at the default tolerance with KLU pass at every corner as
+they stand, but the stalls above have not gone for good. A NAND2 pull-up of
+2 um in place of 0.6 um in the SAE stage stopped `read_split` at ss_cold
+during the first read, and releasing the reset four cycles earlier stopped
+`macro_sequence` at ss_cold at the first wake, both with "timestep too small"
+reported at `array_sleep`. In the saved states just before these stalls the
+output latches' stack nodes (between the series NMOS of the set and reset
+paths) sat at -0.20 to -0.26 V and one decoder stack node at -0.31 V,
+capacitively coupled below ground with every device around them off, while
+nothing unusual showed on `array_sleep` itself. Both changes were taken back.
+The cause of the stall is not settled, so a change to the macro or its benches
+must be run at all five corners and at 0.9 V before it is kept.

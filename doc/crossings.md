@@ -2,7 +2,7 @@ Typed out by crossings/crossings_table.py through `make crossings`. Edit the scr
 
 # Crossings
 
-Each block's shortest bench is run once at the crossings of process, supply, temperature and passives that CI leaves out, and each figure is held to the row that judges it at the CI corners. Every figure below comes from one run, `make crossings` on 2026-12-25, commit 0aa4a3b, 24.2 CPU-minutes. Benches with mismatch rows ran 3 fixed-seed samples at each crossing, so their sigma is a rough estimate and a figure near its limit needs the full 30-sample run. The other benches ran once with nominal devices. The netlist of each figure is named beside it, and a run that crashed, timed out or printed no figure is listed as failing.
+Each block's shortest bench is run once at the crossings of process, supply, temperature and passives that CI leaves out, and each figure is held to the row that judges it at the CI corners. Every figure below comes from one run, `make crossings` on 2026-12-25, commit 5515346, 29.9 CPU-minutes. Benches with mismatch rows ran 3 fixed-seed samples at each crossing, so their sigma is a rough estimate and a figure near its limit needs the full 30-sample run. The other benches ran once with nominal devices. The netlist of each figure is named beside it, and a run that crashed, timed out or printed no figure is listed as failing.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -18,6 +18,7 @@ Some benches ran at a few crossings only, to keep the run short. A CI corner is 
 
 - read_split at ss_hot_low, sf_cold_high, ss_cold_bcs
 - retention at fs_hot_high
+- wake_from_clamp at ss_hot_low
 
 ## Results
 
@@ -31,6 +32,9 @@ Some benches ran at a few crossings only, to keep the run short. A CI corner is 
 | sa_offset | ss_hot_low | 6.9808 mV, schematic, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
 | read_split | ss_hot_low | 192.18 mV, schematic | split_corners | at least 90 mV | meets |
 | read_split | ss_hot_low | 192.18 mV, schematic | split_slow | at least 90 mV | meets |
+| wake_from_clamp | ss_hot_low | 82.216 ns, schematic | wake_from_clamp | at most 100 ns | meets |
+| wake_from_clamp | ss_hot_low | 0 bits, schematic | wake_from_clamp_errors | at most 0 bits | meets |
+| wake_from_clamp | ss_hot_low | vdda_clamp_v = 0.89585, schematic | none |  | printed only |
 | read_snm | ff_cold_high | 232.93 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | ff_cold_high | 338.49 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
 | hold_snm | ff_cold_high | 428.27 mV, schematic, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |

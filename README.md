@@ -18,7 +18,7 @@ standard cells for the transistor benches.
      |        |        |                 | ARRAY_SLEEP, PERIPH_SLEEP,
  +---v-----+  |  +-----v------------+    | WL_CLAMP, PRE_FORCE
  | row     |  |  | control, SAE     |<---+
- | decoder |  |  | inverter chain   |    |
+ | decoder |-DWL>| from DWL         |    |
  +---+-----+  |  +--+---------------+  +-v----------------------+
      | WL     |     | PRE_N WEN SAE    | retention switch       |
  +---v--------v-----v---------------+  | VDD->VDDA header, clamp|
@@ -36,40 +36,62 @@ standard cells for the transistor benches.
 Every figure below is from the schematic: no block is drawn yet, so none comes
 from an extracted layout, and the model is not written yet. All come from one
 run of `.ci/run` (`signoff run signoff/napwell.toml`, whole) in a fresh clone of
-commit a61f641 on 2026-12-24, which ended SIGNOFF OPEN in 43 minutes. Rows with
-samples use 30 fixed-seed mismatch samples, and the worst corner is given.
+commit 200ba38 on 2026-12-25, which ended SIGNOFF OPEN in 24 minutes on 8 cores
+with 144.6 minutes of CPU time. Rows with samples use 30 fixed-seed mismatch
+samples, and the worst corner is given. Rows marked "this project's" are not in
+the specification but are judged in `signoff/napwell.toml` all the same.
 
-| Row | Specification | Figure | Corner |
+| Row | Limit | Figure | Corner |
 |---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt |
 | function, bit errors | 0 at every corner | 0 at all five corners | every corner |
 | startup, reset release to READY | at most 200 ns | 110.1 ns | ss_cold (worst) |
-| wake_time, wake to first correct read | at most 100 ns | 82.7 ns | ss_cold |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 106.2 uA | tt |
+| wake_time, wake to first correct read | at most 100 ns | 82.2 ns | ss_cold |
+| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.2 ns, 0 bit errors | ss_cold |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 121.9 uA | tt |
 | low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt |
-| split_slow, bitline split at SAE | at least 90 mV | 983.5 mV | ss_cold |
-| sa_offset_sigma | at most 12 mV | 7.42 mV | tt |
+| split_slow, bitline split at SAE | at least 90 mV | 205.6 mV | ss_cold |
+| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 204.6 mV | sf_cold (worst) |
+| sa_offset_sigma, floating bitlines | at most 12 mV | 6.09 mV | tt |
+| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 0.039 mV | ff_hot (worst) |
 | read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) |
-| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 280.0 mV | fs_hot (worst) |
-| retention_current, CLK stopped | at most 1.5 uA | 0.945 uA | ff_hot |
-| retention_current_stretch | at most 0.5 uA | 0.945 uA, not met | ff_hot |
-| write_margin (this project's row), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) |
+| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 277.2 mV | fs_hot (worst) |
+| retention_current, CLK stopped | at most 1.5 uA | 0.922 uA | ff_hot |
+| retention_current_stretch | at most 0.5 uA | 0.922 uA, not met | ff_hot |
+| write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) |
 | model_agreement, read_fail_sigma (stretch) | at most 10 mV, at least 6 | not measured, no model yet | |
+| sequencer_bench, sequencer_reset, flow rows | 0, 0, no violation, no negative slack | not measured, no bench or flow yet | |
+
+The read path at each corner, from `read_split` (rows 0 and 15 hold
+complementary words and are read 0, 15, 0), and the macro sequence:
+
+| Corner | Least split at SAE | Wordline to SAE, three reads | Access time, CLK to last Q | Supply current at 50 MHz | Wake from retention, from the one-cycle pulse |
+|---|---|---|---|---|---|
+| tt | 241.4 mV | 113 to 116 ps | 1.56 ns | 121.9 uA | 81.2 ns, 41.3 ns |
+| ss_cold | 205.6 mV | 191 to 193 ps | 2.30 ns | 106.2 uA | 82.2 ns, 42.2 ns |
+| ff_hot | 256.5 mV | 82 to 83 ps | 1.18 ns | 144.8 uA | 80.8 ns, 40.8 ns |
+| sf_cold | 204.6 mV | 149 to 150 ps | 1.82 ns | 107.2 uA | 81.6 ns, 41.6 ns |
+| fs_hot | 232.3 mV | 149 to 155 ps | 2.05 ns | 110.2 uA | 81.8 ns, 41.8 ns |
 
 Other figures of the same run:
 
 | Figure | Value | Corner |
 |---|---|---|
-| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.430 uA | ff_hot |
-| VDDA in retention | 1.034 V | ff_hot |
-| wake from the one-cycle SLEEP pulse | 41.8 ns at tt, 42.7 ns at ss_cold | tt, ss_cold |
-| access time, CLK rise to the last Q bit (wake time less 79.5 ns) | 2.3 ns at tt, 3.2 ns at ss_cold | tt, ss_cold |
-| supply current at 50 MHz | 129.5 uA at ff_hot, 91.4 uA at ss_cold | ff_hot, ss_cold |
+| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.407 uA | ff_hot |
+| VDDA in retention, from the retention bench | 1.034 V | ff_hot |
+| VDDA at the clamp level, and at the first wordline after the wake | 0.848 V, 1.082 V | ss_cold |
+| high and low bitline drop when SAE fires at about 180 mV of split (the kick) | 434 and 351 mV at ss_cold, 701 and 600 mV at ff_hot | ss_cold, ff_hot |
+| bitline capacitance before SAE, SAE load of one amplifier | 17.5 to 19.4 fF, 5.6 to 6.0 fF | every corner |
 
-The split at SAE is far above the 120 mV that the SAE chain was meant to give
-at ss, 1.08 V, -40 C, because a 16-cell bitline is short (see the design
-notes). Each macro_sequence run took about 30 minutes of one core in that run,
-twice the 15 minutes that the run-time budget allows.
+The supply current at tt rose from 106.2 uA in the first cut to 121.9 uA. The
+dummy row and the skewed two-stage SAE driver switch on every read, and the
+driver conducts from VDDP to VSS while its input rises slowly at the end of a
+read. How the 15.7 uA splits between them was not measured.
+
+The crossings of the specification's ranges (ss at 85 C, ff at -40 C and at
+1.08 V, sf and fs at 1.32 V, and the wire loads crossed against the devices)
+are run outside CI by `make crossings`, and `doc/crossings.md` holds the table
+that it types out. In its last run every figure met the row that judges it.
 
 ## Ports
 
@@ -136,11 +158,16 @@ built yet.
 
 On a fresh chip machine, from the project's root:
 
-| Command | What it does |
-|---|---|
-| `make typical` | installs the Python packages, builds the sequencer netlist and runs the macro sequence at the typical corner, printing its figures |
-| `make test` | installs the Python packages, builds the sequencer netlist, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` |
+| Command | What it does | How long |
+|---|---|---|
+| `make typical` | installs the Python packages, builds the sequencer netlist and runs the macro sequence at the typical corner, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
+| `make test` | installs the Python packages, builds the sequencer netlist, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 24 minutes on 8 cores, about 145 CPU-minutes in all, so about 75 minutes on 2 cores |
+| `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | about 30 CPU-minutes, three runs side by side |
+
+The longest single runs are the six `macro_sequence` runs (five corners and
+0.9 V at tt), 14.2 to 16.0 minutes each in the CI run above, where they ran
+side by side with the other benches on 8 cores.
 
 CI (`.ci/run`) installs the system packages as well, checks that every
-typed-out netlist equals its script's output, runs `make test` and prints
-`signoff/pending`.
+typed-out netlist equals its script's output, runs `make test`, prints
+`signoff/pending` and then the CPU time of all that it ran.

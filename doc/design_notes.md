@@ -42,7 +42,8 @@ With nominal devices a bitcell has no mismatch, so when VDDA comes up from
 tipped over in the same picosecond, about 10 ns after the header turned on,
 and the transient stopped with "timestep too small". The benches now start
 each cell with 50 mV on one node, in a fixed random pattern, as mismatch would
-give it. The circuit is unchanged.
+give it. The circuit is unchanged. The tips were later replaced by full rails
+(see "Time step stalls at the first wake").
 
 ## Operating point at ss, -40 C
 
@@ -74,8 +75,9 @@ amplifier's input gate, and the cell discharges it at about 1.5 V/ns there, so
 120 mV comes about 0.1 ns after the wordline rises, less than one gate delay
 after WLEN reaches the decoder. The chain as drawn fires about 0.8 ns after the
 wordline and sees 985 mV at ss_cold. The row's 90 mV holds with a wide margin,
-and we keep the chain until the extracted column and the model give the
-bitline's real load. When SAE fires, the input pair's gate capacitance also
+and we kept the chain until the extracted column and the model would give the
+bitline's real load. It has since been replaced (see "SAE timed from a dummy
+wordline"). When SAE fires, the input pair's gate capacitance also
 pulls the high bitline down by about 0.4 V, which the precharge restores in the
 low phase.
 
@@ -87,7 +89,8 @@ cells do not switch until the ramp passes about 0.58 V, so the sequencer's
 flip-flops sit undecided with their outputs near mid-rail and then tip over
 together. With reltol at 1e-4 the step control gets through (checked to 150 ns
 at sf_cold), so the macro benches set it in their decks. Their run time about
-doubles.
+doubles. The tolerance was later taken back to the default (see "Time step
+stalls at the first wake").
 
 ## Bitline kick when SAE fires
 
@@ -154,7 +157,9 @@ about 2.9 mV/ps at tt. Tuning runs of `read_split` with the waveforms saved
 | the same, skewed (NAND2 NMOS 3 um, driver PMOS 16 um) | 162 ps | 234 mV |
 | the same, skewed further (NAND2 NMOS 4 and 6 um, driver PMOS 20 um) | 150 ps | 205 mV |
 
-The last row is the design. ss_cold has the longest interval (about 190 ps)
+The last row is the design. In the CI run of 200ba38 (schematic, default
+tolerance) it gave 204.6 mV at sf_cold and 205.6 mV at ss_cold, the least
+splits of the five corners. ss_cold has the longest interval (about 190 ps)
 but a split of the same size, because its PMOS-driven SAE edge is slower too.
 The NAND2's rising input is DWL on the top of the stack, and the web device is
 wider at the bottom. With two stages there is no shorter chain from DWL, so a

@@ -41,7 +41,7 @@ deps:
 # The macro at the typical corner, figures printed
 .PHONY: typical
 typical: deps rtl
-	@echo "macro_sequence at tt: about 15 minutes of one core, with nothing printed until signoff gives the figures"
+	@echo "macro_sequence at tt: about 16 minutes of one core, with nothing printed until signoff gives the figures"
 	signoff sim signoff/napwell.toml macro_sequence --corner tt
 
 # Unit tests, then every sign-off configuration whole

@@ -266,6 +266,9 @@ reported at `array_sleep`. In the saved states just before these stalls the
 output latches' stack nodes (between the series NMOS of the set and reset
 paths) sat at -0.20 to -0.26 V and one decoder stack node at -0.31 V,
 capacitively coupled below ground with every device around them off, while
-nothing unusual showed on `array_sleep` itself. Both changes were taken back.
+nothing unusual showed on `array_sleep` itself. Both changes were taken back. A largest time step of 4 ns in place of 2 ns
+in `macro_sequence` ran at all five corners and at 0.9 V but saved only about
+5% of the time points, and at sf_cold it put the wake from retention at
+101.6 ns against 81.6 ns with 2 ns, one cycle later, so the 2 ns limit stays.
 The cause of the stall is not settled, so a change to the macro or its benches
 must be run at all five corners and at 0.9 V before it is kept.

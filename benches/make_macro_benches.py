@@ -149,6 +149,18 @@ def extreme(name, values, keep="gt"):
     return lines
 
 
+def read_errors(reads):
+    """bit_errors over reads given as (accept edge, expected word), each Q strobed late in its cycle."""
+    lines = ["let bit_errors = 0"]
+    for number, (accept, word) in enumerate(reads):
+        strobe = edge(accept) + STROBE_AFTER_EDGE
+        for bit in range(BITS):
+            test = "lt" if (word >> bit) & 1 else "gt"
+            lines.append(f"meas tran r{number}_{bit} find v(q{bit}) at={strobe:.1f}n")
+            lines.append(f"let bit_errors = bit_errors + (r{number}_{bit} {test} half)")
+    return lines
+
+
 def last_q_crossing(name, start_ns):
     """Measures of every Q bit's first crossing after start_ns, and the last of them."""
     lines = [f"meas tran {name}_q{bit} when v(q{bit})=half cross=1 td={start_ns:.2f}n" for bit in range(BITS)]
@@ -225,15 +237,8 @@ def macro_sequence():
         "let active_current_ua = -supply_avg * 1e6",
         "",
         "* read data, each read the complement of the one before",
-        "let bit_errors = 0",
     ]
-    for number, (accept, word) in enumerate(reads):
-        strobe = edge(accept) + STROBE_AFTER_EDGE
-        for bit in range(BITS):
-            expected = (word >> bit) & 1
-            lines.append(f"meas tran r{number}_{bit} find v(q{bit}) at={strobe:.1f}n")
-            test = "lt" if expected else "gt"
-            lines.append(f"let bit_errors = bit_errors + (r{number}_{bit} {test} half)")
+    lines += read_errors(reads)
     lines += ["", "* wake from retention and from the one-cycle pulse, at the last Q bit to cross"]
     for name, fall in (("retention", sleep_fall), ("pulse", last_read + 1)):
         start = edge(fall) + SETUP_AFTER_EDGE

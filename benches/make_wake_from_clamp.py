@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from make_macro_benches import (BITS, ROWS, SETUP_AFTER_EDGE, STROBE_AFTER_EDGE, WAKE_CYCLES,
-                                Host, checkerboard, edge, macro_and_host)
+                                Host, checkerboard, edge, extreme, macro_and_host, read_errors)
 
 RESET_RELEASE_EDGE = 0
 SYNC_EDGES = 2
@@ -232,25 +232,17 @@ def wake_from_clamp():
     lines.append("let crossed_twice = 0")
     for bit in range(BITS):
         lines.append(f"let crossed_twice = crossed_twice + (again_q{bit} lt {first_strobe:.1f}e-9)")
-    lines.append("let wake_last = wake_q0")
-    for bit in range(1, BITS):
-        lines += [f"if wake_q{bit} gt wake_last", f"  let wake_last = wake_q{bit}", "end"]
+    lines += extreme("wake_last", [f"wake_q{bit}" for bit in range(BITS)])
     lines += [
         "",
         "* read data, each read the complement of the one before",
-        "let bit_errors = 0",
     ]
-    for number, (accept, word) in enumerate(reads):
-        strobe = edge(accept) + STROBE_AFTER_EDGE
-        for bit in range(BITS):
-            test = "lt" if (word >> bit) & 1 else "gt"
-            lines.append(f"meas tran r{number}_{bit} find v(q{bit}) at={strobe:.1f}n")
-            lines.append(f"let bit_errors = bit_errors + (r{number}_{bit} {test} half)")
+    lines += read_errors(reads)
     lines += [
         "",
         "* Retention must hold over the last 200 ns before the wake: VDDA at the",
-        "* replica's level, VDDP",
-        "* discharged, READY and every wordline low, Q the complement of the first",
+        "* replica's level, VDDP discharged, READY low, and every wordline low from",
+        "* the start. Q must hold the complement of the first",
         "* read. The first wordline must be the requested row's, and each Q bit",
         "* must cross once before the first strobe. Otherwise no figure is printed",
         "* and the run fails.",

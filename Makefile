@@ -19,6 +19,17 @@ $(RTL_BUILD)/napwell_sequencer.spice: $(RTL_BUILD)/napwell_sequencer.json rtl/ne
 	python3 rtl/netlist_to_spice.py $< --cells $(RTL_CELLS) \
 	  --top napwell_sequencer --source rtl/napwell_sequencer.sv -o $@
 
+# Column layout, written again on every call since a fault patches its script
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/napwell_column.gds
+
+.PHONY: layout layout-picture
+layout:
+	$(PYTHON_EXE) layout/napwell_column.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/napwell_column.png
+
 # Typed-out netlists and benches
 GENERATED := circuits/napwell_column.spice circuits/napwell_row_decoder.spice \
   circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/retention.sp \
@@ -40,7 +51,7 @@ deps:
 
 # The macro at the typical corner, figures printed
 .PHONY: typical
-typical: deps rtl
+typical: deps rtl layout
 	@echo "macro_sequence at tt: about 16 minutes of one core, with nothing printed until signoff gives the figures"
 	signoff sim signoff/napwell.toml macro_sequence --corner tt
 
@@ -48,7 +59,7 @@ typical: deps rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test
-test: deps rtl
+test: deps rtl layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -3,7 +3,6 @@
 from pathlib import Path
 
 ROWS = 16
-WIRE_FF = 9  # about 45 um of Metal2 over 16 cells
 
 wordlines = " ".join(f"WL{row}" for row in range(ROWS))
 lines = [
@@ -27,9 +26,7 @@ lines += [
     "xwd D WEN BL BLB VDDP VNW VSS napwell_write_driver",
     "xsa BL BLB SAE SAO SAOB VDDP VNW VSS napwell_sense_amp",
     "",
-    "* bitline wire",
-    f"xwire_bl BL VSS cparasitic c={WIRE_FF}f",
-    f"xwire_blb BLB VSS cparasitic c={WIRE_FF}f",
+    "* The bitline wire comes from extraction of the drawn column.",
     ".ends napwell_column",
     "",
 ]

@@ -4,7 +4,9 @@ from pathlib import Path
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-WIRE_FF = 8  # wordline, about 40 um of Metal1 over 16 columns
+# Wordline wire from the driver to the first column. The run across the
+# columns is drawn and comes from their extraction.
+WIRE_FF = 1
 
 
 def device(name, drain, gate, source, bulk, model, width):
@@ -67,7 +69,7 @@ lines += ["", "* wordline clamps, on VDD levels while the periphery is unpowered
 lines += [device(f"clamp{row}", f"WL{row}", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5) for row in range(16)]
 lines.append(device("dclamp", "DWL", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5))
 
-lines += ["", "* wordline wire"]
+lines += ["", "* wordline wire to the first column"]
 lines += [f"xwire{row} WL{row} VSS cparasitic c={WIRE_FF}f" for row in range(16)]
 lines.append(f"xwire_dummy DWL VSS cparasitic c={WIRE_FF}f")
 lines += [".ends napwell_row_decoder", ""]

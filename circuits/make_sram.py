@@ -52,12 +52,15 @@ lines += ["", "* output latches"]
 lines += [f"xout{bit} sao{bit} saob{bit} sae WL_CLAMP Q{bit} VDD VSS napwell_output_latch" for bit in range(BITS)]
 lines += [
     "",
-    "* wire loads across the 16 columns",
-    "xwire_pre pre_n VSS cparasitic c=12f",
-    "xwire_wen wen VSS cparasitic c=12f",
-    "xwire_sae sae VSS cparasitic c=12f",
-    "xwire_vdda VDDA VSS cparasitic c=60f",
-    "xwire_vddp VDDP VSS cparasitic c=150f",
+    "* wire loads outside the drawn columns",
+    "* PRE_N, WEN, SAE and VDDA run across the columns in their own layout, so",
+    "* only the run from the control and the retention switch to the first column",
+    "* is estimated here. VDDP keeps the share of the decoder, control and registers.",
+    "xwire_pre pre_n VSS cparasitic c=2f",
+    "xwire_wen wen VSS cparasitic c=2f",
+    "xwire_sae sae VSS cparasitic c=2f",
+    "xwire_vdda VDDA VSS cparasitic c=10f",
+    "xwire_vddp VDDP VSS cparasitic c=60f",
     ".ends napwell_sram",
     "",
 ]

@@ -31,7 +31,5 @@ xpre BL BLB PRE_N VDDP VNW napwell_precharge
 xwd D WEN BL BLB VDDP VNW VSS napwell_write_driver
 xsa BL BLB SAE SAO SAOB VDDP VNW VSS napwell_sense_amp
 
-* bitline wire
-xwire_bl BL VSS cparasitic c=9f
-xwire_blb BLB VSS cparasitic c=9f
+* The bitline wire comes from extraction of the drawn column.
 .ends napwell_column

@@ -220,22 +220,22 @@ xclamp14 WL14 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclamp15 WL15 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdclamp DWL WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* wordline wire
-xwire0 WL0 VSS cparasitic c=8f
-xwire1 WL1 VSS cparasitic c=8f
-xwire2 WL2 VSS cparasitic c=8f
-xwire3 WL3 VSS cparasitic c=8f
-xwire4 WL4 VSS cparasitic c=8f
-xwire5 WL5 VSS cparasitic c=8f
-xwire6 WL6 VSS cparasitic c=8f
-xwire7 WL7 VSS cparasitic c=8f
-xwire8 WL8 VSS cparasitic c=8f
-xwire9 WL9 VSS cparasitic c=8f
-xwire10 WL10 VSS cparasitic c=8f
-xwire11 WL11 VSS cparasitic c=8f
-xwire12 WL12 VSS cparasitic c=8f
-xwire13 WL13 VSS cparasitic c=8f
-xwire14 WL14 VSS cparasitic c=8f
-xwire15 WL15 VSS cparasitic c=8f
-xwire_dummy DWL VSS cparasitic c=8f
+* wordline wire to the first column
+xwire0 WL0 VSS cparasitic c=1f
+xwire1 WL1 VSS cparasitic c=1f
+xwire2 WL2 VSS cparasitic c=1f
+xwire3 WL3 VSS cparasitic c=1f
+xwire4 WL4 VSS cparasitic c=1f
+xwire5 WL5 VSS cparasitic c=1f
+xwire6 WL6 VSS cparasitic c=1f
+xwire7 WL7 VSS cparasitic c=1f
+xwire8 WL8 VSS cparasitic c=1f
+xwire9 WL9 VSS cparasitic c=1f
+xwire10 WL10 VSS cparasitic c=1f
+xwire11 WL11 VSS cparasitic c=1f
+xwire12 WL12 VSS cparasitic c=1f
+xwire13 WL13 VSS cparasitic c=1f
+xwire14 WL14 VSS cparasitic c=1f
+xwire15 WL15 VSS cparasitic c=1f
+xwire_dummy DWL VSS cparasitic c=1f
 .ends napwell_row_decoder

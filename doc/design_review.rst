@@ -121,7 +121,8 @@ A second reading of the plan gave five more cases.
      - medium
      - A wake from VDDA already at its clamp level, with VDDA checked at the
        first wordline pulse.
-     - Not yet, listed in ``signoff/pending``
+     - As C3: ``wake_from_clamp``, rows ``wake_from_clamp`` and
+       ``wake_from_clamp_errors`` at ss_cold
    * - R4
      - READY is low in ENTER too, so a host that stops CLK on READY can leave
        the macro in ENTER with both headers on.

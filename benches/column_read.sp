@@ -1,6 +1,7 @@
 Napwell column write and read through one cell
 
 .include $ROOT/circuits/napwell_column.spice
+.include $ROOT/circuits/napwell_output_latch.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
@@ -11,14 +12,14 @@ vbench vbench 0 {vdd}
 xcol bl blb 0 0 0 0 wl4 wl5 0 0 0 0 0 0 0 0 0 0 0 pre_n wen sae d sao saob vdd vdd vdd 0 napwell_column
 
 * stored data, alternating, row 5 at 0 and its neighbours at 1
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell1.q)=0 v(xcol.xcell2.q)={vdd} v(xcol.xcell3.q)=0
-.ic v(xcol.xcell4.q)={vdd} v(xcol.xcell5.q)=0 v(xcol.xcell6.q)={vdd} v(xcol.xcell7.q)=0
-.ic v(xcol.xcell8.q)={vdd} v(xcol.xcell9.q)=0 v(xcol.xcell10.q)={vdd} v(xcol.xcell11.q)=0
-.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell13.q)=0 v(xcol.xcell14.q)={vdd} v(xcol.xcell15.q)=0
-.ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)={vdd} v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)={vdd}
-.ic v(xcol.xcell4.qb)=0 v(xcol.xcell5.qb)={vdd} v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)={vdd}
-.ic v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)={vdd} v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)={vdd}
-.ic v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)={vdd} v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)={vdd}
+.ic v(xcol.xcell0_q)={vdd} v(xcol.xcell1_q)=0 v(xcol.xcell2_q)={vdd} v(xcol.xcell3_q)=0
+.ic v(xcol.xcell4_q)={vdd} v(xcol.xcell5_q)=0 v(xcol.xcell6_q)={vdd} v(xcol.xcell7_q)=0
+.ic v(xcol.xcell8_q)={vdd} v(xcol.xcell9_q)=0 v(xcol.xcell10_q)={vdd} v(xcol.xcell11_q)=0
+.ic v(xcol.xcell12_q)={vdd} v(xcol.xcell13_q)=0 v(xcol.xcell14_q)={vdd} v(xcol.xcell15_q)=0
+.ic v(xcol.xcell0_qb)=0 v(xcol.xcell1_qb)={vdd} v(xcol.xcell2_qb)=0 v(xcol.xcell3_qb)={vdd}
+.ic v(xcol.xcell4_qb)=0 v(xcol.xcell5_qb)={vdd} v(xcol.xcell6_qb)=0 v(xcol.xcell7_qb)={vdd}
+.ic v(xcol.xcell8_qb)=0 v(xcol.xcell9_qb)={vdd} v(xcol.xcell10_qb)=0 v(xcol.xcell11_qb)={vdd}
+.ic v(xcol.xcell12_qb)=0 v(xcol.xcell13_qb)={vdd} v(xcol.xcell14_qb)=0 v(xcol.xcell15_qb)={vdd}
 
 * Five 20 ns cycles: write 1 to row 5, read it, write 0, read it, then read
 * row 4. Each access runs in the first half of its cycle and precharge in the

@@ -45,70 +45,70 @@ xcol15 bl15 blb15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sao15 saob15 vdda vd
 * crowbar current from the clamp; the checks after the operating point
 * fail the run if any cell does.
 .nodeset v(vdda)={vdd-0.35} v(vddp)=0
-.nodeset v(xcol0.xcell0.q)=0 v(xcol0.xcell0.qb)={vdd-0.35} v(xcol0.xcell1.q)={vdd-0.35} v(xcol0.xcell1.qb)=0 v(xcol0.xcell2.q)=0 v(xcol0.xcell2.qb)={vdd-0.35} v(xcol0.xcell3.q)={vdd-0.35} v(xcol0.xcell3.qb)=0
-.nodeset v(xcol0.xcell4.q)=0 v(xcol0.xcell4.qb)={vdd-0.35} v(xcol0.xcell5.q)={vdd-0.35} v(xcol0.xcell5.qb)=0 v(xcol0.xcell6.q)=0 v(xcol0.xcell6.qb)={vdd-0.35} v(xcol0.xcell7.q)={vdd-0.35} v(xcol0.xcell7.qb)=0
-.nodeset v(xcol0.xcell8.q)=0 v(xcol0.xcell8.qb)={vdd-0.35} v(xcol0.xcell9.q)={vdd-0.35} v(xcol0.xcell9.qb)=0 v(xcol0.xcell10.q)=0 v(xcol0.xcell10.qb)={vdd-0.35} v(xcol0.xcell11.q)={vdd-0.35} v(xcol0.xcell11.qb)=0
-.nodeset v(xcol0.xcell12.q)=0 v(xcol0.xcell12.qb)={vdd-0.35} v(xcol0.xcell13.q)={vdd-0.35} v(xcol0.xcell13.qb)=0 v(xcol0.xcell14.q)=0 v(xcol0.xcell14.qb)={vdd-0.35} v(xcol0.xcell15.q)={vdd-0.35} v(xcol0.xcell15.qb)=0
-.nodeset v(xcol1.xcell0.q)={vdd-0.35} v(xcol1.xcell0.qb)=0 v(xcol1.xcell1.q)=0 v(xcol1.xcell1.qb)={vdd-0.35} v(xcol1.xcell2.q)={vdd-0.35} v(xcol1.xcell2.qb)=0 v(xcol1.xcell3.q)=0 v(xcol1.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol1.xcell4.q)={vdd-0.35} v(xcol1.xcell4.qb)=0 v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd-0.35} v(xcol1.xcell6.q)={vdd-0.35} v(xcol1.xcell6.qb)=0 v(xcol1.xcell7.q)=0 v(xcol1.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol1.xcell8.q)={vdd-0.35} v(xcol1.xcell8.qb)=0 v(xcol1.xcell9.q)=0 v(xcol1.xcell9.qb)={vdd-0.35} v(xcol1.xcell10.q)={vdd-0.35} v(xcol1.xcell10.qb)=0 v(xcol1.xcell11.q)=0 v(xcol1.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol1.xcell12.q)={vdd-0.35} v(xcol1.xcell12.qb)=0 v(xcol1.xcell13.q)=0 v(xcol1.xcell13.qb)={vdd-0.35} v(xcol1.xcell14.q)={vdd-0.35} v(xcol1.xcell14.qb)=0 v(xcol1.xcell15.q)=0 v(xcol1.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol2.xcell0.q)=0 v(xcol2.xcell0.qb)={vdd-0.35} v(xcol2.xcell1.q)={vdd-0.35} v(xcol2.xcell1.qb)=0 v(xcol2.xcell2.q)=0 v(xcol2.xcell2.qb)={vdd-0.35} v(xcol2.xcell3.q)={vdd-0.35} v(xcol2.xcell3.qb)=0
-.nodeset v(xcol2.xcell4.q)=0 v(xcol2.xcell4.qb)={vdd-0.35} v(xcol2.xcell5.q)={vdd-0.35} v(xcol2.xcell5.qb)=0 v(xcol2.xcell6.q)=0 v(xcol2.xcell6.qb)={vdd-0.35} v(xcol2.xcell7.q)={vdd-0.35} v(xcol2.xcell7.qb)=0
-.nodeset v(xcol2.xcell8.q)=0 v(xcol2.xcell8.qb)={vdd-0.35} v(xcol2.xcell9.q)={vdd-0.35} v(xcol2.xcell9.qb)=0 v(xcol2.xcell10.q)=0 v(xcol2.xcell10.qb)={vdd-0.35} v(xcol2.xcell11.q)={vdd-0.35} v(xcol2.xcell11.qb)=0
-.nodeset v(xcol2.xcell12.q)=0 v(xcol2.xcell12.qb)={vdd-0.35} v(xcol2.xcell13.q)={vdd-0.35} v(xcol2.xcell13.qb)=0 v(xcol2.xcell14.q)=0 v(xcol2.xcell14.qb)={vdd-0.35} v(xcol2.xcell15.q)={vdd-0.35} v(xcol2.xcell15.qb)=0
-.nodeset v(xcol3.xcell0.q)={vdd-0.35} v(xcol3.xcell0.qb)=0 v(xcol3.xcell1.q)=0 v(xcol3.xcell1.qb)={vdd-0.35} v(xcol3.xcell2.q)={vdd-0.35} v(xcol3.xcell2.qb)=0 v(xcol3.xcell3.q)=0 v(xcol3.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol3.xcell4.q)={vdd-0.35} v(xcol3.xcell4.qb)=0 v(xcol3.xcell5.q)=0 v(xcol3.xcell5.qb)={vdd-0.35} v(xcol3.xcell6.q)={vdd-0.35} v(xcol3.xcell6.qb)=0 v(xcol3.xcell7.q)=0 v(xcol3.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol3.xcell8.q)={vdd-0.35} v(xcol3.xcell8.qb)=0 v(xcol3.xcell9.q)=0 v(xcol3.xcell9.qb)={vdd-0.35} v(xcol3.xcell10.q)={vdd-0.35} v(xcol3.xcell10.qb)=0 v(xcol3.xcell11.q)=0 v(xcol3.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol3.xcell12.q)={vdd-0.35} v(xcol3.xcell12.qb)=0 v(xcol3.xcell13.q)=0 v(xcol3.xcell13.qb)={vdd-0.35} v(xcol3.xcell14.q)={vdd-0.35} v(xcol3.xcell14.qb)=0 v(xcol3.xcell15.q)=0 v(xcol3.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol4.xcell0.q)=0 v(xcol4.xcell0.qb)={vdd-0.35} v(xcol4.xcell1.q)={vdd-0.35} v(xcol4.xcell1.qb)=0 v(xcol4.xcell2.q)=0 v(xcol4.xcell2.qb)={vdd-0.35} v(xcol4.xcell3.q)={vdd-0.35} v(xcol4.xcell3.qb)=0
-.nodeset v(xcol4.xcell4.q)=0 v(xcol4.xcell4.qb)={vdd-0.35} v(xcol4.xcell5.q)={vdd-0.35} v(xcol4.xcell5.qb)=0 v(xcol4.xcell6.q)=0 v(xcol4.xcell6.qb)={vdd-0.35} v(xcol4.xcell7.q)={vdd-0.35} v(xcol4.xcell7.qb)=0
-.nodeset v(xcol4.xcell8.q)=0 v(xcol4.xcell8.qb)={vdd-0.35} v(xcol4.xcell9.q)={vdd-0.35} v(xcol4.xcell9.qb)=0 v(xcol4.xcell10.q)=0 v(xcol4.xcell10.qb)={vdd-0.35} v(xcol4.xcell11.q)={vdd-0.35} v(xcol4.xcell11.qb)=0
-.nodeset v(xcol4.xcell12.q)=0 v(xcol4.xcell12.qb)={vdd-0.35} v(xcol4.xcell13.q)={vdd-0.35} v(xcol4.xcell13.qb)=0 v(xcol4.xcell14.q)=0 v(xcol4.xcell14.qb)={vdd-0.35} v(xcol4.xcell15.q)={vdd-0.35} v(xcol4.xcell15.qb)=0
-.nodeset v(xcol5.xcell0.q)={vdd-0.35} v(xcol5.xcell0.qb)=0 v(xcol5.xcell1.q)=0 v(xcol5.xcell1.qb)={vdd-0.35} v(xcol5.xcell2.q)={vdd-0.35} v(xcol5.xcell2.qb)=0 v(xcol5.xcell3.q)=0 v(xcol5.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol5.xcell4.q)={vdd-0.35} v(xcol5.xcell4.qb)=0 v(xcol5.xcell5.q)=0 v(xcol5.xcell5.qb)={vdd-0.35} v(xcol5.xcell6.q)={vdd-0.35} v(xcol5.xcell6.qb)=0 v(xcol5.xcell7.q)=0 v(xcol5.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol5.xcell8.q)={vdd-0.35} v(xcol5.xcell8.qb)=0 v(xcol5.xcell9.q)=0 v(xcol5.xcell9.qb)={vdd-0.35} v(xcol5.xcell10.q)={vdd-0.35} v(xcol5.xcell10.qb)=0 v(xcol5.xcell11.q)=0 v(xcol5.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol5.xcell12.q)={vdd-0.35} v(xcol5.xcell12.qb)=0 v(xcol5.xcell13.q)=0 v(xcol5.xcell13.qb)={vdd-0.35} v(xcol5.xcell14.q)={vdd-0.35} v(xcol5.xcell14.qb)=0 v(xcol5.xcell15.q)=0 v(xcol5.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol6.xcell0.q)=0 v(xcol6.xcell0.qb)={vdd-0.35} v(xcol6.xcell1.q)={vdd-0.35} v(xcol6.xcell1.qb)=0 v(xcol6.xcell2.q)=0 v(xcol6.xcell2.qb)={vdd-0.35} v(xcol6.xcell3.q)={vdd-0.35} v(xcol6.xcell3.qb)=0
-.nodeset v(xcol6.xcell4.q)=0 v(xcol6.xcell4.qb)={vdd-0.35} v(xcol6.xcell5.q)={vdd-0.35} v(xcol6.xcell5.qb)=0 v(xcol6.xcell6.q)=0 v(xcol6.xcell6.qb)={vdd-0.35} v(xcol6.xcell7.q)={vdd-0.35} v(xcol6.xcell7.qb)=0
-.nodeset v(xcol6.xcell8.q)=0 v(xcol6.xcell8.qb)={vdd-0.35} v(xcol6.xcell9.q)={vdd-0.35} v(xcol6.xcell9.qb)=0 v(xcol6.xcell10.q)=0 v(xcol6.xcell10.qb)={vdd-0.35} v(xcol6.xcell11.q)={vdd-0.35} v(xcol6.xcell11.qb)=0
-.nodeset v(xcol6.xcell12.q)=0 v(xcol6.xcell12.qb)={vdd-0.35} v(xcol6.xcell13.q)={vdd-0.35} v(xcol6.xcell13.qb)=0 v(xcol6.xcell14.q)=0 v(xcol6.xcell14.qb)={vdd-0.35} v(xcol6.xcell15.q)={vdd-0.35} v(xcol6.xcell15.qb)=0
-.nodeset v(xcol7.xcell0.q)={vdd-0.35} v(xcol7.xcell0.qb)=0 v(xcol7.xcell1.q)=0 v(xcol7.xcell1.qb)={vdd-0.35} v(xcol7.xcell2.q)={vdd-0.35} v(xcol7.xcell2.qb)=0 v(xcol7.xcell3.q)=0 v(xcol7.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol7.xcell4.q)={vdd-0.35} v(xcol7.xcell4.qb)=0 v(xcol7.xcell5.q)=0 v(xcol7.xcell5.qb)={vdd-0.35} v(xcol7.xcell6.q)={vdd-0.35} v(xcol7.xcell6.qb)=0 v(xcol7.xcell7.q)=0 v(xcol7.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol7.xcell8.q)={vdd-0.35} v(xcol7.xcell8.qb)=0 v(xcol7.xcell9.q)=0 v(xcol7.xcell9.qb)={vdd-0.35} v(xcol7.xcell10.q)={vdd-0.35} v(xcol7.xcell10.qb)=0 v(xcol7.xcell11.q)=0 v(xcol7.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol7.xcell12.q)={vdd-0.35} v(xcol7.xcell12.qb)=0 v(xcol7.xcell13.q)=0 v(xcol7.xcell13.qb)={vdd-0.35} v(xcol7.xcell14.q)={vdd-0.35} v(xcol7.xcell14.qb)=0 v(xcol7.xcell15.q)=0 v(xcol7.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol8.xcell0.q)=0 v(xcol8.xcell0.qb)={vdd-0.35} v(xcol8.xcell1.q)={vdd-0.35} v(xcol8.xcell1.qb)=0 v(xcol8.xcell2.q)=0 v(xcol8.xcell2.qb)={vdd-0.35} v(xcol8.xcell3.q)={vdd-0.35} v(xcol8.xcell3.qb)=0
-.nodeset v(xcol8.xcell4.q)=0 v(xcol8.xcell4.qb)={vdd-0.35} v(xcol8.xcell5.q)={vdd-0.35} v(xcol8.xcell5.qb)=0 v(xcol8.xcell6.q)=0 v(xcol8.xcell6.qb)={vdd-0.35} v(xcol8.xcell7.q)={vdd-0.35} v(xcol8.xcell7.qb)=0
-.nodeset v(xcol8.xcell8.q)=0 v(xcol8.xcell8.qb)={vdd-0.35} v(xcol8.xcell9.q)={vdd-0.35} v(xcol8.xcell9.qb)=0 v(xcol8.xcell10.q)=0 v(xcol8.xcell10.qb)={vdd-0.35} v(xcol8.xcell11.q)={vdd-0.35} v(xcol8.xcell11.qb)=0
-.nodeset v(xcol8.xcell12.q)=0 v(xcol8.xcell12.qb)={vdd-0.35} v(xcol8.xcell13.q)={vdd-0.35} v(xcol8.xcell13.qb)=0 v(xcol8.xcell14.q)=0 v(xcol8.xcell14.qb)={vdd-0.35} v(xcol8.xcell15.q)={vdd-0.35} v(xcol8.xcell15.qb)=0
-.nodeset v(xcol9.xcell0.q)={vdd-0.35} v(xcol9.xcell0.qb)=0 v(xcol9.xcell1.q)=0 v(xcol9.xcell1.qb)={vdd-0.35} v(xcol9.xcell2.q)={vdd-0.35} v(xcol9.xcell2.qb)=0 v(xcol9.xcell3.q)=0 v(xcol9.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol9.xcell4.q)={vdd-0.35} v(xcol9.xcell4.qb)=0 v(xcol9.xcell5.q)=0 v(xcol9.xcell5.qb)={vdd-0.35} v(xcol9.xcell6.q)={vdd-0.35} v(xcol9.xcell6.qb)=0 v(xcol9.xcell7.q)=0 v(xcol9.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol9.xcell8.q)={vdd-0.35} v(xcol9.xcell8.qb)=0 v(xcol9.xcell9.q)=0 v(xcol9.xcell9.qb)={vdd-0.35} v(xcol9.xcell10.q)={vdd-0.35} v(xcol9.xcell10.qb)=0 v(xcol9.xcell11.q)=0 v(xcol9.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol9.xcell12.q)={vdd-0.35} v(xcol9.xcell12.qb)=0 v(xcol9.xcell13.q)=0 v(xcol9.xcell13.qb)={vdd-0.35} v(xcol9.xcell14.q)={vdd-0.35} v(xcol9.xcell14.qb)=0 v(xcol9.xcell15.q)=0 v(xcol9.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol10.xcell0.q)=0 v(xcol10.xcell0.qb)={vdd-0.35} v(xcol10.xcell1.q)={vdd-0.35} v(xcol10.xcell1.qb)=0 v(xcol10.xcell2.q)=0 v(xcol10.xcell2.qb)={vdd-0.35} v(xcol10.xcell3.q)={vdd-0.35} v(xcol10.xcell3.qb)=0
-.nodeset v(xcol10.xcell4.q)=0 v(xcol10.xcell4.qb)={vdd-0.35} v(xcol10.xcell5.q)={vdd-0.35} v(xcol10.xcell5.qb)=0 v(xcol10.xcell6.q)=0 v(xcol10.xcell6.qb)={vdd-0.35} v(xcol10.xcell7.q)={vdd-0.35} v(xcol10.xcell7.qb)=0
-.nodeset v(xcol10.xcell8.q)=0 v(xcol10.xcell8.qb)={vdd-0.35} v(xcol10.xcell9.q)={vdd-0.35} v(xcol10.xcell9.qb)=0 v(xcol10.xcell10.q)=0 v(xcol10.xcell10.qb)={vdd-0.35} v(xcol10.xcell11.q)={vdd-0.35} v(xcol10.xcell11.qb)=0
-.nodeset v(xcol10.xcell12.q)=0 v(xcol10.xcell12.qb)={vdd-0.35} v(xcol10.xcell13.q)={vdd-0.35} v(xcol10.xcell13.qb)=0 v(xcol10.xcell14.q)=0 v(xcol10.xcell14.qb)={vdd-0.35} v(xcol10.xcell15.q)={vdd-0.35} v(xcol10.xcell15.qb)=0
-.nodeset v(xcol11.xcell0.q)={vdd-0.35} v(xcol11.xcell0.qb)=0 v(xcol11.xcell1.q)=0 v(xcol11.xcell1.qb)={vdd-0.35} v(xcol11.xcell2.q)={vdd-0.35} v(xcol11.xcell2.qb)=0 v(xcol11.xcell3.q)=0 v(xcol11.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol11.xcell4.q)={vdd-0.35} v(xcol11.xcell4.qb)=0 v(xcol11.xcell5.q)=0 v(xcol11.xcell5.qb)={vdd-0.35} v(xcol11.xcell6.q)={vdd-0.35} v(xcol11.xcell6.qb)=0 v(xcol11.xcell7.q)=0 v(xcol11.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol11.xcell8.q)={vdd-0.35} v(xcol11.xcell8.qb)=0 v(xcol11.xcell9.q)=0 v(xcol11.xcell9.qb)={vdd-0.35} v(xcol11.xcell10.q)={vdd-0.35} v(xcol11.xcell10.qb)=0 v(xcol11.xcell11.q)=0 v(xcol11.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol11.xcell12.q)={vdd-0.35} v(xcol11.xcell12.qb)=0 v(xcol11.xcell13.q)=0 v(xcol11.xcell13.qb)={vdd-0.35} v(xcol11.xcell14.q)={vdd-0.35} v(xcol11.xcell14.qb)=0 v(xcol11.xcell15.q)=0 v(xcol11.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol12.xcell0.q)=0 v(xcol12.xcell0.qb)={vdd-0.35} v(xcol12.xcell1.q)={vdd-0.35} v(xcol12.xcell1.qb)=0 v(xcol12.xcell2.q)=0 v(xcol12.xcell2.qb)={vdd-0.35} v(xcol12.xcell3.q)={vdd-0.35} v(xcol12.xcell3.qb)=0
-.nodeset v(xcol12.xcell4.q)=0 v(xcol12.xcell4.qb)={vdd-0.35} v(xcol12.xcell5.q)={vdd-0.35} v(xcol12.xcell5.qb)=0 v(xcol12.xcell6.q)=0 v(xcol12.xcell6.qb)={vdd-0.35} v(xcol12.xcell7.q)={vdd-0.35} v(xcol12.xcell7.qb)=0
-.nodeset v(xcol12.xcell8.q)=0 v(xcol12.xcell8.qb)={vdd-0.35} v(xcol12.xcell9.q)={vdd-0.35} v(xcol12.xcell9.qb)=0 v(xcol12.xcell10.q)=0 v(xcol12.xcell10.qb)={vdd-0.35} v(xcol12.xcell11.q)={vdd-0.35} v(xcol12.xcell11.qb)=0
-.nodeset v(xcol12.xcell12.q)=0 v(xcol12.xcell12.qb)={vdd-0.35} v(xcol12.xcell13.q)={vdd-0.35} v(xcol12.xcell13.qb)=0 v(xcol12.xcell14.q)=0 v(xcol12.xcell14.qb)={vdd-0.35} v(xcol12.xcell15.q)={vdd-0.35} v(xcol12.xcell15.qb)=0
-.nodeset v(xcol13.xcell0.q)={vdd-0.35} v(xcol13.xcell0.qb)=0 v(xcol13.xcell1.q)=0 v(xcol13.xcell1.qb)={vdd-0.35} v(xcol13.xcell2.q)={vdd-0.35} v(xcol13.xcell2.qb)=0 v(xcol13.xcell3.q)=0 v(xcol13.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol13.xcell4.q)={vdd-0.35} v(xcol13.xcell4.qb)=0 v(xcol13.xcell5.q)=0 v(xcol13.xcell5.qb)={vdd-0.35} v(xcol13.xcell6.q)={vdd-0.35} v(xcol13.xcell6.qb)=0 v(xcol13.xcell7.q)=0 v(xcol13.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol13.xcell8.q)={vdd-0.35} v(xcol13.xcell8.qb)=0 v(xcol13.xcell9.q)=0 v(xcol13.xcell9.qb)={vdd-0.35} v(xcol13.xcell10.q)={vdd-0.35} v(xcol13.xcell10.qb)=0 v(xcol13.xcell11.q)=0 v(xcol13.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol13.xcell12.q)={vdd-0.35} v(xcol13.xcell12.qb)=0 v(xcol13.xcell13.q)=0 v(xcol13.xcell13.qb)={vdd-0.35} v(xcol13.xcell14.q)={vdd-0.35} v(xcol13.xcell14.qb)=0 v(xcol13.xcell15.q)=0 v(xcol13.xcell15.qb)={vdd-0.35}
-.nodeset v(xcol14.xcell0.q)=0 v(xcol14.xcell0.qb)={vdd-0.35} v(xcol14.xcell1.q)={vdd-0.35} v(xcol14.xcell1.qb)=0 v(xcol14.xcell2.q)=0 v(xcol14.xcell2.qb)={vdd-0.35} v(xcol14.xcell3.q)={vdd-0.35} v(xcol14.xcell3.qb)=0
-.nodeset v(xcol14.xcell4.q)=0 v(xcol14.xcell4.qb)={vdd-0.35} v(xcol14.xcell5.q)={vdd-0.35} v(xcol14.xcell5.qb)=0 v(xcol14.xcell6.q)=0 v(xcol14.xcell6.qb)={vdd-0.35} v(xcol14.xcell7.q)={vdd-0.35} v(xcol14.xcell7.qb)=0
-.nodeset v(xcol14.xcell8.q)=0 v(xcol14.xcell8.qb)={vdd-0.35} v(xcol14.xcell9.q)={vdd-0.35} v(xcol14.xcell9.qb)=0 v(xcol14.xcell10.q)=0 v(xcol14.xcell10.qb)={vdd-0.35} v(xcol14.xcell11.q)={vdd-0.35} v(xcol14.xcell11.qb)=0
-.nodeset v(xcol14.xcell12.q)=0 v(xcol14.xcell12.qb)={vdd-0.35} v(xcol14.xcell13.q)={vdd-0.35} v(xcol14.xcell13.qb)=0 v(xcol14.xcell14.q)=0 v(xcol14.xcell14.qb)={vdd-0.35} v(xcol14.xcell15.q)={vdd-0.35} v(xcol14.xcell15.qb)=0
-.nodeset v(xcol15.xcell0.q)={vdd-0.35} v(xcol15.xcell0.qb)=0 v(xcol15.xcell1.q)=0 v(xcol15.xcell1.qb)={vdd-0.35} v(xcol15.xcell2.q)={vdd-0.35} v(xcol15.xcell2.qb)=0 v(xcol15.xcell3.q)=0 v(xcol15.xcell3.qb)={vdd-0.35}
-.nodeset v(xcol15.xcell4.q)={vdd-0.35} v(xcol15.xcell4.qb)=0 v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd-0.35} v(xcol15.xcell6.q)={vdd-0.35} v(xcol15.xcell6.qb)=0 v(xcol15.xcell7.q)=0 v(xcol15.xcell7.qb)={vdd-0.35}
-.nodeset v(xcol15.xcell8.q)={vdd-0.35} v(xcol15.xcell8.qb)=0 v(xcol15.xcell9.q)=0 v(xcol15.xcell9.qb)={vdd-0.35} v(xcol15.xcell10.q)={vdd-0.35} v(xcol15.xcell10.qb)=0 v(xcol15.xcell11.q)=0 v(xcol15.xcell11.qb)={vdd-0.35}
-.nodeset v(xcol15.xcell12.q)={vdd-0.35} v(xcol15.xcell12.qb)=0 v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd-0.35} v(xcol15.xcell14.q)={vdd-0.35} v(xcol15.xcell14.qb)=0 v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd-0.35}
+.nodeset v(xcol0.xcell0_q)=0 v(xcol0.xcell0_qb)={vdd-0.35} v(xcol0.xcell1_q)={vdd-0.35} v(xcol0.xcell1_qb)=0 v(xcol0.xcell2_q)=0 v(xcol0.xcell2_qb)={vdd-0.35} v(xcol0.xcell3_q)={vdd-0.35} v(xcol0.xcell3_qb)=0
+.nodeset v(xcol0.xcell4_q)=0 v(xcol0.xcell4_qb)={vdd-0.35} v(xcol0.xcell5_q)={vdd-0.35} v(xcol0.xcell5_qb)=0 v(xcol0.xcell6_q)=0 v(xcol0.xcell6_qb)={vdd-0.35} v(xcol0.xcell7_q)={vdd-0.35} v(xcol0.xcell7_qb)=0
+.nodeset v(xcol0.xcell8_q)=0 v(xcol0.xcell8_qb)={vdd-0.35} v(xcol0.xcell9_q)={vdd-0.35} v(xcol0.xcell9_qb)=0 v(xcol0.xcell10_q)=0 v(xcol0.xcell10_qb)={vdd-0.35} v(xcol0.xcell11_q)={vdd-0.35} v(xcol0.xcell11_qb)=0
+.nodeset v(xcol0.xcell12_q)=0 v(xcol0.xcell12_qb)={vdd-0.35} v(xcol0.xcell13_q)={vdd-0.35} v(xcol0.xcell13_qb)=0 v(xcol0.xcell14_q)=0 v(xcol0.xcell14_qb)={vdd-0.35} v(xcol0.xcell15_q)={vdd-0.35} v(xcol0.xcell15_qb)=0
+.nodeset v(xcol1.xcell0_q)={vdd-0.35} v(xcol1.xcell0_qb)=0 v(xcol1.xcell1_q)=0 v(xcol1.xcell1_qb)={vdd-0.35} v(xcol1.xcell2_q)={vdd-0.35} v(xcol1.xcell2_qb)=0 v(xcol1.xcell3_q)=0 v(xcol1.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol1.xcell4_q)={vdd-0.35} v(xcol1.xcell4_qb)=0 v(xcol1.xcell5_q)=0 v(xcol1.xcell5_qb)={vdd-0.35} v(xcol1.xcell6_q)={vdd-0.35} v(xcol1.xcell6_qb)=0 v(xcol1.xcell7_q)=0 v(xcol1.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol1.xcell8_q)={vdd-0.35} v(xcol1.xcell8_qb)=0 v(xcol1.xcell9_q)=0 v(xcol1.xcell9_qb)={vdd-0.35} v(xcol1.xcell10_q)={vdd-0.35} v(xcol1.xcell10_qb)=0 v(xcol1.xcell11_q)=0 v(xcol1.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol1.xcell12_q)={vdd-0.35} v(xcol1.xcell12_qb)=0 v(xcol1.xcell13_q)=0 v(xcol1.xcell13_qb)={vdd-0.35} v(xcol1.xcell14_q)={vdd-0.35} v(xcol1.xcell14_qb)=0 v(xcol1.xcell15_q)=0 v(xcol1.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol2.xcell0_q)=0 v(xcol2.xcell0_qb)={vdd-0.35} v(xcol2.xcell1_q)={vdd-0.35} v(xcol2.xcell1_qb)=0 v(xcol2.xcell2_q)=0 v(xcol2.xcell2_qb)={vdd-0.35} v(xcol2.xcell3_q)={vdd-0.35} v(xcol2.xcell3_qb)=0
+.nodeset v(xcol2.xcell4_q)=0 v(xcol2.xcell4_qb)={vdd-0.35} v(xcol2.xcell5_q)={vdd-0.35} v(xcol2.xcell5_qb)=0 v(xcol2.xcell6_q)=0 v(xcol2.xcell6_qb)={vdd-0.35} v(xcol2.xcell7_q)={vdd-0.35} v(xcol2.xcell7_qb)=0
+.nodeset v(xcol2.xcell8_q)=0 v(xcol2.xcell8_qb)={vdd-0.35} v(xcol2.xcell9_q)={vdd-0.35} v(xcol2.xcell9_qb)=0 v(xcol2.xcell10_q)=0 v(xcol2.xcell10_qb)={vdd-0.35} v(xcol2.xcell11_q)={vdd-0.35} v(xcol2.xcell11_qb)=0
+.nodeset v(xcol2.xcell12_q)=0 v(xcol2.xcell12_qb)={vdd-0.35} v(xcol2.xcell13_q)={vdd-0.35} v(xcol2.xcell13_qb)=0 v(xcol2.xcell14_q)=0 v(xcol2.xcell14_qb)={vdd-0.35} v(xcol2.xcell15_q)={vdd-0.35} v(xcol2.xcell15_qb)=0
+.nodeset v(xcol3.xcell0_q)={vdd-0.35} v(xcol3.xcell0_qb)=0 v(xcol3.xcell1_q)=0 v(xcol3.xcell1_qb)={vdd-0.35} v(xcol3.xcell2_q)={vdd-0.35} v(xcol3.xcell2_qb)=0 v(xcol3.xcell3_q)=0 v(xcol3.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol3.xcell4_q)={vdd-0.35} v(xcol3.xcell4_qb)=0 v(xcol3.xcell5_q)=0 v(xcol3.xcell5_qb)={vdd-0.35} v(xcol3.xcell6_q)={vdd-0.35} v(xcol3.xcell6_qb)=0 v(xcol3.xcell7_q)=0 v(xcol3.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol3.xcell8_q)={vdd-0.35} v(xcol3.xcell8_qb)=0 v(xcol3.xcell9_q)=0 v(xcol3.xcell9_qb)={vdd-0.35} v(xcol3.xcell10_q)={vdd-0.35} v(xcol3.xcell10_qb)=0 v(xcol3.xcell11_q)=0 v(xcol3.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol3.xcell12_q)={vdd-0.35} v(xcol3.xcell12_qb)=0 v(xcol3.xcell13_q)=0 v(xcol3.xcell13_qb)={vdd-0.35} v(xcol3.xcell14_q)={vdd-0.35} v(xcol3.xcell14_qb)=0 v(xcol3.xcell15_q)=0 v(xcol3.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol4.xcell0_q)=0 v(xcol4.xcell0_qb)={vdd-0.35} v(xcol4.xcell1_q)={vdd-0.35} v(xcol4.xcell1_qb)=0 v(xcol4.xcell2_q)=0 v(xcol4.xcell2_qb)={vdd-0.35} v(xcol4.xcell3_q)={vdd-0.35} v(xcol4.xcell3_qb)=0
+.nodeset v(xcol4.xcell4_q)=0 v(xcol4.xcell4_qb)={vdd-0.35} v(xcol4.xcell5_q)={vdd-0.35} v(xcol4.xcell5_qb)=0 v(xcol4.xcell6_q)=0 v(xcol4.xcell6_qb)={vdd-0.35} v(xcol4.xcell7_q)={vdd-0.35} v(xcol4.xcell7_qb)=0
+.nodeset v(xcol4.xcell8_q)=0 v(xcol4.xcell8_qb)={vdd-0.35} v(xcol4.xcell9_q)={vdd-0.35} v(xcol4.xcell9_qb)=0 v(xcol4.xcell10_q)=0 v(xcol4.xcell10_qb)={vdd-0.35} v(xcol4.xcell11_q)={vdd-0.35} v(xcol4.xcell11_qb)=0
+.nodeset v(xcol4.xcell12_q)=0 v(xcol4.xcell12_qb)={vdd-0.35} v(xcol4.xcell13_q)={vdd-0.35} v(xcol4.xcell13_qb)=0 v(xcol4.xcell14_q)=0 v(xcol4.xcell14_qb)={vdd-0.35} v(xcol4.xcell15_q)={vdd-0.35} v(xcol4.xcell15_qb)=0
+.nodeset v(xcol5.xcell0_q)={vdd-0.35} v(xcol5.xcell0_qb)=0 v(xcol5.xcell1_q)=0 v(xcol5.xcell1_qb)={vdd-0.35} v(xcol5.xcell2_q)={vdd-0.35} v(xcol5.xcell2_qb)=0 v(xcol5.xcell3_q)=0 v(xcol5.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol5.xcell4_q)={vdd-0.35} v(xcol5.xcell4_qb)=0 v(xcol5.xcell5_q)=0 v(xcol5.xcell5_qb)={vdd-0.35} v(xcol5.xcell6_q)={vdd-0.35} v(xcol5.xcell6_qb)=0 v(xcol5.xcell7_q)=0 v(xcol5.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol5.xcell8_q)={vdd-0.35} v(xcol5.xcell8_qb)=0 v(xcol5.xcell9_q)=0 v(xcol5.xcell9_qb)={vdd-0.35} v(xcol5.xcell10_q)={vdd-0.35} v(xcol5.xcell10_qb)=0 v(xcol5.xcell11_q)=0 v(xcol5.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol5.xcell12_q)={vdd-0.35} v(xcol5.xcell12_qb)=0 v(xcol5.xcell13_q)=0 v(xcol5.xcell13_qb)={vdd-0.35} v(xcol5.xcell14_q)={vdd-0.35} v(xcol5.xcell14_qb)=0 v(xcol5.xcell15_q)=0 v(xcol5.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol6.xcell0_q)=0 v(xcol6.xcell0_qb)={vdd-0.35} v(xcol6.xcell1_q)={vdd-0.35} v(xcol6.xcell1_qb)=0 v(xcol6.xcell2_q)=0 v(xcol6.xcell2_qb)={vdd-0.35} v(xcol6.xcell3_q)={vdd-0.35} v(xcol6.xcell3_qb)=0
+.nodeset v(xcol6.xcell4_q)=0 v(xcol6.xcell4_qb)={vdd-0.35} v(xcol6.xcell5_q)={vdd-0.35} v(xcol6.xcell5_qb)=0 v(xcol6.xcell6_q)=0 v(xcol6.xcell6_qb)={vdd-0.35} v(xcol6.xcell7_q)={vdd-0.35} v(xcol6.xcell7_qb)=0
+.nodeset v(xcol6.xcell8_q)=0 v(xcol6.xcell8_qb)={vdd-0.35} v(xcol6.xcell9_q)={vdd-0.35} v(xcol6.xcell9_qb)=0 v(xcol6.xcell10_q)=0 v(xcol6.xcell10_qb)={vdd-0.35} v(xcol6.xcell11_q)={vdd-0.35} v(xcol6.xcell11_qb)=0
+.nodeset v(xcol6.xcell12_q)=0 v(xcol6.xcell12_qb)={vdd-0.35} v(xcol6.xcell13_q)={vdd-0.35} v(xcol6.xcell13_qb)=0 v(xcol6.xcell14_q)=0 v(xcol6.xcell14_qb)={vdd-0.35} v(xcol6.xcell15_q)={vdd-0.35} v(xcol6.xcell15_qb)=0
+.nodeset v(xcol7.xcell0_q)={vdd-0.35} v(xcol7.xcell0_qb)=0 v(xcol7.xcell1_q)=0 v(xcol7.xcell1_qb)={vdd-0.35} v(xcol7.xcell2_q)={vdd-0.35} v(xcol7.xcell2_qb)=0 v(xcol7.xcell3_q)=0 v(xcol7.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol7.xcell4_q)={vdd-0.35} v(xcol7.xcell4_qb)=0 v(xcol7.xcell5_q)=0 v(xcol7.xcell5_qb)={vdd-0.35} v(xcol7.xcell6_q)={vdd-0.35} v(xcol7.xcell6_qb)=0 v(xcol7.xcell7_q)=0 v(xcol7.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol7.xcell8_q)={vdd-0.35} v(xcol7.xcell8_qb)=0 v(xcol7.xcell9_q)=0 v(xcol7.xcell9_qb)={vdd-0.35} v(xcol7.xcell10_q)={vdd-0.35} v(xcol7.xcell10_qb)=0 v(xcol7.xcell11_q)=0 v(xcol7.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol7.xcell12_q)={vdd-0.35} v(xcol7.xcell12_qb)=0 v(xcol7.xcell13_q)=0 v(xcol7.xcell13_qb)={vdd-0.35} v(xcol7.xcell14_q)={vdd-0.35} v(xcol7.xcell14_qb)=0 v(xcol7.xcell15_q)=0 v(xcol7.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol8.xcell0_q)=0 v(xcol8.xcell0_qb)={vdd-0.35} v(xcol8.xcell1_q)={vdd-0.35} v(xcol8.xcell1_qb)=0 v(xcol8.xcell2_q)=0 v(xcol8.xcell2_qb)={vdd-0.35} v(xcol8.xcell3_q)={vdd-0.35} v(xcol8.xcell3_qb)=0
+.nodeset v(xcol8.xcell4_q)=0 v(xcol8.xcell4_qb)={vdd-0.35} v(xcol8.xcell5_q)={vdd-0.35} v(xcol8.xcell5_qb)=0 v(xcol8.xcell6_q)=0 v(xcol8.xcell6_qb)={vdd-0.35} v(xcol8.xcell7_q)={vdd-0.35} v(xcol8.xcell7_qb)=0
+.nodeset v(xcol8.xcell8_q)=0 v(xcol8.xcell8_qb)={vdd-0.35} v(xcol8.xcell9_q)={vdd-0.35} v(xcol8.xcell9_qb)=0 v(xcol8.xcell10_q)=0 v(xcol8.xcell10_qb)={vdd-0.35} v(xcol8.xcell11_q)={vdd-0.35} v(xcol8.xcell11_qb)=0
+.nodeset v(xcol8.xcell12_q)=0 v(xcol8.xcell12_qb)={vdd-0.35} v(xcol8.xcell13_q)={vdd-0.35} v(xcol8.xcell13_qb)=0 v(xcol8.xcell14_q)=0 v(xcol8.xcell14_qb)={vdd-0.35} v(xcol8.xcell15_q)={vdd-0.35} v(xcol8.xcell15_qb)=0
+.nodeset v(xcol9.xcell0_q)={vdd-0.35} v(xcol9.xcell0_qb)=0 v(xcol9.xcell1_q)=0 v(xcol9.xcell1_qb)={vdd-0.35} v(xcol9.xcell2_q)={vdd-0.35} v(xcol9.xcell2_qb)=0 v(xcol9.xcell3_q)=0 v(xcol9.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol9.xcell4_q)={vdd-0.35} v(xcol9.xcell4_qb)=0 v(xcol9.xcell5_q)=0 v(xcol9.xcell5_qb)={vdd-0.35} v(xcol9.xcell6_q)={vdd-0.35} v(xcol9.xcell6_qb)=0 v(xcol9.xcell7_q)=0 v(xcol9.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol9.xcell8_q)={vdd-0.35} v(xcol9.xcell8_qb)=0 v(xcol9.xcell9_q)=0 v(xcol9.xcell9_qb)={vdd-0.35} v(xcol9.xcell10_q)={vdd-0.35} v(xcol9.xcell10_qb)=0 v(xcol9.xcell11_q)=0 v(xcol9.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol9.xcell12_q)={vdd-0.35} v(xcol9.xcell12_qb)=0 v(xcol9.xcell13_q)=0 v(xcol9.xcell13_qb)={vdd-0.35} v(xcol9.xcell14_q)={vdd-0.35} v(xcol9.xcell14_qb)=0 v(xcol9.xcell15_q)=0 v(xcol9.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol10.xcell0_q)=0 v(xcol10.xcell0_qb)={vdd-0.35} v(xcol10.xcell1_q)={vdd-0.35} v(xcol10.xcell1_qb)=0 v(xcol10.xcell2_q)=0 v(xcol10.xcell2_qb)={vdd-0.35} v(xcol10.xcell3_q)={vdd-0.35} v(xcol10.xcell3_qb)=0
+.nodeset v(xcol10.xcell4_q)=0 v(xcol10.xcell4_qb)={vdd-0.35} v(xcol10.xcell5_q)={vdd-0.35} v(xcol10.xcell5_qb)=0 v(xcol10.xcell6_q)=0 v(xcol10.xcell6_qb)={vdd-0.35} v(xcol10.xcell7_q)={vdd-0.35} v(xcol10.xcell7_qb)=0
+.nodeset v(xcol10.xcell8_q)=0 v(xcol10.xcell8_qb)={vdd-0.35} v(xcol10.xcell9_q)={vdd-0.35} v(xcol10.xcell9_qb)=0 v(xcol10.xcell10_q)=0 v(xcol10.xcell10_qb)={vdd-0.35} v(xcol10.xcell11_q)={vdd-0.35} v(xcol10.xcell11_qb)=0
+.nodeset v(xcol10.xcell12_q)=0 v(xcol10.xcell12_qb)={vdd-0.35} v(xcol10.xcell13_q)={vdd-0.35} v(xcol10.xcell13_qb)=0 v(xcol10.xcell14_q)=0 v(xcol10.xcell14_qb)={vdd-0.35} v(xcol10.xcell15_q)={vdd-0.35} v(xcol10.xcell15_qb)=0
+.nodeset v(xcol11.xcell0_q)={vdd-0.35} v(xcol11.xcell0_qb)=0 v(xcol11.xcell1_q)=0 v(xcol11.xcell1_qb)={vdd-0.35} v(xcol11.xcell2_q)={vdd-0.35} v(xcol11.xcell2_qb)=0 v(xcol11.xcell3_q)=0 v(xcol11.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol11.xcell4_q)={vdd-0.35} v(xcol11.xcell4_qb)=0 v(xcol11.xcell5_q)=0 v(xcol11.xcell5_qb)={vdd-0.35} v(xcol11.xcell6_q)={vdd-0.35} v(xcol11.xcell6_qb)=0 v(xcol11.xcell7_q)=0 v(xcol11.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol11.xcell8_q)={vdd-0.35} v(xcol11.xcell8_qb)=0 v(xcol11.xcell9_q)=0 v(xcol11.xcell9_qb)={vdd-0.35} v(xcol11.xcell10_q)={vdd-0.35} v(xcol11.xcell10_qb)=0 v(xcol11.xcell11_q)=0 v(xcol11.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol11.xcell12_q)={vdd-0.35} v(xcol11.xcell12_qb)=0 v(xcol11.xcell13_q)=0 v(xcol11.xcell13_qb)={vdd-0.35} v(xcol11.xcell14_q)={vdd-0.35} v(xcol11.xcell14_qb)=0 v(xcol11.xcell15_q)=0 v(xcol11.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol12.xcell0_q)=0 v(xcol12.xcell0_qb)={vdd-0.35} v(xcol12.xcell1_q)={vdd-0.35} v(xcol12.xcell1_qb)=0 v(xcol12.xcell2_q)=0 v(xcol12.xcell2_qb)={vdd-0.35} v(xcol12.xcell3_q)={vdd-0.35} v(xcol12.xcell3_qb)=0
+.nodeset v(xcol12.xcell4_q)=0 v(xcol12.xcell4_qb)={vdd-0.35} v(xcol12.xcell5_q)={vdd-0.35} v(xcol12.xcell5_qb)=0 v(xcol12.xcell6_q)=0 v(xcol12.xcell6_qb)={vdd-0.35} v(xcol12.xcell7_q)={vdd-0.35} v(xcol12.xcell7_qb)=0
+.nodeset v(xcol12.xcell8_q)=0 v(xcol12.xcell8_qb)={vdd-0.35} v(xcol12.xcell9_q)={vdd-0.35} v(xcol12.xcell9_qb)=0 v(xcol12.xcell10_q)=0 v(xcol12.xcell10_qb)={vdd-0.35} v(xcol12.xcell11_q)={vdd-0.35} v(xcol12.xcell11_qb)=0
+.nodeset v(xcol12.xcell12_q)=0 v(xcol12.xcell12_qb)={vdd-0.35} v(xcol12.xcell13_q)={vdd-0.35} v(xcol12.xcell13_qb)=0 v(xcol12.xcell14_q)=0 v(xcol12.xcell14_qb)={vdd-0.35} v(xcol12.xcell15_q)={vdd-0.35} v(xcol12.xcell15_qb)=0
+.nodeset v(xcol13.xcell0_q)={vdd-0.35} v(xcol13.xcell0_qb)=0 v(xcol13.xcell1_q)=0 v(xcol13.xcell1_qb)={vdd-0.35} v(xcol13.xcell2_q)={vdd-0.35} v(xcol13.xcell2_qb)=0 v(xcol13.xcell3_q)=0 v(xcol13.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol13.xcell4_q)={vdd-0.35} v(xcol13.xcell4_qb)=0 v(xcol13.xcell5_q)=0 v(xcol13.xcell5_qb)={vdd-0.35} v(xcol13.xcell6_q)={vdd-0.35} v(xcol13.xcell6_qb)=0 v(xcol13.xcell7_q)=0 v(xcol13.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol13.xcell8_q)={vdd-0.35} v(xcol13.xcell8_qb)=0 v(xcol13.xcell9_q)=0 v(xcol13.xcell9_qb)={vdd-0.35} v(xcol13.xcell10_q)={vdd-0.35} v(xcol13.xcell10_qb)=0 v(xcol13.xcell11_q)=0 v(xcol13.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol13.xcell12_q)={vdd-0.35} v(xcol13.xcell12_qb)=0 v(xcol13.xcell13_q)=0 v(xcol13.xcell13_qb)={vdd-0.35} v(xcol13.xcell14_q)={vdd-0.35} v(xcol13.xcell14_qb)=0 v(xcol13.xcell15_q)=0 v(xcol13.xcell15_qb)={vdd-0.35}
+.nodeset v(xcol14.xcell0_q)=0 v(xcol14.xcell0_qb)={vdd-0.35} v(xcol14.xcell1_q)={vdd-0.35} v(xcol14.xcell1_qb)=0 v(xcol14.xcell2_q)=0 v(xcol14.xcell2_qb)={vdd-0.35} v(xcol14.xcell3_q)={vdd-0.35} v(xcol14.xcell3_qb)=0
+.nodeset v(xcol14.xcell4_q)=0 v(xcol14.xcell4_qb)={vdd-0.35} v(xcol14.xcell5_q)={vdd-0.35} v(xcol14.xcell5_qb)=0 v(xcol14.xcell6_q)=0 v(xcol14.xcell6_qb)={vdd-0.35} v(xcol14.xcell7_q)={vdd-0.35} v(xcol14.xcell7_qb)=0
+.nodeset v(xcol14.xcell8_q)=0 v(xcol14.xcell8_qb)={vdd-0.35} v(xcol14.xcell9_q)={vdd-0.35} v(xcol14.xcell9_qb)=0 v(xcol14.xcell10_q)=0 v(xcol14.xcell10_qb)={vdd-0.35} v(xcol14.xcell11_q)={vdd-0.35} v(xcol14.xcell11_qb)=0
+.nodeset v(xcol14.xcell12_q)=0 v(xcol14.xcell12_qb)={vdd-0.35} v(xcol14.xcell13_q)={vdd-0.35} v(xcol14.xcell13_qb)=0 v(xcol14.xcell14_q)=0 v(xcol14.xcell14_qb)={vdd-0.35} v(xcol14.xcell15_q)={vdd-0.35} v(xcol14.xcell15_qb)=0
+.nodeset v(xcol15.xcell0_q)={vdd-0.35} v(xcol15.xcell0_qb)=0 v(xcol15.xcell1_q)=0 v(xcol15.xcell1_qb)={vdd-0.35} v(xcol15.xcell2_q)={vdd-0.35} v(xcol15.xcell2_qb)=0 v(xcol15.xcell3_q)=0 v(xcol15.xcell3_qb)={vdd-0.35}
+.nodeset v(xcol15.xcell4_q)={vdd-0.35} v(xcol15.xcell4_qb)=0 v(xcol15.xcell5_q)=0 v(xcol15.xcell5_qb)={vdd-0.35} v(xcol15.xcell6_q)={vdd-0.35} v(xcol15.xcell6_qb)=0 v(xcol15.xcell7_q)=0 v(xcol15.xcell7_qb)={vdd-0.35}
+.nodeset v(xcol15.xcell8_q)={vdd-0.35} v(xcol15.xcell8_qb)=0 v(xcol15.xcell9_q)=0 v(xcol15.xcell9_qb)={vdd-0.35} v(xcol15.xcell10_q)={vdd-0.35} v(xcol15.xcell10_qb)=0 v(xcol15.xcell11_q)=0 v(xcol15.xcell11_qb)={vdd-0.35}
+.nodeset v(xcol15.xcell12_q)={vdd-0.35} v(xcol15.xcell12_qb)=0 v(xcol15.xcell13_q)=0 v(xcol15.xcell13_qb)={vdd-0.35} v(xcol15.xcell14_q)={vdd-0.35} v(xcol15.xcell14_qb)=0 v(xcol15.xcell15_q)=0 v(xcol15.xcell15_qb)={vdd-0.35}
 .endif
 
 * The bitcell swept for the butterfly, on its own rail: the sweeps' current
@@ -130,22 +130,22 @@ set num_threads=1
 * Save only what the checks read. With every node of the array in the plot,
 * each v() lookup in the loop below costs milliseconds.
 save vdda vddp
-save bl0 blb0 xcol0.xcell0.q xcol0.xcell0.qb xcol0.xcell1.q xcol0.xcell1.qb xcol0.xcell2.q xcol0.xcell2.qb xcol0.xcell3.q xcol0.xcell3.qb xcol0.xcell4.q xcol0.xcell4.qb xcol0.xcell5.q xcol0.xcell5.qb xcol0.xcell6.q xcol0.xcell6.qb xcol0.xcell7.q xcol0.xcell7.qb xcol0.xcell8.q xcol0.xcell8.qb xcol0.xcell9.q xcol0.xcell9.qb xcol0.xcell10.q xcol0.xcell10.qb xcol0.xcell11.q xcol0.xcell11.qb xcol0.xcell12.q xcol0.xcell12.qb xcol0.xcell13.q xcol0.xcell13.qb xcol0.xcell14.q xcol0.xcell14.qb xcol0.xcell15.q xcol0.xcell15.qb
-save bl1 blb1 xcol1.xcell0.q xcol1.xcell0.qb xcol1.xcell1.q xcol1.xcell1.qb xcol1.xcell2.q xcol1.xcell2.qb xcol1.xcell3.q xcol1.xcell3.qb xcol1.xcell4.q xcol1.xcell4.qb xcol1.xcell5.q xcol1.xcell5.qb xcol1.xcell6.q xcol1.xcell6.qb xcol1.xcell7.q xcol1.xcell7.qb xcol1.xcell8.q xcol1.xcell8.qb xcol1.xcell9.q xcol1.xcell9.qb xcol1.xcell10.q xcol1.xcell10.qb xcol1.xcell11.q xcol1.xcell11.qb xcol1.xcell12.q xcol1.xcell12.qb xcol1.xcell13.q xcol1.xcell13.qb xcol1.xcell14.q xcol1.xcell14.qb xcol1.xcell15.q xcol1.xcell15.qb
-save bl2 blb2 xcol2.xcell0.q xcol2.xcell0.qb xcol2.xcell1.q xcol2.xcell1.qb xcol2.xcell2.q xcol2.xcell2.qb xcol2.xcell3.q xcol2.xcell3.qb xcol2.xcell4.q xcol2.xcell4.qb xcol2.xcell5.q xcol2.xcell5.qb xcol2.xcell6.q xcol2.xcell6.qb xcol2.xcell7.q xcol2.xcell7.qb xcol2.xcell8.q xcol2.xcell8.qb xcol2.xcell9.q xcol2.xcell9.qb xcol2.xcell10.q xcol2.xcell10.qb xcol2.xcell11.q xcol2.xcell11.qb xcol2.xcell12.q xcol2.xcell12.qb xcol2.xcell13.q xcol2.xcell13.qb xcol2.xcell14.q xcol2.xcell14.qb xcol2.xcell15.q xcol2.xcell15.qb
-save bl3 blb3 xcol3.xcell0.q xcol3.xcell0.qb xcol3.xcell1.q xcol3.xcell1.qb xcol3.xcell2.q xcol3.xcell2.qb xcol3.xcell3.q xcol3.xcell3.qb xcol3.xcell4.q xcol3.xcell4.qb xcol3.xcell5.q xcol3.xcell5.qb xcol3.xcell6.q xcol3.xcell6.qb xcol3.xcell7.q xcol3.xcell7.qb xcol3.xcell8.q xcol3.xcell8.qb xcol3.xcell9.q xcol3.xcell9.qb xcol3.xcell10.q xcol3.xcell10.qb xcol3.xcell11.q xcol3.xcell11.qb xcol3.xcell12.q xcol3.xcell12.qb xcol3.xcell13.q xcol3.xcell13.qb xcol3.xcell14.q xcol3.xcell14.qb xcol3.xcell15.q xcol3.xcell15.qb
-save bl4 blb4 xcol4.xcell0.q xcol4.xcell0.qb xcol4.xcell1.q xcol4.xcell1.qb xcol4.xcell2.q xcol4.xcell2.qb xcol4.xcell3.q xcol4.xcell3.qb xcol4.xcell4.q xcol4.xcell4.qb xcol4.xcell5.q xcol4.xcell5.qb xcol4.xcell6.q xcol4.xcell6.qb xcol4.xcell7.q xcol4.xcell7.qb xcol4.xcell8.q xcol4.xcell8.qb xcol4.xcell9.q xcol4.xcell9.qb xcol4.xcell10.q xcol4.xcell10.qb xcol4.xcell11.q xcol4.xcell11.qb xcol4.xcell12.q xcol4.xcell12.qb xcol4.xcell13.q xcol4.xcell13.qb xcol4.xcell14.q xcol4.xcell14.qb xcol4.xcell15.q xcol4.xcell15.qb
-save bl5 blb5 xcol5.xcell0.q xcol5.xcell0.qb xcol5.xcell1.q xcol5.xcell1.qb xcol5.xcell2.q xcol5.xcell2.qb xcol5.xcell3.q xcol5.xcell3.qb xcol5.xcell4.q xcol5.xcell4.qb xcol5.xcell5.q xcol5.xcell5.qb xcol5.xcell6.q xcol5.xcell6.qb xcol5.xcell7.q xcol5.xcell7.qb xcol5.xcell8.q xcol5.xcell8.qb xcol5.xcell9.q xcol5.xcell9.qb xcol5.xcell10.q xcol5.xcell10.qb xcol5.xcell11.q xcol5.xcell11.qb xcol5.xcell12.q xcol5.xcell12.qb xcol5.xcell13.q xcol5.xcell13.qb xcol5.xcell14.q xcol5.xcell14.qb xcol5.xcell15.q xcol5.xcell15.qb
-save bl6 blb6 xcol6.xcell0.q xcol6.xcell0.qb xcol6.xcell1.q xcol6.xcell1.qb xcol6.xcell2.q xcol6.xcell2.qb xcol6.xcell3.q xcol6.xcell3.qb xcol6.xcell4.q xcol6.xcell4.qb xcol6.xcell5.q xcol6.xcell5.qb xcol6.xcell6.q xcol6.xcell6.qb xcol6.xcell7.q xcol6.xcell7.qb xcol6.xcell8.q xcol6.xcell8.qb xcol6.xcell9.q xcol6.xcell9.qb xcol6.xcell10.q xcol6.xcell10.qb xcol6.xcell11.q xcol6.xcell11.qb xcol6.xcell12.q xcol6.xcell12.qb xcol6.xcell13.q xcol6.xcell13.qb xcol6.xcell14.q xcol6.xcell14.qb xcol6.xcell15.q xcol6.xcell15.qb
-save bl7 blb7 xcol7.xcell0.q xcol7.xcell0.qb xcol7.xcell1.q xcol7.xcell1.qb xcol7.xcell2.q xcol7.xcell2.qb xcol7.xcell3.q xcol7.xcell3.qb xcol7.xcell4.q xcol7.xcell4.qb xcol7.xcell5.q xcol7.xcell5.qb xcol7.xcell6.q xcol7.xcell6.qb xcol7.xcell7.q xcol7.xcell7.qb xcol7.xcell8.q xcol7.xcell8.qb xcol7.xcell9.q xcol7.xcell9.qb xcol7.xcell10.q xcol7.xcell10.qb xcol7.xcell11.q xcol7.xcell11.qb xcol7.xcell12.q xcol7.xcell12.qb xcol7.xcell13.q xcol7.xcell13.qb xcol7.xcell14.q xcol7.xcell14.qb xcol7.xcell15.q xcol7.xcell15.qb
-save bl8 blb8 xcol8.xcell0.q xcol8.xcell0.qb xcol8.xcell1.q xcol8.xcell1.qb xcol8.xcell2.q xcol8.xcell2.qb xcol8.xcell3.q xcol8.xcell3.qb xcol8.xcell4.q xcol8.xcell4.qb xcol8.xcell5.q xcol8.xcell5.qb xcol8.xcell6.q xcol8.xcell6.qb xcol8.xcell7.q xcol8.xcell7.qb xcol8.xcell8.q xcol8.xcell8.qb xcol8.xcell9.q xcol8.xcell9.qb xcol8.xcell10.q xcol8.xcell10.qb xcol8.xcell11.q xcol8.xcell11.qb xcol8.xcell12.q xcol8.xcell12.qb xcol8.xcell13.q xcol8.xcell13.qb xcol8.xcell14.q xcol8.xcell14.qb xcol8.xcell15.q xcol8.xcell15.qb
-save bl9 blb9 xcol9.xcell0.q xcol9.xcell0.qb xcol9.xcell1.q xcol9.xcell1.qb xcol9.xcell2.q xcol9.xcell2.qb xcol9.xcell3.q xcol9.xcell3.qb xcol9.xcell4.q xcol9.xcell4.qb xcol9.xcell5.q xcol9.xcell5.qb xcol9.xcell6.q xcol9.xcell6.qb xcol9.xcell7.q xcol9.xcell7.qb xcol9.xcell8.q xcol9.xcell8.qb xcol9.xcell9.q xcol9.xcell9.qb xcol9.xcell10.q xcol9.xcell10.qb xcol9.xcell11.q xcol9.xcell11.qb xcol9.xcell12.q xcol9.xcell12.qb xcol9.xcell13.q xcol9.xcell13.qb xcol9.xcell14.q xcol9.xcell14.qb xcol9.xcell15.q xcol9.xcell15.qb
-save bl10 blb10 xcol10.xcell0.q xcol10.xcell0.qb xcol10.xcell1.q xcol10.xcell1.qb xcol10.xcell2.q xcol10.xcell2.qb xcol10.xcell3.q xcol10.xcell3.qb xcol10.xcell4.q xcol10.xcell4.qb xcol10.xcell5.q xcol10.xcell5.qb xcol10.xcell6.q xcol10.xcell6.qb xcol10.xcell7.q xcol10.xcell7.qb xcol10.xcell8.q xcol10.xcell8.qb xcol10.xcell9.q xcol10.xcell9.qb xcol10.xcell10.q xcol10.xcell10.qb xcol10.xcell11.q xcol10.xcell11.qb xcol10.xcell12.q xcol10.xcell12.qb xcol10.xcell13.q xcol10.xcell13.qb xcol10.xcell14.q xcol10.xcell14.qb xcol10.xcell15.q xcol10.xcell15.qb
-save bl11 blb11 xcol11.xcell0.q xcol11.xcell0.qb xcol11.xcell1.q xcol11.xcell1.qb xcol11.xcell2.q xcol11.xcell2.qb xcol11.xcell3.q xcol11.xcell3.qb xcol11.xcell4.q xcol11.xcell4.qb xcol11.xcell5.q xcol11.xcell5.qb xcol11.xcell6.q xcol11.xcell6.qb xcol11.xcell7.q xcol11.xcell7.qb xcol11.xcell8.q xcol11.xcell8.qb xcol11.xcell9.q xcol11.xcell9.qb xcol11.xcell10.q xcol11.xcell10.qb xcol11.xcell11.q xcol11.xcell11.qb xcol11.xcell12.q xcol11.xcell12.qb xcol11.xcell13.q xcol11.xcell13.qb xcol11.xcell14.q xcol11.xcell14.qb xcol11.xcell15.q xcol11.xcell15.qb
-save bl12 blb12 xcol12.xcell0.q xcol12.xcell0.qb xcol12.xcell1.q xcol12.xcell1.qb xcol12.xcell2.q xcol12.xcell2.qb xcol12.xcell3.q xcol12.xcell3.qb xcol12.xcell4.q xcol12.xcell4.qb xcol12.xcell5.q xcol12.xcell5.qb xcol12.xcell6.q xcol12.xcell6.qb xcol12.xcell7.q xcol12.xcell7.qb xcol12.xcell8.q xcol12.xcell8.qb xcol12.xcell9.q xcol12.xcell9.qb xcol12.xcell10.q xcol12.xcell10.qb xcol12.xcell11.q xcol12.xcell11.qb xcol12.xcell12.q xcol12.xcell12.qb xcol12.xcell13.q xcol12.xcell13.qb xcol12.xcell14.q xcol12.xcell14.qb xcol12.xcell15.q xcol12.xcell15.qb
-save bl13 blb13 xcol13.xcell0.q xcol13.xcell0.qb xcol13.xcell1.q xcol13.xcell1.qb xcol13.xcell2.q xcol13.xcell2.qb xcol13.xcell3.q xcol13.xcell3.qb xcol13.xcell4.q xcol13.xcell4.qb xcol13.xcell5.q xcol13.xcell5.qb xcol13.xcell6.q xcol13.xcell6.qb xcol13.xcell7.q xcol13.xcell7.qb xcol13.xcell8.q xcol13.xcell8.qb xcol13.xcell9.q xcol13.xcell9.qb xcol13.xcell10.q xcol13.xcell10.qb xcol13.xcell11.q xcol13.xcell11.qb xcol13.xcell12.q xcol13.xcell12.qb xcol13.xcell13.q xcol13.xcell13.qb xcol13.xcell14.q xcol13.xcell14.qb xcol13.xcell15.q xcol13.xcell15.qb
-save bl14 blb14 xcol14.xcell0.q xcol14.xcell0.qb xcol14.xcell1.q xcol14.xcell1.qb xcol14.xcell2.q xcol14.xcell2.qb xcol14.xcell3.q xcol14.xcell3.qb xcol14.xcell4.q xcol14.xcell4.qb xcol14.xcell5.q xcol14.xcell5.qb xcol14.xcell6.q xcol14.xcell6.qb xcol14.xcell7.q xcol14.xcell7.qb xcol14.xcell8.q xcol14.xcell8.qb xcol14.xcell9.q xcol14.xcell9.qb xcol14.xcell10.q xcol14.xcell10.qb xcol14.xcell11.q xcol14.xcell11.qb xcol14.xcell12.q xcol14.xcell12.qb xcol14.xcell13.q xcol14.xcell13.qb xcol14.xcell14.q xcol14.xcell14.qb xcol14.xcell15.q xcol14.xcell15.qb
-save bl15 blb15 xcol15.xcell0.q xcol15.xcell0.qb xcol15.xcell1.q xcol15.xcell1.qb xcol15.xcell2.q xcol15.xcell2.qb xcol15.xcell3.q xcol15.xcell3.qb xcol15.xcell4.q xcol15.xcell4.qb xcol15.xcell5.q xcol15.xcell5.qb xcol15.xcell6.q xcol15.xcell6.qb xcol15.xcell7.q xcol15.xcell7.qb xcol15.xcell8.q xcol15.xcell8.qb xcol15.xcell9.q xcol15.xcell9.qb xcol15.xcell10.q xcol15.xcell10.qb xcol15.xcell11.q xcol15.xcell11.qb xcol15.xcell12.q xcol15.xcell12.qb xcol15.xcell13.q xcol15.xcell13.qb xcol15.xcell14.q xcol15.xcell14.qb xcol15.xcell15.q xcol15.xcell15.qb
+save bl0 blb0 xcol0.xcell0_q xcol0.xcell0_qb xcol0.xcell1_q xcol0.xcell1_qb xcol0.xcell2_q xcol0.xcell2_qb xcol0.xcell3_q xcol0.xcell3_qb xcol0.xcell4_q xcol0.xcell4_qb xcol0.xcell5_q xcol0.xcell5_qb xcol0.xcell6_q xcol0.xcell6_qb xcol0.xcell7_q xcol0.xcell7_qb xcol0.xcell8_q xcol0.xcell8_qb xcol0.xcell9_q xcol0.xcell9_qb xcol0.xcell10_q xcol0.xcell10_qb xcol0.xcell11_q xcol0.xcell11_qb xcol0.xcell12_q xcol0.xcell12_qb xcol0.xcell13_q xcol0.xcell13_qb xcol0.xcell14_q xcol0.xcell14_qb xcol0.xcell15_q xcol0.xcell15_qb
+save bl1 blb1 xcol1.xcell0_q xcol1.xcell0_qb xcol1.xcell1_q xcol1.xcell1_qb xcol1.xcell2_q xcol1.xcell2_qb xcol1.xcell3_q xcol1.xcell3_qb xcol1.xcell4_q xcol1.xcell4_qb xcol1.xcell5_q xcol1.xcell5_qb xcol1.xcell6_q xcol1.xcell6_qb xcol1.xcell7_q xcol1.xcell7_qb xcol1.xcell8_q xcol1.xcell8_qb xcol1.xcell9_q xcol1.xcell9_qb xcol1.xcell10_q xcol1.xcell10_qb xcol1.xcell11_q xcol1.xcell11_qb xcol1.xcell12_q xcol1.xcell12_qb xcol1.xcell13_q xcol1.xcell13_qb xcol1.xcell14_q xcol1.xcell14_qb xcol1.xcell15_q xcol1.xcell15_qb
+save bl2 blb2 xcol2.xcell0_q xcol2.xcell0_qb xcol2.xcell1_q xcol2.xcell1_qb xcol2.xcell2_q xcol2.xcell2_qb xcol2.xcell3_q xcol2.xcell3_qb xcol2.xcell4_q xcol2.xcell4_qb xcol2.xcell5_q xcol2.xcell5_qb xcol2.xcell6_q xcol2.xcell6_qb xcol2.xcell7_q xcol2.xcell7_qb xcol2.xcell8_q xcol2.xcell8_qb xcol2.xcell9_q xcol2.xcell9_qb xcol2.xcell10_q xcol2.xcell10_qb xcol2.xcell11_q xcol2.xcell11_qb xcol2.xcell12_q xcol2.xcell12_qb xcol2.xcell13_q xcol2.xcell13_qb xcol2.xcell14_q xcol2.xcell14_qb xcol2.xcell15_q xcol2.xcell15_qb
+save bl3 blb3 xcol3.xcell0_q xcol3.xcell0_qb xcol3.xcell1_q xcol3.xcell1_qb xcol3.xcell2_q xcol3.xcell2_qb xcol3.xcell3_q xcol3.xcell3_qb xcol3.xcell4_q xcol3.xcell4_qb xcol3.xcell5_q xcol3.xcell5_qb xcol3.xcell6_q xcol3.xcell6_qb xcol3.xcell7_q xcol3.xcell7_qb xcol3.xcell8_q xcol3.xcell8_qb xcol3.xcell9_q xcol3.xcell9_qb xcol3.xcell10_q xcol3.xcell10_qb xcol3.xcell11_q xcol3.xcell11_qb xcol3.xcell12_q xcol3.xcell12_qb xcol3.xcell13_q xcol3.xcell13_qb xcol3.xcell14_q xcol3.xcell14_qb xcol3.xcell15_q xcol3.xcell15_qb
+save bl4 blb4 xcol4.xcell0_q xcol4.xcell0_qb xcol4.xcell1_q xcol4.xcell1_qb xcol4.xcell2_q xcol4.xcell2_qb xcol4.xcell3_q xcol4.xcell3_qb xcol4.xcell4_q xcol4.xcell4_qb xcol4.xcell5_q xcol4.xcell5_qb xcol4.xcell6_q xcol4.xcell6_qb xcol4.xcell7_q xcol4.xcell7_qb xcol4.xcell8_q xcol4.xcell8_qb xcol4.xcell9_q xcol4.xcell9_qb xcol4.xcell10_q xcol4.xcell10_qb xcol4.xcell11_q xcol4.xcell11_qb xcol4.xcell12_q xcol4.xcell12_qb xcol4.xcell13_q xcol4.xcell13_qb xcol4.xcell14_q xcol4.xcell14_qb xcol4.xcell15_q xcol4.xcell15_qb
+save bl5 blb5 xcol5.xcell0_q xcol5.xcell0_qb xcol5.xcell1_q xcol5.xcell1_qb xcol5.xcell2_q xcol5.xcell2_qb xcol5.xcell3_q xcol5.xcell3_qb xcol5.xcell4_q xcol5.xcell4_qb xcol5.xcell5_q xcol5.xcell5_qb xcol5.xcell6_q xcol5.xcell6_qb xcol5.xcell7_q xcol5.xcell7_qb xcol5.xcell8_q xcol5.xcell8_qb xcol5.xcell9_q xcol5.xcell9_qb xcol5.xcell10_q xcol5.xcell10_qb xcol5.xcell11_q xcol5.xcell11_qb xcol5.xcell12_q xcol5.xcell12_qb xcol5.xcell13_q xcol5.xcell13_qb xcol5.xcell14_q xcol5.xcell14_qb xcol5.xcell15_q xcol5.xcell15_qb
+save bl6 blb6 xcol6.xcell0_q xcol6.xcell0_qb xcol6.xcell1_q xcol6.xcell1_qb xcol6.xcell2_q xcol6.xcell2_qb xcol6.xcell3_q xcol6.xcell3_qb xcol6.xcell4_q xcol6.xcell4_qb xcol6.xcell5_q xcol6.xcell5_qb xcol6.xcell6_q xcol6.xcell6_qb xcol6.xcell7_q xcol6.xcell7_qb xcol6.xcell8_q xcol6.xcell8_qb xcol6.xcell9_q xcol6.xcell9_qb xcol6.xcell10_q xcol6.xcell10_qb xcol6.xcell11_q xcol6.xcell11_qb xcol6.xcell12_q xcol6.xcell12_qb xcol6.xcell13_q xcol6.xcell13_qb xcol6.xcell14_q xcol6.xcell14_qb xcol6.xcell15_q xcol6.xcell15_qb
+save bl7 blb7 xcol7.xcell0_q xcol7.xcell0_qb xcol7.xcell1_q xcol7.xcell1_qb xcol7.xcell2_q xcol7.xcell2_qb xcol7.xcell3_q xcol7.xcell3_qb xcol7.xcell4_q xcol7.xcell4_qb xcol7.xcell5_q xcol7.xcell5_qb xcol7.xcell6_q xcol7.xcell6_qb xcol7.xcell7_q xcol7.xcell7_qb xcol7.xcell8_q xcol7.xcell8_qb xcol7.xcell9_q xcol7.xcell9_qb xcol7.xcell10_q xcol7.xcell10_qb xcol7.xcell11_q xcol7.xcell11_qb xcol7.xcell12_q xcol7.xcell12_qb xcol7.xcell13_q xcol7.xcell13_qb xcol7.xcell14_q xcol7.xcell14_qb xcol7.xcell15_q xcol7.xcell15_qb
+save bl8 blb8 xcol8.xcell0_q xcol8.xcell0_qb xcol8.xcell1_q xcol8.xcell1_qb xcol8.xcell2_q xcol8.xcell2_qb xcol8.xcell3_q xcol8.xcell3_qb xcol8.xcell4_q xcol8.xcell4_qb xcol8.xcell5_q xcol8.xcell5_qb xcol8.xcell6_q xcol8.xcell6_qb xcol8.xcell7_q xcol8.xcell7_qb xcol8.xcell8_q xcol8.xcell8_qb xcol8.xcell9_q xcol8.xcell9_qb xcol8.xcell10_q xcol8.xcell10_qb xcol8.xcell11_q xcol8.xcell11_qb xcol8.xcell12_q xcol8.xcell12_qb xcol8.xcell13_q xcol8.xcell13_qb xcol8.xcell14_q xcol8.xcell14_qb xcol8.xcell15_q xcol8.xcell15_qb
+save bl9 blb9 xcol9.xcell0_q xcol9.xcell0_qb xcol9.xcell1_q xcol9.xcell1_qb xcol9.xcell2_q xcol9.xcell2_qb xcol9.xcell3_q xcol9.xcell3_qb xcol9.xcell4_q xcol9.xcell4_qb xcol9.xcell5_q xcol9.xcell5_qb xcol9.xcell6_q xcol9.xcell6_qb xcol9.xcell7_q xcol9.xcell7_qb xcol9.xcell8_q xcol9.xcell8_qb xcol9.xcell9_q xcol9.xcell9_qb xcol9.xcell10_q xcol9.xcell10_qb xcol9.xcell11_q xcol9.xcell11_qb xcol9.xcell12_q xcol9.xcell12_qb xcol9.xcell13_q xcol9.xcell13_qb xcol9.xcell14_q xcol9.xcell14_qb xcol9.xcell15_q xcol9.xcell15_qb
+save bl10 blb10 xcol10.xcell0_q xcol10.xcell0_qb xcol10.xcell1_q xcol10.xcell1_qb xcol10.xcell2_q xcol10.xcell2_qb xcol10.xcell3_q xcol10.xcell3_qb xcol10.xcell4_q xcol10.xcell4_qb xcol10.xcell5_q xcol10.xcell5_qb xcol10.xcell6_q xcol10.xcell6_qb xcol10.xcell7_q xcol10.xcell7_qb xcol10.xcell8_q xcol10.xcell8_qb xcol10.xcell9_q xcol10.xcell9_qb xcol10.xcell10_q xcol10.xcell10_qb xcol10.xcell11_q xcol10.xcell11_qb xcol10.xcell12_q xcol10.xcell12_qb xcol10.xcell13_q xcol10.xcell13_qb xcol10.xcell14_q xcol10.xcell14_qb xcol10.xcell15_q xcol10.xcell15_qb
+save bl11 blb11 xcol11.xcell0_q xcol11.xcell0_qb xcol11.xcell1_q xcol11.xcell1_qb xcol11.xcell2_q xcol11.xcell2_qb xcol11.xcell3_q xcol11.xcell3_qb xcol11.xcell4_q xcol11.xcell4_qb xcol11.xcell5_q xcol11.xcell5_qb xcol11.xcell6_q xcol11.xcell6_qb xcol11.xcell7_q xcol11.xcell7_qb xcol11.xcell8_q xcol11.xcell8_qb xcol11.xcell9_q xcol11.xcell9_qb xcol11.xcell10_q xcol11.xcell10_qb xcol11.xcell11_q xcol11.xcell11_qb xcol11.xcell12_q xcol11.xcell12_qb xcol11.xcell13_q xcol11.xcell13_qb xcol11.xcell14_q xcol11.xcell14_qb xcol11.xcell15_q xcol11.xcell15_qb
+save bl12 blb12 xcol12.xcell0_q xcol12.xcell0_qb xcol12.xcell1_q xcol12.xcell1_qb xcol12.xcell2_q xcol12.xcell2_qb xcol12.xcell3_q xcol12.xcell3_qb xcol12.xcell4_q xcol12.xcell4_qb xcol12.xcell5_q xcol12.xcell5_qb xcol12.xcell6_q xcol12.xcell6_qb xcol12.xcell7_q xcol12.xcell7_qb xcol12.xcell8_q xcol12.xcell8_qb xcol12.xcell9_q xcol12.xcell9_qb xcol12.xcell10_q xcol12.xcell10_qb xcol12.xcell11_q xcol12.xcell11_qb xcol12.xcell12_q xcol12.xcell12_qb xcol12.xcell13_q xcol12.xcell13_qb xcol12.xcell14_q xcol12.xcell14_qb xcol12.xcell15_q xcol12.xcell15_qb
+save bl13 blb13 xcol13.xcell0_q xcol13.xcell0_qb xcol13.xcell1_q xcol13.xcell1_qb xcol13.xcell2_q xcol13.xcell2_qb xcol13.xcell3_q xcol13.xcell3_qb xcol13.xcell4_q xcol13.xcell4_qb xcol13.xcell5_q xcol13.xcell5_qb xcol13.xcell6_q xcol13.xcell6_qb xcol13.xcell7_q xcol13.xcell7_qb xcol13.xcell8_q xcol13.xcell8_qb xcol13.xcell9_q xcol13.xcell9_qb xcol13.xcell10_q xcol13.xcell10_qb xcol13.xcell11_q xcol13.xcell11_qb xcol13.xcell12_q xcol13.xcell12_qb xcol13.xcell13_q xcol13.xcell13_qb xcol13.xcell14_q xcol13.xcell14_qb xcol13.xcell15_q xcol13.xcell15_qb
+save bl14 blb14 xcol14.xcell0_q xcol14.xcell0_qb xcol14.xcell1_q xcol14.xcell1_qb xcol14.xcell2_q xcol14.xcell2_qb xcol14.xcell3_q xcol14.xcell3_qb xcol14.xcell4_q xcol14.xcell4_qb xcol14.xcell5_q xcol14.xcell5_qb xcol14.xcell6_q xcol14.xcell6_qb xcol14.xcell7_q xcol14.xcell7_qb xcol14.xcell8_q xcol14.xcell8_qb xcol14.xcell9_q xcol14.xcell9_qb xcol14.xcell10_q xcol14.xcell10_qb xcol14.xcell11_q xcol14.xcell11_qb xcol14.xcell12_q xcol14.xcell12_qb xcol14.xcell13_q xcol14.xcell13_qb xcol14.xcell14_q xcol14.xcell14_qb xcol14.xcell15_q xcol14.xcell15_qb
+save bl15 blb15 xcol15.xcell0_q xcol15.xcell0_qb xcol15.xcell1_q xcol15.xcell1_qb xcol15.xcell2_q xcol15.xcell2_qb xcol15.xcell3_q xcol15.xcell3_qb xcol15.xcell4_q xcol15.xcell4_qb xcol15.xcell5_q xcol15.xcell5_qb xcol15.xcell6_q xcol15.xcell6_qb xcol15.xcell7_q xcol15.xcell7_qb xcol15.xcell8_q xcol15.xcell8_qb xcol15.xcell9_q xcol15.xcell9_qb xcol15.xcell10_q xcol15.xcell10_qb xcol15.xcell11_q xcol15.xcell11_qb xcol15.xcell12_q xcol15.xcell12_qb xcol15.xcell13_q xcol15.xcell13_qb xcol15.xcell14_q xcol15.xcell14_qb xcol15.xcell15_q xcol15.xcell15_qb
 op
 let vdda_retention_v = v(vdda)
 let vddp_retention_v = v(vddp)
@@ -159,7 +159,7 @@ let bitline_high_v = -1e3
 let bitline_low_v = 1e3
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let held = -cos(pi * ($c + $r)) * (v(xcol{$c}.xcell{$r}.q) - v(xcol{$c}.xcell{$r}.qb))
+    let held = -cos(pi * ($c + $r)) * (v(xcol{$c}.xcell{$r}_q) - v(xcol{$c}.xcell{$r}_qb))
     if held < least_separation_v
       let least_separation_v = held
       set least_cell = "xcol{$c}.xcell{$r}"

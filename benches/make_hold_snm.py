@@ -80,7 +80,7 @@ let bitline_high_v = -1e3
 let bitline_low_v = 1e3
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let held = -cos(pi * ($c + $r)) * (v(xcol{$c}.xcell{$r}.q) - v(xcol{$c}.xcell{$r}.qb))
+    let held = -cos(pi * ($c + $r)) * (v(xcol{$c}.xcell{$r}_q) - v(xcol{$c}.xcell{$r}_qb))
     if held < least_separation_v
       let least_separation_v = held
       set least_cell = "xcol{$c}.xcell{$r}"
@@ -133,7 +133,7 @@ def column(index):
 
 
 def saves(index):
-    nodes = [f"xcol{index}.xcell{row}.{node}" for row in range(ROWS) for node in ("q", "qb")]
+    nodes = [f"xcol{index}.xcell{row}_{node}" for row in range(ROWS) for node in ("q", "qb")]
     return f"save bl{index} blb{index} " + " ".join(nodes)
 
 
@@ -144,7 +144,7 @@ def nodesets(index):
         for row in range(first, first + 4):
             one = (row + index) % 2
             q, qb = (HIGH, "0") if one else ("0", HIGH)
-            pairs.append(f"v(xcol{index}.xcell{row}.q)={q} v(xcol{index}.xcell{row}.qb)={qb}")
+            pairs.append(f"v(xcol{index}.xcell{row}_q)={q} v(xcol{index}.xcell{row}_qb)={qb}")
         lines.append(".nodeset " + " ".join(pairs))
     return lines
 

@@ -124,6 +124,9 @@ def power_up_state():
     the time step unless reltol is tightened for the whole run.
     """
     chooser = random.Random(POWER_UP_SEED)
+    # The column is simulated as extracted, where a cell's nodes are flat nets of
+    # the column (xcell0_q). signoff renames schematic paths only one level below
+    # the deck, so the macro's paths are written flat here.
     lines = ["* power-up state: cells, output latches and the array rail",
              ".ic v(xmacro.vdda)={vdd}"]
     for bit in range(BITS):
@@ -131,7 +134,7 @@ def power_up_state():
         for row in range(ROWS):
             one = chooser.random() < 0.5
             cell = f"xmacro.xcol{bit}.xcell{row}"
-            levels.append(f"v({cell}.q)={'{vdd}' if one else '0'} v({cell}.qb)={'0' if one else '{vdd}'}")
+            levels.append(f"v({cell}_q)={'{vdd}' if one else '0'} v({cell}_qb)={'0' if one else '{vdd}'}")
         lines.append(".ic " + " ".join(levels))
     latches = []
     for bit in range(BITS):

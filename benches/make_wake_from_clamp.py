@@ -31,7 +31,7 @@ def cell_levels(column, high_level):
         pairs = []
         for row in range(ROWS):
             high, low = ("q", "qb") if stored(row, bit) else ("qb", "q")
-            pairs.append(f"v({column}{bit}.xcell{row}.{high})={high_level} v({column}{bit}.xcell{row}.{low})=0")
+            pairs.append(f"v({column}{bit}.xcell{row}_{high})={high_level} v({column}{bit}.xcell{row}_{low})=0")
         lines.append(" ".join(pairs))
     return lines
 
@@ -166,7 +166,7 @@ def wake_from_clamp():
         "save replica_vdda replica_vddp",
     ]
     for bit in range(BITS):
-        nodes = " ".join(f"xreplica{bit}.xcell{row}.{node}" for row in range(ROWS) for node in ("q", "qb"))
+        nodes = " ".join(f"xreplica{bit}.xcell{row}_{node}" for row in range(ROWS) for node in ("q", "qb"))
         lines.append(f"save {nodes}")
     lines += [
         "op",
@@ -177,7 +177,7 @@ def wake_from_clamp():
         "let least_separation_v = 1e3",
         "foreach c " + " ".join(str(bit) for bit in range(BITS)),
         "  foreach r " + " ".join(str(row) for row in range(ROWS)),
-        "    let held = cos(pi * ($c + $r)) * (v(xreplica{$c}.xcell{$r}.q) - v(xreplica{$c}.xcell{$r}.qb))",
+        "    let held = cos(pi * ($c + $r)) * (v(xreplica{$c}.xcell{$r}_q) - v(xreplica{$c}.xcell{$r}_qb))",
         "    let least_separation_v = min(least_separation_v, held)",
         "  end",
         "end",

@@ -84,22 +84,22 @@ xload_ready readyo ready vbench 0 sg13g2_buf_1
 
 * power-up state: cells, output latches and the array rail
 .ic v(xmacro.vdda)={vdd}
-.ic v(xmacro.xcol0.xcell0.q)={vdd} v(xmacro.xcol0.xcell0.qb)=0 v(xmacro.xcol0.xcell1.q)={vdd} v(xmacro.xcol0.xcell1.qb)=0 v(xmacro.xcol0.xcell2.q)=0 v(xmacro.xcol0.xcell2.qb)={vdd} v(xmacro.xcol0.xcell3.q)={vdd} v(xmacro.xcol0.xcell3.qb)=0 v(xmacro.xcol0.xcell4.q)=0 v(xmacro.xcol0.xcell4.qb)={vdd} v(xmacro.xcol0.xcell5.q)={vdd} v(xmacro.xcol0.xcell5.qb)=0 v(xmacro.xcol0.xcell6.q)={vdd} v(xmacro.xcol0.xcell6.qb)=0 v(xmacro.xcol0.xcell7.q)=0 v(xmacro.xcol0.xcell7.qb)={vdd} v(xmacro.xcol0.xcell8.q)={vdd} v(xmacro.xcol0.xcell8.qb)=0 v(xmacro.xcol0.xcell9.q)={vdd} v(xmacro.xcol0.xcell9.qb)=0 v(xmacro.xcol0.xcell10.q)={vdd} v(xmacro.xcol0.xcell10.qb)=0 v(xmacro.xcol0.xcell11.q)={vdd} v(xmacro.xcol0.xcell11.qb)=0 v(xmacro.xcol0.xcell12.q)={vdd} v(xmacro.xcol0.xcell12.qb)=0 v(xmacro.xcol0.xcell13.q)=0 v(xmacro.xcol0.xcell13.qb)={vdd} v(xmacro.xcol0.xcell14.q)={vdd} v(xmacro.xcol0.xcell14.qb)=0 v(xmacro.xcol0.xcell15.q)={vdd} v(xmacro.xcol0.xcell15.qb)=0
-.ic v(xmacro.xcol1.xcell0.q)=0 v(xmacro.xcol1.xcell0.qb)={vdd} v(xmacro.xcol1.xcell1.q)=0 v(xmacro.xcol1.xcell1.qb)={vdd} v(xmacro.xcol1.xcell2.q)=0 v(xmacro.xcol1.xcell2.qb)={vdd} v(xmacro.xcol1.xcell3.q)={vdd} v(xmacro.xcol1.xcell3.qb)=0 v(xmacro.xcol1.xcell4.q)=0 v(xmacro.xcol1.xcell4.qb)={vdd} v(xmacro.xcol1.xcell5.q)={vdd} v(xmacro.xcol1.xcell5.qb)=0 v(xmacro.xcol1.xcell6.q)=0 v(xmacro.xcol1.xcell6.qb)={vdd} v(xmacro.xcol1.xcell7.q)={vdd} v(xmacro.xcol1.xcell7.qb)=0 v(xmacro.xcol1.xcell8.q)={vdd} v(xmacro.xcol1.xcell8.qb)=0 v(xmacro.xcol1.xcell9.q)={vdd} v(xmacro.xcol1.xcell9.qb)=0 v(xmacro.xcol1.xcell10.q)={vdd} v(xmacro.xcol1.xcell10.qb)=0 v(xmacro.xcol1.xcell11.q)=0 v(xmacro.xcol1.xcell11.qb)={vdd} v(xmacro.xcol1.xcell12.q)={vdd} v(xmacro.xcol1.xcell12.qb)=0 v(xmacro.xcol1.xcell13.q)=0 v(xmacro.xcol1.xcell13.qb)={vdd} v(xmacro.xcol1.xcell14.q)=0 v(xmacro.xcol1.xcell14.qb)={vdd} v(xmacro.xcol1.xcell15.q)={vdd} v(xmacro.xcol1.xcell15.qb)=0
-.ic v(xmacro.xcol2.xcell0.q)=0 v(xmacro.xcol2.xcell0.qb)={vdd} v(xmacro.xcol2.xcell1.q)={vdd} v(xmacro.xcol2.xcell1.qb)=0 v(xmacro.xcol2.xcell2.q)={vdd} v(xmacro.xcol2.xcell2.qb)=0 v(xmacro.xcol2.xcell3.q)={vdd} v(xmacro.xcol2.xcell3.qb)=0 v(xmacro.xcol2.xcell4.q)=0 v(xmacro.xcol2.xcell4.qb)={vdd} v(xmacro.xcol2.xcell5.q)={vdd} v(xmacro.xcol2.xcell5.qb)=0 v(xmacro.xcol2.xcell6.q)={vdd} v(xmacro.xcol2.xcell6.qb)=0 v(xmacro.xcol2.xcell7.q)=0 v(xmacro.xcol2.xcell7.qb)={vdd} v(xmacro.xcol2.xcell8.q)={vdd} v(xmacro.xcol2.xcell8.qb)=0 v(xmacro.xcol2.xcell9.q)={vdd} v(xmacro.xcol2.xcell9.qb)=0 v(xmacro.xcol2.xcell10.q)=0 v(xmacro.xcol2.xcell10.qb)={vdd} v(xmacro.xcol2.xcell11.q)=0 v(xmacro.xcol2.xcell11.qb)={vdd} v(xmacro.xcol2.xcell12.q)={vdd} v(xmacro.xcol2.xcell12.qb)=0 v(xmacro.xcol2.xcell13.q)=0 v(xmacro.xcol2.xcell13.qb)={vdd} v(xmacro.xcol2.xcell14.q)=0 v(xmacro.xcol2.xcell14.qb)={vdd} v(xmacro.xcol2.xcell15.q)=0 v(xmacro.xcol2.xcell15.qb)={vdd}
-.ic v(xmacro.xcol3.xcell0.q)=0 v(xmacro.xcol3.xcell0.qb)={vdd} v(xmacro.xcol3.xcell1.q)={vdd} v(xmacro.xcol3.xcell1.qb)=0 v(xmacro.xcol3.xcell2.q)=0 v(xmacro.xcol3.xcell2.qb)={vdd} v(xmacro.xcol3.xcell3.q)={vdd} v(xmacro.xcol3.xcell3.qb)=0 v(xmacro.xcol3.xcell4.q)={vdd} v(xmacro.xcol3.xcell4.qb)=0 v(xmacro.xcol3.xcell5.q)=0 v(xmacro.xcol3.xcell5.qb)={vdd} v(xmacro.xcol3.xcell6.q)={vdd} v(xmacro.xcol3.xcell6.qb)=0 v(xmacro.xcol3.xcell7.q)={vdd} v(xmacro.xcol3.xcell7.qb)=0 v(xmacro.xcol3.xcell8.q)={vdd} v(xmacro.xcol3.xcell8.qb)=0 v(xmacro.xcol3.xcell9.q)=0 v(xmacro.xcol3.xcell9.qb)={vdd} v(xmacro.xcol3.xcell10.q)=0 v(xmacro.xcol3.xcell10.qb)={vdd} v(xmacro.xcol3.xcell11.q)=0 v(xmacro.xcol3.xcell11.qb)={vdd} v(xmacro.xcol3.xcell12.q)=0 v(xmacro.xcol3.xcell12.qb)={vdd} v(xmacro.xcol3.xcell13.q)={vdd} v(xmacro.xcol3.xcell13.qb)=0 v(xmacro.xcol3.xcell14.q)=0 v(xmacro.xcol3.xcell14.qb)={vdd} v(xmacro.xcol3.xcell15.q)=0 v(xmacro.xcol3.xcell15.qb)={vdd}
-.ic v(xmacro.xcol4.xcell0.q)=0 v(xmacro.xcol4.xcell0.qb)={vdd} v(xmacro.xcol4.xcell1.q)={vdd} v(xmacro.xcol4.xcell1.qb)=0 v(xmacro.xcol4.xcell2.q)=0 v(xmacro.xcol4.xcell2.qb)={vdd} v(xmacro.xcol4.xcell3.q)=0 v(xmacro.xcol4.xcell3.qb)={vdd} v(xmacro.xcol4.xcell4.q)={vdd} v(xmacro.xcol4.xcell4.qb)=0 v(xmacro.xcol4.xcell5.q)=0 v(xmacro.xcol4.xcell5.qb)={vdd} v(xmacro.xcol4.xcell6.q)={vdd} v(xmacro.xcol4.xcell6.qb)=0 v(xmacro.xcol4.xcell7.q)=0 v(xmacro.xcol4.xcell7.qb)={vdd} v(xmacro.xcol4.xcell8.q)=0 v(xmacro.xcol4.xcell8.qb)={vdd} v(xmacro.xcol4.xcell9.q)=0 v(xmacro.xcol4.xcell9.qb)={vdd} v(xmacro.xcol4.xcell10.q)=0 v(xmacro.xcol4.xcell10.qb)={vdd} v(xmacro.xcol4.xcell11.q)={vdd} v(xmacro.xcol4.xcell11.qb)=0 v(xmacro.xcol4.xcell12.q)={vdd} v(xmacro.xcol4.xcell12.qb)=0 v(xmacro.xcol4.xcell13.q)=0 v(xmacro.xcol4.xcell13.qb)={vdd} v(xmacro.xcol4.xcell14.q)={vdd} v(xmacro.xcol4.xcell14.qb)=0 v(xmacro.xcol4.xcell15.q)={vdd} v(xmacro.xcol4.xcell15.qb)=0
-.ic v(xmacro.xcol5.xcell0.q)={vdd} v(xmacro.xcol5.xcell0.qb)=0 v(xmacro.xcol5.xcell1.q)={vdd} v(xmacro.xcol5.xcell1.qb)=0 v(xmacro.xcol5.xcell2.q)={vdd} v(xmacro.xcol5.xcell2.qb)=0 v(xmacro.xcol5.xcell3.q)=0 v(xmacro.xcol5.xcell3.qb)={vdd} v(xmacro.xcol5.xcell4.q)={vdd} v(xmacro.xcol5.xcell4.qb)=0 v(xmacro.xcol5.xcell5.q)={vdd} v(xmacro.xcol5.xcell5.qb)=0 v(xmacro.xcol5.xcell6.q)={vdd} v(xmacro.xcol5.xcell6.qb)=0 v(xmacro.xcol5.xcell7.q)=0 v(xmacro.xcol5.xcell7.qb)={vdd} v(xmacro.xcol5.xcell8.q)={vdd} v(xmacro.xcol5.xcell8.qb)=0 v(xmacro.xcol5.xcell9.q)={vdd} v(xmacro.xcol5.xcell9.qb)=0 v(xmacro.xcol5.xcell10.q)=0 v(xmacro.xcol5.xcell10.qb)={vdd} v(xmacro.xcol5.xcell11.q)=0 v(xmacro.xcol5.xcell11.qb)={vdd} v(xmacro.xcol5.xcell12.q)=0 v(xmacro.xcol5.xcell12.qb)={vdd} v(xmacro.xcol5.xcell13.q)=0 v(xmacro.xcol5.xcell13.qb)={vdd} v(xmacro.xcol5.xcell14.q)={vdd} v(xmacro.xcol5.xcell14.qb)=0 v(xmacro.xcol5.xcell15.q)={vdd} v(xmacro.xcol5.xcell15.qb)=0
-.ic v(xmacro.xcol6.xcell0.q)={vdd} v(xmacro.xcol6.xcell0.qb)=0 v(xmacro.xcol6.xcell1.q)=0 v(xmacro.xcol6.xcell1.qb)={vdd} v(xmacro.xcol6.xcell2.q)=0 v(xmacro.xcol6.xcell2.qb)={vdd} v(xmacro.xcol6.xcell3.q)={vdd} v(xmacro.xcol6.xcell3.qb)=0 v(xmacro.xcol6.xcell4.q)={vdd} v(xmacro.xcol6.xcell4.qb)=0 v(xmacro.xcol6.xcell5.q)={vdd} v(xmacro.xcol6.xcell5.qb)=0 v(xmacro.xcol6.xcell6.q)={vdd} v(xmacro.xcol6.xcell6.qb)=0 v(xmacro.xcol6.xcell7.q)={vdd} v(xmacro.xcol6.xcell7.qb)=0 v(xmacro.xcol6.xcell8.q)=0 v(xmacro.xcol6.xcell8.qb)={vdd} v(xmacro.xcol6.xcell9.q)={vdd} v(xmacro.xcol6.xcell9.qb)=0 v(xmacro.xcol6.xcell10.q)={vdd} v(xmacro.xcol6.xcell10.qb)=0 v(xmacro.xcol6.xcell11.q)={vdd} v(xmacro.xcol6.xcell11.qb)=0 v(xmacro.xcol6.xcell12.q)={vdd} v(xmacro.xcol6.xcell12.qb)=0 v(xmacro.xcol6.xcell13.q)=0 v(xmacro.xcol6.xcell13.qb)={vdd} v(xmacro.xcol6.xcell14.q)=0 v(xmacro.xcol6.xcell14.qb)={vdd} v(xmacro.xcol6.xcell15.q)=0 v(xmacro.xcol6.xcell15.qb)={vdd}
-.ic v(xmacro.xcol7.xcell0.q)=0 v(xmacro.xcol7.xcell0.qb)={vdd} v(xmacro.xcol7.xcell1.q)=0 v(xmacro.xcol7.xcell1.qb)={vdd} v(xmacro.xcol7.xcell2.q)=0 v(xmacro.xcol7.xcell2.qb)={vdd} v(xmacro.xcol7.xcell3.q)={vdd} v(xmacro.xcol7.xcell3.qb)=0 v(xmacro.xcol7.xcell4.q)=0 v(xmacro.xcol7.xcell4.qb)={vdd} v(xmacro.xcol7.xcell5.q)=0 v(xmacro.xcol7.xcell5.qb)={vdd} v(xmacro.xcol7.xcell6.q)=0 v(xmacro.xcol7.xcell6.qb)={vdd} v(xmacro.xcol7.xcell7.q)=0 v(xmacro.xcol7.xcell7.qb)={vdd} v(xmacro.xcol7.xcell8.q)={vdd} v(xmacro.xcol7.xcell8.qb)=0 v(xmacro.xcol7.xcell9.q)={vdd} v(xmacro.xcol7.xcell9.qb)=0 v(xmacro.xcol7.xcell10.q)={vdd} v(xmacro.xcol7.xcell10.qb)=0 v(xmacro.xcol7.xcell11.q)=0 v(xmacro.xcol7.xcell11.qb)={vdd} v(xmacro.xcol7.xcell12.q)={vdd} v(xmacro.xcol7.xcell12.qb)=0 v(xmacro.xcol7.xcell13.q)={vdd} v(xmacro.xcol7.xcell13.qb)=0 v(xmacro.xcol7.xcell14.q)={vdd} v(xmacro.xcol7.xcell14.qb)=0 v(xmacro.xcol7.xcell15.q)={vdd} v(xmacro.xcol7.xcell15.qb)=0
-.ic v(xmacro.xcol8.xcell0.q)={vdd} v(xmacro.xcol8.xcell0.qb)=0 v(xmacro.xcol8.xcell1.q)={vdd} v(xmacro.xcol8.xcell1.qb)=0 v(xmacro.xcol8.xcell2.q)={vdd} v(xmacro.xcol8.xcell2.qb)=0 v(xmacro.xcol8.xcell3.q)={vdd} v(xmacro.xcol8.xcell3.qb)=0 v(xmacro.xcol8.xcell4.q)={vdd} v(xmacro.xcol8.xcell4.qb)=0 v(xmacro.xcol8.xcell5.q)={vdd} v(xmacro.xcol8.xcell5.qb)=0 v(xmacro.xcol8.xcell6.q)={vdd} v(xmacro.xcol8.xcell6.qb)=0 v(xmacro.xcol8.xcell7.q)=0 v(xmacro.xcol8.xcell7.qb)={vdd} v(xmacro.xcol8.xcell8.q)=0 v(xmacro.xcol8.xcell8.qb)={vdd} v(xmacro.xcol8.xcell9.q)={vdd} v(xmacro.xcol8.xcell9.qb)=0 v(xmacro.xcol8.xcell10.q)={vdd} v(xmacro.xcol8.xcell10.qb)=0 v(xmacro.xcol8.xcell11.q)={vdd} v(xmacro.xcol8.xcell11.qb)=0 v(xmacro.xcol8.xcell12.q)={vdd} v(xmacro.xcol8.xcell12.qb)=0 v(xmacro.xcol8.xcell13.q)={vdd} v(xmacro.xcol8.xcell13.qb)=0 v(xmacro.xcol8.xcell14.q)=0 v(xmacro.xcol8.xcell14.qb)={vdd} v(xmacro.xcol8.xcell15.q)=0 v(xmacro.xcol8.xcell15.qb)={vdd}
-.ic v(xmacro.xcol9.xcell0.q)={vdd} v(xmacro.xcol9.xcell0.qb)=0 v(xmacro.xcol9.xcell1.q)={vdd} v(xmacro.xcol9.xcell1.qb)=0 v(xmacro.xcol9.xcell2.q)={vdd} v(xmacro.xcol9.xcell2.qb)=0 v(xmacro.xcol9.xcell3.q)={vdd} v(xmacro.xcol9.xcell3.qb)=0 v(xmacro.xcol9.xcell4.q)={vdd} v(xmacro.xcol9.xcell4.qb)=0 v(xmacro.xcol9.xcell5.q)={vdd} v(xmacro.xcol9.xcell5.qb)=0 v(xmacro.xcol9.xcell6.q)=0 v(xmacro.xcol9.xcell6.qb)={vdd} v(xmacro.xcol9.xcell7.q)={vdd} v(xmacro.xcol9.xcell7.qb)=0 v(xmacro.xcol9.xcell8.q)={vdd} v(xmacro.xcol9.xcell8.qb)=0 v(xmacro.xcol9.xcell9.q)=0 v(xmacro.xcol9.xcell9.qb)={vdd} v(xmacro.xcol9.xcell10.q)=0 v(xmacro.xcol9.xcell10.qb)={vdd} v(xmacro.xcol9.xcell11.q)={vdd} v(xmacro.xcol9.xcell11.qb)=0 v(xmacro.xcol9.xcell12.q)=0 v(xmacro.xcol9.xcell12.qb)={vdd} v(xmacro.xcol9.xcell13.q)={vdd} v(xmacro.xcol9.xcell13.qb)=0 v(xmacro.xcol9.xcell14.q)=0 v(xmacro.xcol9.xcell14.qb)={vdd} v(xmacro.xcol9.xcell15.q)=0 v(xmacro.xcol9.xcell15.qb)={vdd}
-.ic v(xmacro.xcol10.xcell0.q)=0 v(xmacro.xcol10.xcell0.qb)={vdd} v(xmacro.xcol10.xcell1.q)=0 v(xmacro.xcol10.xcell1.qb)={vdd} v(xmacro.xcol10.xcell2.q)={vdd} v(xmacro.xcol10.xcell2.qb)=0 v(xmacro.xcol10.xcell3.q)={vdd} v(xmacro.xcol10.xcell3.qb)=0 v(xmacro.xcol10.xcell4.q)={vdd} v(xmacro.xcol10.xcell4.qb)=0 v(xmacro.xcol10.xcell5.q)=0 v(xmacro.xcol10.xcell5.qb)={vdd} v(xmacro.xcol10.xcell6.q)=0 v(xmacro.xcol10.xcell6.qb)={vdd} v(xmacro.xcol10.xcell7.q)=0 v(xmacro.xcol10.xcell7.qb)={vdd} v(xmacro.xcol10.xcell8.q)={vdd} v(xmacro.xcol10.xcell8.qb)=0 v(xmacro.xcol10.xcell9.q)={vdd} v(xmacro.xcol10.xcell9.qb)=0 v(xmacro.xcol10.xcell10.q)=0 v(xmacro.xcol10.xcell10.qb)={vdd} v(xmacro.xcol10.xcell11.q)=0 v(xmacro.xcol10.xcell11.qb)={vdd} v(xmacro.xcol10.xcell12.q)=0 v(xmacro.xcol10.xcell12.qb)={vdd} v(xmacro.xcol10.xcell13.q)=0 v(xmacro.xcol10.xcell13.qb)={vdd} v(xmacro.xcol10.xcell14.q)=0 v(xmacro.xcol10.xcell14.qb)={vdd} v(xmacro.xcol10.xcell15.q)=0 v(xmacro.xcol10.xcell15.qb)={vdd}
-.ic v(xmacro.xcol11.xcell0.q)={vdd} v(xmacro.xcol11.xcell0.qb)=0 v(xmacro.xcol11.xcell1.q)=0 v(xmacro.xcol11.xcell1.qb)={vdd} v(xmacro.xcol11.xcell2.q)={vdd} v(xmacro.xcol11.xcell2.qb)=0 v(xmacro.xcol11.xcell3.q)={vdd} v(xmacro.xcol11.xcell3.qb)=0 v(xmacro.xcol11.xcell4.q)={vdd} v(xmacro.xcol11.xcell4.qb)=0 v(xmacro.xcol11.xcell5.q)={vdd} v(xmacro.xcol11.xcell5.qb)=0 v(xmacro.xcol11.xcell6.q)={vdd} v(xmacro.xcol11.xcell6.qb)=0 v(xmacro.xcol11.xcell7.q)=0 v(xmacro.xcol11.xcell7.qb)={vdd} v(xmacro.xcol11.xcell8.q)=0 v(xmacro.xcol11.xcell8.qb)={vdd} v(xmacro.xcol11.xcell9.q)={vdd} v(xmacro.xcol11.xcell9.qb)=0 v(xmacro.xcol11.xcell10.q)=0 v(xmacro.xcol11.xcell10.qb)={vdd} v(xmacro.xcol11.xcell11.q)=0 v(xmacro.xcol11.xcell11.qb)={vdd} v(xmacro.xcol11.xcell12.q)=0 v(xmacro.xcol11.xcell12.qb)={vdd} v(xmacro.xcol11.xcell13.q)={vdd} v(xmacro.xcol11.xcell13.qb)=0 v(xmacro.xcol11.xcell14.q)={vdd} v(xmacro.xcol11.xcell14.qb)=0 v(xmacro.xcol11.xcell15.q)={vdd} v(xmacro.xcol11.xcell15.qb)=0
-.ic v(xmacro.xcol12.xcell0.q)={vdd} v(xmacro.xcol12.xcell0.qb)=0 v(xmacro.xcol12.xcell1.q)={vdd} v(xmacro.xcol12.xcell1.qb)=0 v(xmacro.xcol12.xcell2.q)=0 v(xmacro.xcol12.xcell2.qb)={vdd} v(xmacro.xcol12.xcell3.q)=0 v(xmacro.xcol12.xcell3.qb)={vdd} v(xmacro.xcol12.xcell4.q)=0 v(xmacro.xcol12.xcell4.qb)={vdd} v(xmacro.xcol12.xcell5.q)={vdd} v(xmacro.xcol12.xcell5.qb)=0 v(xmacro.xcol12.xcell6.q)=0 v(xmacro.xcol12.xcell6.qb)={vdd} v(xmacro.xcol12.xcell7.q)=0 v(xmacro.xcol12.xcell7.qb)={vdd} v(xmacro.xcol12.xcell8.q)={vdd} v(xmacro.xcol12.xcell8.qb)=0 v(xmacro.xcol12.xcell9.q)=0 v(xmacro.xcol12.xcell9.qb)={vdd} v(xmacro.xcol12.xcell10.q)=0 v(xmacro.xcol12.xcell10.qb)={vdd} v(xmacro.xcol12.xcell11.q)=0 v(xmacro.xcol12.xcell11.qb)={vdd} v(xmacro.xcol12.xcell12.q)=0 v(xmacro.xcol12.xcell12.qb)={vdd} v(xmacro.xcol12.xcell13.q)={vdd} v(xmacro.xcol12.xcell13.qb)=0 v(xmacro.xcol12.xcell14.q)={vdd} v(xmacro.xcol12.xcell14.qb)=0 v(xmacro.xcol12.xcell15.q)=0 v(xmacro.xcol12.xcell15.qb)={vdd}
-.ic v(xmacro.xcol13.xcell0.q)={vdd} v(xmacro.xcol13.xcell0.qb)=0 v(xmacro.xcol13.xcell1.q)=0 v(xmacro.xcol13.xcell1.qb)={vdd} v(xmacro.xcol13.xcell2.q)=0 v(xmacro.xcol13.xcell2.qb)={vdd} v(xmacro.xcol13.xcell3.q)={vdd} v(xmacro.xcol13.xcell3.qb)=0 v(xmacro.xcol13.xcell4.q)={vdd} v(xmacro.xcol13.xcell4.qb)=0 v(xmacro.xcol13.xcell5.q)=0 v(xmacro.xcol13.xcell5.qb)={vdd} v(xmacro.xcol13.xcell6.q)=0 v(xmacro.xcol13.xcell6.qb)={vdd} v(xmacro.xcol13.xcell7.q)={vdd} v(xmacro.xcol13.xcell7.qb)=0 v(xmacro.xcol13.xcell8.q)={vdd} v(xmacro.xcol13.xcell8.qb)=0 v(xmacro.xcol13.xcell9.q)={vdd} v(xmacro.xcol13.xcell9.qb)=0 v(xmacro.xcol13.xcell10.q)=0 v(xmacro.xcol13.xcell10.qb)={vdd} v(xmacro.xcol13.xcell11.q)=0 v(xmacro.xcol13.xcell11.qb)={vdd} v(xmacro.xcol13.xcell12.q)={vdd} v(xmacro.xcol13.xcell12.qb)=0 v(xmacro.xcol13.xcell13.q)=0 v(xmacro.xcol13.xcell13.qb)={vdd} v(xmacro.xcol13.xcell14.q)=0 v(xmacro.xcol13.xcell14.qb)={vdd} v(xmacro.xcol13.xcell15.q)=0 v(xmacro.xcol13.xcell15.qb)={vdd}
-.ic v(xmacro.xcol14.xcell0.q)={vdd} v(xmacro.xcol14.xcell0.qb)=0 v(xmacro.xcol14.xcell1.q)=0 v(xmacro.xcol14.xcell1.qb)={vdd} v(xmacro.xcol14.xcell2.q)={vdd} v(xmacro.xcol14.xcell2.qb)=0 v(xmacro.xcol14.xcell3.q)={vdd} v(xmacro.xcol14.xcell3.qb)=0 v(xmacro.xcol14.xcell4.q)=0 v(xmacro.xcol14.xcell4.qb)={vdd} v(xmacro.xcol14.xcell5.q)=0 v(xmacro.xcol14.xcell5.qb)={vdd} v(xmacro.xcol14.xcell6.q)=0 v(xmacro.xcol14.xcell6.qb)={vdd} v(xmacro.xcol14.xcell7.q)=0 v(xmacro.xcol14.xcell7.qb)={vdd} v(xmacro.xcol14.xcell8.q)={vdd} v(xmacro.xcol14.xcell8.qb)=0 v(xmacro.xcol14.xcell9.q)=0 v(xmacro.xcol14.xcell9.qb)={vdd} v(xmacro.xcol14.xcell10.q)=0 v(xmacro.xcol14.xcell10.qb)={vdd} v(xmacro.xcol14.xcell11.q)={vdd} v(xmacro.xcol14.xcell11.qb)=0 v(xmacro.xcol14.xcell12.q)={vdd} v(xmacro.xcol14.xcell12.qb)=0 v(xmacro.xcol14.xcell13.q)={vdd} v(xmacro.xcol14.xcell13.qb)=0 v(xmacro.xcol14.xcell14.q)={vdd} v(xmacro.xcol14.xcell14.qb)=0 v(xmacro.xcol14.xcell15.q)=0 v(xmacro.xcol14.xcell15.qb)={vdd}
-.ic v(xmacro.xcol15.xcell0.q)={vdd} v(xmacro.xcol15.xcell0.qb)=0 v(xmacro.xcol15.xcell1.q)={vdd} v(xmacro.xcol15.xcell1.qb)=0 v(xmacro.xcol15.xcell2.q)={vdd} v(xmacro.xcol15.xcell2.qb)=0 v(xmacro.xcol15.xcell3.q)=0 v(xmacro.xcol15.xcell3.qb)={vdd} v(xmacro.xcol15.xcell4.q)={vdd} v(xmacro.xcol15.xcell4.qb)=0 v(xmacro.xcol15.xcell5.q)={vdd} v(xmacro.xcol15.xcell5.qb)=0 v(xmacro.xcol15.xcell6.q)=0 v(xmacro.xcol15.xcell6.qb)={vdd} v(xmacro.xcol15.xcell7.q)=0 v(xmacro.xcol15.xcell7.qb)={vdd} v(xmacro.xcol15.xcell8.q)={vdd} v(xmacro.xcol15.xcell8.qb)=0 v(xmacro.xcol15.xcell9.q)=0 v(xmacro.xcol15.xcell9.qb)={vdd} v(xmacro.xcol15.xcell10.q)=0 v(xmacro.xcol15.xcell10.qb)={vdd} v(xmacro.xcol15.xcell11.q)=0 v(xmacro.xcol15.xcell11.qb)={vdd} v(xmacro.xcol15.xcell12.q)=0 v(xmacro.xcol15.xcell12.qb)={vdd} v(xmacro.xcol15.xcell13.q)={vdd} v(xmacro.xcol15.xcell13.qb)=0 v(xmacro.xcol15.xcell14.q)={vdd} v(xmacro.xcol15.xcell14.qb)=0 v(xmacro.xcol15.xcell15.q)={vdd} v(xmacro.xcol15.xcell15.qb)=0
+.ic v(xmacro.xcol0.xcell0_q)={vdd} v(xmacro.xcol0.xcell0_qb)=0 v(xmacro.xcol0.xcell1_q)={vdd} v(xmacro.xcol0.xcell1_qb)=0 v(xmacro.xcol0.xcell2_q)=0 v(xmacro.xcol0.xcell2_qb)={vdd} v(xmacro.xcol0.xcell3_q)={vdd} v(xmacro.xcol0.xcell3_qb)=0 v(xmacro.xcol0.xcell4_q)=0 v(xmacro.xcol0.xcell4_qb)={vdd} v(xmacro.xcol0.xcell5_q)={vdd} v(xmacro.xcol0.xcell5_qb)=0 v(xmacro.xcol0.xcell6_q)={vdd} v(xmacro.xcol0.xcell6_qb)=0 v(xmacro.xcol0.xcell7_q)=0 v(xmacro.xcol0.xcell7_qb)={vdd} v(xmacro.xcol0.xcell8_q)={vdd} v(xmacro.xcol0.xcell8_qb)=0 v(xmacro.xcol0.xcell9_q)={vdd} v(xmacro.xcol0.xcell9_qb)=0 v(xmacro.xcol0.xcell10_q)={vdd} v(xmacro.xcol0.xcell10_qb)=0 v(xmacro.xcol0.xcell11_q)={vdd} v(xmacro.xcol0.xcell11_qb)=0 v(xmacro.xcol0.xcell12_q)={vdd} v(xmacro.xcol0.xcell12_qb)=0 v(xmacro.xcol0.xcell13_q)=0 v(xmacro.xcol0.xcell13_qb)={vdd} v(xmacro.xcol0.xcell14_q)={vdd} v(xmacro.xcol0.xcell14_qb)=0 v(xmacro.xcol0.xcell15_q)={vdd} v(xmacro.xcol0.xcell15_qb)=0
+.ic v(xmacro.xcol1.xcell0_q)=0 v(xmacro.xcol1.xcell0_qb)={vdd} v(xmacro.xcol1.xcell1_q)=0 v(xmacro.xcol1.xcell1_qb)={vdd} v(xmacro.xcol1.xcell2_q)=0 v(xmacro.xcol1.xcell2_qb)={vdd} v(xmacro.xcol1.xcell3_q)={vdd} v(xmacro.xcol1.xcell3_qb)=0 v(xmacro.xcol1.xcell4_q)=0 v(xmacro.xcol1.xcell4_qb)={vdd} v(xmacro.xcol1.xcell5_q)={vdd} v(xmacro.xcol1.xcell5_qb)=0 v(xmacro.xcol1.xcell6_q)=0 v(xmacro.xcol1.xcell6_qb)={vdd} v(xmacro.xcol1.xcell7_q)={vdd} v(xmacro.xcol1.xcell7_qb)=0 v(xmacro.xcol1.xcell8_q)={vdd} v(xmacro.xcol1.xcell8_qb)=0 v(xmacro.xcol1.xcell9_q)={vdd} v(xmacro.xcol1.xcell9_qb)=0 v(xmacro.xcol1.xcell10_q)={vdd} v(xmacro.xcol1.xcell10_qb)=0 v(xmacro.xcol1.xcell11_q)=0 v(xmacro.xcol1.xcell11_qb)={vdd} v(xmacro.xcol1.xcell12_q)={vdd} v(xmacro.xcol1.xcell12_qb)=0 v(xmacro.xcol1.xcell13_q)=0 v(xmacro.xcol1.xcell13_qb)={vdd} v(xmacro.xcol1.xcell14_q)=0 v(xmacro.xcol1.xcell14_qb)={vdd} v(xmacro.xcol1.xcell15_q)={vdd} v(xmacro.xcol1.xcell15_qb)=0
+.ic v(xmacro.xcol2.xcell0_q)=0 v(xmacro.xcol2.xcell0_qb)={vdd} v(xmacro.xcol2.xcell1_q)={vdd} v(xmacro.xcol2.xcell1_qb)=0 v(xmacro.xcol2.xcell2_q)={vdd} v(xmacro.xcol2.xcell2_qb)=0 v(xmacro.xcol2.xcell3_q)={vdd} v(xmacro.xcol2.xcell3_qb)=0 v(xmacro.xcol2.xcell4_q)=0 v(xmacro.xcol2.xcell4_qb)={vdd} v(xmacro.xcol2.xcell5_q)={vdd} v(xmacro.xcol2.xcell5_qb)=0 v(xmacro.xcol2.xcell6_q)={vdd} v(xmacro.xcol2.xcell6_qb)=0 v(xmacro.xcol2.xcell7_q)=0 v(xmacro.xcol2.xcell7_qb)={vdd} v(xmacro.xcol2.xcell8_q)={vdd} v(xmacro.xcol2.xcell8_qb)=0 v(xmacro.xcol2.xcell9_q)={vdd} v(xmacro.xcol2.xcell9_qb)=0 v(xmacro.xcol2.xcell10_q)=0 v(xmacro.xcol2.xcell10_qb)={vdd} v(xmacro.xcol2.xcell11_q)=0 v(xmacro.xcol2.xcell11_qb)={vdd} v(xmacro.xcol2.xcell12_q)={vdd} v(xmacro.xcol2.xcell12_qb)=0 v(xmacro.xcol2.xcell13_q)=0 v(xmacro.xcol2.xcell13_qb)={vdd} v(xmacro.xcol2.xcell14_q)=0 v(xmacro.xcol2.xcell14_qb)={vdd} v(xmacro.xcol2.xcell15_q)=0 v(xmacro.xcol2.xcell15_qb)={vdd}
+.ic v(xmacro.xcol3.xcell0_q)=0 v(xmacro.xcol3.xcell0_qb)={vdd} v(xmacro.xcol3.xcell1_q)={vdd} v(xmacro.xcol3.xcell1_qb)=0 v(xmacro.xcol3.xcell2_q)=0 v(xmacro.xcol3.xcell2_qb)={vdd} v(xmacro.xcol3.xcell3_q)={vdd} v(xmacro.xcol3.xcell3_qb)=0 v(xmacro.xcol3.xcell4_q)={vdd} v(xmacro.xcol3.xcell4_qb)=0 v(xmacro.xcol3.xcell5_q)=0 v(xmacro.xcol3.xcell5_qb)={vdd} v(xmacro.xcol3.xcell6_q)={vdd} v(xmacro.xcol3.xcell6_qb)=0 v(xmacro.xcol3.xcell7_q)={vdd} v(xmacro.xcol3.xcell7_qb)=0 v(xmacro.xcol3.xcell8_q)={vdd} v(xmacro.xcol3.xcell8_qb)=0 v(xmacro.xcol3.xcell9_q)=0 v(xmacro.xcol3.xcell9_qb)={vdd} v(xmacro.xcol3.xcell10_q)=0 v(xmacro.xcol3.xcell10_qb)={vdd} v(xmacro.xcol3.xcell11_q)=0 v(xmacro.xcol3.xcell11_qb)={vdd} v(xmacro.xcol3.xcell12_q)=0 v(xmacro.xcol3.xcell12_qb)={vdd} v(xmacro.xcol3.xcell13_q)={vdd} v(xmacro.xcol3.xcell13_qb)=0 v(xmacro.xcol3.xcell14_q)=0 v(xmacro.xcol3.xcell14_qb)={vdd} v(xmacro.xcol3.xcell15_q)=0 v(xmacro.xcol3.xcell15_qb)={vdd}
+.ic v(xmacro.xcol4.xcell0_q)=0 v(xmacro.xcol4.xcell0_qb)={vdd} v(xmacro.xcol4.xcell1_q)={vdd} v(xmacro.xcol4.xcell1_qb)=0 v(xmacro.xcol4.xcell2_q)=0 v(xmacro.xcol4.xcell2_qb)={vdd} v(xmacro.xcol4.xcell3_q)=0 v(xmacro.xcol4.xcell3_qb)={vdd} v(xmacro.xcol4.xcell4_q)={vdd} v(xmacro.xcol4.xcell4_qb)=0 v(xmacro.xcol4.xcell5_q)=0 v(xmacro.xcol4.xcell5_qb)={vdd} v(xmacro.xcol4.xcell6_q)={vdd} v(xmacro.xcol4.xcell6_qb)=0 v(xmacro.xcol4.xcell7_q)=0 v(xmacro.xcol4.xcell7_qb)={vdd} v(xmacro.xcol4.xcell8_q)=0 v(xmacro.xcol4.xcell8_qb)={vdd} v(xmacro.xcol4.xcell9_q)=0 v(xmacro.xcol4.xcell9_qb)={vdd} v(xmacro.xcol4.xcell10_q)=0 v(xmacro.xcol4.xcell10_qb)={vdd} v(xmacro.xcol4.xcell11_q)={vdd} v(xmacro.xcol4.xcell11_qb)=0 v(xmacro.xcol4.xcell12_q)={vdd} v(xmacro.xcol4.xcell12_qb)=0 v(xmacro.xcol4.xcell13_q)=0 v(xmacro.xcol4.xcell13_qb)={vdd} v(xmacro.xcol4.xcell14_q)={vdd} v(xmacro.xcol4.xcell14_qb)=0 v(xmacro.xcol4.xcell15_q)={vdd} v(xmacro.xcol4.xcell15_qb)=0
+.ic v(xmacro.xcol5.xcell0_q)={vdd} v(xmacro.xcol5.xcell0_qb)=0 v(xmacro.xcol5.xcell1_q)={vdd} v(xmacro.xcol5.xcell1_qb)=0 v(xmacro.xcol5.xcell2_q)={vdd} v(xmacro.xcol5.xcell2_qb)=0 v(xmacro.xcol5.xcell3_q)=0 v(xmacro.xcol5.xcell3_qb)={vdd} v(xmacro.xcol5.xcell4_q)={vdd} v(xmacro.xcol5.xcell4_qb)=0 v(xmacro.xcol5.xcell5_q)={vdd} v(xmacro.xcol5.xcell5_qb)=0 v(xmacro.xcol5.xcell6_q)={vdd} v(xmacro.xcol5.xcell6_qb)=0 v(xmacro.xcol5.xcell7_q)=0 v(xmacro.xcol5.xcell7_qb)={vdd} v(xmacro.xcol5.xcell8_q)={vdd} v(xmacro.xcol5.xcell8_qb)=0 v(xmacro.xcol5.xcell9_q)={vdd} v(xmacro.xcol5.xcell9_qb)=0 v(xmacro.xcol5.xcell10_q)=0 v(xmacro.xcol5.xcell10_qb)={vdd} v(xmacro.xcol5.xcell11_q)=0 v(xmacro.xcol5.xcell11_qb)={vdd} v(xmacro.xcol5.xcell12_q)=0 v(xmacro.xcol5.xcell12_qb)={vdd} v(xmacro.xcol5.xcell13_q)=0 v(xmacro.xcol5.xcell13_qb)={vdd} v(xmacro.xcol5.xcell14_q)={vdd} v(xmacro.xcol5.xcell14_qb)=0 v(xmacro.xcol5.xcell15_q)={vdd} v(xmacro.xcol5.xcell15_qb)=0
+.ic v(xmacro.xcol6.xcell0_q)={vdd} v(xmacro.xcol6.xcell0_qb)=0 v(xmacro.xcol6.xcell1_q)=0 v(xmacro.xcol6.xcell1_qb)={vdd} v(xmacro.xcol6.xcell2_q)=0 v(xmacro.xcol6.xcell2_qb)={vdd} v(xmacro.xcol6.xcell3_q)={vdd} v(xmacro.xcol6.xcell3_qb)=0 v(xmacro.xcol6.xcell4_q)={vdd} v(xmacro.xcol6.xcell4_qb)=0 v(xmacro.xcol6.xcell5_q)={vdd} v(xmacro.xcol6.xcell5_qb)=0 v(xmacro.xcol6.xcell6_q)={vdd} v(xmacro.xcol6.xcell6_qb)=0 v(xmacro.xcol6.xcell7_q)={vdd} v(xmacro.xcol6.xcell7_qb)=0 v(xmacro.xcol6.xcell8_q)=0 v(xmacro.xcol6.xcell8_qb)={vdd} v(xmacro.xcol6.xcell9_q)={vdd} v(xmacro.xcol6.xcell9_qb)=0 v(xmacro.xcol6.xcell10_q)={vdd} v(xmacro.xcol6.xcell10_qb)=0 v(xmacro.xcol6.xcell11_q)={vdd} v(xmacro.xcol6.xcell11_qb)=0 v(xmacro.xcol6.xcell12_q)={vdd} v(xmacro.xcol6.xcell12_qb)=0 v(xmacro.xcol6.xcell13_q)=0 v(xmacro.xcol6.xcell13_qb)={vdd} v(xmacro.xcol6.xcell14_q)=0 v(xmacro.xcol6.xcell14_qb)={vdd} v(xmacro.xcol6.xcell15_q)=0 v(xmacro.xcol6.xcell15_qb)={vdd}
+.ic v(xmacro.xcol7.xcell0_q)=0 v(xmacro.xcol7.xcell0_qb)={vdd} v(xmacro.xcol7.xcell1_q)=0 v(xmacro.xcol7.xcell1_qb)={vdd} v(xmacro.xcol7.xcell2_q)=0 v(xmacro.xcol7.xcell2_qb)={vdd} v(xmacro.xcol7.xcell3_q)={vdd} v(xmacro.xcol7.xcell3_qb)=0 v(xmacro.xcol7.xcell4_q)=0 v(xmacro.xcol7.xcell4_qb)={vdd} v(xmacro.xcol7.xcell5_q)=0 v(xmacro.xcol7.xcell5_qb)={vdd} v(xmacro.xcol7.xcell6_q)=0 v(xmacro.xcol7.xcell6_qb)={vdd} v(xmacro.xcol7.xcell7_q)=0 v(xmacro.xcol7.xcell7_qb)={vdd} v(xmacro.xcol7.xcell8_q)={vdd} v(xmacro.xcol7.xcell8_qb)=0 v(xmacro.xcol7.xcell9_q)={vdd} v(xmacro.xcol7.xcell9_qb)=0 v(xmacro.xcol7.xcell10_q)={vdd} v(xmacro.xcol7.xcell10_qb)=0 v(xmacro.xcol7.xcell11_q)=0 v(xmacro.xcol7.xcell11_qb)={vdd} v(xmacro.xcol7.xcell12_q)={vdd} v(xmacro.xcol7.xcell12_qb)=0 v(xmacro.xcol7.xcell13_q)={vdd} v(xmacro.xcol7.xcell13_qb)=0 v(xmacro.xcol7.xcell14_q)={vdd} v(xmacro.xcol7.xcell14_qb)=0 v(xmacro.xcol7.xcell15_q)={vdd} v(xmacro.xcol7.xcell15_qb)=0
+.ic v(xmacro.xcol8.xcell0_q)={vdd} v(xmacro.xcol8.xcell0_qb)=0 v(xmacro.xcol8.xcell1_q)={vdd} v(xmacro.xcol8.xcell1_qb)=0 v(xmacro.xcol8.xcell2_q)={vdd} v(xmacro.xcol8.xcell2_qb)=0 v(xmacro.xcol8.xcell3_q)={vdd} v(xmacro.xcol8.xcell3_qb)=0 v(xmacro.xcol8.xcell4_q)={vdd} v(xmacro.xcol8.xcell4_qb)=0 v(xmacro.xcol8.xcell5_q)={vdd} v(xmacro.xcol8.xcell5_qb)=0 v(xmacro.xcol8.xcell6_q)={vdd} v(xmacro.xcol8.xcell6_qb)=0 v(xmacro.xcol8.xcell7_q)=0 v(xmacro.xcol8.xcell7_qb)={vdd} v(xmacro.xcol8.xcell8_q)=0 v(xmacro.xcol8.xcell8_qb)={vdd} v(xmacro.xcol8.xcell9_q)={vdd} v(xmacro.xcol8.xcell9_qb)=0 v(xmacro.xcol8.xcell10_q)={vdd} v(xmacro.xcol8.xcell10_qb)=0 v(xmacro.xcol8.xcell11_q)={vdd} v(xmacro.xcol8.xcell11_qb)=0 v(xmacro.xcol8.xcell12_q)={vdd} v(xmacro.xcol8.xcell12_qb)=0 v(xmacro.xcol8.xcell13_q)={vdd} v(xmacro.xcol8.xcell13_qb)=0 v(xmacro.xcol8.xcell14_q)=0 v(xmacro.xcol8.xcell14_qb)={vdd} v(xmacro.xcol8.xcell15_q)=0 v(xmacro.xcol8.xcell15_qb)={vdd}
+.ic v(xmacro.xcol9.xcell0_q)={vdd} v(xmacro.xcol9.xcell0_qb)=0 v(xmacro.xcol9.xcell1_q)={vdd} v(xmacro.xcol9.xcell1_qb)=0 v(xmacro.xcol9.xcell2_q)={vdd} v(xmacro.xcol9.xcell2_qb)=0 v(xmacro.xcol9.xcell3_q)={vdd} v(xmacro.xcol9.xcell3_qb)=0 v(xmacro.xcol9.xcell4_q)={vdd} v(xmacro.xcol9.xcell4_qb)=0 v(xmacro.xcol9.xcell5_q)={vdd} v(xmacro.xcol9.xcell5_qb)=0 v(xmacro.xcol9.xcell6_q)=0 v(xmacro.xcol9.xcell6_qb)={vdd} v(xmacro.xcol9.xcell7_q)={vdd} v(xmacro.xcol9.xcell7_qb)=0 v(xmacro.xcol9.xcell8_q)={vdd} v(xmacro.xcol9.xcell8_qb)=0 v(xmacro.xcol9.xcell9_q)=0 v(xmacro.xcol9.xcell9_qb)={vdd} v(xmacro.xcol9.xcell10_q)=0 v(xmacro.xcol9.xcell10_qb)={vdd} v(xmacro.xcol9.xcell11_q)={vdd} v(xmacro.xcol9.xcell11_qb)=0 v(xmacro.xcol9.xcell12_q)=0 v(xmacro.xcol9.xcell12_qb)={vdd} v(xmacro.xcol9.xcell13_q)={vdd} v(xmacro.xcol9.xcell13_qb)=0 v(xmacro.xcol9.xcell14_q)=0 v(xmacro.xcol9.xcell14_qb)={vdd} v(xmacro.xcol9.xcell15_q)=0 v(xmacro.xcol9.xcell15_qb)={vdd}
+.ic v(xmacro.xcol10.xcell0_q)=0 v(xmacro.xcol10.xcell0_qb)={vdd} v(xmacro.xcol10.xcell1_q)=0 v(xmacro.xcol10.xcell1_qb)={vdd} v(xmacro.xcol10.xcell2_q)={vdd} v(xmacro.xcol10.xcell2_qb)=0 v(xmacro.xcol10.xcell3_q)={vdd} v(xmacro.xcol10.xcell3_qb)=0 v(xmacro.xcol10.xcell4_q)={vdd} v(xmacro.xcol10.xcell4_qb)=0 v(xmacro.xcol10.xcell5_q)=0 v(xmacro.xcol10.xcell5_qb)={vdd} v(xmacro.xcol10.xcell6_q)=0 v(xmacro.xcol10.xcell6_qb)={vdd} v(xmacro.xcol10.xcell7_q)=0 v(xmacro.xcol10.xcell7_qb)={vdd} v(xmacro.xcol10.xcell8_q)={vdd} v(xmacro.xcol10.xcell8_qb)=0 v(xmacro.xcol10.xcell9_q)={vdd} v(xmacro.xcol10.xcell9_qb)=0 v(xmacro.xcol10.xcell10_q)=0 v(xmacro.xcol10.xcell10_qb)={vdd} v(xmacro.xcol10.xcell11_q)=0 v(xmacro.xcol10.xcell11_qb)={vdd} v(xmacro.xcol10.xcell12_q)=0 v(xmacro.xcol10.xcell12_qb)={vdd} v(xmacro.xcol10.xcell13_q)=0 v(xmacro.xcol10.xcell13_qb)={vdd} v(xmacro.xcol10.xcell14_q)=0 v(xmacro.xcol10.xcell14_qb)={vdd} v(xmacro.xcol10.xcell15_q)=0 v(xmacro.xcol10.xcell15_qb)={vdd}
+.ic v(xmacro.xcol11.xcell0_q)={vdd} v(xmacro.xcol11.xcell0_qb)=0 v(xmacro.xcol11.xcell1_q)=0 v(xmacro.xcol11.xcell1_qb)={vdd} v(xmacro.xcol11.xcell2_q)={vdd} v(xmacro.xcol11.xcell2_qb)=0 v(xmacro.xcol11.xcell3_q)={vdd} v(xmacro.xcol11.xcell3_qb)=0 v(xmacro.xcol11.xcell4_q)={vdd} v(xmacro.xcol11.xcell4_qb)=0 v(xmacro.xcol11.xcell5_q)={vdd} v(xmacro.xcol11.xcell5_qb)=0 v(xmacro.xcol11.xcell6_q)={vdd} v(xmacro.xcol11.xcell6_qb)=0 v(xmacro.xcol11.xcell7_q)=0 v(xmacro.xcol11.xcell7_qb)={vdd} v(xmacro.xcol11.xcell8_q)=0 v(xmacro.xcol11.xcell8_qb)={vdd} v(xmacro.xcol11.xcell9_q)={vdd} v(xmacro.xcol11.xcell9_qb)=0 v(xmacro.xcol11.xcell10_q)=0 v(xmacro.xcol11.xcell10_qb)={vdd} v(xmacro.xcol11.xcell11_q)=0 v(xmacro.xcol11.xcell11_qb)={vdd} v(xmacro.xcol11.xcell12_q)=0 v(xmacro.xcol11.xcell12_qb)={vdd} v(xmacro.xcol11.xcell13_q)={vdd} v(xmacro.xcol11.xcell13_qb)=0 v(xmacro.xcol11.xcell14_q)={vdd} v(xmacro.xcol11.xcell14_qb)=0 v(xmacro.xcol11.xcell15_q)={vdd} v(xmacro.xcol11.xcell15_qb)=0
+.ic v(xmacro.xcol12.xcell0_q)={vdd} v(xmacro.xcol12.xcell0_qb)=0 v(xmacro.xcol12.xcell1_q)={vdd} v(xmacro.xcol12.xcell1_qb)=0 v(xmacro.xcol12.xcell2_q)=0 v(xmacro.xcol12.xcell2_qb)={vdd} v(xmacro.xcol12.xcell3_q)=0 v(xmacro.xcol12.xcell3_qb)={vdd} v(xmacro.xcol12.xcell4_q)=0 v(xmacro.xcol12.xcell4_qb)={vdd} v(xmacro.xcol12.xcell5_q)={vdd} v(xmacro.xcol12.xcell5_qb)=0 v(xmacro.xcol12.xcell6_q)=0 v(xmacro.xcol12.xcell6_qb)={vdd} v(xmacro.xcol12.xcell7_q)=0 v(xmacro.xcol12.xcell7_qb)={vdd} v(xmacro.xcol12.xcell8_q)={vdd} v(xmacro.xcol12.xcell8_qb)=0 v(xmacro.xcol12.xcell9_q)=0 v(xmacro.xcol12.xcell9_qb)={vdd} v(xmacro.xcol12.xcell10_q)=0 v(xmacro.xcol12.xcell10_qb)={vdd} v(xmacro.xcol12.xcell11_q)=0 v(xmacro.xcol12.xcell11_qb)={vdd} v(xmacro.xcol12.xcell12_q)=0 v(xmacro.xcol12.xcell12_qb)={vdd} v(xmacro.xcol12.xcell13_q)={vdd} v(xmacro.xcol12.xcell13_qb)=0 v(xmacro.xcol12.xcell14_q)={vdd} v(xmacro.xcol12.xcell14_qb)=0 v(xmacro.xcol12.xcell15_q)=0 v(xmacro.xcol12.xcell15_qb)={vdd}
+.ic v(xmacro.xcol13.xcell0_q)={vdd} v(xmacro.xcol13.xcell0_qb)=0 v(xmacro.xcol13.xcell1_q)=0 v(xmacro.xcol13.xcell1_qb)={vdd} v(xmacro.xcol13.xcell2_q)=0 v(xmacro.xcol13.xcell2_qb)={vdd} v(xmacro.xcol13.xcell3_q)={vdd} v(xmacro.xcol13.xcell3_qb)=0 v(xmacro.xcol13.xcell4_q)={vdd} v(xmacro.xcol13.xcell4_qb)=0 v(xmacro.xcol13.xcell5_q)=0 v(xmacro.xcol13.xcell5_qb)={vdd} v(xmacro.xcol13.xcell6_q)=0 v(xmacro.xcol13.xcell6_qb)={vdd} v(xmacro.xcol13.xcell7_q)={vdd} v(xmacro.xcol13.xcell7_qb)=0 v(xmacro.xcol13.xcell8_q)={vdd} v(xmacro.xcol13.xcell8_qb)=0 v(xmacro.xcol13.xcell9_q)={vdd} v(xmacro.xcol13.xcell9_qb)=0 v(xmacro.xcol13.xcell10_q)=0 v(xmacro.xcol13.xcell10_qb)={vdd} v(xmacro.xcol13.xcell11_q)=0 v(xmacro.xcol13.xcell11_qb)={vdd} v(xmacro.xcol13.xcell12_q)={vdd} v(xmacro.xcol13.xcell12_qb)=0 v(xmacro.xcol13.xcell13_q)=0 v(xmacro.xcol13.xcell13_qb)={vdd} v(xmacro.xcol13.xcell14_q)=0 v(xmacro.xcol13.xcell14_qb)={vdd} v(xmacro.xcol13.xcell15_q)=0 v(xmacro.xcol13.xcell15_qb)={vdd}
+.ic v(xmacro.xcol14.xcell0_q)={vdd} v(xmacro.xcol14.xcell0_qb)=0 v(xmacro.xcol14.xcell1_q)=0 v(xmacro.xcol14.xcell1_qb)={vdd} v(xmacro.xcol14.xcell2_q)={vdd} v(xmacro.xcol14.xcell2_qb)=0 v(xmacro.xcol14.xcell3_q)={vdd} v(xmacro.xcol14.xcell3_qb)=0 v(xmacro.xcol14.xcell4_q)=0 v(xmacro.xcol14.xcell4_qb)={vdd} v(xmacro.xcol14.xcell5_q)=0 v(xmacro.xcol14.xcell5_qb)={vdd} v(xmacro.xcol14.xcell6_q)=0 v(xmacro.xcol14.xcell6_qb)={vdd} v(xmacro.xcol14.xcell7_q)=0 v(xmacro.xcol14.xcell7_qb)={vdd} v(xmacro.xcol14.xcell8_q)={vdd} v(xmacro.xcol14.xcell8_qb)=0 v(xmacro.xcol14.xcell9_q)=0 v(xmacro.xcol14.xcell9_qb)={vdd} v(xmacro.xcol14.xcell10_q)=0 v(xmacro.xcol14.xcell10_qb)={vdd} v(xmacro.xcol14.xcell11_q)={vdd} v(xmacro.xcol14.xcell11_qb)=0 v(xmacro.xcol14.xcell12_q)={vdd} v(xmacro.xcol14.xcell12_qb)=0 v(xmacro.xcol14.xcell13_q)={vdd} v(xmacro.xcol14.xcell13_qb)=0 v(xmacro.xcol14.xcell14_q)={vdd} v(xmacro.xcol14.xcell14_qb)=0 v(xmacro.xcol14.xcell15_q)=0 v(xmacro.xcol14.xcell15_qb)={vdd}
+.ic v(xmacro.xcol15.xcell0_q)={vdd} v(xmacro.xcol15.xcell0_qb)=0 v(xmacro.xcol15.xcell1_q)={vdd} v(xmacro.xcol15.xcell1_qb)=0 v(xmacro.xcol15.xcell2_q)={vdd} v(xmacro.xcol15.xcell2_qb)=0 v(xmacro.xcol15.xcell3_q)=0 v(xmacro.xcol15.xcell3_qb)={vdd} v(xmacro.xcol15.xcell4_q)={vdd} v(xmacro.xcol15.xcell4_qb)=0 v(xmacro.xcol15.xcell5_q)={vdd} v(xmacro.xcol15.xcell5_qb)=0 v(xmacro.xcol15.xcell6_q)=0 v(xmacro.xcol15.xcell6_qb)={vdd} v(xmacro.xcol15.xcell7_q)=0 v(xmacro.xcol15.xcell7_qb)={vdd} v(xmacro.xcol15.xcell8_q)={vdd} v(xmacro.xcol15.xcell8_qb)=0 v(xmacro.xcol15.xcell9_q)=0 v(xmacro.xcol15.xcell9_qb)={vdd} v(xmacro.xcol15.xcell10_q)=0 v(xmacro.xcol15.xcell10_qb)={vdd} v(xmacro.xcol15.xcell11_q)=0 v(xmacro.xcol15.xcell11_qb)={vdd} v(xmacro.xcol15.xcell12_q)=0 v(xmacro.xcol15.xcell12_qb)={vdd} v(xmacro.xcol15.xcell13_q)={vdd} v(xmacro.xcol15.xcell13_qb)=0 v(xmacro.xcol15.xcell14_q)={vdd} v(xmacro.xcol15.xcell14_qb)=0 v(xmacro.xcol15.xcell15_q)={vdd} v(xmacro.xcol15.xcell15_qb)=0
 .ic v(xmacro.xout0.qi)={vdd} v(xmacro.xout0.qb)=0 v(xmacro.xout1.qi)=0 v(xmacro.xout1.qb)={vdd} v(xmacro.xout2.qi)={vdd} v(xmacro.xout2.qb)=0 v(xmacro.xout3.qi)={vdd} v(xmacro.xout3.qb)=0 v(xmacro.xout4.qi)=0 v(xmacro.xout4.qb)={vdd} v(xmacro.xout5.qi)=0 v(xmacro.xout5.qb)={vdd} v(xmacro.xout6.qi)={vdd} v(xmacro.xout6.qb)=0 v(xmacro.xout7.qi)=0 v(xmacro.xout7.qb)={vdd} v(xmacro.xout8.qi)=0 v(xmacro.xout8.qb)={vdd} v(xmacro.xout9.qi)=0 v(xmacro.xout9.qb)={vdd} v(xmacro.xout10.qi)={vdd} v(xmacro.xout10.qb)=0 v(xmacro.xout11.qi)=0 v(xmacro.xout11.qb)={vdd} v(xmacro.xout12.qi)={vdd} v(xmacro.xout12.qb)=0 v(xmacro.xout13.qi)={vdd} v(xmacro.xout13.qb)=0 v(xmacro.xout14.qi)=0 v(xmacro.xout14.qb)={vdd} v(xmacro.xout15.qi)=0 v(xmacro.xout15.qb)={vdd}
 
 * KLU gets the first wake at ss, -40 C through at the default tolerance,

@@ -19,14 +19,14 @@ vbench vbench 0 {vdd}
 xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 sae_column 0 sao saob vdd vdd vdd 0 napwell_column
 
 * stored data, alternating down the column
-.ic v(xcol.xcell0.q)=0 v(xcol.xcell1.q)={vdd} v(xcol.xcell2.q)=0 v(xcol.xcell3.q)={vdd}
-.ic v(xcol.xcell4.q)=0 v(xcol.xcell5.q)={vdd} v(xcol.xcell6.q)=0 v(xcol.xcell7.q)={vdd}
-.ic v(xcol.xcell8.q)=0 v(xcol.xcell9.q)={vdd} v(xcol.xcell10.q)=0 v(xcol.xcell11.q)={vdd}
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell13.q)={vdd} v(xcol.xcell14.q)=0 v(xcol.xcell15.q)={vdd}
-.ic v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.qb)=0
-.ic v(xcol.xcell4.qb)={vdd} v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)={vdd} v(xcol.xcell7.qb)=0
-.ic v(xcol.xcell8.qb)={vdd} v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.qb)=0
-.ic v(xcol.xcell12.qb)={vdd} v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell0_q)=0 v(xcol.xcell1_q)={vdd} v(xcol.xcell2_q)=0 v(xcol.xcell3_q)={vdd}
+.ic v(xcol.xcell4_q)=0 v(xcol.xcell5_q)={vdd} v(xcol.xcell6_q)=0 v(xcol.xcell7_q)={vdd}
+.ic v(xcol.xcell8_q)=0 v(xcol.xcell9_q)={vdd} v(xcol.xcell10_q)=0 v(xcol.xcell11_q)={vdd}
+.ic v(xcol.xcell12_q)=0 v(xcol.xcell13_q)={vdd} v(xcol.xcell14_q)=0 v(xcol.xcell15_q)={vdd}
+.ic v(xcol.xcell0_qb)={vdd} v(xcol.xcell1_qb)=0 v(xcol.xcell2_qb)={vdd} v(xcol.xcell3_qb)=0
+.ic v(xcol.xcell4_qb)={vdd} v(xcol.xcell5_qb)=0 v(xcol.xcell6_qb)={vdd} v(xcol.xcell7_qb)=0
+.ic v(xcol.xcell8_qb)={vdd} v(xcol.xcell9_qb)=0 v(xcol.xcell10_qb)={vdd} v(xcol.xcell11_qb)=0
+.ic v(xcol.xcell12_qb)={vdd} v(xcol.xcell13_qb)=0 v(xcol.xcell14_qb)={vdd} v(xcol.xcell15_qb)=0
 
 * precharge, released at 0.2 ns
 vpre pre_source 0 pulse(0 {vdd} 0.2n 100p 100p 20n 40n)
@@ -53,7 +53,7 @@ xq_load q_load q vbench 0 sg13g2_buf_1
 xwire_sao sao 0 cparasitic c=1f
 xwire_saob saob 0 cparasitic c=1f
 
-.save v(bl) v(blb) v(sao) v(saob) v(sae) v(vdd) v(xcol.xsa.ntail) i(vsae_column) @ipull_blb[current]
+.save v(bl) v(blb) v(sao) v(saob) v(sae) v(vdd) v(xcol.xsa_ntail) i(vsae_column) @ipull_blb[current]
 
 .control
 set num_threads=1
@@ -86,7 +86,7 @@ repeat 13
   set run = "$curplot"
   let last = length(time) - 1
   let outcome = v(sao)[last] - v(saob)[last]
-  let tail = v(xcol.xsa.ntail)[0]
+  let tail = v(xcol.xsa_ntail)[0]
   meas tran bl_split find v(bl) at=$tsplit
   meas tran blb_split find v(blb) at=$tsplit
   let split = bl_split - blb_split
@@ -116,7 +116,7 @@ let last = length(time) - 1
 let outcome = v(sao)[last] - v(saob)[last]
 let outcome_first = {$first}.outcome
 let tail_first_v = {$first}.tail
-let tail_last_v = v(xcol.xsa.ntail)[0]
+let tail_last_v = v(xcol.xsa_ntail)[0]
 print tail_first_v tail_last_v
 if tail_first_v <> tail_last_v
   echo "sa_offset: the sample changed during the search"

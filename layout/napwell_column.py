@@ -17,7 +17,8 @@ layout.dbu = 0.001
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
     "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
-    "metal1_label": (8, 25), "metal2_label": (10, 25), "metal3_label": (30, 25),
+    "via3": (49, 0), "metal4": (50, 0),
+    "metal1_label": (8, 25), "metal2_label": (10, 25), "metal3_label": (30, 25), "metal4_label": (50, 25),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
@@ -64,6 +65,12 @@ def via2(cell, x, y):
     rect(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect(cell, "metal2", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
     rect(cell, "metal3", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+
+
+def via3(cell, x, y):
+    rect(cell, "via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    rect(cell, "metal4", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
 def label(cell, metal, text, x, y):
@@ -149,12 +156,12 @@ for x, gate in ((0.0, -0.135), (mirrored(0.0), mirrored(-0.135))):
 # Column frame
 # The array's left edge is the column's; the periphery below sets the width.
 COLUMN_LEFT = -0.75
-COLUMN_RIGHT = 3.95
+COLUMN_RIGHT = 4.57
 PAIR = 2 * CELL_HEIGHT
-VDDA_X = 2.31
-TIE_VSS_X = 3.61
-NTAP_X = 2.55
-PTAP_X = 2.61
+VDDA_X = 3.3
+TIE_VSS_X = 4.0
+NTAP_X = 2.85
+PTAP_X = 2.95
 
 column = layout.create_cell("napwell_column")
 
@@ -180,9 +187,12 @@ for row in range(ROWS):
 for pair in range(ROWS // 2):
     y = pair * PAIR + CELL_HEIGHT
     rect(column, "metal1", COLUMN_LEFT, y - 0.15, COLUMN_RIGHT, y + 0.15)
-    rect(column, "nwell", -0.45, y - (CELL_TOP - NWELL_BOTTOM), 3.80, y + (CELL_TOP - NWELL_BOTTOM))
+    rect(column, "nwell", COLUMN_LEFT, y - (CELL_TOP - NWELL_BOTTOM), 4.09, y + (CELL_TOP - NWELL_BOTTOM))
     device(column, "ntap1", NTAP_X, y - 0.5, w="1u", l="1u")
     via1(column, VDDA_X, y)
+    via2(column, VDDA_X, y)
+    rect(column, "metal2", VDDA_X - 0.10, y - 0.36, VDDA_X + 0.10, y + 0.36)
+    via3(column, VDDA_X, y)
 
 # substrate ties on the wordline side of each pair
 for pair in range(ROWS // 2 + 1):
@@ -190,6 +200,8 @@ for pair in range(ROWS // 2 + 1):
     device(column, "ptap1", PTAP_X, y - 0.39)
     rect(column, "metal1", PTAP_X + 0.14, y - 0.15, TIE_VSS_X + 0.105, y + 0.15)
     via1(column, TIE_VSS_X, y)
+
+rect(column, "metal2", BL_X - 0.28, 0, BL_X - 0.11, ROWS // 2 * PAIR)
 
 # VDDA and VSS down the tie side
 # The cells' VSS line joins the tie side on Metal3 above and below the array,
@@ -200,9 +212,9 @@ for y in (-0.3, top + 0.3):
     via2(column, TIE_VSS_X, y)
     rect(column, "metal3", VSS_X - 0.145, y - 0.10, TIE_VSS_X + 0.145, y + 0.10)
     rect(column, "metal2", VSS_X - 0.10, y - 0.3, VSS_X + 0.10, y + 0.3)
-rect(column, "metal2", VDDA_X - 0.11, 0, VDDA_X + 0.11, top)
+rect(column, "metal4", VDDA_X - 0.11, CELL_HEIGHT - 0.5, VDDA_X + 0.11, top - CELL_HEIGHT + 0.5)
 rect(column, "metal2", TIE_VSS_X - 0.11, -0.5, TIE_VSS_X + 0.11, top + 0.5)
-label(column, "metal2", "VDDA", VDDA_X, top - 0.5)
+label(column, "metal4", "VDDA", VDDA_X, top - CELL_HEIGHT)
 label(column, "metal2", "VSS", TIE_VSS_X, top)
 label(column, "metal2", "BL", BL_X, top - 0.2)
 label(column, "metal2", "BLB", BLB_X, top - 0.2)
@@ -214,7 +226,7 @@ label(column, "metal2", "BLB", BLB_X, top - 0.2)
 # both ends at VSS, the other both at VDDP.
 DUMMY_Y = -2.0
 PERIPHERY_TOP = -3.0
-VDDP_X = VDDA_X
+VDDP_X = 2.31
 
 device(column, "nmos", -0.57, DUMMY_Y + 0.05, w="0.2u", l="0.13u", ng="1")
 device(column, "nmos", mirrored(-0.57), DUMMY_Y + 0.05, True, w="0.2u", l="0.13u", ng="1")
@@ -240,6 +252,368 @@ label(column, "metal2", "VDDP", VDDP_X, PERIPHERY_TOP + 0.3)
 for x in (BL_X, BLB_X):
     rect(column, "metal2", x - 0.11, PERIPHERY_TOP, x + 0.11, 0)
 rect(column, "metal2", VSS_X - 0.10, PERIPHERY_TOP, VSS_X + 0.10, 0)
+
+
+
+# Periphery frame
+# The top edge is y = 0, where the array's Metal2 lines end. The sense
+# amplifier and everything on the bitlines is drawn mirror-symmetric about
+# SENSE_AXIS, with BL on the left and BLB on the right.
+PERIPHERY_LEFT = -0.75
+PERIPHERY_RIGHT = 4.57
+PERIPHERY_BOTTOM = -30.6
+SENSE_AXIS = 1.6
+
+# Metal2 where the array's lines arrive
+ENTRY_BL = -0.42
+ENTRY_VSS = 0.66
+ENTRY_BLB = 1.74
+ENTRY_VDDP = 2.31
+
+# vertical Metal2 tracks, left-hand ones of each mirrored pair
+BL_TRACK = 0.52
+NL_TRACK = 0.1
+SAOB_TRACK = 1.1
+LANDING = 0.6
+EDGE_TRACK = -0.32
+VSS_TRACK = 3.52
+VDDP_TRACK = 3.94
+D_TRACK = 4.36
+
+
+def reflected(x):
+    return 2 * SENSE_AXIS - x
+
+
+def pair(cell, name, x1, y1, x2, y2):
+    """A rectangle and its mirror image about the sense axis."""
+    rect(cell, name, x1, y1, x2, y2)
+    rect(cell, name, reflected(x1), y1, reflected(x2), y2)
+
+
+def swap(cell, y, right_line, left_line):
+    """Crosses two nets over the axis, left landing to right line and right landing to left line.
+
+    Both jumpers span the same width, so each passes the same rows and lines.
+    """
+    start, end = min(LANDING, left_line) - 0.145, max(reflected(LANDING), right_line) + 0.145
+    for x in (LANDING, reflected(LANDING)):
+        via1(cell, x, y, across=True)
+        rect(cell, "metal2", x - 0.19, y - 0.37, x + 0.19, y + 0.37)
+    for x, line, jump in ((LANDING, right_line, y - 0.225), (reflected(LANDING), left_line, y + 0.225)):
+        via2(cell, x, jump)
+        via2(cell, line, jump)
+        rect(cell, "metal3", start, jump - 0.1, end, jump + 0.1)
+
+
+def draw_periphery(cell):
+    left, right = PERIPHERY_LEFT, PERIPHERY_RIGHT
+
+    # Entry from the array
+    # The array's substrate tie, its Metal3 VSS strap and the ends of its VSS
+    # lines reach 0.6 um below y = 0. Only the entering lines and VSS are drawn
+    # there, and the VSS track takes its via 0.32 um left of the array's tie via.
+    # BL and BLB then each step 0.94 um right on Metal3, so both bitlines carry
+    # the same extra wire and end up symmetric about the sense axis.
+    jog_y = -1.35
+    rect(cell, "metal2", ENTRY_BL - 0.11, 0, ENTRY_BL + 0.11, jog_y)
+    rect(cell, "metal2", ENTRY_BLB - 0.11, 0, ENTRY_BLB + 0.11, jog_y)
+    for entry, track in ((ENTRY_BL, BL_TRACK), (ENTRY_BLB, reflected(BL_TRACK))):
+        via2(cell, entry, jog_y)
+        via2(cell, track, jog_y)
+        rect(cell, "metal3", entry - 0.145, jog_y - 0.1, track + 0.145, jog_y + 0.1)
+    label(cell, "metal2", "BL", ENTRY_BL, -0.1)
+    label(cell, "metal2", "BLB", ENTRY_BLB, -0.1)
+
+    # VSS and VDDP rails on Metal1
+    rect(cell, "metal2", ENTRY_VSS - 0.10, 0, ENTRY_VSS + 0.10, -0.445)
+    rect(cell, "metal2", 0.45, -0.15, 0.95, -0.445)
+    via1(cell, ENTRY_VSS, -0.3)
+    rect(cell, "metal1", left, -0.45, right, -0.15)
+    via1(cell, 3.2, -0.3)
+    rect(cell, "metal2", 3.1, -0.445, VSS_TRACK + 0.10, -0.155)
+    label(cell, "metal1", "VSS", left + 0.2, -0.3)
+    rect(cell, "metal2", ENTRY_VDDP - 0.11, 0, ENTRY_VDDP + 0.11, -0.995)
+    via1(cell, ENTRY_VDDP, -0.85)
+    rect(cell, "metal1", left, -1.0, right, -0.7)
+    via1(cell, VDDP_TRACK, -0.85, across=True)
+    label(cell, "metal1", "VDDP", left + 0.2, -0.85)
+
+    # Precharge and equalizer
+    rect(cell, "nwell", left, -0.89, right, -4.18)
+    device(cell, "pmos", -0.14, -2.2, w="1u", l="0.13u", ng="1")
+    device(cell, "pmos", reflected(-0.14), -2.2, mirror_x=True, w="1u", l="0.13u", ng="1")
+    device(cell, "pmos", SENSE_AXIS - 0.405, -1.95, w="0.5u", l="0.13u", ng="1")
+    rect(cell, "psd", -0.32, -2.5, reflected(-0.32), -0.9)
+    for x in (BL_TRACK, reflected(BL_TRACK)):
+        via1(cell, x, -1.7)
+    pair(cell, "metal1", BL_TRACK, -1.78, SENSE_AXIS - 0.175, -1.62)
+    pair(cell, "metal1", -0.07, -1.2, 0.09, -0.95)
+
+    # PRE_N, one poly bar under all three gates
+    rect(cell, "poly", 0.20, -2.51, reflected(0.20), -2.38)
+    rect(cell, "poly", SENSE_AXIS - 0.065, -2.51, SENSE_AXIS + 0.065, -1.95)
+    poly_contact(cell, SENSE_AXIS, -2.6)
+    via1(cell, SENSE_AXIS, -2.6)
+    via2(cell, SENSE_AXIS, -2.6)
+    rect(cell, "metal2", SENSE_AXIS - 0.10, -3.35, SENSE_AXIS + 0.10, -2.455)
+    rect(cell, "metal3", left, -2.7, right, -2.5)
+    label(cell, "metal3", "PRE_N", left + 0.2, -2.6)
+
+    # VNW tap of the upper well
+    device(cell, "ntap1", 2.0, -3.94, w="1u", l="1u")
+    via1(cell, 2.1, -3.44)
+
+    # Data inverter
+    # D reaches its gate on the left edge track, which carries VNW further
+    # down; the poly stub to the left keeps the D via clear of the DB strip.
+    device(cell, "pmos", -0.44, -3.4, w="0.6u", l="0.13u", ng="1")
+    rect(cell, "psd", -0.62, -3.7, 0.55, -2.5)
+    device(cell, "nmos", -0.44, -4.9, w="0.3u", l="0.13u", ng="1")
+    rect(cell, "metal1", -0.37, -2.8, -0.21, -0.95)
+    rect(cell, "metal1", -0.37, -2.2, 0.09, -0.95)
+    rect(cell, "poly", -0.10, -4.42, 0.03, -3.48)
+    rect(cell, "poly", EDGE_TRACK, -4.05, -0.10, -3.75)
+    poly_contact(cell, EDGE_TRACK, -3.9)
+    via1(cell, EDGE_TRACK, -3.9)
+    rect(cell, "metal1", 0.14, -5.57, 0.30, -3.4)
+
+    # VDDP stub on the edge track, opposite the VSS track beside BLB
+    via1(cell, EDGE_TRACK, -1.95)
+    rect(cell, "metal2", EDGE_TRACK - 0.10, -3.5, EDGE_TRACK + 0.10, -1.805)
+
+    # Write driver
+    # Left stack: VSS, DB, nbl, WEN, BL; the right stack is its mirror image
+    # with D and BLB.
+    stack_top = -5.95
+    stack_bottom = stack_top - 1.0
+    device(cell, "nmos", -0.5, stack_bottom, w="2u", l="0.13u", ng="2")
+    device(cell, "nmos", reflected(-0.5), stack_bottom, mirror_x=True, w="2u", l="0.13u", ng="2")
+    via1(cell, 0.67, stack_bottom + 0.5)
+    via1(cell, reflected(0.67), stack_bottom + 0.5)
+    via1(cell, VSS_TRACK, stack_bottom + 0.5)
+    pair(cell, "metal1", -0.43, stack_top - 0.5, -0.21, -4.9)
+
+    # DB and D gates, contacted above the stacks
+    # D leaves on Metal2 beside BLB, so DB gets a Metal2 stub beside BL.
+    gate_y = stack_top + 0.51
+    pair(cell, "poly", -0.16, stack_top, -0.03, gate_y)
+    pair(cell, "poly", -0.16, gate_y - 0.15, 0.16, gate_y + 0.15)
+    for x in (0.16, reflected(0.16)):
+        poly_contact(cell, x, gate_y)
+    for x in (0.095, reflected(0.095)):
+        via1(cell, x, gate_y)
+    pair(cell, "metal2", -0.005, gate_y - 0.145, 0.195, gate_y + 0.65)
+    via2(cell, reflected(0.095), gate_y)
+    via2(cell, EDGE_TRACK, gate_y)
+    via2(cell, D_TRACK, gate_y)
+    rect(cell, "metal2", EDGE_TRACK - 0.10, gate_y - 0.145, EDGE_TRACK + 0.10, -3.9)
+    rect(cell, "metal3", EDGE_TRACK - 0.145, gate_y - 0.1, D_TRACK + 0.145, gate_y + 0.1)
+
+    # VNW from the upper tap over to the edge track
+    # The stub at 1.1 um only mirrors the one at 2.1 um.
+    vnw_jump = gate_y - 0.5
+    for x in (1.1, 2.1):
+        via2(cell, x, vnw_jump)
+        rect(cell, "metal2", x - 0.10, vnw_jump, x + 0.10, -3.295)
+    via2(cell, EDGE_TRACK, vnw_jump)
+    rect(cell, "metal3", EDGE_TRACK - 0.145, vnw_jump - 0.1, reflected(EDGE_TRACK) + 0.145, vnw_jump + 0.1)
+
+    # WEN, contacted below the stacks
+    wen_y = stack_bottom - 0.35
+    pair(cell, "poly", 0.35, wen_y, 0.48, stack_bottom)
+    for x in (0.415, reflected(0.415)):
+        poly_contact(cell, x, wen_y)
+    rect(cell, "metal1", 0.335, wen_y - 0.13, reflected(0.335), wen_y + 0.13)
+    via1(cell, SENSE_AXIS, wen_y)
+    via2(cell, SENSE_AXIS, wen_y)
+    rect(cell, "metal2", SENSE_AXIS - 0.10, wen_y - 0.6, SENSE_AXIS + 0.10, wen_y + 0.145)
+    rect(cell, "metal3", left, wen_y - 0.1, right, wen_y + 0.1)
+    label(cell, "metal3", "WEN", left + 0.2, wen_y)
+
+    # VSS rail and substrate tie between the driver and the amplifier
+    rail_y = -7.85
+    rect(cell, "metal1", left, rail_y - 0.15, right, rail_y + 0.15)
+    pair(cell, "metal1", -0.43, rail_y, -0.27, stack_bottom)
+    device(cell, "ptap1", SENSE_AXIS - 1.0, rail_y - 0.15, w="2u", l="0.3u")
+    via1(cell, VSS_TRACK, rail_y, across=True)
+
+    # Sense amplifier tail
+    tail_top = -8.75
+    device(cell, "nmos", SENSE_AXIS - 0.66, tail_top - 1.0, w="2u", l="0.13u", ng="2")
+    pair(cell, "metal1", 1.01, tail_top, 1.17, rail_y)
+    sae_y = tail_top + 0.35
+    rect(cell, "poly", 1.28, tail_top + 0.18, reflected(1.28), tail_top + 0.31)
+    poly_contact(cell, SENSE_AXIS, sae_y)
+    via1(cell, SENSE_AXIS, sae_y, across=True)
+    via2(cell, SENSE_AXIS, sae_y)
+    rect(cell, "metal3", left, sae_y - 0.1, right, sae_y + 0.1)
+    label(cell, "metal3", "SAE", left + 0.2, sae_y)
+
+    # Input pair, a cross-coupled quad
+    # Upper row nl | BL | ntail | BLB | nr and lower row nr | BLB | ntail | BL | nl,
+    # with 1 um fingers. The rows share the tail node on the axis, and poly
+    # stripes beyond the outer drains stand in for a neighbouring finger.
+    upper_top = -10.65
+    lower_top = upper_top - 1.55
+    for top in (upper_top, lower_top):
+        device(cell, "nmos", 0.07, top - 1.0, w="2u", l="1u", ng="2")
+        pair(cell, "poly", -0.5, top - 1.18, 0.0, top + 0.18)
+    rect(cell, "metal1", SENSE_AXIS - 0.08, tail_top - 1.0, SENSE_AXIS + 0.08, lower_top)
+
+    # upper gates from above, straight off the bitlines
+    upper_gate_y = upper_top + 0.35
+    pair(cell, "poly", 0.41, upper_top, 1.41, upper_top + 0.5)
+    for x in (0.91, reflected(0.91)):
+        poly_contact(cell, x, upper_gate_y)
+    for x in (BL_TRACK, reflected(BL_TRACK)):
+        via1(cell, x, upper_gate_y, across=True)
+    pair(cell, "metal1", BL_TRACK, upper_gate_y - 0.13, 0.91, upper_gate_y + 0.13)
+
+    # lower gates from below, where the bitlines cross
+    # BL lands on the right gate, BLB on the left. The two jumpers are 0.45 um
+    # apart and equally long, and each bitline's stub runs on under the other's
+    # jumper, so the two see the same wire.
+    lower_bottom = lower_top - 1.0
+    lower_gate_y = lower_bottom - 0.35
+    cross_bl, cross_blb = lower_gate_y - 0.45, lower_gate_y - 0.9
+    wire_end = cross_blb - 0.145
+    pair(cell, "poly", 0.41, lower_bottom - 0.5, 1.41, lower_bottom)
+    for x in (0.91, reflected(0.91)):
+        poly_contact(cell, x, lower_gate_y)
+    for x in (0.98, reflected(0.98)):
+        via1(cell, x, lower_gate_y)
+        rect(cell, "metal2", x - 0.10, lower_gate_y + 0.145, x + 0.10, wire_end)
+    pair(cell, "metal1", 0.91, lower_gate_y - 0.13, 0.98, lower_gate_y + 0.13)
+    pair(cell, "metal2", BL_TRACK - 0.11, jog_y, BL_TRACK + 0.11, wire_end)
+    via2(cell, BL_TRACK, cross_bl)
+    via2(cell, reflected(0.98), cross_bl)
+    rect(cell, "metal3", BL_TRACK - 0.145, cross_bl - 0.1, reflected(BL_TRACK) + 0.145, cross_bl + 0.1)
+    via2(cell, reflected(BL_TRACK), cross_blb)
+    via2(cell, 0.98, cross_blb)
+    rect(cell, "metal3", BL_TRACK - 0.145, cross_blb - 0.1, reflected(BL_TRACK) + 0.145, cross_blb + 0.1)
+
+    # upper row drains straight to the nl and nr lines
+    for x in (NL_TRACK, reflected(NL_TRACK)):
+        via1(cell, x, upper_top - 0.5)
+
+    # Latch NMOS, a second cross-coupled quad of 2 um fingers
+    # Every finger has its source outside and its drain toward the axis. The
+    # upper row holds xlat_nr on the left and xlat_nl on the right, the lower
+    # row the reverse, and the upper row's sources continue the lower input
+    # row's drains.
+    swap_y = wire_end - 1.425
+    latch_top = swap_y - 1.13
+    latch_lower_top = latch_top - 3.15
+    for top in (latch_top, latch_lower_top):
+        device(cell, "nmos", 0.07, top - 2.0, w="2u", l="0.5u", ng="1")
+        device(cell, "nmos", reflected(0.07), top - 2.0, mirror_x=True, w="2u", l="0.5u", ng="1")
+        pair(cell, "poly", -0.5, top - 2.18, 0.0, top + 0.18)
+    pair(cell, "metal1", 0.14, lower_bottom, 0.30, latch_top)
+
+    # nl and nr swap sides between the quads
+    # Both sides land at the same height on equal Metal2 pads, and only the two
+    # Metal3 jumpers sit 0.225 um above and below.
+    swap(cell, swap_y, reflected(NL_TRACK), NL_TRACK)
+    pair(cell, "metal1", 0.14, swap_y - 0.125, LANDING, swap_y + 0.125)
+
+    # upper latch gates from above: SAOB left, SAO right
+    latch_gate_y = latch_top + 0.4
+    pair(cell, "poly", 0.41, latch_top, 0.91, latch_top + 0.55)
+    for x in (0.66, reflected(0.66)):
+        poly_contact(cell, x, latch_gate_y)
+    for x in (SAOB_TRACK, reflected(SAOB_TRACK)):
+        via1(cell, x, latch_gate_y, across=True)
+    pair(cell, "metal1", 0.66, latch_gate_y - 0.13, SAOB_TRACK, latch_gate_y + 0.13)
+
+    # SAO and SAOB swap sides between the rows
+    # The left node joins the upper row's SAO drain to the lower row's SAO
+    # gate, the right node does the same for SAOB.
+    node_y = latch_lower_top + 0.35
+    pair(cell, "poly", 0.41, latch_lower_top, 0.91, latch_lower_top + 0.5)
+    for x in (0.66, reflected(0.66)):
+        poly_contact(cell, x, node_y)
+    pair(cell, "metal1", SAOB_TRACK - 0.08, node_y - 0.13, SAOB_TRACK + 0.08, latch_top - 2.0)
+    pair(cell, "metal1", 0.66, node_y - 0.13, SAOB_TRACK + 0.08, node_y + 0.13)
+    swap(cell, node_y + 0.225, reflected(SAOB_TRACK), SAOB_TRACK)
+
+    # lower row: sources to nl and nr, drains to SAOB and SAO
+    for x in (NL_TRACK, reflected(NL_TRACK), SAOB_TRACK, reflected(SAOB_TRACK)):
+        via1(cell, x, latch_lower_top - 1.0)
+
+    # Latch PMOS and resets in the lower well
+    # The PMOS gates continue the lower latch row's gates straight down.
+    well_top = latch_lower_top - 2.31
+    pmos_top = latch_lower_top - 2.65
+    vnw_y = pmos_top - 3.3
+    rect(cell, "nwell", left, well_top, right, vnw_y - 0.74)
+    pair(cell, "poly", 0.41, latch_lower_top - 2.0, 0.91, pmos_top)
+    device(cell, "pmos", 0.07, pmos_top - 1.0, w="1u", l="0.5u", ng="1")
+    device(cell, "pmos", reflected(0.07), pmos_top - 1.0, mirror_x=True, w="1u", l="0.5u", ng="1")
+    for x in (SAOB_TRACK, reflected(SAOB_TRACK)):
+        via1(cell, x, pmos_top - 0.5)
+
+    vddp_y = pmos_top - 1.35
+    reset_top = pmos_top - 1.7
+    pair(cell, "metal1", 0.14, vddp_y, 0.30, pmos_top - 1.0)
+    rect(cell, "metal1", left, vddp_y - 0.1, right, vddp_y + 0.1)
+    via1(cell, VDDP_TRACK, vddp_y, across=True)
+    device(cell, "pmos", -0.05, reset_top - 0.3, w="0.6u", l="0.13u", ng="2")
+    device(cell, "pmos", reflected(-0.05), reset_top - 0.3, mirror_x=True, w="0.6u", l="0.13u", ng="2")
+    pair(cell, "metal1", 0.53, reset_top, 0.69, vddp_y)
+    for x in (NL_TRACK, reflected(NL_TRACK), 1.12, reflected(1.12)):
+        via1(cell, x, reset_top - 0.15)
+    rect(cell, "psd", -0.23, reset_top - 0.6, reflected(-0.23), pmos_top + 0.3)
+
+    # SAE down the axis to the reset gates
+    reset_gate_y = reset_top - 0.65
+    rect(cell, "poly", 0.29, reset_top - 0.61, reflected(0.29), reset_top - 0.48)
+    poly_contact(cell, SENSE_AXIS, reset_gate_y)
+    via1(cell, SENSE_AXIS, reset_gate_y)
+    rect(cell, "metal2", SENSE_AXIS - 0.10, sae_y, SENSE_AXIS + 0.10, reset_gate_y)
+
+    # VNW rail and tap of the lower well
+    device(cell, "ntap1", SENSE_AXIS - 0.5, vnw_y - 0.5, w="1u", l="1u")
+    rect(cell, "metal1", left, vnw_y - 0.15, right, vnw_y + 0.15)
+    via1(cell, EDGE_TRACK, vnw_y, across=True)
+    label(cell, "metal1", "VNW", left + 0.2, vnw_y)
+
+    # MOS capacitors on nl and nr, one row of four 1.5 um fingers
+    cap_top = vnw_y - 1.8
+    device(cell, "nmos", SENSE_AXIS - 2.11, cap_top - 1.5, w="6u", l="0.6u", ng="4")
+    cap_gate_y = cap_top + 0.35
+    pair(cell, "poly", -0.17, cap_top + 0.18, 1.41, cap_top + 0.31)
+    for x in (NL_TRACK, reflected(NL_TRACK)):
+        poly_contact(cell, x, cap_gate_y)
+        via1(cell, x, cap_gate_y)
+        rect(cell, "metal2", x - 0.10, upper_top - 0.5, x + 0.10, cap_gate_y)
+
+    # VSS rail and substrate tie at the bottom
+    bottom_rail = cap_top - 1.95
+    for x in (-0.36, 0.62, 1.60, 2.58, 3.56):
+        rect(cell, "metal1", x - 0.08, bottom_rail, x + 0.08, cap_top - 1.5)
+    rect(cell, "metal1", left, bottom_rail - 0.2, right, bottom_rail + 0.2)
+    device(cell, "ptap1", SENSE_AXIS - 1.0, bottom_rail - 0.2, w="2u", l="0.3u")
+    via1(cell, VSS_TRACK, bottom_rail, across=True)
+
+    # long vertical lines
+    # VNW runs on below its rail to the bottom rail, as VSS does beside nr.
+    rect(cell, "metal2", VSS_TRACK - 0.10, -0.155, VSS_TRACK + 0.10, bottom_rail)
+    rect(cell, "metal2", EDGE_TRACK - 0.10, bottom_rail, EDGE_TRACK + 0.10, vnw_jump)
+    rect(cell, "metal2", VDDP_TRACK - 0.10, -0.85, VDDP_TRACK + 0.10, vddp_y)
+    rect(cell, "metal2", D_TRACK - 0.10, PERIPHERY_BOTTOM, D_TRACK + 0.10, gate_y)
+    for x, name in ((SAOB_TRACK, "SAOB"), (reflected(SAOB_TRACK), "SAO")):
+        rect(cell, "metal2", x - 0.10, PERIPHERY_BOTTOM, x + 0.10, latch_gate_y)
+        label(cell, "metal2", name, x, PERIPHERY_BOTTOM + 0.1)
+    label(cell, "metal2", "D", D_TRACK, PERIPHERY_BOTTOM + 0.1)
+
+
+# Periphery placed and flattened one level, so its labels are the top cell's
+periphery = layout.create_cell("napwell_column_periphery")
+draw_periphery(periphery)
+placed = column.insert(db.DCellInstArray(periphery.cell_index(), db.DTrans(db.DVector(0, PERIPHERY_TOP))))
+placed.flatten(1)
+periphery.delete()
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -65,6 +66,18 @@ def read_cell(path, name):
     if cell.bbox().empty():
         fail(f"cell {cell.name} is empty")
     return layout, cell
+
+
+def same_cell(path, name):
+    """Refuses a netlist that does not define the cell measured, so the figures belong to the circuit simulated."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        fail(f"cannot read netlist {path}: {error}")
+    defined = [line.split()[1].lower() for line in text.splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if name.lower() not in defined:
+        fail(f"netlist {path} does not define {name}")
 
 
 def disk(radius):
@@ -166,9 +179,12 @@ def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist of the cell as simulated, which must define the same cell")
     args = parser.parse_args()
 
     layout, cell = read_cell(args.gds, args.cell)
+    if args.netlist:
+        same_cell(args.netlist, cell.name)
     dbu = layout.dbu
 
     def layer(number):

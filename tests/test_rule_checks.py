@@ -183,3 +183,26 @@ def test_truncated_file(tmp_path):
 def test_missing_cell(tmp_path):
     path = write_gds(tmp_path / "other.gds", beside(METAL1, 0.21), cell="other")
     assert refused(run(path, "--cell", "napwell_column", folder=tmp_path))
+
+
+# Netlist of the cell as simulated
+
+def test_netlist_of_the_same_cell(tmp_path):
+    path = write_gds(tmp_path / "column.gds", beside(METAL1, 0.23))
+    netlist = tmp_path / "column.spice"
+    netlist.write_text("* extracted\n.subckt napwell_column BL BLB VSS\n.ends napwell_column\n")
+    done = run(path, "--cell", "napwell_column", "--netlist", str(netlist), folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+
+
+def test_netlist_of_another_cell(tmp_path):
+    path = write_gds(tmp_path / "column.gds", beside(METAL1, 0.23))
+    netlist = tmp_path / "other.spice"
+    netlist.write_text("* extracted\n.subckt napwell_precharge BL BLB PRE_N VDDP VNW\n.ends\n")
+    assert refused(run(path, "--cell", "napwell_column", "--netlist", str(netlist), folder=tmp_path))
+
+
+def test_netlist_missing(tmp_path):
+    path = write_gds(tmp_path / "column.gds", beside(METAL1, 0.23))
+    assert refused(run(path, "--cell", "napwell_column", "--netlist", str(tmp_path / "absent.spice"),
+                       folder=tmp_path))

@@ -83,7 +83,9 @@ and such parts are listed in ``signoff/pending``.
      - high
      - macro_sequence within 15 minutes a corner on one core, faults on short
        rows.
-     - The timed CI run of each landing. Faults are not yet.
+     - The timed CI run of each landing. The planted faults aim at
+       ``split_slow`` (``napwell.toml``) and at the column's LVS
+       (``column.toml``).
 
 Second review
 -------------
@@ -234,8 +236,10 @@ the read-path model) was read once more and five cases were worked by hand.
        wordline driven like the others and loaded by access gates inside the
        column, so that extraction reaches it too, and the interval printed at
        every corner.
-     - ``read_split`` at five corners on the schematic (C1). On the
-       extracted column, not yet: it waits for the column layout.
+     - ``read_split`` at five corners on the extracted column, rows
+       ``split_slow`` and ``split_corners``. The least split fell from
+       204.6 mV on the schematic to 136.4 mV extracted (sf_cold), and the
+       chain was frozen there.
    * - G3
      - The default tolerance stops in the supply ramp at sf_cold, and
        changing the tolerance part-way has no effect in ngspice 45.
@@ -260,3 +264,36 @@ the read-path model) was read once more and five cases were worked by hand.
        the model's physics against shifted-threshold transistor runs, and the
        sigma printed with the bound of the 30-sample interval.
      - Not yet: the read-path model
+
+Cases found on the drawn column
+-------------------------------
+
+Extracting the drawn column and running the read-path benches on it showed two
+more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The VDDA line ran on Metal2 beside BLB, so BLB carried 4.5 fF more
+       wiring than BL. Through the amplifier's kick this put the nominal
+       offset beyond the 60 mV search range.
+     - high
+     - VDDA moved to Metal4 away from the bitlines and BL widened on its
+       open side, 14.85 and 14.94 fF extracted.
+     - ``sa_offset`` on the extracted column, rows ``sa_offset_nominal`` (five
+       corners) and ``sa_offset_sigma``; the design notes give the figures
+   * - L2
+     - The macro benches named cell nodes by their schematic paths two levels
+       down, which the extracted column does not have, so ngspice refused
+       the initial conditions and no macro run started.
+     - high
+     - The benches write the extracted column's flat net names.
+     - Every macro bench, rows ``function``, ``split_slow``,
+       ``wake_from_clamp`` and ``retention_current``

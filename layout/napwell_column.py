@@ -201,9 +201,15 @@ for pair in range(ROWS // 2 + 1):
     rect(column, "metal1", PTAP_X + 0.14, y - 0.15, TIE_VSS_X + 0.105, y + 0.15)
     via1(column, TIE_VSS_X, y)
 
+# BL widened on the column's open edge
+# BLB has the tie side beside it and BL nothing, so BL is widened until the
+# two carry the same extracted wiring within 0.1 fF. The amplifier's kick
+# turns a bitline mismatch into offset at about 10 mV per fF.
 rect(column, "metal2", BL_X - 0.28, 0, BL_X - 0.11, ROWS // 2 * PAIR)
 
-# VDDA and VSS down the tie side
+# VSS and VDDA down the tie side
+# VDDA joins its rails on Metal4, since a Metal2 line beside BLB unbalanced
+# the bitlines by 4.5 fF.
 # The cells' VSS line joins the tie side on Metal3 above and below the array,
 # where no wordline runs.
 top = ROWS // 2 * PAIR

@@ -144,6 +144,43 @@ The array n-well is VDDA, so the pull-ups see no body bias on the clamped
 rail. Periphery PMOS sit in n-wells at VDD, and every signal from VDD lands on
 gates only, so the switched-off periphery draws nothing through its inputs.
 
+## Layout
+
+<img src="doc/napwell_column.png" alt="Column layout" align="right" height="500">
+
+The column is drawn by `layout/napwell_column.py` on the kit's device PCells,
+and `make layout` writes `build/layout/napwell_column.gds` (never committed).
+It is 5.32 um wide and 76.92 um tall (409.2 um2). From the top down it holds
+the 16 bitcells, the dummy row, then the precharge, the write driver and the
+sense amplifier. `make layout-picture` draws the picture beside this text.
+
+Neighbouring bitcells are mirrored, so each pair of rows shares its VDDA rail
+and n-well, and within a cell the access device shares its inner contact with
+the pull-down and the two halves share the VSS and VDDA contacts. Every pair
+of rows has its own n-well tie and substrate tie on the right-hand side. The
+dummy row is two access devices under DWL with the same gate contacts and
+Metal3 run as a real row, so DWL carries a wordline's load in the extracted
+macro. The sense amplifier's input pair and latch NMOS are each a
+cross-coupled quad of half-width fingers with poly dummies at the ends, and
+everything on the bitlines is drawn mirror-symmetric about the amplifier's
+axis. BL and BLB carry equal wiring (14.85 and 14.94 fF extracted).
+
+| Port | Layer | Where |
+|---|---|---|
+| BL, BLB | Metal2 | top and bottom of the array, at x = -0.42 and 1.74 um |
+| WL0..WL15, DWL, PRE_N, WEN, SAE | Metal3 | across the full width |
+| D, SAO, SAOB | Metal2 | bottom edge |
+| VDDA | Metal4 | over the tie side |
+| VSS | Metal1 and Metal2 | rails and the tie side |
+| VDDP, VNW | Metal1 | rails across the periphery |
+
+`signoff/column.toml` judges the drawn column alone: the kit's DRC, LVS against
+`circuits/napwell_column.spice`, a write and read of both values through one
+cell (`benches/column_read.sp`) at tt, ss_cold and ff_hot, and our own
+measure of LU.b and the wide-metal spacing rules (`layout/rule_checks.py`). A
+planted fault leaves the Via1 between the bitcell's BL contact and the BL line
+off, and LVS must fail on it.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip

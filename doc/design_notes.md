@@ -272,3 +272,50 @@ in `macro_sequence` ran at all five corners and at 0.9 V but saved only about
 101.6 ns against 81.6 ns with 2 ns, one cycle later, so the 2 ns limit stays.
 The cause of the stall is not settled, so a change to the macro or its benches
 must be run at all five corners and at 0.9 V before it is kept.
+
+## Column layout: rule failures on the way to a clean bitcell
+
+The bitcell is drawn from six kit PCells, the access device sharing its inner
+contact with the pull-down, and the two halves sharing the VSS and VDDA
+contacts. The first clean array took six rounds of the kit's DRC and LVS
+(`signoff run` on a scratch configuration of the array alone).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| pSD.b, pSD space 0.31 um | each pull-up PCell draws its own pSD, 0.17 um from its twin's | one pSD box over both pull-ups, up to the mirror line |
+| Gat.d, poly 0.07 um from active | the pull-up gate sits 30 nm left of the pull-down gate, and the step in the joining poly ran up beside the pull-up's diffusion | the step moved to mid-height, away from both diffusions |
+| Gat.b, poly notch | a 0.14 um notch between the cross-coupling contact pad and the step | the upper poly strip extended down into the pad |
+| M1.d and M2.d, least areas | the Via1 and wordline pads were drawn at their enclosure sizes | pads grown to 0.09 um2 (Metal1) and 0.144 um2 (Metal2) |
+| M1.b at the row boundary | the wordline stack's tall Via1 pad came within 0.17 um of the mirrored neighbour's | the pad laid along x there |
+| LVS, VSS open | the cells' VSS line on Metal2 ran the array's height but met the tie side nowhere | Metal3 straps join them above and below the array, where no wordline runs |
+
+When the periphery was first placed as a subcell its labels were not seen as
+ports of the column, since LVS takes ports from labels in the top cell only.
+It is now flattened one level into the column.
+
+## Column layout: bitline balance
+
+The first full column put the VDDA line on Metal2, 0.35 um beside BLB for the
+array's whole height. Extracted, BLB had 18.85 fF of wiring and BL 14.32 fF,
+and `sa_offset` with nominal devices at tt found no decision anywhere in its
+±60 mV search range (`signoff sim signoff/napwell.toml sa_offset --corner tt
+--samples 0`). The amplifier's kick (about 0.5 V on both bitlines when SAE
+fires) turns any difference in bitline capacitance into an offset, about
+10 mV per fF here.
+
+VDDA now runs on Metal4 at x = 3.3 um, and BL's Metal2 is widened towards the
+column's open left edge to match what the tie side adds to BLB. The extracted
+wiring is 14.85 fF on BL and 14.94 fF on BLB, and the nominal offset is -1.3
+to -1.6 mV at the five corners (extracted, `sa_offset` with `--samples 0` at
+each corner). The widening is a trim against the single extracted column. In
+a tiled array BL also sees the neighbouring column's tie side, so a tiled
+layout should be extracted again before the trim is trusted there.
+
+## Probes into the extracted column
+
+signoff renames a schematic path such as `v(xcol.xcell0.q)` to the extracted
+column's flat net `v(xcol.xcell0_q)` only one level below the deck. In the
+macro benches the cells sit two levels down (`xmacro.xcol0.xcell0.q`), and
+ngspice stopped with ".ic syntax error". The benches and their generators now
+write the flat names (`xmacro.xcol0.xcell0_q`), so they run on the extracted
+column only, which is the one that `signoff/napwell.toml` simulates.

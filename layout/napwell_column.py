@@ -312,6 +312,16 @@ def swap(cell, y, right_line, left_line):
         rect(cell, "metal3", start, jump - 0.1, end, jump + 0.1)
 
 
+def gates_to_tracks(cell, row_top, poly_span, poly_height, contact_x, track, gate_y):
+    """Gate poly above a row, contacted and taken to a Metal2 track, with its mirror image."""
+    pair(cell, "poly", poly_span[0], row_top, poly_span[1], row_top + poly_height)
+    for x in (contact_x, reflected(contact_x)):
+        poly_contact(cell, x, gate_y)
+    for x in (track, reflected(track)):
+        via1(cell, x, gate_y, across=True)
+    pair(cell, "metal1", min(track, contact_x), gate_y - 0.13, max(track, contact_x), gate_y + 0.13)
+
+
 def draw_periphery(cell):
     left, right = PERIPHERY_LEFT, PERIPHERY_RIGHT
 
@@ -469,12 +479,7 @@ def draw_periphery(cell):
 
     # upper gates from above, straight off the bitlines
     upper_gate_y = upper_top + 0.35
-    pair(cell, "poly", 0.41, upper_top, 1.41, upper_top + 0.5)
-    for x in (0.91, reflected(0.91)):
-        poly_contact(cell, x, upper_gate_y)
-    for x in (BL_TRACK, reflected(BL_TRACK)):
-        via1(cell, x, upper_gate_y, across=True)
-    pair(cell, "metal1", BL_TRACK, upper_gate_y - 0.13, 0.91, upper_gate_y + 0.13)
+    gates_to_tracks(cell, upper_top, (0.41, 1.41), 0.5, 0.91, BL_TRACK, upper_gate_y)
 
     # lower gates from below, where the bitlines cross
     # BL lands on the right gate, BLB on the left. The two jumpers are 0.45 um
@@ -525,12 +530,7 @@ def draw_periphery(cell):
 
     # upper latch gates from above: SAOB left, SAO right
     latch_gate_y = latch_top + 0.4
-    pair(cell, "poly", 0.41, latch_top, 0.91, latch_top + 0.55)
-    for x in (0.66, reflected(0.66)):
-        poly_contact(cell, x, latch_gate_y)
-    for x in (SAOB_TRACK, reflected(SAOB_TRACK)):
-        via1(cell, x, latch_gate_y, across=True)
-    pair(cell, "metal1", 0.66, latch_gate_y - 0.13, SAOB_TRACK, latch_gate_y + 0.13)
+    gates_to_tracks(cell, latch_top, (0.41, 0.91), 0.55, 0.66, SAOB_TRACK, latch_gate_y)
 
     # SAO and SAOB swap sides between the rows
     # The left node joins the upper row's SAO drain to the lower row's SAO

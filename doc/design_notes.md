@@ -319,3 +319,21 @@ macro benches the cells sit two levels down (`xmacro.xcol0.xcell0.q`), and
 ngspice stopped with ".ic syntax error". The benches and their generators now
 write the flat names (`xmacro.xcol0.xcell0_q`), so they run on the extracted
 column only, which is the one that `signoff/napwell.toml` simulates.
+
+## Periphery header on a minimum buffer
+
+With the extracted column in place, `macro_sequence` stopped with "timestep
+too small" reported at `array_sleep`, at ff_hot 2.49 us into the run and at
+tt, 0.9 V, 203 ns in (the periphery's first power-up). None of these moved it
+for good, each tried on copies of the two decks: `rshunt` of 1e12 or 1e13
+(the ff_hot stall stayed, or came earlier), `itl4 = 100` (both stalls
+stayed), and 2 fF wire loads on ARRAY_SLEEP and PERIPH_SLEEP (ff_hot ran
+through, tt at 0.9 V stalled at 2.39 us instead).
+
+ARRAY_SLEEP is the input of the sequencer's `sg13g2_buf_1` that makes
+PERIPH_SLEEP, and that buffer alone drove the gate of the 48 um periphery
+header, so every swing of VDDP coupled through the header's gate overlap onto
+a weakly held node. Swapping that buffer for a `sg13g2_buf_4` in a copy of the
+tt, 0.9 V deck ran past the stall. The retention switch now drives the header
+and the VDDP discharge device through two inverters of its own on VDD, the
+second with a 2 um NMOS that holds the header's gate low while VDDP moves.

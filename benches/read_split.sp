@@ -109,7 +109,9 @@ xload_ready readyo ready vbench 0 sg13g2_buf_1
 .control
 set num_threads=1
 save vbench clk xmacro.sae xmacro.wl0 xmacro.wl15 xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 390.0n 0 2n uic
+* A 1 ns step limit here: with SAE fired from WLEN (the planted fault) the
+* periphery's first power-up stalled the step at ss, -40 C with 2 ns.
+tran 0.1n 390.0n 0 1n uic
 let half = vecmax(v(vbench)) / 2
 
 * split of every column at SAE's half-supply crossing

@@ -337,3 +337,15 @@ a weakly held node. Swapping that buffer for a `sg13g2_buf_4` in a copy of the
 tt, 0.9 V deck ran past the stall. The retention switch now drives the header
 and the VDDP discharge device through two inverters of its own on VDD, the
 second with a 2 um NMOS that holds the header's gate low while VDDP moves.
+
+The driver did not end the stalls. In the CI run of 9e5fece every clean bench
+passed, but the planted fault that fires SAE from WLEN stopped `read_split` at
+ss_cold 202.1 ns in, again with "timestep too small" at `array_sleep`, during
+the periphery's first power-up, so the fault was not caught (a crash is no
+catch). A softer driver (a 0.3/1 um NMOS in the second stage) and `rshunt =
+1e12` left that stall where it was. A 1 ns step limit ran the faulted deck
+through (0.33 mV of split at SAE), so `read_split` now runs with 1 ns;
+`macro_sequence` keeps 2 ns, with which it passed at every corner and at
+0.9 V. The stalls have now appeared only during a power-up of the periphery
+(the first one after reset, or the one after retention), with the output
+latches' stack nodes at about -0.25 V.

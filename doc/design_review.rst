@@ -238,7 +238,7 @@ the read-path model) was read once more and five cases were worked by hand.
        every corner.
      - ``read_split`` at five corners on the extracted column, rows
        ``split_slow`` and ``split_corners``. The least split fell from
-       204.6 mV on the schematic to 136.4 mV extracted (sf_cold), and the
+       204.6 mV on the schematic to 136.3 mV extracted (sf_cold), and the
        chain was frozen there.
    * - G3
      - The default tolerance stops in the supply ramp at sf_cold, and

@@ -33,65 +33,89 @@ standard cells for the transistor benches.
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet, so none comes
-from an extracted layout, and the model is not written yet. All come from one
-run of `.ci/run` (`signoff run signoff/napwell.toml`, whole) in a fresh clone of
-commit 200ba38 on 2026-12-25, which ended SIGNOFF OPEN in 24 minutes on 8 cores
-with 144.6 minutes of CPU time. Rows with samples use 30 fixed-seed mismatch
-samples, and the worst corner is given. Rows marked "this project's" are not in
-the specification but are judged in `signoff/napwell.toml` all the same.
+The column (16 cells, dummy row, precharge, write driver and sense amplifier)
+is drawn, and every macro bench, `read_split`, `sa_offset`, `hold_snm`,
+`retention` and `wake_from_clamp` simulates its netlist as extracted from the
+layout (capacitance only). The decoder, control, registers, output latches,
+retention switch and sequencer are schematics with estimated wire loads, and
+`read_snm` and `write_margin` use the schematic bitcell. signoff's own table
+marks every row "met on the schematic" because some blocks in each deck are
+schematics; the column netlist in each run folder (for example
+`build/signoff/napwell/spec/read_split/ss_cold/cells.spice`) begins with
+"napwell_column, extracted by Magic". The model is not written yet.
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| function_tt, bit errors | 0 | 0 | tt |
-| function, bit errors | 0 at every corner | 0 at all five corners | every corner |
-| startup, reset release to READY | at most 200 ns | 110.1 ns | ss_cold (worst) |
-| wake_time, wake to first correct read | at most 100 ns | 82.2 ns | ss_cold |
-| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.2 ns, 0 bit errors | ss_cold |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 121.9 uA | tt |
-| low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt |
-| split_slow, bitline split at SAE | at least 90 mV | 205.6 mV | ss_cold |
-| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 204.6 mV | sf_cold (worst) |
-| sa_offset_sigma, floating bitlines | at most 12 mV | 6.09 mV | tt |
-| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 0.039 mV | ff_hot (worst) |
-| read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) |
-| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 277.2 mV | fs_hot (worst) |
-| retention_current, CLK stopped | at most 1.5 uA | 0.922 uA | ff_hot |
-| retention_current_stretch | at most 0.5 uA | 0.922 uA, not met | ff_hot |
-| write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) |
-| model_agreement, read_fail_sigma (stretch) | at most 10 mV, at least 6 | not measured, no model yet | |
-| sequencer_bench, sequencer_reset, flow rows | 0, 0, no violation, no negative slack | not measured, no bench or flow yet | |
+All figures come from one run of `.ci/run` in a fresh clone of commit acc910c
+on 2026-12-25, with `../shared` beside it and HOME empty. It exited 0 in 24.4
+minutes on 8 cores with 148.3 minutes of CPU time. `signoff/column.toml` ended
+SIGNOFF PASS and `signoff/napwell.toml` SIGNOFF OPEN. Rows with samples use 30
+fixed-seed mismatch samples, and the worst corner is given. Rows marked "this
+project's" are not in the specification but are judged all the same.
+
+| Row | Limit | Figure | Corner | Netlist |
+|---|---|---|---|---|
+| function_tt, bit errors | 0 | 0 | tt | extracted column |
+| function, bit errors | 0 at every corner | 0 at all five corners | every corner | extracted column |
+| startup, reset release to READY | at most 200 ns | 110.1 ns | ss_cold (worst) | extracted column |
+| wake_time, wake to first correct read | at most 100 ns | 82.2 ns | ss_cold | extracted column |
+| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.3 ns, 0 bit errors | ss_cold | extracted column |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 141.7 uA | tt | extracted column |
+| low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | extracted column |
+| split_slow, bitline split at SAE | at least 90 mV | 142.7 mV | ss_cold | extracted column |
+| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 136.3 mV | sf_cold (worst) | extracted column |
+| sa_offset_sigma, floating bitlines | at most 12 mV | 6.76 mV | tt | extracted column |
+| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 1.57 mV | ff_hot (worst) | extracted column |
+| read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) | schematic bitcell |
+| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 273.5 mV | fs_hot (worst) | extracted column |
+| retention_current, CLK stopped | at most 1.5 uA | 0.930 uA | ff_hot | extracted column |
+| retention_current_stretch | at most 0.5 uA | 0.930 uA, not met | ff_hot | extracted column |
+| write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |
+| column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
+| LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
+| model_agreement, read_fail_sigma (stretch) | at most 10 mV, at least 6 | not measured, no model yet | | |
+| sequencer_bench, sequencer_reset, flow rows | 0, 0, no violation, no negative slack | not measured, no bench or flow yet | | |
 
 The read path at each corner, from `read_split` (rows 0 and 15 hold
-complementary words and are read 0, 15, 0), and the macro sequence:
+complementary words and are read 0, 15, 0) and the macro sequence, all on the
+extracted column. The schematic figures of the run before the layout (commit
+200ba38) are in brackets.
 
 | Corner | Least split at SAE | Wordline to SAE, three reads | Access time, CLK to last Q | Supply current at 50 MHz | Wake from retention, from the one-cycle pulse |
 |---|---|---|---|---|---|
-| tt | 241.4 mV | 113 to 116 ps | 1.56 ns | 121.9 uA | 81.2 ns, 41.3 ns |
-| ss_cold | 205.6 mV | 191 to 193 ps | 2.30 ns | 106.2 uA | 82.2 ns, 42.2 ns |
-| ff_hot | 256.5 mV | 82 to 83 ps | 1.18 ns | 144.8 uA | 80.8 ns, 40.8 ns |
-| sf_cold | 204.6 mV | 149 to 150 ps | 1.82 ns | 107.2 uA | 81.6 ns, 41.6 ns |
-| fs_hot | 232.3 mV | 149 to 155 ps | 2.05 ns | 110.2 uA | 81.8 ns, 41.8 ns |
+| tt | 157.7 mV (241.4) | 125 to 127 ps (113 to 116) | 1.67 ns (1.56) | 141.7 uA (121.9) | 81.3 ns, 41.3 ns |
+| ss_cold | 142.7 mV (205.6) | 211 to 215 ps (191 to 193) | 2.47 ns (2.30) | 123.6 uA (106.2) | 82.2 ns, 42.3 ns |
+| ff_hot | 170.8 mV (256.5) | 89 to 91 ps (82 to 83) | 1.31 ns (1.18) | 168.9 uA (144.8) | 80.9 ns, 40.9 ns |
+| sf_cold | 136.3 mV (204.6) | 163 to 168 ps (149 to 150) | 1.98 ns (1.82) | 126.0 uA (107.2) | 81.8 ns, 41.7 ns |
+| fs_hot | 176.3 mV (232.3) | 168 to 170 ps (149 to 155) | 2.12 ns (2.05) | 129.5 uA (110.2) | 81.9 ns, 41.9 ns |
+
+The split fell by about a third because the extracted bitline is heavier: the
+bitline capacitance that `sa_offset` measures before SAE is 25.0 to 25.3 fF
+at the five corners, against 17.5 to 19.4 fF on the schematic. Of the
+extracted wiring on BL (14.85 fF), about 9 fF lies in the array and the dummy
+row, close to the 9 fF that the schematic estimated, and the rest in the
+periphery, which the schematic did not count. The wordline-to-SAE interval
+grew by about 10%, since each column's wordline now carries 5.3 um of drawn
+Metal3 and so does DWL. The SAE chain was kept as it is, with the least split
+1.5 times the 90 mV row. Only the supply current at tt is judged (limit 150
+uA), and it rose by 20 uA with the extracted wiring.
 
 Other figures of the same run:
 
-| Figure | Value | Corner |
-|---|---|---|
-| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.407 uA | ff_hot |
-| VDDA in retention, from the retention bench | 1.034 V | ff_hot |
-| VDDA at the clamp level, and at the first wordline after the wake | 0.848 V, 1.082 V | ss_cold |
-| high and low bitline drop when SAE fires at about 180 mV of split (the kick) | 434 and 351 mV at ss_cold, 701 and 600 mV at ff_hot | ss_cold, ff_hot |
-| bitline capacitance before SAE, SAE load of one amplifier | 17.5 to 19.4 fF, 5.6 to 6.0 fF | every corner |
-
-The supply current at tt rose from 106.2 uA in the first cut to 121.9 uA. The
-dummy row and the skewed two-stage SAE driver switch on every read, and the
-driver conducts from VDDP to VSS while its input rises slowly at the end of a
-read. How the 15.7 uA splits between them was not measured.
+| Figure | Value | Corner | Netlist |
+|---|---|---|---|
+| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.415 uA | ff_hot | extracted column |
+| VDDA in retention, from the retention bench | 1.034 V | ff_hot | extracted column |
+| VDDA at the clamp level, and at the first wordline after the wake | 0.851 V, 1.083 V | ss_cold | extracted column |
+| high and low bitline drop when SAE fires at about 130 mV of split (the kick) | 389 and 335 mV at ss_cold, 606 and 549 mV at ff_hot | ss_cold, ff_hot | extracted column |
+| SAE load of one amplifier | 12.7 to 12.9 fF | every corner | extracted column |
+| column area, extracted wiring capacitance | 409.2 um2 (5.32 by 76.92 um), 118.3 fF | layout | extracted column |
+| extracted wiring on BL and on BLB | 14.85 and 14.94 fF | layout | extracted column |
 
 The crossings of the specification's ranges (ss at 85 C, ff at -40 C and at
 1.08 V, sf and fs at 1.32 V, and the wire loads crossed against the devices)
 are run outside CI by `make crossings`, and `doc/crossings.md` holds the table
-that it types out. In its last run every figure met the row that judges it.
+that it types out. Its last run (commit 5515346) was on the schematic column,
+before the layout, and every figure met the row that judges it. It has not
+been run on the extracted column.
 
 ## Ports
 
@@ -138,7 +162,11 @@ SAE is timed from a dummy wordline (DWL). The decoder drives it through a
 dummy row that is selected on every access and built like a real one, and
 every column loads it with two access gates, so DWL rises with the open
 wordline at every corner. A NAND2 and one driver then fire SAE once the
-bitlines have split by about 200 mV at the worst corner.
+bitlines have split by about 136 mV at the worst corner on the extracted
+column (about 205 mV on the schematic).
+
+The retention switch drives the 48 um periphery header through two inverters
+of its own, so the sequencer's minimum buffer sees only a small gate.
 
 The array n-well is VDDA, so the pull-ups see no body bias on the clamped
 rail. Periphery PMOS sit in n-wells at VDD, and every signal from VDD lands on
@@ -184,9 +212,11 @@ off, and LVS must fail on it.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip
-machine, with ngspice 45, Yosys (with read_slang) and the IHP SG13G2 kit in
-`$PDK_ROOT`. `signoff run signoff/napwell.toml` simulates every row of the
-specification at its corners and prints a verdict on its last line. Only
+machine, with ngspice 45, Yosys (with read_slang), KLayout's Python module,
+Magic and Netgen, and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff run
+signoff/napwell.toml` simulates every row of the specification at its corners
+on the extracted column, and `signoff run signoff/column.toml` checks the drawn
+column alone. Each prints a verdict on its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list of open items, `signoff/pending`, which also names the parts not
 built yet.
@@ -197,13 +227,16 @@ On a fresh chip machine, from the project's root:
 
 | Command | What it does | How long |
 |---|---|---|
-| `make typical` | installs the Python packages, builds the sequencer netlist and runs the macro sequence at the typical corner, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
-| `make test` | installs the Python packages, builds the sequencer netlist, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 24 minutes on 8 cores, about 145 CPU-minutes in all, so about 75 minutes on 2 cores |
+| `make layout` | draws the column into `build/layout/napwell_column.gds` | a few seconds |
+| `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
+| `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 24 minutes on 8 cores, about 148 CPU-minutes in all, so about 75 minutes on 2 cores |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | about 30 CPU-minutes, three runs side by side |
 
 The longest single runs are the six `macro_sequence` runs (five corners and
-0.9 V at tt), 14.2 to 16.0 minutes each in the CI run above, where they ran
-side by side with the other benches on 8 cores.
+0.9 V at tt), 13.9 to 16.2 minutes each in the CI run above, where they ran
+side by side with the other benches on 8 cores. `signoff/column.toml` takes
+under a minute.
 
 CI (`.ci/run`) installs the system packages as well, checks that every
 typed-out netlist equals its script's output, runs `make test`, prints

@@ -97,14 +97,31 @@ def mirrored(x):
     return 2 * MIRROR - x
 
 
+def access_pair(cell, y):
+    """Both access devices of a row and their wordline stacks to Metal3, the row's nmos at y."""
+    device(cell, "nmos", -0.57, y + 0.05, w="0.2u", l="0.13u", ng="1")
+    device(cell, "nmos", mirrored(-0.57), y + 0.05, True, w="0.2u", l="0.13u", ng="1")
+    for x, gate in ((0.0, -0.135), (mirrored(0.0), mirrored(-0.135))):
+        rect(cell, "poly", gate - 0.065, y + WL_Y - 0.05, gate + 0.065, y)
+        poly_contact(cell, x, y + WL_Y)
+        via1(cell, x, y + WL_Y, across=True)
+        via2(cell, x, y + WL_Y)
+
+        # pads grown to the least Metal1 and Metal2 areas
+        rect(cell, "metal1", x - 0.155, y + WL_Y - 0.15, x + 0.155, y + WL_Y + 0.15)
+        rect(cell, "metal2", x - 0.10, y + WL_Y - 0.15, x + 0.10, y + 0.22)
+
+
 bitcell = layout.create_cell("napwell_bitcell")
 
-# access, pull-down and pull-up devices
+# access devices and wordline
 # The access device's inner contact lands on the pull-down's drain contact,
 # so the two share one diffusion and one contact.
+access_pair(bitcell, 0.0)
+
+# pull-down and pull-up devices
 for flip, shift in ((False, 0.0), (True, 2 * MIRROR)):
     sign = -1 if flip else 1
-    device(bitcell, "nmos", shift + sign * -0.57, 0.05, flip, w="0.2u", l="0.13u", ng="1")
     device(bitcell, "nmos", shift, 0.0, flip, w="0.4u", l="0.13u", ng="1")
     device(bitcell, "pmos", shift + sign * -0.06, 1.44, flip, w="0.15u", l="0.13u", ng="1")
 
@@ -140,17 +157,6 @@ rect(bitcell, "metal2", VSS_X - 0.10, CELL_BOTTOM, VSS_X + 0.10, CELL_TOP)
 
 # VDDA, to the rail on the cell's top edge
 rect(bitcell, "metal1", 0.58, 1.46, 0.74, 1.95)
-
-# wordline, from each access gate to Metal3
-for x, gate in ((0.0, -0.135), (mirrored(0.0), mirrored(-0.135))):
-    rect(bitcell, "poly", gate - 0.065, WL_Y - 0.05, gate + 0.065, 0.0)
-    poly_contact(bitcell, x, WL_Y)
-    via1(bitcell, x, WL_Y, across=True)
-    via2(bitcell, x, WL_Y)
-
-    # pads grown to the least Metal1 and Metal2 areas
-    rect(bitcell, "metal1", x - 0.155, WL_Y - 0.15, x + 0.155, WL_Y + 0.15)
-    rect(bitcell, "metal2", x - 0.10, WL_Y - 0.15, x + 0.10, 0.22)
 
 
 # Column frame
@@ -234,15 +240,7 @@ DUMMY_Y = -2.0
 PERIPHERY_TOP = -3.0
 VDDP_X = 2.31
 
-device(column, "nmos", -0.57, DUMMY_Y + 0.05, w="0.2u", l="0.13u", ng="1")
-device(column, "nmos", mirrored(-0.57), DUMMY_Y + 0.05, True, w="0.2u", l="0.13u", ng="1")
-for x, gate in ((0.0, -0.135), (mirrored(0.0), mirrored(-0.135))):
-    rect(column, "poly", gate - 0.065, DUMMY_Y + WL_Y - 0.05, gate + 0.065, DUMMY_Y)
-    poly_contact(column, x, DUMMY_Y + WL_Y)
-    via1(column, x, DUMMY_Y + WL_Y, across=True)
-    via2(column, x, DUMMY_Y + WL_Y)
-    rect(column, "metal1", x - 0.155, DUMMY_Y + WL_Y - 0.15, x + 0.155, DUMMY_Y + WL_Y + 0.15)
-    rect(column, "metal2", x - 0.10, DUMMY_Y + WL_Y - 0.15, x + 0.10, DUMMY_Y + 0.22)
+access_pair(column, DUMMY_Y)
 rect(column, "metal3", COLUMN_LEFT, DUMMY_Y + WL_Y - 0.10, COLUMN_RIGHT, DUMMY_Y + WL_Y + 0.10)
 label(column, "metal3", "DWL", COLUMN_LEFT + 0.2, DUMMY_Y + WL_Y)
 

@@ -160,7 +160,8 @@ rect(bitcell, "metal1", 0.58, 1.46, 0.74, 1.95)
 
 
 # Column frame
-# The array's left edge is the column's; the periphery below sets the width.
+# The array's left edge is the column's; the periphery below sets the width,
+# and it takes the array's bitline, VSS and VDDP positions.
 COLUMN_LEFT = -0.75
 COLUMN_RIGHT = 4.57
 PAIR = 2 * CELL_HEIGHT
@@ -263,16 +264,8 @@ rect(column, "metal2", VSS_X - 0.10, PERIPHERY_TOP, VSS_X + 0.10, 0)
 # The top edge is y = 0, where the array's Metal2 lines end. The sense
 # amplifier and everything on the bitlines is drawn mirror-symmetric about
 # SENSE_AXIS, with BL on the left and BLB on the right.
-PERIPHERY_LEFT = -0.75
-PERIPHERY_RIGHT = 4.57
 PERIPHERY_BOTTOM = -30.6
 SENSE_AXIS = 1.6
-
-# Metal2 where the array's lines arrive
-ENTRY_BL = -0.42
-ENTRY_VSS = 0.66
-ENTRY_BLB = 1.74
-ENTRY_VDDP = 2.31
 
 # vertical Metal2 tracks, left-hand ones of each mirrored pair
 BL_TRACK = 0.52
@@ -321,7 +314,7 @@ def gates_to_tracks(cell, row_top, poly_span, poly_height, contact_x, track, gat
 
 
 def draw_periphery(cell):
-    left, right = PERIPHERY_LEFT, PERIPHERY_RIGHT
+    left, right = COLUMN_LEFT, COLUMN_RIGHT
 
     # Entry from the array
     # The array's substrate tie, its Metal3 VSS strap and the ends of its VSS
@@ -330,25 +323,25 @@ def draw_periphery(cell):
     # BL and BLB then each step 0.94 um right on Metal3, so both bitlines carry
     # the same extra wire and end up symmetric about the sense axis.
     jog_y = -1.35
-    rect(cell, "metal2", ENTRY_BL - 0.11, 0, ENTRY_BL + 0.11, jog_y)
-    rect(cell, "metal2", ENTRY_BLB - 0.11, 0, ENTRY_BLB + 0.11, jog_y)
-    for entry, track in ((ENTRY_BL, BL_TRACK), (ENTRY_BLB, reflected(BL_TRACK))):
+    rect(cell, "metal2", BL_X - 0.11, 0, BL_X + 0.11, jog_y)
+    rect(cell, "metal2", BLB_X - 0.11, 0, BLB_X + 0.11, jog_y)
+    for entry, track in ((BL_X, BL_TRACK), (BLB_X, reflected(BL_TRACK))):
         via2(cell, entry, jog_y)
         via2(cell, track, jog_y)
         rect(cell, "metal3", entry - 0.145, jog_y - 0.1, track + 0.145, jog_y + 0.1)
-    label(cell, "metal2", "BL", ENTRY_BL, -0.1)
-    label(cell, "metal2", "BLB", ENTRY_BLB, -0.1)
+    label(cell, "metal2", "BL", BL_X, -0.1)
+    label(cell, "metal2", "BLB", BLB_X, -0.1)
 
     # VSS and VDDP rails on Metal1
-    rect(cell, "metal2", ENTRY_VSS - 0.10, 0, ENTRY_VSS + 0.10, -0.445)
+    rect(cell, "metal2", VSS_X - 0.10, 0, VSS_X + 0.10, -0.445)
     rect(cell, "metal2", 0.45, -0.15, 0.95, -0.445)
-    via1(cell, ENTRY_VSS, -0.3)
+    via1(cell, VSS_X, -0.3)
     rect(cell, "metal1", left, -0.45, right, -0.15)
     via1(cell, 3.2, -0.3)
     rect(cell, "metal2", 3.1, -0.445, VSS_TRACK + 0.10, -0.155)
     label(cell, "metal1", "VSS", left + 0.2, -0.3)
-    rect(cell, "metal2", ENTRY_VDDP - 0.11, 0, ENTRY_VDDP + 0.11, -0.995)
-    via1(cell, ENTRY_VDDP, -0.85)
+    rect(cell, "metal2", VDDP_X - 0.11, 0, VDDP_X + 0.11, -0.995)
+    via1(cell, VDDP_X, -0.85)
     rect(cell, "metal1", left, -1.0, right, -0.7)
     via1(cell, VDDP_TRACK, -0.85, across=True)
     label(cell, "metal1", "VDDP", left + 0.2, -0.85)

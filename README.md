@@ -191,7 +191,8 @@ Metal3 run as a real row, so DWL carries a wordline's load in the extracted
 macro. The sense amplifier's input pair and latch NMOS are each a
 cross-coupled quad of half-width fingers with poly dummies at the ends, and
 everything on the bitlines is drawn mirror-symmetric about the amplifier's
-axis. BL and BLB carry equal wiring (14.85 and 14.94 fF extracted).
+axis. BL and BLB carry equal wiring (14.85 and 14.94 fF extracted, in the CI
+run of acc910c).
 
 | Port | Layer | Where |
 |---|---|---|

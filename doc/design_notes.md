@@ -349,3 +349,14 @@ through (0.33 mV of split at SAE), so `read_split` now runs with 1 ns;
 0.9 V. The stalls have now appeared only during a power-up of the periphery
 (the first one after reset, or the one after retention), with the output
 latches' stack nodes at about -0.25 V.
+
+## Column configuration: benches that signoff refused
+
+Two entries of `signoff/column.toml` failed on their first run. The output
+latch that loads SAO and SAOB in `column_read` was listed as a cell with no
+layout, and signoff judged the row on the schematic only ("napwell_output_latch
+has no layout yet"). The latch is now included by the deck itself and is no
+cell of the configuration. The rule-check command bench gave no figures
+because it never read `$SIGNOFF_NETLIST`. `layout/rule_checks.py` now takes
+`--netlist` and refuses a netlist that does not define the cell whose GDS it
+measures, so the figures belong to the cell that is simulated.

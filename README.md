@@ -47,7 +47,10 @@ schematics; the column netlist in each run folder (for example
 All figures come from one run of `.ci/run` in a fresh clone of commit acc910c
 on 2026-12-25, with `../shared` beside it and HOME empty. It exited 0 in 24.4
 minutes on 8 cores with 148.3 minutes of CPU time. `signoff/column.toml` ended
-SIGNOFF PASS and `signoff/napwell.toml` SIGNOFF OPEN. Rows with samples use 30
+SIGNOFF PASS and `signoff/napwell.toml` SIGNOFF OPEN. A second run in a fresh clone
+of f80d973, after the layout script was tidied with its drawn geometry
+unchanged, ended the same way with the same figures, in 24.7 minutes and
+149.5 CPU-minutes. Rows with samples use 30
 fixed-seed mismatch samples, and the worst corner is given. Rows marked "this
 project's" are not in the specification but are judged all the same.
 

@@ -1,0 +1,107 @@
+"""Runs ngspice decks for the read-path model and reads back what they print."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+FATAL = [
+    re.compile(r"^\s*Error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"measure .* failed", re.IGNORECASE),
+    re.compile(r"^\s*ERROR", re.IGNORECASE),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's OSDI models can't be loaded")
+    return Path(root)
+
+
+def spiceinit(folder):
+    osdi = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise SimulationError(f"{osdi / name} is missing")
+        lines.append(f"osdi {osdi / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def preamble(title, header, netlist, stdcells=False):
+    """Title, corner header and cells, as every model deck starts."""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if stdcells:
+        lines.append(f".include {pdk_root() / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_values(text, names, source="ngspice"):
+    """The numbers printed as 'name = value', every one of names required once."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise SimulationError(f"{source} printed {match.group(1)} twice")
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{source} printed no value for {', '.join(missing)}")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise SimulationError(f"{source} printed {name} = {value}")
+    return values
+
+
+def run(deck, folder, name, names=(), minutes=20):
+    """Runs one deck in folder and returns the values that it must print."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, HOME=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=60 * minutes)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name} ran past {minutes} minutes") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
+    for line in log.splitlines():
+        if any(pattern.search(line) for pattern in FATAL):
+            raise SimulationError(f"{name}: {line.strip()} (see {folder / (name + '.log')})")
+    return parse_values(log, names, source=name)
+
+
+def read_table(path, columns):
+    """A wrdata file as an array of its value columns, one row a point."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} can't be read: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
+        raise SimulationError(f"{path} holds {table.shape} values, not {columns} pairs of columns")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not a number")
+    return np.column_stack([table[:, 0]] + [table[:, 2 * k + 1] for k in range(columns)])

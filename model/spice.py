@@ -1,7 +1,10 @@
 """Runs ngspice decks for the read-path model and reads back what they print."""
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +19,7 @@ FATAL = [
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"measure .* failed", re.IGNORECASE),
     re.compile(r"^\s*ERROR", re.IGNORECASE),
+    re.compile(r"no such command available", re.IGNORECASE),
 ]
 
 
@@ -105,3 +109,98 @@ def read_table(path, columns):
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path} holds a value that is not a number")
     return np.column_stack([table[:, 0]] + [table[:, 2 * k + 1] for k in range(columns)])
+
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class Session:
+    """An interactive ngspice on one deck, fed commands over a pipe.
+
+    The deck is parsed once, so every command sees the same mismatch draw.
+    Each command's output is checked for the same fatal lines as run().
+    """
+
+    def __init__(self, deck, folder, name, minutes=20):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(self.folder)
+        self.name = name
+        self.log_path = self.folder / f"{name}.log"
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.deadline = time.monotonic() + 60 * minutes
+        self.count = 0
+        self.log = open(self.log_path, "w")
+        environment = dict(os.environ, HOME=str(self.folder))
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            self.log.close()
+            raise SimulationError("ngspice is not on PATH") from error
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.command("echo parsed")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Sends one or more command lines and returns what ngspice printed for them."""
+        self.count += 1
+        marker = f"@@{self.name}_{self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SimulationError(f"{self.name}: ngspice has quit, see {self.log_path}") from error
+        output = []
+        while True:
+            left = self.deadline - time.monotonic()
+            try:
+                line = self.lines.get(timeout=max(left, 0.001))
+            except queue.Empty:
+                self.close()
+                raise SimulationError(f"{self.name} ran past its time, see {self.log_path}") from None
+            if line is None:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice quit, see {self.log_path}")
+            self.log.write(line)
+            line = PROMPT.sub("", line.rstrip("\n"))
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.flush()
+        for line in output:
+            if any(pattern.search(line) for pattern in FATAL):
+                self.close()
+                raise SimulationError(f"{self.name}: {line.strip()} (see {self.log_path})")
+        return "\n".join(output)
+
+    def values(self, text, names):
+        """Runs the commands and returns the values that they must print."""
+        return parse_values(self.command(text), names, source=self.name)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.process.wait(timeout=10)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.close()

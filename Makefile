@@ -32,7 +32,7 @@ layout-picture: layout
 
 # Typed-out netlists and benches
 GENERATED := circuits/napwell_column.spice circuits/napwell_row_decoder.spice \
-  circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/retention.sp \
+  circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/model_read.sp benches/retention.sp \
   benches/hold_snm.sp benches/wake_from_clamp.sp
 
 .PHONY: generated
@@ -64,6 +64,26 @@ test: deps rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Read-path model checks outside CI, at the slow and typical corners: the model
+# bench through signoff, then its estimator against plain Monte Carlo and its
+# split against transistor reads with the access and pull-down shifted by 0, 3
+# and 6 sigma, written to build/model_checks/CORNER/checks.json
+MODEL_CHECK_CORNERS := ss_cold tt
+MODEL_CHECK_OUT := build/model_checks
+
+.PHONY: model-checks
+model-checks: deps rtl layout
+	rm -rf $(MODEL_CHECK_OUT)
+	mkdir -p $(MODEL_CHECK_OUT)
+	@status=0; for corner in $(MODEL_CHECK_CORNERS); do \
+	  ( signoff sim signoff/napwell.toml model --corner $$corner -j 1 --out $(MODEL_CHECK_OUT)/sim_$$corner \
+	      > $(MODEL_CHECK_OUT)/sim_$$corner.log 2>&1; \
+	    python3 model/checks.py --corner $$corner --inputs $(MODEL_CHECK_OUT)/sim_$$corner/spec/model/$$corner \
+	      --out $(MODEL_CHECK_OUT)/$$corner > $(MODEL_CHECK_OUT)/$$corner.log 2>&1 ) & \
+	done; wait; \
+	cat $(MODEL_CHECK_OUT)/sim_*.log; for corner in $(MODEL_CHECK_CORNERS); do \
+	  cat $(MODEL_CHECK_OUT)/$$corner/checks.json || status=1; done; exit $$status
 
 # Crossings outside CI: each block's shortest bench at the corners of
 # crossings/napwell_crossings.toml, typed out into doc/crossings.md

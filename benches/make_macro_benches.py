@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the macro benches benches/macro_sequence.sp and benches/read_split.sp.
+"""Types out the macro benches macro_sequence.sp, read_split.sp, model_read.sp and retention.sp.
 
 Both decks drive the macro like a host would: every input comes from a
 stimulus on the bench supply through a kit buffer, changing 0.5 ns after a
@@ -20,6 +20,9 @@ ROWS = 16
 SETTLE_NS = 20000.0
 WINDOW_NS = 1000.0
 POWER_UP_SEED = 7
+MARK_FROM = 0.45
+MARK_TO = 1.75
+MARK_STEP = 0.01
 
 HERE = Path(__file__).parent
 
@@ -111,6 +114,18 @@ def netlist(host, clock_edges):
         "",
     ]
     return lines
+
+
+def power_up_word(row):
+    """The word that power_up_state leaves in one row."""
+    chooser = random.Random(POWER_UP_SEED)
+    word = 0
+    for bit in range(BITS):
+        for other in range(ROWS):
+            one = chooser.random() < 0.5
+            if other == row and one:
+                word |= 1 << bit
+    return word
 
 
 def power_up_state():
@@ -330,6 +345,77 @@ def read_split():
     (HERE / "read_split.sp").write_text("\n".join(lines))
 
 
+def model_read():
+    """Three reads of the powered-up data, resolved in time for the read-path model.
+
+    Rows 0, 15 and 0 are read from the first accepted edge after READY, as in
+    read_split but without its writes. The model takes its wordline waveform,
+    SAE instant and bitline levels from the second read and is compared with
+    the third, so both follow a read. The time points are held to MARK_STEP
+    through those two reads, where read_split's step is up to 40 ps.
+    """
+    host = Host()
+    power_on(host)
+    first = 12
+    reads = [(first, 0), (first + 1, ROWS - 1), (first + 2, 0)]
+    for accept, row in reads:
+        host.access(accept - 1, row)
+    host.set(reads[-1][0], CE=0)
+    end = reads[-1][0] + 1
+    timed = reads[1:]
+    steps = int(round((MARK_TO - MARK_FROM) / MARK_STEP))
+    marks = [edge(accept) + MARK_FROM + k * MARK_STEP for accept, _ in timed for k in range(steps + 1)]
+
+    lines = ["Napwell reads for the read-path model",
+             "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
+    lines += netlist(host, range(end + 1))
+    lines += [
+        "* time points through the timed reads",
+        "vmark mark 0 pwl(" + " ".join(f"{time:.3f}n 0" for time in marks) + ")",
+        "rmark mark 0 1meg",
+        "",
+    ]
+    bitlines = " ".join(f"xmacro.bl{bit} xmacro.blb{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    wordlines = " ".join(sorted({f"xmacro.wl{row}" for _, row in reads}))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save vbench clk xmacro.sae {wordlines} xmacro.vdda xmacro.vddp {bitlines} {outputs}",
+        f"tran 0.1n {edge(end):.1f}n 0 1n uic",
+        "let half = vecmax(v(vbench)) / 2",
+        "let start_level = 0.02 * vecmax(v(vbench))",
+    ]
+    lines += [f"let difference{bit} = v(xmacro.bl{bit}) - v(xmacro.blb{bit})" for bit in range(BITS)]
+    for number, (accept, row) in enumerate(timed, 1):
+        start = edge(accept)
+        lines += [
+            "",
+            f"* timed read {number}, row {row}",
+            f"meas tran wordline_half{number} when v(xmacro.wl{row})=half rise=1 td={start:.1f}n",
+            f"meas tran wordline_start{number} when v(xmacro.wl{row})=start_level rise=1 td={start:.1f}n",
+            f"meas tran sae_half{number} when v(xmacro.sae)=half rise=1 td={start:.1f}n",
+        ]
+        for bit in range(BITS):
+            lines += [f"meas tran split{number}_{bit} find difference{bit} at=sae_half{number}"]
+        if number == 1:
+            lines += ["meas tran vdda_read find v(xmacro.vdda) at=sae_half1",
+                      "meas tran vddp_least min v(xmacro.vddp) from=wordline_start1 to=sae_half1"]
+            for bit in range(BITS):
+                lines += [f"meas tran start_bl{bit} find v(xmacro.bl{bit}) at=wordline_start1",
+                          f"meas tran start_blb{bit} find v(xmacro.blb{bit}) at=wordline_start1"]
+    lines += [""]
+    lines += read_errors([(accept, power_up_word(row)) for accept, row in reads])
+    lines += [
+        "print bit_errors",
+        f"wrdata wordline.txt v(xmacro.wl{timed[0][1]})",
+        ".endc",
+        ".end",
+        "",
+    ]
+    (HERE / "model_read.sp").write_text("\n".join(lines))
+
+
 def retention():
     host = Host()
     power_on(host)
@@ -421,4 +507,5 @@ def retention():
 if __name__ == "__main__":
     macro_sequence()
     read_split()
+    model_read()
     retention()

@@ -252,9 +252,14 @@ the read-path model) was read once more and five cases were worked by hand.
        model's current, capacitance and interval must each be right to a few
        per cent, and the bitline capacitance is more than its wire.
      - high
-     - The model bench measures its parameters at each corner on the
-       extracted column.
-     - Not yet: the read-path model and its ``model_agreement`` row
+     - The model bench measures its parameters at each corner: the cell's
+       current over wordline, bitline and shifts, the bitline's charge map on
+       the extracted column with the amplifier in its reset state, and the
+       wordline waveform and SAE instant of a read of the whole macro, which
+       alone gives the wordline, SAE and the periphery rail their real loads.
+       The split is taken at SAE's half-supply crossing, as in ``read_split``,
+       and both intervals are printed beside both splits.
+     - Command bench ``model`` at five corners, row ``model_agreement``
    * - G5
      - A transistor Monte Carlo early enough to count failures runs the cell
        in weak inversion, and a 30-sample sigma is itself uncertain by -20%
@@ -263,7 +268,9 @@ the read-path model) was read once more and five cases were worked by hand.
      - Importance sampling checked against plain Monte Carlo of the model,
        the model's physics against shifted-threshold transistor runs, and the
        sigma printed with the bound of the 30-sample interval.
-     - Not yet: the read-path model
+     - Row ``read_fail_sigma`` with ``read_fail_sigma_low`` and ``_high``
+       and ``read_fail_sigma_90mv``; ``tests/test_sampling.py``;
+       ``make model-checks`` (outside CI), results in the design notes
 
 Cases found on the drawn column
 -------------------------------

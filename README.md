@@ -213,6 +213,40 @@ measure of LU.b and the wide-metal spacing rules (`layout/rule_checks.py`). A
 planted fault leaves the Via1 between the bitcell's BL contact and the BL line
 off, and LVS must fail on it.
 
+## Read-path model
+
+The model in `model/` predicts the bitline split at SAE of one cell and the
+probability that a read fails. The cell's read current is a table over the
+wordline, the bitline and the pull-down's threshold shift,
+I_read(V_WL - dVt_access, V_BL, dVt_pulldown), since an access threshold shift
+acts exactly as the same drop of its gate, which is the wordline. The charge
+that the cell draws from the reading bitline is integrated from the
+wordline's 2% point to SAE's half-supply crossing, dQ/dt = I_read(V_WL(t) -
+dVt_access, V_BL(Q), dVt_pulldown), and the split is the bitlines' starting
+imbalance plus the growth of V_other - V_reading with that charge, less the
+droop that 15 unselected cells of the opposite value leak into the other
+bitline. A read fails where the split is smaller than the amplifier's
+input-referred offset and noise. The failure probability comes from
+mean-shift importance sampling about the most probable failure point in the
+three standard-normal variables (access shift, pull-down shift, decision
+offset), and `read_fail_sigma` is its one-sided normal quantile.
+
+Every parameter is simulated at the corner inside the one command bench,
+`python3 model/bench.py`, which signoff runs at the five corners:
+
+| Parameter | How it is simulated |
+|---|---|
+| cell current table | DC sweeps of a bench copy of the bitcell from the netlist, with a source in series with each gate and the 1 node held at VDDA |
+| access and pull-down sigma | the kit's mismatch library: the threshold term, with the mobility, width and length terms folded in at each device's own I/gm from the cell's read point |
+| bitline charge map | a known current drawn from one bitline of the extracted column, precharge released and SAE low, both bitlines recorded |
+| wordline waveform, SAE instant, VDDA, starting levels | the middle read of `benches/model_read.sp`, the whole macro with time points every 10 ps through the read |
+| offset mean and sigma | 30 fixed seeds of the offset bench's circuit, each found by a bracket and secant search |
+| noise | an estimate from a .noise run of the amplifier at its balanced point, plus the bitlines' kT/C |
+
+The model is compared with the last read of `benches/model_read.sp`, of
+another row. The split is taken at SAE's half-supply crossing in both, and
+the least split of the columns that discharge each bitline is compared.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip

@@ -360,3 +360,39 @@ cell of the configuration. The rule-check command bench gave no figures
 because it never read `$SIGNOFF_NETLIST`. `layout/rule_checks.py` now takes
 `--netlist` and refuses a netlist that does not define the cell whose GDS it
 measures, so the figures belong to the cell that is simulated.
+
+## Read-path model: the wordline-to-SAE interval needs the whole macro
+
+The model's first timing bench held the control, the decoder, the 16 extracted
+columns and the output latches on ideal rails. At ss_cold it gave 181 ps from
+the wordline's half-supply crossing to SAE's, where the macro gives 206 ps,
+and a split 17 mV smaller. In the macro VDDP is fed through the periphery
+header and falls from 1.070 to 1.024 V between the clock edge and SAE, which
+slows the SAE chain and holds the wordline at 1.020 V. A second bench, the
+macro without its sequencer (the header and the registers in place), gave
+208.5 ps but started the bitlines 13 mV apart, because the write drivers'
+floating stack nodes had no write before the read. The split at SAE follows
+both, so the model now takes the wordline waveform, SAE's instant, VDDA and
+the bitlines' starting levels from the first read of `benches/model_read.sp`
+(the split bench's stimulus up to its second read, with time points every
+6 ps through both reads) and is compared with the second read, of another
+row. These runs were at ss_cold on the extracted column.
+
+The same fine time points showed that `read_split`'s 1 ns step limit leaves
+about 40 ps between points during a read. At ss_cold it read 211.3 ps for the
+interval that the fine run gives as 206.4 ps.
+
+## Read-path model: the cell table and the margin's speed
+
+The cell's current table is swept in DC over the wordline, the bitline and
+the pull-down's gate shift. With the table widened to 0.4 V of shift, a strong
+access device on a weak pull-down flipped the cell at 0.14 V of shift, and the
+table was refused. The cell's 1 node is now held at VDDA by a 0 V source in
+the bench copy; at zero shift the split moved by less than 1 uV. Read
+stability stays with `read_snm`.
+
+The first margin function integrated the bitline for every draw, and one
+importance-sampling estimate took 5 minutes 51 s at ss_cold. The split is now
+integrated once over a 10 mV grid of access and pull-down shifts and read
+through a bicubic spline, which matched the direct integration at the grid
+points to within 1 uV, and an estimate takes under a second.

@@ -100,20 +100,25 @@ def main():
     print(f"pulldown_sigma_mv = {1e3 * table.pulldown_sigma:.2f}")
     print(f"offset_mean_mv = {offsets.mean_mv:.3f}")
     print(f"offset_sigma_mv = {offsets.sigma_mv:.3f}")
+    print(f"noise_amplifier_estimate_mv = {noise.amplifier_mv:.3f}")
+    print(f"noise_bitline_ktc_mv = {noise.bitline_ktc_mv:.3f}")
     print(f"noise_estimate_mv = {noise.total_mv:.3f}")
 
     # read-failure sigma at the design split and with SAE moved to a 90 mV split
     side, design = failure(model, None)
     print(f"read_fail_sigma = {design.sigma:.3f}")
     print(f"read_fail_relative_error = {design.relative_error:.4f}")
+    early = min(model.sae_for_split(SPLIT_FLOOR, side) for side in sides)
+    print(f"sae_for_90mv_ps = {1e12 * early:.2f}")
+    print(f"read_fail_sigma_90mv = {failure(model, early)[1].sigma:.3f}")
+
+    # bounds from the offset sigma's confidence interval, at both instants
     low_factor, high_factor = offset_bounds(len(offsets.offsets_mv))
     for label, factor in (("low", high_factor), ("high", low_factor)):
         bounded = readpath.ReadPath(table, timing, sides, model.offset_mean, factor * model.offset_sigma,
                                     model.noise_sigma, surfaces=model.surfaces)
         print(f"read_fail_sigma_{label} = {failure(bounded, None)[1].sigma:.3f}")
-    early = min(model.sae_for_split(SPLIT_FLOOR, side) for side in sides)
-    print(f"sae_for_90mv_ps = {1e12 * early:.2f}")
-    print(f"read_fail_sigma_90mv = {failure(model, early)[1].sigma:.3f}")
+        print(f"read_fail_sigma_90mv_{label} = {failure(bounded, early)[1].sigma:.3f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")

@@ -46,7 +46,7 @@ def spiceinit(folder):
 
 def preamble(title, header, netlist, stdcells=False):
     """Title, corner header and cells, as every model deck starts."""
-    lines = [title, f".include {header}", f".include {netlist}"]
+    lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     if stdcells:
         lines.append(f".include {pdk_root() / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}")
     return "\n".join(lines) + "\n"

@@ -18,6 +18,7 @@ REDUCED_SPLIT = 0.020
 PLAIN_DRAWS = 200000
 SHIFTS = [(0, 0), (3, 0), (6, 0), (0, 3), (0, 6)]
 PROBE_COLUMN = 0
+STEP_LIMITS = ["1n", "0.7n", "0.5n"]
 
 
 def parameters(root, header, netlist_path, folder, vdd):
@@ -92,8 +93,22 @@ def shifted_read(root, header, netlist_path, folder, access, pulldown):
     deck = deck.replace(".control", "\n".join(f".param {name}={value:.6f}" for name, value in values.items())
                         + "\n.ic v(xmacro.xprobe.q)=0 v(xmacro.xprobe.qb)={vdd}\n.control", 1)
     compared = f"split2_{PROBE_COLUMN}"
-    result = spice.run(deck, folder, "shifted_read", [compared], minutes=40)
-    return 1e3 * result[compared]
+    # The periphery's first power-up can stall the time step at array_sleep
+    # (design notes, stalls), and the step limit moves that stall, so a stalled
+    # run is tried again with two others. Only a completed run gives a figure.
+    tran = re.search(r"^tran .* 0 1n uic$", deck, re.MULTILINE)
+    if not tran:
+        raise spice.SimulationError("the transistor read has no 1 ns step limit to vary")
+    for limit in STEP_LIMITS:
+        try:
+            result = spice.run(deck.replace(tran.group(0), tran.group(0).replace(" 0 1n uic", f" 0 {limit} uic")),
+                               folder, "shifted_read", [compared], minutes=40)
+            return 1e3 * result[compared], limit
+        except spice.SimulationError as error:
+            if "imestep too small" not in (folder / "shifted_read.log").read_text():
+                raise
+            last = error
+    raise last
 
 
 def physics_check(root, header, netlist_path, folder, model, jobs):
@@ -106,10 +121,11 @@ def physics_check(root, header, netlist_path, folder, model, jobs):
                                                            folder / f"shift_{case[2]}_{case[3]}", case[0], case[1]),
                                  cases))
     rows = []
-    for (access, pulldown, k_access, k_pulldown), split in zip(cases, measured):
+    for (access, pulldown, k_access, k_pulldown), (split, limit) in zip(cases, measured):
         predicted = 1e3 * float(model.split(access, pulldown, side)[0])
         rows.append({"access_sigma": k_access, "pulldown_sigma": k_pulldown, "access_shift_mv": 1e3 * access,
-                     "pulldown_shift_mv": 1e3 * pulldown, "transistor_mv": abs(split), "model_mv": predicted})
+                     "pulldown_shift_mv": 1e3 * pulldown, "transistor_mv": abs(split), "model_mv": predicted,
+                     "step_limit": limit})
     return rows
 
 

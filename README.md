@@ -42,17 +42,19 @@ retention switch and sequencer are schematics with estimated wire loads, and
 marks every row "met on the schematic" because some blocks in each deck are
 schematics; the column netlist in each run folder (for example
 `build/signoff/napwell/spec/read_split/ss_cold/cells.spice`) begins with
-"napwell_column, extracted by Magic". The model is not written yet.
+"napwell_column, extracted by Magic". The two model rows come from the
+read-path model, compared with a transistor read of the macro on the
+extracted column.
 
-All figures come from one run of `.ci/run` in a fresh clone of commit acc910c
-on 2026-12-25, with `../shared` beside it and HOME empty. It exited 0 in 24.4
-minutes on 8 cores with 148.3 minutes of CPU time. `signoff/column.toml` ended
-SIGNOFF PASS and `signoff/napwell.toml` SIGNOFF OPEN. A second run in a fresh clone
-of f80d973, after the layout script was tidied with its drawn geometry
-unchanged, ended the same way with the same figures, in 24.7 minutes and
-149.5 CPU-minutes. Rows with samples use 30
-fixed-seed mismatch samples, and the worst corner is given. Rows marked "this
-project's" are not in the specification but are judged all the same.
+All figures come from one run of `.ci/run` in a fresh clone of commit 8c6f635
+on 2026-12-25, with `../shared` beside it and HOME empty. It exited 0 in 35.2
+minutes on 8 cores, while `make model-checks` ran beside it, with 181.4
+minutes of CPU time. `signoff/column.toml` ended SIGNOFF PASS and
+`signoff/napwell.toml` SIGNOFF OPEN, with both planted circuit faults caught.
+The two runs before the model (commits acc910c and f80d973) gave the same
+figures for every other row. Rows with samples use 30 fixed-seed mismatch
+samples, and the worst corner is given. Rows marked "this project's" are not
+in the specification but are judged all the same.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -74,7 +76,8 @@ project's" are not in the specification but are judged all the same.
 | write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |
 | column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
 | LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
-| model_agreement, read_fail_sigma (stretch) | at most 10 mV, at least 6 | not measured, no model yet | | |
+| model_agreement, model split against the transistors at SAE | at most 10 mV | 6.06 mV (1.53 to 6.06) | sf_cold (worst) | model, transistors on the extracted column |
+| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 10.75 sigma (10.75 to 14.06) | ss_cold (worst) | model |
 | sequencer_bench, sequencer_reset, flow rows | 0, 0, no violation, no negative slack | not measured, no bench or flow yet | | |
 
 The read path at each corner, from `read_split` (rows 0 and 15 hold
@@ -245,7 +248,31 @@ Every parameter is simulated at the corner inside the one command bench,
 
 The model is compared with the last read of `benches/model_read.sp`, of
 another row. The split is taken at SAE's half-supply crossing in both, and
-the least split of the columns that discharge each bitline is compared.
+the least split of the columns that discharge each bitline is compared. The
+figures below come from the model bench in the CI run of 8c6f635. The splits
+and intervals are the worse of the two bitlines, `read_fail_sigma` is the
+worse side at the real SAE, and the low and high values use the offset
+sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma). The
+90 mV column moves SAE to where the nominal split is 90 mV.
+
+| Corner | Split, model | Split, transistors | Error | Wordline to SAE, model and transistors | read_fail_sigma | At a 90 mV split | Offset sigma, noise estimate | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 171.97 mV | 171.28 mV | 1.53 mV | 127.9, 126.0 ps | 12.84 (11.35 to 13.91) | 8.64 (7.30 to 9.66) | 6.76, 0.70 mV | 5.5 min |
+| ss_cold | 135.94 mV | 140.10 mV | 5.61 mV | 205.3, 206.0 ps | 10.75 (9.63 to 11.54) | 8.64 (7.53 to 9.46) | 5.61, 0.55 mV | 5.6 min |
+| ff_hot | 196.09 mV | 191.35 mV | 5.72 mV | 88.7, 87.1 ps | 14.06 (12.22 to 15.38) | 8.27 (6.81 to 9.42) | 7.97, 0.83 mV | 5.5 min |
+| sf_cold | 131.46 mV | 136.02 mV | 6.06 mV | 158.6, 159.9 ps | 11.09 (9.84 to 11.98) | 9.01 (7.79 to 9.92) | 5.75, 0.63 mV | 5.7 min |
+| fs_hot | 172.99 mV | 171.87 mV | 1.97 mV | 167.0, 163.8 ps | 12.51 (11.06 to 13.56) | 8.40 (7.11 to 9.39) | 6.86, 0.69 mV | 5.7 min |
+
+The importance-sampling estimates used 20000 draws with a relative error of
+2.6 to 2.9%. The noise is an estimate, since ngspice has no periodic noise
+analysis: the amplifier's part (0.22 to 0.54 mV) comes from a .noise run at
+its balanced point over the bandwidth of its own integration time, and the
+bitlines' kT/C adds 0.51 to 0.63 mV. An estimate at ss_cold with the same
+parameters, run by hand, put the most probable failure at 8.8 sigma of access
+threshold, 0.4 sigma of pull-down and 6.3 sigma of offset, so the figure
+rests on the cell table far from its nominal point. `make model-checks`
+compares the model with transistor reads of a cell shifted by 3 and 6 sigma
+(design notes).
 
 ## Sign-off
 
@@ -268,13 +295,16 @@ On a fresh chip machine, from the project's root:
 | `make layout` | draws the column into `build/layout/napwell_column.gds` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
-| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 24 minutes on 8 cores, about 148 CPU-minutes in all, so about 75 minutes on 2 cores |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 35 minutes on 8 cores in the CI run of 8c6f635 (beside `make model-checks`), 181 CPU-minutes in all, so about 95 minutes on 2 cores |
+| `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | about 30 CPU-minutes, three runs side by side |
 
 The longest single runs are the six `macro_sequence` runs (five corners and
-0.9 V at tt), 13.9 to 16.2 minutes each in the CI run above, where they ran
-side by side with the other benches on 8 cores. `signoff/column.toml` takes
-under a minute.
+0.9 V at tt), 13.9 to 16.2 minutes each in the CI run of acc910c, where they
+ran side by side with the other benches on 8 cores, and 17.6 to 20.8 minutes
+in the CI run of 8c6f635, which shared the machine with `make model-checks`.
+The model bench takes 5.5 to 5.7 CPU-minutes a corner. `signoff/column.toml`
+takes under a minute.
 
 CI (`.ci/run`) installs the system packages as well, checks that every
 typed-out netlist equals its script's output, runs `make test`, prints

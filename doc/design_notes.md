@@ -366,17 +366,24 @@ measures, so the figures belong to the cell that is simulated.
 The model's first timing bench held the control, the decoder, the 16 extracted
 columns and the output latches on ideal rails. At ss_cold it gave 181 ps from
 the wordline's half-supply crossing to SAE's, where the macro gives 206 ps,
-and a split 17 mV smaller. In the macro VDDP is fed through the periphery
+and a split about 15 mV smaller. In the macro VDDP is fed through the periphery
 header and falls from 1.070 to 1.024 V between the clock edge and SAE, which
 slows the SAE chain and holds the wordline at 1.020 V. A second bench, the
 macro without its sequencer (the header and the registers in place), gave
 208.5 ps but started the bitlines 13 mV apart, because the write drivers'
 floating stack nodes had no write before the read. The split at SAE follows
 both, so the model now takes the wordline waveform, SAE's instant, VDDA and
-the bitlines' starting levels from the first read of `benches/model_read.sp`
-(the split bench's stimulus up to its second read, with time points every
-6 ps through both reads) and is compared with the second read, of another
-row. These runs were at ss_cold on the extracted column.
+the bitlines' starting levels from a read of the whole macro.
+
+The first version of `benches/model_read.sp` took them from a read that
+followed a write and compared the model with the next read, which followed
+a read. That next read's interval was 2.7 to 5.0 ps longer at four corners,
+and the error reached 7.9 mV at tt. The bench now reads rows 0, 15 and 0 of
+the powered-up data from the first edge after READY, with time points every
+10 ps through the last two reads. The model takes its timing from the middle
+read and is compared with the last, and both follow a read. The intervals of
+the two reads now differ by 0.7 to 3.2 ps, and the worst error fell to
+6.1 mV (sf_cold). These runs were on the extracted column.
 
 The same fine time points showed that `read_split`'s 1 ns step limit leaves
 about 40 ps between points during a read. At ss_cold it read 211.3 ps for the
@@ -389,10 +396,61 @@ the pull-down's gate shift. With the table widened to 0.4 V of shift, a strong
 access device on a weak pull-down flipped the cell at 0.14 V of shift, and the
 table was refused. The cell's 1 node is now held at VDDA by a 0 V source in
 the bench copy; at zero shift the split moved by less than 1 uV. Read
-stability stays with `read_snm`.
+stability stays with `read_snm`. At 0.4 V the ff_hot run stopped because its
+most probable failure lay at 12 sigma of access shift, outside the table, so
+the table now spans 0.6 V of shift, and the bench refuses a design point
+within 40 mV of its edge.
 
 The first margin function integrated the bitline for every draw, and one
 importance-sampling estimate took 5 minutes 51 s at ss_cold. The split is now
 integrated once over a 10 mV grid of access and pull-down shifts and read
-through a bicubic spline, which matched the direct integration at the grid
-points to within 1 uV, and an estimate takes under a second.
+through a bicubic spline, which matched the direct integration at the four
+grid points compared to within 1 uV. The surface takes a few seconds a side
+and an estimate then under a second.
+
+## Read-path model: checks outside CI
+
+`make model-checks` ran at commit 73de9e3 (the tt half at 8c6f635, whose
+model code is the same) and took about 15 minutes of wall time a corner. Its
+results are in `build/model_checks/CORNER/checks.json`.
+
+The estimator was checked against plain Monte Carlo of the same model with
+SAE moved to where the nominal split is 20 mV, 20000 weighted draws against
+200000 plain ones. The two agree within 1.0 to 1.4 of their combined
+standard errors on both sides at both corners.
+
+| Corner, side | SAE after the wordline | Importance sampling | Plain Monte Carlo |
+|---|---|---|---|
+| tt, BL | 34.0 ps | 4.91e-3 (1.2%) | 5.10e-3 (3.1%, 1020 failures) |
+| tt, BLB | 34.3 ps | 2.99e-3 (1.3%) | 3.12e-3 (4.0%, 623 failures) |
+| ss_cold, BL | 80.6 ps | 1.97e-3 (1.3%) | 2.12e-3 (4.9%, 423 failures) |
+| ss_cold, BLB | 81.1 ps | 8.71e-4 (1.4%) | 9.60e-4 (7.2%, 192 failures) |
+
+The model's physics at the real SAE was checked against transistor reads of
+the macro in which column 0's row-0 cell is a bench copy of the schematic
+bitcell with a source in series with each gate (the extracted cell stays on
+the bitlines with its wordline tied low). The split of the last read of
+`benches/model_read.sp` is compared. The change of split with each shift
+follows the transistors within 1.1 mV at tt and 4.1 mV at ss_cold (5% of the
+change). The probe cell reads 5.4 and 10.2 mV above the model at zero shift,
+more than the extracted cells do (1.5 and 5.6 mV in the agreement row), so
+part of that offset belongs to the schematic cell.
+
+| Corner | Access shift | Pull-down shift | Transistor | Model | Change, transistor | Change, model |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 178.2 mV | 172.8 mV | | |
+| tt | 3 sigma, 84.7 mV | 0 | 136.8 mV | 131.9 mV | -41.4 mV | -40.9 mV |
+| tt | 6 sigma, 169.3 mV | 0 | 99.8 mV | 95.5 mV | -78.4 mV | -77.3 mV |
+| tt | 0 | 3 sigma, 74.1 mV | 172.3 mV | 166.7 mV | -5.9 mV | -6.1 mV |
+| tt | 0 | 6 sigma, 148.3 mV | 164.6 mV | 158.5 mV | -13.6 mV | -14.3 mV |
+| ss_cold | 0 | 0 | 146.8 mV | 136.7 mV | | |
+| ss_cold | 3 sigma, 77.8 mV | 0 | 103.6 mV | 95.5 mV | -43.2 mV | -41.2 mV |
+| ss_cold | 6 sigma, 155.6 mV | 0 | 66.9 mV | 60.9 mV | -79.9 mV | -75.8 mV |
+| ss_cold | 0 | 3 sigma, 60.0 mV | 139.5 mV | 129.5 mV | -7.4 mV | -7.2 mV |
+| ss_cold | 0 | 6 sigma, 120.0 mV | 129.8 mV | 119.9 mV | -17.0 mV | -16.7 mV |
+
+Two of the ss_cold reads (zero shift and 3 sigma of pull-down) stopped with
+"timestep too small" at `array_sleep` during the periphery's first power-up,
+the stall of the notes above, with the 1 ns step limit, and ran through with
+0.7 ns. The checks try 1, 0.7 and 0.5 ns in turn and take a figure only from
+a completed run.

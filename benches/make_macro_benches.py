@@ -116,16 +116,18 @@ def netlist(host, clock_edges):
     return lines
 
 
+def power_up_pattern():
+    """Stored values of every cell, [bit][row], and of every output latch, [bit], after power-up."""
+    chooser = random.Random(POWER_UP_SEED)
+    cells = [[chooser.random() < 0.5 for _ in range(ROWS)] for _ in range(BITS)]
+    latches = [chooser.random() < 0.5 for _ in range(BITS)]
+    return cells, latches
+
+
 def power_up_word(row):
     """The word that power_up_state leaves in one row."""
-    chooser = random.Random(POWER_UP_SEED)
-    word = 0
-    for bit in range(BITS):
-        for other in range(ROWS):
-            one = chooser.random() < 0.5
-            if other == row and one:
-                word |= 1 << bit
-    return word
+    cells, _ = power_up_pattern()
+    return sum(1 << bit for bit in range(BITS) if cells[bit][row])
 
 
 def power_up_state():
@@ -138,7 +140,7 @@ def power_up_state():
     over together when the first wake turns the array header on, which stalls
     the time step unless reltol is tightened for the whole run.
     """
-    chooser = random.Random(POWER_UP_SEED)
+    cells, latches = power_up_pattern()
     # The column is simulated as extracted, where a cell's nodes are flat nets of
     # the column (xcell0_q). signoff renames schematic paths only one level below
     # the deck, so the macro's paths are written flat here.
@@ -147,15 +149,13 @@ def power_up_state():
     for bit in range(BITS):
         levels = []
         for row in range(ROWS):
-            one = chooser.random() < 0.5
+            one = cells[bit][row]
             cell = f"xmacro.xcol{bit}.xcell{row}"
             levels.append(f"v({cell}_q)={'{vdd}' if one else '0'} v({cell}_qb)={'0' if one else '{vdd}'}")
         lines.append(".ic " + " ".join(levels))
-    latches = []
-    for bit in range(BITS):
-        one = chooser.random() < 0.5
-        latches.append(f"v(xmacro.xout{bit}.qi)={'{vdd}' if one else '0'} v(xmacro.xout{bit}.qb)={'0' if one else '{vdd}'}")
-    lines.append(".ic " + " ".join(latches))
+    levels = [f"v(xmacro.xout{bit}.qi)={'{vdd}' if one else '0'} v(xmacro.xout{bit}.qb)={'0' if one else '{vdd}'}"
+              for bit, one in enumerate(latches)]
+    lines.append(".ic " + " ".join(levels))
     return lines + [""]
 
 

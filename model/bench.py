@@ -62,23 +62,27 @@ def offset_bounds(samples):
             np.sqrt(freedom / chi2.ppf(0.5 - CONFIDENCE / 2, freedom)))
 
 
-def main():
-    header, netlist, folder, vdd = environment()
-    root = Path.cwd()
-
+def build(root, header, netlist, folder, vdd):
+    """The transistor read and the model at one corner, every parameter simulated in folder."""
     read, timing = transistor.measure(root, header, netlist, folder / "transistor")
-
     table = cell.measure(header, netlist, folder / "cell", vdd, timing.vdda)
     maps = {name: bitline.measure(header, netlist, folder / f"bitline_{name.lower()}", name, table.read_current)
             for name, _ in SIDES}
     offsets = sense_amp.offset_samples(header, netlist, folder / "offset")
-    noise = sense_amp.input_noise(header, netlist, folder / "noise",
-                                  1e15 * maps["BL"].capacitance(0.1))
+    noise = sense_amp.input_noise(header, netlist, folder / "noise", 1e15 * maps["BL"].capacitance(0.1))
     # offset_mv is the BL - BLB split at which the decision flips, so it works
     # against a read that discharges BLB and for one that discharges BL
     sides = [readpath.Side(name, maps[name], 1.0 if sign > 0 else -1.0) for name, sign in SIDES]
     model = readpath.ReadPath(table, timing, sides, 1e-3 * offsets.mean_mv, 1e-3 * offsets.sigma_mv,
                               1e-3 * noise.total_mv)
+    return read, model, offsets, noise
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    read, model, offsets, noise = build(Path.cwd(), header, netlist, folder, vdd)
+    table, timing, sides = model.cell, model.timing, model.sides
+    maps = {side.name: side.bitline for side in sides}
 
     # agreement with the transistor read, side by side
     rows, worst = agreement(model, read)

@@ -18,18 +18,20 @@ class BitlineCharge:
     other: np.ndarray
     side: str
 
+    @property
+    def grown(self):
+        """Split grown by each charge, the map's own starting imbalance taken off."""
+        return (self.other - self.reading) - (self.other[0] - self.reading[0])
+
     def split(self, charge):
-        """Split grown by the charge, the map's own starting imbalance taken off."""
-        grown = (self.other - self.reading) - (self.other[0] - self.reading[0])
-        return np.interp(charge, self.charge, grown, right=np.nan)
+        return np.interp(charge, self.charge, self.grown, right=np.nan)
 
     def reading_voltage(self, charge):
         return np.interp(charge, self.charge, self.reading, right=np.nan)
 
     def capacitance(self, swing):
         """Charge over split at the given split, in farads."""
-        grown = (self.other - self.reading) - (self.other[0] - self.reading[0])
-        return np.interp(swing, grown, self.charge) / swing
+        return np.interp(swing, self.grown, self.charge) / swing
 
 
 def deck(header, netlist_path, side, current):

@@ -86,6 +86,16 @@ def effective_sigma(width_um, length_um, current_over_gm, coefficients):
     return threshold, float(np.hypot(threshold, factor * current_over_gm))
 
 
+def grids(vdd):
+    """Pull-down shifts, gate voltages and bitline voltages of the table, as the DC sweeps step them."""
+    shifts = np.arange(-SHIFT_RANGE, SHIFT_RANGE + SHIFT_STEP / 2, SHIFT_STEP)
+    wordline = np.round(np.arange(-(SHIFT_RANGE + 0.1), vdd + SHIFT_RANGE + 0.1 + WORDLINE_STEP / 2,
+                                  WORDLINE_STEP), 6)
+    bitline = np.round(np.arange(vdd - BITLINE_RANGE, vdd + BITLINE_ABOVE + 0.001 + BITLINE_STEP / 10,
+                                 BITLINE_STEP), 6)
+    return shifts, wordline, bitline
+
+
 def deck(header, netlist_path, vdd, vdda):
     text = open(netlist_path).read()
     roles = netlist.read_devices(text)
@@ -94,9 +104,7 @@ def deck(header, netlist_path, vdd, vdda):
     # stability is read SNM's to judge).
     parameters, shifted = netlist.shifted_bitcell(text, hold=roles["far_node"])
     access, pulldown = roles["access"], roles["pulldown"]
-    wordline_top = vdd + SHIFT_RANGE + 0.1
-    bitline_low = vdd - BITLINE_RANGE
-    shifts = np.arange(-SHIFT_RANGE, SHIFT_RANGE + SHIFT_STEP / 2, SHIFT_STEP)
+    shifts, wordline, bitline = grids(vdd)
     lines = [spice.preamble("Napwell bitcell read current table", header, netlist_path), shifted]
     lines += [f".param {name}=0" for name in parameters]
     lines += [
@@ -122,20 +130,19 @@ def deck(header, netlist_path, vdd, vdda):
         lines += [
             f"alterparam shift_{pulldown} = {shift:.4f}",
             "reset",
-            f"dc vwl -{SHIFT_RANGE + 0.1:.3f} {wordline_top:.3f} {WORDLINE_STEP} "
-            f"vbl {bitline_low:.3f} {vdd + BITLINE_ABOVE + 0.001:.3f} {BITLINE_STEP}",
+            f"dc vwl {wordline[0]:.3f} {wordline[-1]:.3f} {WORDLINE_STEP} "
+            f"vbl {bitline[0]:.3f} {bitline[-1] + 0.001:.3f} {BITLINE_STEP}",
             f"wrdata table{index}.txt -i(vbl)",
         ]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), roles, shifts, wordline_top, bitline_low
+    return "\n".join(lines), roles
 
 
 def measure(header, netlist_path, folder, vdd, vdda):
-    text, roles, shifts, wordline_top, bitline_low = deck(header, netlist_path, vdd, vdda)
+    text, roles = deck(header, netlist_path, vdd, vdda)
     values = spice.run(text, folder, "cell", ["access_gm", "access_id", "pulldown_gm", "pulldown_id",
                                                "read_current"])
-    wordline = np.round(np.arange(-(SHIFT_RANGE + 0.1), wordline_top + WORDLINE_STEP / 2, WORDLINE_STEP), 6)
-    bitline = np.round(np.arange(bitline_low, vdd + BITLINE_ABOVE + 0.001 + BITLINE_STEP / 10, BITLINE_STEP), 6)
+    shifts, wordline, bitline = grids(vdd)
     current = np.empty((len(shifts), len(wordline), len(bitline)))
     for index in range(len(shifts)):
         table = spice.read_table(folder / f"table{index}.txt", 1)

@@ -12,27 +12,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench, bitline, cell, netlist, readpath, sampling, sense_amp, spice, transistor  # noqa: E402
+from model import bench, netlist, sampling, sense_amp, spice, transistor  # noqa: E402
 
 REDUCED_SPLIT = 0.020
 PLAIN_DRAWS = 200000
 SHIFTS = [(0, 0), (3, 0), (6, 0), (0, 3), (0, 6)]
 PROBE_COLUMN = 0
 STEP_LIMITS = ["1n", "0.7n", "0.5n"]
-
-
-def parameters(root, header, netlist_path, folder, vdd):
-    """The model at one corner, built as the bench builds it."""
-    read, timing = transistor.measure(root, header, netlist_path, folder / "transistor")
-    table = cell.measure(header, netlist_path, folder / "cell", vdd, timing.vdda)
-    maps = {name: bitline.measure(header, netlist_path, folder / f"bitline_{name.lower()}", name, table.read_current)
-            for name, _ in bench.SIDES}
-    offsets = sense_amp.offset_samples(header, netlist_path, folder / "offset")
-    noise = sense_amp.input_noise(header, netlist_path, folder / "noise", 1e15 * maps["BL"].capacitance(0.1))
-    sides = [readpath.Side(name, maps[name], 1.0 if sign > 0 else -1.0) for name, sign in bench.SIDES]
-    model = readpath.ReadPath(table, timing, sides, 1e-3 * offsets.mean_mv, 1e-3 * offsets.sigma_mv,
-                              1e-3 * noise.total_mv)
-    return model, read
 
 
 def estimator_check(model):
@@ -53,14 +39,13 @@ def estimator_check(model):
     return rows
 
 
-def probe_macro(root, netlist_text):
+def probe_macro(root, shifted):
     """The macro with column 0's row-0 cell replaced by the gate-shifted bench copy of the bitcell.
 
     The column's own row-0 cell keeps its place on the bitlines with its wordline
     tied low, so the bitlines carry one more access drain than in the macro. The
     probe cell holds 0, so BL discharges.
     """
-    _, shifted = netlist.shifted_bitcell(netlist_text)
     lines = []
     for line in (Path(root) / "circuits" / "napwell_sram.spice").read_text().splitlines():
         words = line.split()
@@ -78,12 +63,12 @@ def probe_macro(root, netlist_text):
 def shifted_read(root, header, netlist_path, folder, access, pulldown):
     """The model bench's transistor read with the probe cell's access and pull-down shifted, in volts."""
     text = Path(netlist_path).read_text()
-    parameters_of_cell, _ = netlist.shifted_bitcell(text)
+    parameters_of_cell, shifted = netlist.shifted_bitcell(text)
     roles = netlist.read_devices(text)
     deck = transistor.deck(root, header, netlist_path)
     sram = str((Path(root) / "circuits" / "napwell_sram.spice").resolve())
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "probe_macro.spice").write_text(probe_macro(root, text))
+    (folder / "probe_macro.spice").write_text(probe_macro(root, shifted))
     if f".include {sram}" not in deck:
         raise spice.SimulationError("the transistor read does not include the macro's netlist")
     deck = deck.replace(f".include {sram}", f".include {folder.resolve() / 'probe_macro.spice'}")
@@ -138,12 +123,12 @@ def main():
     options = parser.parse_args()
     header = options.inputs / "header.spice"
     netlist_path = options.inputs / "cells.spice"
-    vdd = float(re.search(r"\.param\s+vdd\s*=\s*([0-9.]+)", header.read_text()).group(1))
+    vdd = sense_amp.header_value(header.read_text(), "vdd")
     root = Path.cwd()
     options.out.mkdir(parents=True, exist_ok=True)
 
     started = time.time()
-    model, read = parameters(root, header, netlist_path, options.out, vdd)
+    _, model, _, _ = bench.build(root, header, netlist_path, options.out, vdd)
     report = {"corner": options.corner, "estimator": estimator_check(model)}
     report["physics"] = physics_check(root, header, netlist_path, options.out, model, options.jobs)
     report["wall_s"] = time.time() - started

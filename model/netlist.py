@@ -103,9 +103,9 @@ def read_devices(netlist_text, cell="napwell_bitcell"):
 def size(parameters):
     """(W, L) in um of an instance's parameter text."""
     values = {}
-    for key in ("w", "l", "ng"):
+    for key in ("w", "l"):
         match = re.search(rf"\b{key}=([0-9.eE+-]+)(u?)", parameters)
         if not match:
             raise SimulationError(f"no {key} in '{parameters}'")
-        values[key] = float(match.group(1)) * (1.0 if match.group(2) or key == "ng" else 1e6)
+        values[key] = float(match.group(1)) * (1.0 if match.group(2) else 1e6)
     return values["w"], values["l"]

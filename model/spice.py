@@ -70,6 +70,13 @@ def parse_values(text, names, source="ngspice"):
     return values
 
 
+def check_fatal(lines, name, log_path):
+    """Raises on the first line that voids a run."""
+    for line in lines:
+        if any(pattern.search(line) for pattern in FATAL):
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+
+
 def run(deck, folder, name, names=(), minutes=20):
     """Runs one deck in folder and returns the values that it must print."""
     folder = Path(folder)
@@ -89,9 +96,7 @@ def run(deck, folder, name, names=(), minutes=20):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {folder / (name + '.log')}")
-    for line in log.splitlines():
-        if any(pattern.search(line) for pattern in FATAL):
-            raise SimulationError(f"{name}: {line.strip()} (see {folder / (name + '.log')})")
+    check_fatal(log.splitlines(), name, folder / f"{name}.log")
     return parse_values(log, names, source=name)
 
 
@@ -174,10 +179,11 @@ class Session:
                 break
             output.append(line)
         self.log.flush()
-        for line in output:
-            if any(pattern.search(line) for pattern in FATAL):
-                self.close()
-                raise SimulationError(f"{self.name}: {line.strip()} (see {self.log_path})")
+        try:
+            check_fatal(output, self.name, self.log_path)
+        except SimulationError:
+            self.close()
+            raise
         return "\n".join(output)
 
     def values(self, text, names):

@@ -453,4 +453,6 @@ Two of the ss_cold reads (zero shift and 3 sigma of pull-down) stopped with
 "timestep too small" at `array_sleep` during the periphery's first power-up,
 the stall of the notes above, with the 1 ns step limit, and ran through with
 0.7 ns. The checks try 1, 0.7 and 0.5 ns in turn and take a figure only from
-a completed run.
+a completed run. Their first attempt had stopped earlier, because the decks
+included the corner header by a path relative to the project while ngspice
+runs in the deck's own folder; the decks now include it by absolute path.

@@ -97,7 +97,7 @@ CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 
 # read_split and retention are the long benches, so they run only at the
 # crossings that can lose their rows, to hold the whole run near 40 CPU-minutes.
-CROSSING_ONLY := read_split=ss_hot_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high \
+CROSSING_ONLY := read_split=ss_hot_low,ff_hot_low,sf_cold_high,ss_cold_bcs retention=fs_hot_high \
   wake_from_clamp=ss_hot_low
 
 # One run a crossing for the benches with mismatch rows and one for the rest,
@@ -106,7 +106,7 @@ CROSSING_SELECT = --benches "$(CROSSING_BENCHES)" --only "$(CROSSING_ONLY)"
 CROSSING_RUNS = $(shell python3 $(CROSSING_TABLE) runs $(CROSSING_CONFIG) $(CROSSING_SELECT))
 
 .PHONY: crossings crossing-runs
-crossings: deps rtl
+crossings: deps rtl layout
 	rm -rf $(CROSSING_OUT)
 	mkdir -p $(CROSSING_OUT)/logs
 	printf 'date=%s\ncommit=%s\nchanges=%s\nsamples=%s\n' "$$(date -u +%Y-%m-%d)" \

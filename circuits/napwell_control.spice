@@ -66,9 +66,10 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * SAE from the dummy wordline
 * The chain starts at DWL, which rises with the open wordline, so the decoder,
 * the wordline driver and the wordline load sit outside the interval that it
-* times. Sized for a least split of about 200 mV, twice the 90 mV row, at the
-* worst corners (ss and sf, -40 C), with the NAND2 and the driver skewed for
-* the rising SAE edge.
+* times. The NAND2 and the driver are skewed for the rising SAE edge. The
+* chain is sized from the split that it must deliver at the worst corners
+* (ss and sf, -40 C): on the extracted column the least split there is about
+* 1.4 times the 90 mV row, and read_split prints the slack in ps.
 xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_p2 saen web VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_n1 saen DWL sa_s VSS sg13_lv_nmos w=4u l=0.13u ng=2

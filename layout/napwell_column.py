@@ -11,6 +11,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROWS = 16
 OUT = Path("build/layout/napwell_column.gds")
+TILE_OUT = Path("build/layout/napwell_tile.gds")
+TILE_COLUMNS = 3
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -170,6 +172,13 @@ TIE_VSS_X = 4.0
 NTAP_X = 2.85
 PTAP_X = 2.95
 
+# Bitline shields
+# BL's shield lies exactly where the left neighbour's tie-side VSS line lands,
+# so a column between neighbours and one at the array's edge see the same
+# Metal2 beside BL. BLB's shield is its mirror image about the cell.
+BL_SHIELD_X = TIE_VSS_X - (COLUMN_RIGHT - COLUMN_LEFT)
+BLB_SHIELD_X = 2 * MIRROR - BL_SHIELD_X
+
 column = layout.create_cell("napwell_column")
 
 
@@ -194,7 +203,7 @@ for row in range(ROWS):
 for pair in range(ROWS // 2):
     y = pair * PAIR + CELL_HEIGHT
     rect(column, "metal1", COLUMN_LEFT, y - 0.15, COLUMN_RIGHT, y + 0.15)
-    rect(column, "nwell", COLUMN_LEFT, y - (CELL_TOP - NWELL_BOTTOM), 4.09, y + (CELL_TOP - NWELL_BOTTOM))
+    rect(column, "nwell", COLUMN_LEFT, y - (CELL_TOP - NWELL_BOTTOM), COLUMN_RIGHT, y + (CELL_TOP - NWELL_BOTTOM))
     device(column, "ntap1", NTAP_X, y - 0.5, w="1u", l="1u")
     via1(column, VDDA_X, y)
     via2(column, VDDA_X, y)
@@ -208,25 +217,20 @@ for pair in range(ROWS // 2 + 1):
     rect(column, "metal1", PTAP_X + 0.14, y - 0.15, TIE_VSS_X + 0.105, y + 0.15)
     via1(column, TIE_VSS_X, y)
 
-# BL widened on the column's open edge
-# BLB has the tie side beside it and BL nothing, so BL is widened until the
-# two carry the same extracted wiring within 0.1 fF. The amplifier's kick
-# turns a bitline mismatch into offset at about 10 mV per fF.
-rect(column, "metal2", BL_X - 0.28, 0, BL_X - 0.11, ROWS // 2 * PAIR)
-
 # VSS and VDDA down the tie side
 # VDDA joins its rails on Metal4, since a Metal2 line beside BLB unbalanced
 # the bitlines by 4.5 fF.
-# The cells' VSS line joins the tie side on Metal3 above and below the array,
-# where no wordline runs.
+# The cells' VSS line and both shields join the tie side on Metal3 above and
+# below the array, where no wordline runs. The straps cross BL and BLB alike.
 top = ROWS // 2 * PAIR
 for y in (-0.3, top + 0.3):
-    via2(column, VSS_X, y)
-    via2(column, TIE_VSS_X, y)
-    rect(column, "metal3", VSS_X - 0.145, y - 0.10, TIE_VSS_X + 0.145, y + 0.10)
+    for x in (BL_SHIELD_X, VSS_X, BLB_SHIELD_X, TIE_VSS_X):
+        via2(column, x, y)
+    rect(column, "metal3", BL_SHIELD_X - 0.145, y - 0.10, TIE_VSS_X + 0.145, y + 0.10)
     rect(column, "metal2", VSS_X - 0.10, y - 0.3, VSS_X + 0.10, y + 0.3)
 rect(column, "metal4", VDDA_X - 0.11, CELL_HEIGHT - 0.5, VDDA_X + 0.11, top - CELL_HEIGHT + 0.5)
-rect(column, "metal2", TIE_VSS_X - 0.11, -0.5, TIE_VSS_X + 0.11, top + 0.5)
+for x in (BL_SHIELD_X, BLB_SHIELD_X, TIE_VSS_X):
+    rect(column, "metal2", x - 0.11, -0.5, x + 0.11, top + 0.5)
 label(column, "metal4", "VDDA", VDDA_X, top - CELL_HEIGHT)
 label(column, "metal2", "VSS", TIE_VSS_X, top)
 label(column, "metal2", "BL", BL_X, top - 0.2)
@@ -614,3 +618,33 @@ periphery.delete()
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
+
+
+# Tile of three abutted columns
+# The tile checks that a column keeps its bitline balance between neighbours
+# and at either edge of the array. Its columns are the drawn column with the
+# column's own labels taken off, and the tile labels the per-column ports
+# with the column's index (BL0, SAO2) and the shared ones once.
+PER_COLUMN = ("BL", "BLB", "D", "SAO", "SAOB")
+PITCH = COLUMN_RIGHT - COLUMN_LEFT
+
+column_labels = []
+for name in ("metal1", "metal2", "metal3", "metal4"):
+    shapes = column.shapes(layer[name + "_label"])
+    column_labels += [(name, shape.text.string, shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+                      for shape in shapes.each()]
+    shapes.clear()
+
+tile = layout.create_cell("napwell_tile")
+for index in range(TILE_COLUMNS):
+    tile.insert(db.DCellInstArray(column.cell_index(), db.DTrans(db.DVector(index * PITCH, 0))))
+for metal, text, x, y in column_labels:
+    if text in PER_COLUMN:
+        for index in range(TILE_COLUMNS):
+            label(tile, metal, f"{text}{index}", x + index * PITCH, y)
+    else:
+        label(tile, metal, text, x, y)
+
+options = db.SaveLayoutOptions()
+options.select_cell(tile.cell_index())
+layout.write(str(TILE_OUT), options)

@@ -65,22 +65,48 @@ set tsplit = 0.8n
 * A 10 ps step moved the offset of two mismatch samples by at most 5 uV
 * against a 2 ps step, and halves the run time of 5 ps.
 
-* search range of the requested split, 13 halvings to 15 uV
+* search state, in the const plot
+* The bracket ends as tight as 13 halvings of the +/-60 mV range (15 uV).
 setplot const
+let resolution = 0.12 / 8192
+let edge = 0.06 - resolution
+let first_step = 0.004
+let most = 16
 let low = -0.06
 let high = 0.06
 let split_low = 0
 let split_high = 0
+let weight_low = 0
+let weight_high = 0
+let kept = 0
+let request = 0
+let previous = 0
+let weight_previous = 0
+let near_request = 0
+let near_weight = 0
+let second_request = 0
+let second_weight = 0
+let width_3 = 0.12
+let width_2 = 0.12
+let width_1 = 0.12
+let width = 0.12
+let runs = 0
+let searching = 1
+
+* Each run gives a weight with the sign of its decision and the size
+* exp(-t / tau), where t is the time at which the output difference reaches
+* a tenth of the supply. That difference grows as exp(t / tau) from a start
+* set by the distance to the flip, so the weight is close to a straight line
+* in the split, and a secant on it lands within a few tens of uV of the flip.
+* The bracket moves on the decisions alone.
 
 * The tail node floats at a level set by the input pair's thresholds while
-* SAE is low. We read it at dv = 0 in the first step and again in a closing
+* SAE is low. We read it at dv = 0 in the first run and again in a closing
 * run, and stop if the two differ, because the search must see one sample.
-repeat 13
+while searching > 0
   setplot const
-  let middle = (low + high) / 2
-  set middle = "$&middle"
-  let middle = $middle
-  alterparam dv = $middle
+  set request = "$&request"
+  alterparam dv = $request
   reset
   tran 10p 6.5n
   set run = "$curplot"
@@ -91,24 +117,157 @@ repeat 13
   meas tran blb_split find v(blb) at=$tsplit
   let split = bl_split - blb_split
   if abs(outcome) < 0.8 * v(vdd)[last]
-    echo "sa_offset: no decision at dv = $middle"
+    echo "sa_offset: no decision at dv = $request"
     quit 1
   end
+
+  * decision time, and the growth rate in the first run
+  let growing = (outcome / abs(outcome)) * (v(sao) - v(saob))
+  let level = 0.1 * v(vdd)[last]
+  set level = "$&level"
+  meas tran decided when growing=$level rise=last
   if $?first = 0
     set first = "$curplot"
+    let level_low = 0.05 * v(vdd)[last]
+    let level_high = 0.2 * v(vdd)[last]
+    set level_low = "$&level_low"
+    set level_high = "$&level_high"
+    meas tran growth_start when growing=$level_low rise=last
+    meas tran growth_end when growing=$level_high rise=last
+    let tau = (growth_end - growth_start) / ln(4)
+    if tau <= 0
+      echo "sa_offset: the output difference does not grow"
+      quit 1
+    end
   end
-  if outcome > 0
-    setplot const
-    let high = middle
+  let weight = (outcome / abs(outcome)) * exp(({$first}.decided - decided) / {$first}.tau)
+
+  * bracket, with Illinois halving once an end is kept twice
+  setplot const
+  let runs = runs + 1
+  let decision = {$run}.outcome
+  let weight_run = {$run}.weight
+  let bracketed = 0
+  if low > -0.06
+    if high < 0.06
+      let bracketed = 1
+    end
+  end
+  if decision > 0
+    if kept > 0
+      let weight_low = weight_low / 2
+    end
+    let high = request
     let split_high = {$run}.split
+    let weight_high = weight_run
+    let kept = 1
   else
-    setplot const
-    let low = middle
+    if kept < 0
+      let weight_high = weight_high / 2
+    end
+    let low = request
     let split_low = {$run}.split
+    let weight_low = weight_run
+    let kept = -1
+  end
+  if bracketed = 0
+    let kept = 0
+  end
+  let width_3 = width_2
+  let width_2 = width_1
+  let width_1 = width
+  let width = high - low
+
+  * the two runs nearest the flip
+  if runs = 1 | abs(weight_run) < abs(near_weight)
+    let second_request = near_request
+    let second_weight = near_weight
+    let near_request = request
+    let near_weight = weight_run
+  else
+    if runs = 2 | abs(weight_run) < abs(second_weight)
+      let second_request = request
+      let second_weight = weight_run
+    end
+  end
+
+  * next request, two sides
+  if low > -0.06 & high < 0.06
+    if high - low <= resolution
+      let searching = 0
+    else
+      let next = (low * weight_high - high * weight_low) / (weight_high - weight_low)
+      let slope = (near_weight - second_weight) / (near_request - second_request)
+      if slope > 0
+        let secant = near_request - near_weight / slope
+        if secant > low & secant < high
+          let next = secant
+        end
+      end
+
+      * An estimate within a resolution of an end goes past the flip, so the
+      * next run closes the bracket if the estimate holds.
+      let past = 0.45 * resolution
+      if next - low < resolution
+        let next = next + past
+        if next - low > 0.95 * resolution
+          let next = low + 0.95 * resolution
+        end
+      else
+        if high - next < resolution
+          let next = next - past
+          if high - next > 0.95 * resolution
+            let next = high - 0.95 * resolution
+          end
+        end
+      end
+
+      * Bisect when three runs have not halved the bracket.
+      if width > width_3 / 2
+        let next = (low + high) / 2
+      end
+    end
+  else
+    * one side, a step and then a secant toward the other
+    let direction = 1
+    if high < 0.06
+      let direction = -1
+    end
+    if runs = 1
+      let next = request + direction * first_step
+    else
+      let next = request + direction * 2 * abs(request - previous)
+      let slope = (weight_run - weight_previous) / (request - previous)
+      if slope > 0
+        let root = request - weight_run / slope
+        if (root - request) * direction > 0
+          let next = root + direction * (0.1 * abs(root - request) + 2 * resolution)
+        end
+      end
+    end
+    if next * direction > edge
+      if request * direction >= edge
+        echo "sa_offset: offset outside +/-60 mV"
+        quit 1
+      end
+      let next = direction * edge
+    end
+  end
+
+  let previous = request
+  let weight_previous = weight_run
+  if searching > 0
+    if runs >= most
+      echo "sa_offset: no bracket of 15 uV in $&most runs"
+      quit 1
+    end
+    let request = next
   end
 end
+let search_runs = runs
+print search_runs
 
-* closing run at the first step's split
+* closing run at the first run's split
 alterparam dv = 0
 reset
 tran 10p 6.5n

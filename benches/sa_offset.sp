@@ -76,16 +76,22 @@ let low = -0.06
 let high = 0.06
 let split_low = 0
 let split_high = 0
-let weight_low = 0
-let weight_high = 0
+let decided_low = 0
+let decided_high = 0
+let scale_low = 1
+let scale_high = 1
 let kept = 0
 let request = 0
 let previous = 0
-let weight_previous = 0
+let decided_previous = 0
+let sign_previous = 0
 let near_request = 0
-let near_weight = 0
+let near_decided = 0
+let near_sign = 0
+let tau = 0
 let second_request = 0
-let second_weight = 0
+let second_decided = 0
+let second_sign = 0
 let width_3 = 0.12
 let width_2 = 0.12
 let width_1 = 0.12
@@ -95,10 +101,12 @@ let searching = 1
 
 * Each run gives a weight with the sign of its decision and the size
 * exp(-t / tau), where t is the time at which the output difference reaches
-* a tenth of the supply. That difference grows as exp(t / tau) from a start
-* set by the distance to the flip, so the weight is close to a straight line
-* in the split, and a secant on it lands within a few tens of uV of the flip.
-* The bracket moves on the decisions alone.
+* a tenth of the supply. Near the flip that difference grows as exp(t / tau)
+* from a start set by the distance to the flip, so the weight is close to a
+* straight line in the split, and a secant on it lands near the flip. Far
+* from the flip the decision comes with the SAE edge and the weight says
+* little, so tau is taken from the run nearest the flip. The bracket moves on
+* the decisions alone.
 
 * The tail node floats at a level set by the input pair's thresholds while
 * SAE is low. We read it at dv = 0 in the first run and again in a closing
@@ -120,54 +128,56 @@ while searching > 0
     echo "sa_offset: no decision at dv = $request"
     quit 1
   end
-
-  * decision time, and the growth rate in the first run
-  let growing = (outcome / abs(outcome)) * (v(sao) - v(saob))
-  let level = 0.1 * v(vdd)[last]
-  set level = "$&level"
-  meas tran decided when growing=$level rise=last
   if $?first = 0
     set first = "$curplot"
-    let level_low = 0.05 * v(vdd)[last]
-    let level_high = 0.2 * v(vdd)[last]
-    set level_low = "$&level_low"
-    set level_high = "$&level_high"
-    meas tran growth_start when growing=$level_low rise=last
-    meas tran growth_end when growing=$level_high rise=last
-    let tau = (growth_end - growth_start) / ln(4)
-    if tau <= 0
-      echo "sa_offset: the output difference does not grow"
-      quit 1
-    end
   end
-  let weight = (outcome / abs(outcome)) * exp(({$first}.decided - decided) / {$first}.tau)
+
+  * decision time and growth rate
+  let sign = outcome / abs(outcome)
+  let growing = sign * (v(sao) - v(saob))
+  let level = 0.1 * v(vdd)[last]
+  let level_low = 0.05 * v(vdd)[last]
+  let level_high = 0.2 * v(vdd)[last]
+  set level = "$&level"
+  set level_low = "$&level_low"
+  set level_high = "$&level_high"
+  meas tran decided when growing=$level rise=last
+  meas tran growth_start when growing=$level_low rise=last
+  meas tran growth_end when growing=$level_high rise=last
+  let tau_run = (growth_end - growth_start) / ln(4)
+  if tau_run <= 0
+    echo "sa_offset: the output difference does not grow"
+    quit 1
+  end
 
   * bracket, with Illinois halving once an end is kept twice
   setplot const
   let runs = runs + 1
-  let decision = {$run}.outcome
-  let weight_run = {$run}.weight
+  let decided_run = {$run}.decided
+  let sign_run = {$run}.sign
   let bracketed = 0
   if low > -0.06
     if high < 0.06
       let bracketed = 1
     end
   end
-  if decision > 0
+  if sign_run > 0
     if kept > 0
-      let weight_low = weight_low / 2
+      let scale_low = scale_low / 2
     end
     let high = request
     let split_high = {$run}.split
-    let weight_high = weight_run
+    let decided_high = decided_run
+    let scale_high = 1
     let kept = 1
   else
     if kept < 0
-      let weight_high = weight_high / 2
+      let scale_high = scale_high / 2
     end
     let low = request
     let split_low = {$run}.split
-    let weight_low = weight_run
+    let decided_low = decided_run
+    let scale_low = 1
     let kept = -1
   end
   if bracketed = 0
@@ -178,16 +188,20 @@ while searching > 0
   let width_1 = width
   let width = high - low
 
-  * the two runs nearest the flip
-  if runs = 1 | abs(weight_run) < abs(near_weight)
+  * the two runs nearest the flip, those that decide last
+  if runs = 1 | decided_run > near_decided
     let second_request = near_request
-    let second_weight = near_weight
+    let second_decided = near_decided
+    let second_sign = near_sign
     let near_request = request
-    let near_weight = weight_run
+    let near_decided = decided_run
+    let near_sign = sign_run
+    let tau = {$run}.tau_run
   else
-    if runs = 2 | abs(weight_run) < abs(second_weight)
+    if runs = 2 | decided_run > second_decided
       let second_request = request
-      let second_weight = weight_run
+      let second_decided = decided_run
+      let second_sign = sign_run
     end
   end
 
@@ -196,7 +210,11 @@ while searching > 0
     if high - low <= resolution
       let searching = 0
     else
+      let weight_low = -scale_low * exp((near_decided - decided_low) / tau)
+      let weight_high = scale_high * exp((near_decided - decided_high) / tau)
       let next = (low * weight_high - high * weight_low) / (weight_high - weight_low)
+      let near_weight = near_sign
+      let second_weight = second_sign * exp((near_decided - second_decided) / tau)
       let slope = (near_weight - second_weight) / (near_request - second_request)
       if slope > 0
         let secant = near_request - near_weight / slope
@@ -237,6 +255,8 @@ while searching > 0
       let next = request + direction * first_step
     else
       let next = request + direction * 2 * abs(request - previous)
+      let weight_run = sign_run
+      let weight_previous = sign_previous * exp((decided_run - decided_previous) / tau)
       let slope = (weight_run - weight_previous) / (request - previous)
       if slope > 0
         let root = request - weight_run / slope
@@ -255,7 +275,8 @@ while searching > 0
   end
 
   let previous = request
-  let weight_previous = weight_run
+  let decided_previous = decided_run
+  let sign_previous = sign_run
   if searching > 0
     if runs >= most
       echo "sa_offset: no bracket of 15 uV in $&most runs"

@@ -65,22 +65,56 @@ set tsplit = 0.8n
 * A 10 ps step moved the offset of two mismatch samples by at most 5 uV
 * against a 2 ps step, and halves the run time of 5 ps.
 
-* search range of the requested split, 13 halvings to 15 uV
+* search state, in the const plot
+* The bracket ends as tight as 13 halvings of the +/-60 mV range (15 uV).
 setplot const
+let resolution = 0.12 / 8192
+let edge = 0.06 - resolution
+let first_step = 0.004
+let most = 16
 let low = -0.06
 let high = 0.06
 let split_low = 0
 let split_high = 0
+let decided_low = 0
+let decided_high = 0
+let scale_low = 1
+let scale_high = 1
+let kept = 0
+let request = 0
+let previous = 0
+let decided_previous = 0
+let sign_previous = 0
+let near_request = 0
+let near_decided = 0
+let near_sign = 0
+let tau = 0
+let second_request = 0
+let second_decided = 0
+let second_sign = 0
+let width_3 = 0.12
+let width_2 = 0.12
+let width_1 = 0.12
+let width = 0.12
+let runs = 0
+let searching = 1
+
+* Each run gives a weight with the sign of its decision and the size
+* exp(-t / tau), where t is the time at which the output difference reaches
+* a tenth of the supply. Near the flip that difference grows as exp(t / tau)
+* from a start set by the distance to the flip, so the weight is close to a
+* straight line in the split, and a secant on it lands near the flip. Far
+* from the flip the decision comes with the SAE edge and the weight says
+* little, so tau is taken from the run nearest the flip. The bracket moves on
+* the decisions alone.
 
 * The tail node floats at a level set by the input pair's thresholds while
-* SAE is low. We read it at dv = 0 in the first step and again in a closing
+* SAE is low. We read it at dv = 0 in the first run and again in a closing
 * run, and stop if the two differ, because the search must see one sample.
-repeat 13
+while searching > 0
   setplot const
-  let middle = (low + high) / 2
-  set middle = "$&middle"
-  let middle = $middle
-  alterparam dv = $middle
+  set request = "$&request"
+  alterparam dv = $request
   reset
   tran 10p 6.5n
   set run = "$curplot"
@@ -91,24 +125,170 @@ repeat 13
   meas tran blb_split find v(blb) at=$tsplit
   let split = bl_split - blb_split
   if abs(outcome) < 0.8 * v(vdd)[last]
-    echo "sa_offset: no decision at dv = $middle"
+    echo "sa_offset: no decision at dv = $request"
     quit 1
   end
   if $?first = 0
     set first = "$curplot"
   end
-  if outcome > 0
-    setplot const
-    let high = middle
+
+  * decision time and growth rate
+  let sign = outcome / abs(outcome)
+  let growing = sign * (v(sao) - v(saob))
+  let level = 0.1 * v(vdd)[last]
+  let level_low = 0.05 * v(vdd)[last]
+  let level_high = 0.2 * v(vdd)[last]
+  set level = "$&level"
+  set level_low = "$&level_low"
+  set level_high = "$&level_high"
+  meas tran decided when growing=$level rise=last
+  meas tran growth_start when growing=$level_low rise=last
+  meas tran growth_end when growing=$level_high rise=last
+  let tau_run = (growth_end - growth_start) / ln(4)
+  if tau_run <= 0
+    echo "sa_offset: the output difference does not grow"
+    quit 1
+  end
+
+  * bracket, with Illinois halving once an end is kept twice
+  setplot const
+  let runs = runs + 1
+  let decided_run = {$run}.decided
+  let sign_run = {$run}.sign
+  let bracketed = 0
+  if low > -0.06
+    if high < 0.06
+      let bracketed = 1
+    end
+  end
+  if sign_run > 0
+    if kept > 0
+      let scale_low = scale_low / 2
+    end
+    let high = request
     let split_high = {$run}.split
+    let decided_high = decided_run
+    let scale_high = 1
+    let kept = 1
   else
-    setplot const
-    let low = middle
+    if kept < 0
+      let scale_high = scale_high / 2
+    end
+    let low = request
     let split_low = {$run}.split
+    let decided_low = decided_run
+    let scale_low = 1
+    let kept = -1
+  end
+  if bracketed = 0
+    let kept = 0
+  end
+  let width_3 = width_2
+  let width_2 = width_1
+  let width_1 = width
+  let width = high - low
+
+  * the two runs nearest the flip, those that decide last
+  if runs = 1 | decided_run > near_decided
+    let second_request = near_request
+    let second_decided = near_decided
+    let second_sign = near_sign
+    let near_request = request
+    let near_decided = decided_run
+    let near_sign = sign_run
+    let tau = {$run}.tau_run
+  else
+    if runs = 2 | decided_run > second_decided
+      let second_request = request
+      let second_decided = decided_run
+      let second_sign = sign_run
+    end
+  end
+
+  * next request, two sides
+  if low > -0.06 & high < 0.06
+    if high - low <= resolution
+      let searching = 0
+    else
+      let weight_low = -scale_low * exp((near_decided - decided_low) / tau)
+      let weight_high = scale_high * exp((near_decided - decided_high) / tau)
+      let next = (low * weight_high - high * weight_low) / (weight_high - weight_low)
+      let near_weight = near_sign
+      let second_weight = second_sign * exp((near_decided - second_decided) / tau)
+      let slope = (near_weight - second_weight) / (near_request - second_request)
+      if slope > 0
+        let secant = near_request - near_weight / slope
+        if secant > low & secant < high
+          let next = secant
+        end
+      end
+
+      * An estimate within a resolution of an end goes past the flip, so the
+      * next run closes the bracket if the estimate holds.
+      let past = 0.45 * resolution
+      if next - low < resolution
+        let next = next + past
+        if next - low > 0.95 * resolution
+          let next = low + 0.95 * resolution
+        end
+      else
+        if high - next < resolution
+          let next = next - past
+          if high - next > 0.95 * resolution
+            let next = high - 0.95 * resolution
+          end
+        end
+      end
+
+      * Bisect when three runs have not halved the bracket.
+      if width > width_3 / 2
+        let next = (low + high) / 2
+      end
+    end
+  else
+    * one side, a step and then a secant toward the other
+    let direction = 1
+    if high < 0.06
+      let direction = -1
+    end
+    if runs = 1
+      let next = request + direction * first_step
+    else
+      let next = request + direction * 2 * abs(request - previous)
+      let weight_run = sign_run
+      let weight_previous = sign_previous * exp((decided_run - decided_previous) / tau)
+      let slope = (weight_run - weight_previous) / (request - previous)
+      if slope > 0
+        let root = request - weight_run / slope
+        if (root - request) * direction > 0
+          let next = root + direction * (0.1 * abs(root - request) + 2 * resolution)
+        end
+      end
+    end
+    if next * direction > edge
+      if request * direction >= edge
+        echo "sa_offset: offset outside +/-60 mV"
+        quit 1
+      end
+      let next = direction * edge
+    end
+  end
+
+  let previous = request
+  let decided_previous = decided_run
+  let sign_previous = sign_run
+  if searching > 0
+    if runs >= most
+      echo "sa_offset: no bracket of 15 uV in $&most runs"
+      quit 1
+    end
+    let request = next
   end
 end
+let search_runs = runs
+print search_runs
 
-* closing run at the first step's split
+* closing run at the first run's split
 alterparam dv = 0
 reset
 tran 10p 6.5n

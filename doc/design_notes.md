@@ -67,6 +67,30 @@ the outcome. A 2 by 1 um input pair, 2 um2 latch NMOS, weak late PMOS and a
 MOS capacitor on each internal node bring it to 7.4 mV (30 samples, tt). The
 capacitors cost about 140 fC a read.
 
+## Offset search run time
+
+`sa_offset` ran 13 halvings of its ±60 mV range plus a closing run and a kick
+run, 15 transients a search, and CI runs it about 65 times. It now looks for
+the flip with a secant. Each run gives a weight with the sign of its decision
+and the size exp(-t/tau), where t is the time at which SAO - SAOB reaches a
+tenth of the supply and tau is the growth rate of that difference in the run
+nearest the flip. Near the flip the difference grows as exp(t/tau) from a
+start set by the distance to the flip, so the weight is close to a straight
+line in the split (at tt it doubled every 130 to 140 ps for every split from
+0.05 to 23 mV). The search starts at dv = 0, steps 4 mV towards the flip and
+runs a secant on the weights until the decision flips, then a secant through
+the two runs that decided last, with Illinois regula falsi and bisection as
+fallbacks. The bracket moves on decisions alone and ends 14.6 uV wide, as the
+13 halvings did, and the offset is still the mean of the measured splits at
+its ends. A search that has not closed its bracket in 16 runs fails the bench.
+
+A nominal search now takes 6 transients and a mismatch sample 6 to 9. On the
+column as extracted before the shields, the offsets moved by at most 7 uV
+at tt, ss_cold and ff_hot and on six tt samples (old and new benches side by
+side, `signoff sim signoff/napwell.toml sa_offset --corner tt --samples 6`),
+and one nominal run at tt fell from 21.4 to 9.5 s of user CPU. The planted
+fault `sense_pair_minimum_length` still misses `sa_offset_sigma` at 14.05 mV.
+
 ## Bitline split far above its target
 
 The SAE chain was to give about 120 mV of split at ss, 1.08 V, -40 C. A
@@ -310,6 +334,56 @@ to -1.6 mV at the five corners (extracted, `sa_offset` with `--samples 0` at
 each corner). The widening is a trim against the single extracted column. In
 a tiled array BL also sees the neighbouring column's tie side, so a tiled
 layout should be extracted again before the trim is trusted there.
+
+## Column layout: tiled between neighbours
+
+The BL widening above held for the column alone and failed as soon as columns
+abutted. In a three-column tile (`napwell_tile`, written by the same layout
+script) the left neighbour's tie-side VSS line landed 0.51 um from BL for the
+array's whole height. The extracted wiring (Magic, typical passives, summed
+over every capacitor on the net) was:
+
+| Column | BL before | BLB before | BL after | BLB after |
+|---|---|---|---|---|
+| 0, left edge | 14.85 fF | 14.93 fF | 15.83 fF | 16.27 fF |
+| 1, middle | 17.49 fF | 14.95 fF | 16.02 fF | 16.30 fF |
+| 2, right edge | 17.49 fF | 14.96 fF | 16.02 fF | 16.31 fF |
+
+With nominal devices and floating bitlines (`tile_offset`, `signoff sim
+signoff/tile.toml tile_offset --corner tt,ss_cold,ff_hot`) the offsets
+before the fix were 32.3, 24.8 and 39.6 mV in the middle column, 30.6, 23.6
+and 37.6 mV in the right one and 3.2, 2.7 and 3.6 mV in the left one (tt,
+ss_cold, ff_hot). The tile also failed NW.b, because the array's n-wells
+stopped 0.48 um short of the next column's.
+
+The widening is gone. Each column now carries a VSS shield on Metal2 beside
+each bitline at mirrored positions, 0.68 um from the bitline's edge. BL's
+shield is drawn exactly where the left neighbour's tie-side VSS line lands,
+so between neighbours the two coincide and at the array's edge the shield
+stands alone. The Metal3 VSS straps above and below the array now cross both
+bitlines, and the array's n-wells run to the column's edge so that they merge
+with the neighbour's. The pitch stays 5.32 um, and the left shield overhangs
+the column's frame by 0.68 um at the array's edge.
+
+After the fix the tile is clean in DRC and LVS, and the offsets are:
+
+| Column | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0, left edge | 1.17 mV | 0.59 mV | 1.74 mV |
+| 1, middle | 0.66 mV | 0.21 mV | 1.11 mV |
+| 2, right edge | 2.33 mV | 1.48 mV | 3.17 mV |
+
+These are rows `tile_offset_left`, `_middle` and `_right` of
+`signoff/tile.toml`, at most 5 mV like `sa_offset_nominal`. The column alone
+gives 2.84, 1.85, 3.80, 2.03 and 2.64 mV (`sa_offset`, tt, ss_cold, ff_hot,
+sf_cold, fs_hot, `--samples 0`), so the macro benches keep the single-column
+extraction as the one that stands in every column. Two things are left
+between a column and its neighbours. BL and BLB of neighbouring columns still
+couple by 0.08 fF outside the shielded array (extending the shields through
+the dummy row took only 0.016 fF off it), and when SAE fires the neighbour's
+kicked bitline pulls this one by about 2 mV worth. The 0.3 to 0.45 fF that
+BLB carries above BL comes from the periphery's entry, where the two
+bitlines are not mirror images, and it sets the column's own 2 to 4 mV.
 
 ## Probes into the extracted column
 

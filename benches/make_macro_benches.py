@@ -23,6 +23,10 @@ POWER_UP_SEED = 7
 MARK_FROM = 0.45
 MARK_TO = 1.75
 MARK_STEP = 0.01
+SPLIT_LIMIT_MV = 90.0
+SLOPE_BEFORE_PS = 20.0
+RAMP_NS = 100.0
+DRIFT_NS = 100.0
 
 HERE = Path(__file__).parent
 
@@ -167,6 +171,24 @@ def extreme(name, values, keep="gt"):
     return lines
 
 
+def marks(accepts):
+    """A PWL source with a time point every MARK_STEP through each read's wordline and SAE."""
+    steps = int(round((MARK_TO - MARK_FROM) / MARK_STEP))
+    times = [edge(accept) + MARK_FROM + k * MARK_STEP for accept in accepts for k in range(steps + 1)]
+    return [
+        "vmark mark 0 pwl(" + " ".join(f"{time:.3f}n 0" for time in times) + ")",
+        "rmark mark 0 1meg",
+    ]
+
+
+def least_with(name, values, companion, companions):
+    """Control lines that set name to the least of values and companion to the matching entry of companions."""
+    lines = [f"let {name} = {values[0]}", f"let {companion} = {companions[0]}"]
+    for value, other in zip(values[1:], companions[1:]):
+        lines += [f"if {value} lt {name}", f"  let {name} = {value}", f"  let {companion} = {other}", "end"]
+    return lines
+
+
 def read_errors(reads):
     """bit_errors over reads given as (accept edge, expected word), each Q strobed late in its cycle."""
     lines = ["let bit_errors = 0"]
@@ -294,37 +316,54 @@ def read_split():
     lines = ["Napwell bitline split at sense enable",
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, range(end + 1))
+    lines += ["* time points through each read's wordline and SAE"]
+    lines += marks([accept for accept, _ in reads])
+    lines += [""]
     bitlines = " ".join(f"xmacro.bl{bit} xmacro.blb{bit}" for bit in range(BITS))
     wordlines = " ".join(sorted({f"xmacro.wl{row}" for _, row in reads}))
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines += [
         ".control",
         "set num_threads=1",
-        f"save vbench clk xmacro.sae {wordlines} {bitlines} {outputs}",
+        f"save vbench vmacro#branch clk xmacro.sae {wordlines} {bitlines} {outputs}",
         "* A 1 ns step limit here: with SAE fired from WLEN (the planted fault) the",
         "* periphery's first power-up stalled the step at ss, -40 C with 2 ns.",
-        f"tran 0.1n {edge(end):.1f}n 0 1n uic",
+        f"tran 0.1n {edge(end) + 1:.1f}n 0 1n uic",
         "let half = vecmax(v(vbench)) / 2",
         "",
         "* split of every column at SAE's half-supply crossing",
     ]
     lines += [f"let difference{bit} = v(xmacro.bl{bit}) - v(xmacro.blb{bit})" for bit in range(BITS)]
-    splits = []
+    splits, slopes, margins, high_levels = [], [], [], []
     for number, (accept, row) in enumerate(reads, 1):
         start = edge(accept)
         lines += [
             "",
             f"* read {number}, row {row}",
             f"meas tran wordline{number} when v(xmacro.wl{row})=half rise=1 td={start:.1f}n",
+            f"meas tran wordline_fall{number} when v(xmacro.wl{row})=half fall=1 td={start:.1f}n",
             f"meas tran sae{number} when v(xmacro.sae)=half rise=1 td={start:.1f}n",
             f"let wordline_to_sae{number}_ps = (sae{number} - wordline{number}) * 1e12",
+            f"let before_sae{number} = sae{number} - {SLOPE_BEFORE_PS:.0f}e-12",
         ]
         for bit in range(BITS):
             lines.append(f"meas tran split{number}_{bit} find difference{bit} "
                          f"when v(xmacro.sae)=half rise=1 td={start:.1f}n")
             splits.append(f"abs(split{number}_{bit})")
-        lines.append(f"let read{number}_errors = 0")
         word = checkerboard(row)
+        for bit in range(BITS):
+            high = "bl" if (word >> bit) & 1 else "blb"
+            lines += [
+                f"meas tran early{number}_{bit} find difference{bit} at=before_sae{number}",
+                f"let slope{number}_{bit} = (abs(split{number}_{bit}) - abs(early{number}_{bit})) "
+                f"/ {SLOPE_BEFORE_PS:.0f} * 1e3",
+                f"let margin{number}_{bit} = (abs(split{number}_{bit}) * 1e3 - {SPLIT_LIMIT_MV:.0f}) / slope{number}_{bit}",
+                f"meas tran high{number}_{bit} min v(xmacro.{high}{bit}) from=wordline{number} to=wordline_fall{number}",
+            ]
+            slopes.append(f"slope{number}_{bit}")
+            margins.append(f"margin{number}_{bit}")
+            high_levels.append(f"high{number}_{bit}")
+        lines.append(f"let read{number}_errors = 0")
         for bit in range(BITS):
             test = "lt" if (word >> bit) & 1 else "gt"
             lines += [f"meas tran data{number}_{bit} find v(q{bit}) at={start + STROBE_AFTER_EDGE:.1f}n",
@@ -340,8 +379,24 @@ def read_split():
         "let bit_errors = " + " + ".join(f"read{number}_errors" for number in range(1, len(reads) + 1)),
     ]
     lines += extreme("access_ns", [f"access{number}_ns" for number in range(2, len(reads) + 1)])
+    lines += ["", "* split slope at the least split, least SAE margin, lowest high bitline"]
+    lines += least_with("least_split", splits, "split_slope_mv_per_ps", slopes)
+    lines += extreme("sae_margin_ps", margins, keep="lt")
+    lines += extreme("high_bitline_least_v", high_levels, keep="lt")
+    lines += [
+        "",
+        "* supply current of the three reads",
+        f"meas tran read_supply avg vmacro#branch from={edge(reads[0][0]):.1f}n to={edge(reads[-1][0]) + PERIOD:.1f}n",
+        "let read_current_ua = -read_supply * 1e6",
+    ]
     intervals = " ".join(f"wordline_to_sae{number}_ps" for number in range(1, len(reads) + 1))
-    lines += [f"print split_mv {intervals} access_ns bit_errors", ".endc", ".end", ""]
+    lines += [
+        f"print split_mv {intervals} access_ns bit_errors",
+        "print split_slope_mv_per_ps sae_margin_ps high_bitline_least_v read_current_ua",
+        ".endc",
+        ".end",
+        "",
+    ]
     (HERE / "read_split.sp").write_text("\n".join(lines))
 
 
@@ -417,42 +472,69 @@ def model_read():
 
 
 def retention():
-    host = Host()
-    power_on(host)
-    first = 14
-    for row in range(ROWS):
-        host.access(first + row - 1, row, write=True, word=checkerboard(row))
-    host.set(first + ROWS - 2, CE=0)
+    # VDDA starts each settling time at the replica's clamp level. Left alone after
+    # an entry, it falls from the supply only as fast as the array leaks (at tt
+    # still 4 mV/us at 1.045 V after 20 us), which would take milliseconds to
+    # simulate. So the first entry starts there at t = 0, and after the wake a
+    # bench switch pulls VDDA down once both headers are off. Each hold ends
+    # SETTLE_NS before its window does, so the rails settle on the macro's own
+    # leakage and the 1 mV/us test still judges that.
+    # Imported here because make_wake_from_clamp imports this module.
+    import make_wake_from_clamp as clamp_bench
 
-    # sleep from ACTIVE, with CLK stopped after WAKE_CYCLES + 2 edges seen with SLEEP high
-    sleep_rise = first + ROWS - 1
-    host.set(sleep_rise, SLEEP=1)
-    stop = sleep_rise + WAKE_CYCLES + 2
-    settle = int(SETTLE_NS / PERIOD)
-    first_window = edge(stop) + PERIOD / 2 + SETTLE_NS
+    # retention at t = 0, in OFF with the reset held
+    host = Host(SLEEP=1)
+    host.set(clamp_bench.RESET_RELEASE_EDGE, RST_N=1)
+    stop = clamp_bench.RESET_RELEASE_EDGE + clamp_bench.SYNC_EDGES
+    first_release = clamp_bench.HOLD_RELEASE_NS
+    first_window = first_release + 1 + SETTLE_NS
 
     # wake, and SLEEP again while still in WAKE
-    resume = stop + settle + 2
+    resume = int((first_window - FIRST_EDGE) / PERIOD) + 2
     host.set(resume, SLEEP=0)
     host.set(resume + 1, SLEEP=1)
     stop_again = resume + 1 + WAKE_CYCLES + 2
-    end_ns = edge(stop_again) + PERIOD / 2 + SETTLE_NS
     clock_edges = [k for k in range(stop_again + 1) if not stop < k < resume]
+
+    # VDDA pulled from the supply to the clamp level once both headers are off
+    pull = edge(stop_again) + PERIOD
+    pulled = pull + RAMP_NS
+    second_release = pull + clamp_bench.HOLD_RELEASE_NS
+    end_ns = second_release + 1 + SETTLE_NS
+
+    macro = ["* RST_N low and SLEEP high at t = 0: the sequencer starts in OFF, whose",
+             "* outputs are those of RETAIN."]
+    macro += macro_and_host(host, clock_edges)
+    macro += [
+        "* VDDA held at the replica's level through the start, and pulled there",
+        "* again from the supply after the second entry. Under uic the kit model's",
+        "* internal nodes start at 0 V and pull the rail far below the clamp level,",
+        "* so the first hold lasts as in wake_from_clamp. The switch is open (1 POhm)",
+        "* through the wake and both windows, and its source moves only while it is open.",
+        f"vvdda_hold vdda_hold 0 pwl(0 {{vdda_clamp}} {pull - 20:.0f}n {{vdda_clamp}} "
+        f"{pull - 10:.0f}n {{vdd}} {pull:.0f}n {{vdd}} {pulled:.0f}n {{vdda_clamp}})",
+        f"vhold_control hold_control 0 pwl(0 1 {first_release:.0f}n 1 {first_release + 1:.0f}n 0 "
+        f"{pull - 1:.0f}n 0 {pull:.0f}n 1 {second_release:.0f}n 1 {second_release + 1:.0f}n 0)",
+        "shold xmacro.vdda vdda_hold hold_control 0 hold_switch",
+        ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
+        "",
+    ]
+    macro += clamp_bench.retained_state(checkerboard(ROWS - 1))
 
     lines = ["Napwell retention current with CLK stopped",
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
-    lines += netlist(host, clock_edges)
+    lines += clamp_bench.replica_then_macro(macro)
     switch = "n.xmacro.xswitch"
     devices = {"head_a": "array", "clamp": "array", "head_p": "periphery"}
     probes = " ".join(f"@{switch}.x{name}.nsg13_lv_pmos[ids]" for name in devices)
+    lines += [".control", "set num_threads=1", ""]
+    lines += clamp_bench.clamp_level("retention")
     lines += [
-        ".control",
-        "set num_threads=1",
         f"save vbench vmacro#branch xmacro.vdda xmacro.vddp {probes}",
         f"tran 1n {end_ns + PERIOD:.1f}n 0 20n uic",
         "",
         "* the wake between the windows must bring VDDP up, or the second entry is no test",
-        f"meas tran rewake_vddp_peak max v(xmacro.vddp) from={first_window:.1f}n to={end_ns - SETTLE_NS:.1f}n",
+        f"meas tran rewake_vddp_peak max v(xmacro.vddp) from={first_window:.1f}n to={pull:.1f}n",
         "",
     ]
     for window, stop_ns in (("entry", first_window), ("rewake", end_ns)):
@@ -467,6 +549,9 @@ def retention():
             f"let {window}_vddp_slope = abs({window}_vddp_end - {window}_vddp_start) / {WINDOW_NS / 1e3:.3f} * 1e3",
             f"meas tran {window}_supply avg vmacro#branch from={start_ns:.1f}n to={stop_ns:.1f}n",
             f"let {window}_current_ua = -{window}_supply * 1e6",
+            f"meas tran {window}_supply_early avg vmacro#branch from={start_ns:.1f}n to={start_ns + DRIFT_NS:.1f}n",
+            f"meas tran {window}_supply_late avg vmacro#branch from={stop_ns - DRIFT_NS:.1f}n to={stop_ns:.1f}n",
+            f"let {window}_current_drift_pct = ({window}_supply_early - {window}_supply_late) / {window}_supply * 100",
         ]
         for name, share in devices.items():
             lines.append(f"meas tran {window}_{name} avg @{switch}.x{name}.nsg13_lv_pmos[ids] "
@@ -476,7 +561,7 @@ def retention():
             f"let {window}_periphery_ua = abs({window}_head_p) * 1e6",
             f"let {window}_always_on_ua = {window}_current_ua - {window}_array_ua - {window}_periphery_ua",
             f"print {window}_current_ua {window}_array_ua {window}_periphery_ua {window}_always_on_ua",
-            f"print {window}_vdda_end {window}_vdda_slope {window}_vddp_slope",
+            f"print {window}_vdda_end {window}_vdda_slope {window}_vddp_slope {window}_current_drift_pct",
             "",
         ]
     lines += [

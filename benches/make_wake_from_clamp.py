@@ -79,7 +79,8 @@ def retained_state(first_word):
     return lines + [""]
 
 
-def netlist(host, clock_edges, first_word):
+def replica_then_macro(macro):
+    """The replica in the first run, the macro's lines in the second."""
     lines = [
         ".include $ROOT/circuits/napwell_column.spice",
         ".include $ROOT/circuits/napwell_sram.spice",
@@ -96,13 +97,56 @@ def netlist(host, clock_edges, first_word):
         ".if (macro_run == 0)",
     ]
     lines += replica()
+    lines += [".else"]
+    lines += macro
+    return lines + [".endif", ""]
+
+
+def clamp_level(bench):
+    """Control lines that solve the replica, check its cells and switch the deck to the macro."""
+    lines = [
+        "* clamp level on the replica",
+        "save replica_vdda replica_vddp",
+    ]
+    for bit in range(BITS):
+        nodes = " ".join(f"xreplica{bit}.xcell{row}_{node}" for row in range(ROWS) for node in ("q", "qb"))
+        lines.append(f"save {nodes}")
     lines += [
-        ".else",
+        "op",
+        "let vdda_clamp_v = v(replica_vdda)",
+        "",
+        "* Every replica cell must hold its value, the right way round: cell (c, r)",
+        "* stores 1 when r + c is even. A cell at its saddle point would load the clamp.",
+        "let least_separation_v = 1e3",
+        "foreach c " + " ".join(str(bit) for bit in range(BITS)),
+        "  foreach r " + " ".join(str(row) for row in range(ROWS)),
+        "    let held = cos(pi * ($c + $r)) * (v(xreplica{$c}.xcell{$r}_q) - v(xreplica{$c}.xcell{$r}_qb))",
+        "    let least_separation_v = min(least_separation_v, held)",
+        "  end",
+        "end",
+        f"echo {bench}: replica VDDA $&vdda_clamp_v V, least cell separation $&least_separation_v V",
+        "if least_separation_v lt (0.5 * vdda_clamp_v)",
+        "  echo error: a replica cell holds no rail in retention",
+        "  quit 1",
+        "end",
+        "",
+        "* the macro, from that level",
+        "delete all",
+        "set clamp_level = \"$&vdda_clamp_v\"",
+        "alterparam vdda_clamp=$clamp_level",
+        "alterparam macro_run=1",
+        "reset",
+    ]
+    return lines
+
+
+def netlist(host, clock_edges, first_word):
+    macro = [
         "* RST_N low and SLEEP high at t = 0: the sequencer starts in OFF, whose",
         "* outputs are those of RETAIN, and stays there after the reset is released.",
     ]
-    lines += macro_and_host(host, clock_edges)
-    lines += [
+    macro += macro_and_host(host, clock_edges)
+    macro += [
         "* VDDA held at the replica's level through the start, then released",
         "* Under uic the kit model's internal nodes start at 0 V and pull the rail",
         "* far below the clamp level, which the clamp restores only over many",
@@ -114,9 +158,8 @@ def netlist(host, clock_edges, first_word):
         ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15",
         "",
     ]
-    lines += retained_state(first_word)
-    lines += [".endif", ""]
-    return lines
+    macro += retained_state(first_word)
+    return replica_then_macro(macro)
 
 
 def highest_wordline():
@@ -162,37 +205,9 @@ def wake_from_clamp():
         ".control",
         "set num_threads=1",
         "",
-        "* clamp level on the replica",
-        "save replica_vdda replica_vddp",
     ]
-    for bit in range(BITS):
-        nodes = " ".join(f"xreplica{bit}.xcell{row}_{node}" for row in range(ROWS) for node in ("q", "qb"))
-        lines.append(f"save {nodes}")
+    lines += clamp_level("wake_from_clamp")
     lines += [
-        "op",
-        "let vdda_clamp_v = v(replica_vdda)",
-        "",
-        "* Every replica cell must hold its value, the right way round: cell (c, r)",
-        "* stores 1 when r + c is even. A cell at its saddle point would load the clamp.",
-        "let least_separation_v = 1e3",
-        "foreach c " + " ".join(str(bit) for bit in range(BITS)),
-        "  foreach r " + " ".join(str(row) for row in range(ROWS)),
-        "    let held = cos(pi * ($c + $r)) * (v(xreplica{$c}.xcell{$r}_q) - v(xreplica{$c}.xcell{$r}_qb))",
-        "    let least_separation_v = min(least_separation_v, held)",
-        "  end",
-        "end",
-        "echo wake_from_clamp: replica VDDA $&vdda_clamp_v V, least cell separation $&least_separation_v V",
-        "if least_separation_v lt (0.5 * vdda_clamp_v)",
-        "  echo error: a replica cell holds no rail in retention",
-        "  quit 1",
-        "end",
-        "",
-        "* the macro, from that level",
-        "delete all",
-        "set clamp_level = \"$&vdda_clamp_v\"",
-        "alterparam vdda_clamp=$clamp_level",
-        "alterparam macro_run=1",
-        "reset",
         f"save vbench ready xmacro.vdda xmacro.vddp {wordlines} {outputs}",
         f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "let vdda_clamp_v = $clamp_level",

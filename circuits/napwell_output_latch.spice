@@ -2,11 +2,16 @@
 .subckt napwell_output_latch SAO SAOB SAE WL_CLAMP Q VDD VSS
 
 * sense outputs to VDD levels
-* SAO and SAOB fall to VSS with VDDP in retention, so these only see gates.
+* After a wake SAO and SAOB are left floating at a few hundred mV once VDDP
+* is off, and they leak away over tens of microseconds. The pull-downs share
+* a footer that is off while the wordlines are clamped, so the inverters draw
+* no current from VDD in retention. The footer only serves the falling edge
+* at precharge, while the data edge comes through the pmos.
 xsa_p  one  SAOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsa_n  one  SAOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsa_n  one  SAOB foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsb_p  zero SAO  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsb_n  zero SAO  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsb_n  zero SAO  foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfoot  foot run  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * capture enable, blocked while the wordlines are clamped
 xen_p  run WL_CLAMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -23,6 +23,7 @@ POWER_UP_SEED = 7
 MARK_FROM = 0.45
 MARK_TO = 1.75
 MARK_STEP = 0.01
+SPLIT_MARK_STEP = 0.02
 SPLIT_LIMIT_MV = 90.0
 SLOPE_BEFORE_PS = 20.0
 RAMP_NS = 100.0
@@ -171,10 +172,10 @@ def extreme(name, values, keep="gt"):
     return lines
 
 
-def marks(accepts):
-    """A PWL source with a time point every MARK_STEP through each read's wordline and SAE."""
-    steps = int(round((MARK_TO - MARK_FROM) / MARK_STEP))
-    times = [edge(accept) + MARK_FROM + k * MARK_STEP for accept in accepts for k in range(steps + 1)]
+def marks(accepts, step):
+    """A PWL source with a time point every step (ns) through each read's wordline and SAE."""
+    steps = int(round((MARK_TO - MARK_FROM) / step))
+    times = [edge(accept) + MARK_FROM + k * step for accept in accepts for k in range(steps + 1)]
     return [
         "vmark mark 0 pwl(" + " ".join(f"{time:.3f}n 0" for time in times) + ")",
         "rmark mark 0 1meg",
@@ -317,7 +318,10 @@ def read_split():
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, range(end + 1))
     lines += ["* time points through each read's wordline and SAE"]
-    lines += marks([accept for accept, _ in reads])
+    # Without these time points the split at tt came out 11 mV low (142.5
+    # against 153.6 mV with 5 ps points). 20 ps points give it within 0.4 mV
+    # at a quarter of the 5 ps run's added time.
+    lines += marks([accept for accept, _ in reads], SPLIT_MARK_STEP)
     lines += [""]
     bitlines = " ".join(f"xmacro.bl{bit} xmacro.blb{bit}" for bit in range(BITS))
     wordlines = " ".join(sorted({f"xmacro.wl{row}" for _, row in reads}))

@@ -304,3 +304,83 @@ more cases.
      - The benches write the extracted column's flat net names.
      - Every macro bench, rows ``function``, ``split_slow``,
        ``wake_from_clamp`` and ``retention_current``
+
+Cases found on the model landing
+--------------------------------
+
+The drawn column, the read-path model and the benches were read once more,
+with ``read_split`` and ``write_margin`` run at four corners and the
+bitline nodes saved. Five cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Columns abut in the array, and the left neighbour's tie-side VSS
+       line then runs 0.51 um from BL for the array's height while BLB's
+       nearest full-height line is 2.04 um away. BL's widening had been
+       trimmed against the column alone, so 15 of 16 columns would carry
+       2 to 3 fF more on BL and, through the kick, 20 to 40 mV of
+       systematic offset.
+     - high
+     - A VSS shield on Metal2 beside each bitline at mirrored positions,
+       BL's shield drawn where the neighbour's tie line lands, no widening.
+       The array's n-wells run to the column's edge so that abutted wells
+       merge.
+     - ``signoff/tile.toml``: DRC and LVS of a three-column tile from the
+       same layout script, bench ``tile_offset`` with rows
+       ``tile_offset_left``, ``tile_offset_middle`` and
+       ``tile_offset_right`` at tt, ss_cold and ff_hot; the wiring before
+       and after in the design notes
+   * - H2
+     - A read costs several times a write (the low bitline run down for the
+       whole wordline pulse, the kicked high bitline, SAO, SAOB, SAE), so
+       reads alone at 50 MHz would exceed the alternating current that the
+       supply_current row judges, and the 20 uA that the extracted column
+       added at tt was never traced.
+     - medium
+     - The current split by rail and the energy of a read and of a write
+       printed, the reads-only current printed, and the rise traced in the
+       design notes.
+     - ``macro_sequence`` (current by rail, read and write energy) and
+       ``read_split`` (``read_current_ua``) at every corner
+   * - H3
+     - The SAE chain's comment claimed a split of about 200 mV where the
+       extracted column gives 1.5 times the 90 mV row, the timing margin
+       was an estimate, and the crossings had only been run on the
+       schematic.
+     - medium
+     - The comment states what the circuit does. ``read_split`` prints the
+       split's slope at SAE and the margin in ps, (least split - 90 mV) /
+       slope. ``make crossings`` builds the layout and runs ``read_split``
+       at ss_hot_low, ff_hot_low, sf_cold_high and ss_cold_bcs.
+     - ``read_split`` at five corners (``split_slope_mv_per_ps``,
+       ``sae_margin_ps``); ``doc/crossings.md``
+   * - H4
+     - The kick leaves the high bitline near 0.64 to 0.71 V for the rest of
+       the wordline pulse, a partial write on the cell's 1 side that no
+       bench showed beside the cell's flip level.
+     - medium
+     - ``read_split`` prints the lowest high bitline over 16 columns and
+       three reads, set beside the flip level's mean plus 6 sigma from 30
+       samples at each corner.
+     - ``read_split`` (``high_bitline_least_v``) and ``write_margin`` at
+       five corners; the table in the design notes
+   * - H5
+     - The retention bench started VDDA at the supply, so at tt it stopped
+       on its settle check with VDDA still falling, and retention was known
+       at ff_hot alone.
+     - medium
+     - The bench starts VDDA at the clamp level that a replica's operating
+       point gives in the same run, and brings it back there after the
+       wake. Running it at five corners also showed SAO and SAOB floating
+       after the wake and drawing VDD current through the output latch,
+       which a footer in the latch now stops.
+     - ``retention`` at five corners, outside CI except ff_hot; the
+       design notes give each corner's current and shares

@@ -530,3 +530,45 @@ the stall of the notes above, with the 1 ns step limit, and ran through with
 a completed run. Their first attempt had stopped earlier, because the decks
 included the corner header by a path relative to the project while ngspice
 runs in the deck's own folder; the decks now include it by absolute path.
+
+## Retention bench: VDDA from the clamp level
+
+The retention bench used to enter retention from the active state, with VDDA
+at the supply. The clamp only lets VDDA fall as fast as the array leaks, so at
+tt VDDA was still at 1.045 V and falling by 4 mV/us at the end of the window,
+and the bench stopped on its own settle check. The bench now finds the clamp's
+settled level from a replica's operating point in the same run, as
+`wake_from_clamp` does, and starts the macro in retention there. After the
+wake between its two windows, VDDA is back at the supply and would again take
+milliseconds to leak down, so a bench source takes VDDA to the clamp level for
+400 ns once both headers are off and then lets go. Each window still ends
+20 us after that and must pass the 1 mV/us check on VDDA and VDDP.
+
+The first runs of the new bench showed a second window that drew more than
+the first at every corner but ff_hot (43.9 against 9.2 nA of always-on
+current at tt), still falling at the window's end. After the wake SAO and
+SAOB are left floating at about 0.29 V once VDDP is off. They drive the
+output latches' input inverters on VDD, which conducted through their
+pull-downs. The latch's comment had assumed that SAO and SAOB fall to VSS
+with VDDP. The two pull-downs now share a footer that is off while the
+wordlines are clamped, so the inverters' outputs sit at VDD and draw no
+current. The footer is only in the precharge edge, and the data edge still
+comes through the pmos.
+
+Retention current at every corner with the footer, extracted column, rest of
+the macro schematic (`signoff sim signoff/napwell.toml retention --corner
+CORNER`, commit 3d20bce). The current is the larger of the two windows, and
+the shares are those of the second.
+
+| Corner | Current | Array (header and clamp) | Periphery header | Always-on | VDDA in retention | Drift over the window |
+|---|---|---|---|---|---|---|
+| tt | 12.6 nA | 3.1 nA | 1.9 nA | 7.6 nA | 0.989 V | 0.18% |
+| ss_cold | 0.76 nA | 0.06 nA | 0.001 nA | 0.70 nA | 0.847 V | 2.0% |
+| ff_hot | 910 nA | 335 nA | 180 nA | 396 nA | 1.034 V | 0.001% |
+| sf_cold | 2.4 nA | 0.25 nA | 0.14 nA | 2.0 nA | 0.885 V | 0.69% |
+| fs_hot | 128 nA | 68 nA | 7.5 nA | 52 nA | 0.793 V | 0.019% |
+
+Only ff_hot is judged (`retention_current`, at most 1.5 uA, and the 0.5 uA
+stretch row, which it still misses). The other four corners are not run in
+CI. At ss_cold the current is below a nanoampere and still drifts by 2% over
+the window, which we leave as it is.

@@ -190,6 +190,30 @@ def power_on(host):
     host.set(RESET_RELEASE_EDGE, RST_N=1)
 
 
+def rail_shares(start_ns, stop_ns):
+    """Probes and control lines that split the supply current over a window by rail."""
+    probes = {name: f"@n.xmacro.xswitch.x{name}.nsg13_lv_pmos[ids]" for name in ("head_a", "clamp", "head_p")}
+    lines = [f"meas tran active_{name} avg {probe} from={start_ns:.1f}n to={stop_ns:.1f}n"
+             for name, probe in probes.items()]
+    # The kit's PMOS reports ids positive from source to drain, so current
+    # into VDDA and VDDP is positive and a reverse flow subtracts.
+    lines += [
+        "let active_array_ua = (active_head_a + active_clamp) * 1e6",
+        "let active_periphery_ua = active_head_p * 1e6",
+        "let active_always_on_ua = active_current_ua - active_array_ua - active_periphery_ua",
+    ]
+    return list(probes.values()), lines
+
+
+def cycle_energy(kind, accepts):
+    """Control lines that set KIND_energy_pj to the mean supply energy of the cycles accepted at these edges."""
+    charges = [f"{kind}_charge{number}" for number in range(len(accepts))]
+    lines = [f"meas tran {charge} integ vmacro#branch from={edge(accept):.1f}n to={edge(accept + 1):.1f}n"
+             for charge, accept in zip(charges, accepts)]
+    total = " + ".join(charges)
+    return lines + [f"let {kind}_energy_pj = -({total}) / {len(accepts)} * supply_v * 1e12"]
+
+
 def macro_sequence():
     host = Host()
     power_on(host)
@@ -210,6 +234,9 @@ def macro_sequence():
     last_write = accept - 1
     host.set(last_write - 1, SLEEP=1)
     active_from, active_to = edge(first + ROWS), edge(last_write - 1)
+    active_reads = list(range(first + ROWS, last_write - 1, 2))
+    active_writes = [read + 1 for read in active_reads]
+    header_probes, rail_lines = rail_shares(active_from, active_to)
 
     # retention: the read request for row 15 is held from here through the wake
     host.access(last_write, ROWS - 1)
@@ -242,7 +269,8 @@ def macro_sequence():
     lines += [
         ".control",
         "set num_threads=1",
-        "save vbench vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
+        "save vbench vddm vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
+        "save " + " ".join(header_probes),
         f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "",
         "* start-up",
@@ -253,6 +281,15 @@ def macro_sequence():
         "* supply current, alternating reads and writes",
         f"meas tran supply_avg avg vmacro#branch from={active_from:.1f}n to={active_to:.1f}n",
         "let active_current_ua = -supply_avg * 1e6",
+        "",
+        "* the same current by rail",
+    ]
+    lines += rail_lines
+    lines += ["", "* supply energy of a read and of a write, rising edge to rising edge",
+              "let supply_v = vecmax(v(vddm))"]
+    lines += cycle_energy("read", active_reads)
+    lines += cycle_energy("write", active_writes)
+    lines += [
         "",
         "* read data, each read the complement of the one before",
     ]
@@ -266,6 +303,7 @@ def macro_sequence():
     lines += [
         "",
         "print bit_errors power_on_ready_ns active_current_ua",
+        "print active_array_ua active_periphery_ua active_always_on_ua read_energy_pj write_energy_pj",
         "print retention_wake_ns pulse_wake_ns wake_to_read_ns",
         ".endc",
         ".end",

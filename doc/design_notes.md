@@ -572,3 +572,66 @@ Only ff_hot is judged (`retention_current`, at most 1.5 uA, and the 0.5 uA
 stretch row, which it still misses). The other four corners are not run in
 CI. At ss_cold the current is below a nanoampere and still drifts by 2% over
 the window, which we leave as it is.
+
+## Supply current: where the extracted column's 20 uA went
+
+On the extracted column the 50 MHz current at tt (alternating reads and
+writes, `supply_current`) was 141.7 uA against 121.9 uA on the schematic
+before the layout, and nothing had traced the difference. `macro_sequence` now
+splits the current by rail with the headers' drain currents (VDDA through the
+array header and the clamp, VDDP through the periphery header, the rest of
+VDD) and gives the supply energy of one read and of one write, each the mean
+over the cycles of the window, rising edge to rising edge. The shares are
+signed sums, and the read and write energies divided by 40 ns and the supply
+give the total back within 0.03 uA at every corner.
+
+Runs of this bench on the column as drawn before the shields (commit 1788417,
+`signoff sim signoff/napwell.toml macro_sequence --corner CORNER --at
+vdd=SUPPLY`, extracted column unless marked):
+
+| Corner | Total | VDDA | VDDP | Rest of VDD | Read | Write |
+|---|---|---|---|---|---|---|
+| tt | 141.7 uA | 5.5 uA | 135.2 uA | 1.0 uA | 4.78 pJ | 2.03 pJ |
+| tt, schematic with no wire loads | 111.1 uA | 3.7 uA | 101.0 uA | 6.4 uA | 3.82 pJ | 1.51 pJ |
+| ss_cold | 123.6 uA | 4.6 uA | 118.4 uA | 0.6 uA | 3.73 pJ | 1.61 pJ |
+| ff_hot | 168.9 uA | 9.1 uA | 153.9 uA | 6.0 uA | 6.30 pJ | 2.62 pJ |
+| sf_cold | 126.0 uA | 5.1 uA | 120.4 uA | 0.4 uA | 3.79 pJ | 1.65 pJ |
+| fs_hot | 129.5 uA | 5.1 uA | 122.0 uA | 2.4 uA | 3.96 pJ | 1.63 pJ |
+
+Nearly all of the current is VDDP, which precharges the bitlines and the
+amplifier and drives the column's control lines. Against the schematic with
+no wire loads, the extracted column adds 34.2 uA on VDDP at tt. The 121.9 uA
+of the earlier schematic included estimated wires (9 fF a bitline, 8 fF a
+wordline, 12 fF on each of PRE_N, WEN and SAE), which covered about 11 uA of
+it. The rest is wiring that the estimate left out or set low. Wire capacitance
+times the swing seen on each net, from the extracted netlist at tt, puts
+19 uA on the bitlines (14.9 fF of wire each), 8 uA on the amplifier's inner
+nodes (nl, nr and the tail, about 9 fF each, never estimated), 4 uA on SAO
+and SAOB, 4 uA on the wordlines and DWL (2 fF a column on each, 32 fF a line
+against the 8 fF estimated), 3 uA on SAE (5.7 fF a column, 91 fF in all
+against 12 fF), 3 uA on D and 2 uA on PRE_N and WEN. That sum (42.5 uA)
+counts coupling capacitors in full, so it is an upper bound on the 30.7 uA
+measured.
+
+None of it is waste that a change would recover. The SAE driver's crowbar
+current, taken as the overlap of its two devices' drain currents, averages
+0.071 uA (0.065 uA on the schematic), and those of the PRE_N and WEN drivers
+0.062 and 0.025 uA. Ending the wordline once the amplifier has decided was
+assessed and not built. At the decision (2.6 ns after CLK at tt) the low
+bitline is already at 0 V and the kick has already set the high one at
+0.73 V, and at the wordline's end (10.6 ns) they are at -0.01 and 0.725 V,
+so the early end would save about 7 fC a read (0.2%). It would also need SAE
+latched on its own, because SAE follows the dummy wordline and the output
+latch captures while it is high.
+
+A read costs 2.4 times a write, so reads alone draw more than the 50 MHz row,
+which is judged on alternating reads and writes as the specification defines
+it. `read_split` prints that reads-only current (`read_current_ua`), 197 uA at
+tt.
+
+Two things were seen and left open. At tt the rest of VDD is 6.4 uA on the
+schematic but 1.0 uA extracted, while the 16 output latches draw about 4 uA
+from VDD in both, so about 5.5 uA on the extracted column returns to VDD
+somewhere the header probes do not see. We have not traced it. The macro
+benches also cannot run with `--schematic`, because their initial conditions
+name the extracted column's flat nets.

@@ -184,7 +184,9 @@ gates only, so the switched-off periphery draws nothing through its inputs.
 
 The column is drawn by `layout/napwell_column.py` on the kit's device PCells,
 and `make layout` writes `build/layout/napwell_column.gds` (never committed).
-It is 5.32 um wide and 76.92 um tall (409.2 um2). From the top down it holds
+Its pitch is 5.32 um and it is 76.92 um tall. BL's shield and its strap
+overhang the left edge by 0.715 um, so the column alone is 6.035 um wide
+(464.2 um2) and 16 columns take 85.84 um. From the top down it holds
 the 16 bitcells, the dummy row, then the precharge, the write driver and the
 sense amplifier. `make layout-picture` draws the picture beside this text.
 
@@ -197,12 +199,32 @@ Metal3 run as a real row, so DWL carries a wordline's load in the extracted
 macro. The sense amplifier's input pair and latch NMOS are each a
 cross-coupled quad of half-width fingers with poly dummies at the ends, and
 everything on the bitlines is drawn mirror-symmetric about the amplifier's
-axis. BL and BLB carry equal wiring (14.85 and 14.94 fF extracted, in the CI
-run of acc910c).
+axis. Each bitline has a full-height VSS shield on Metal2 beside it, 0.68 um
+from its edge at mirrored positions. BL's shield lies exactly where the left
+neighbour's tie-side VSS line lands, so a column has the same Metal2 beside
+its bitlines alone, at the array's edge and between neighbours.
+
+`signoff/tile.toml` judges three abutted columns (`napwell_tile`, written by
+the same script into `build/layout/napwell_tile.gds`): the kit's DRC, LVS
+against `circuits/napwell_tile.spice`, and the nominal amplifier's offset on
+floating bitlines in each of the three columns (`benches/tile_offset.sp`) at
+tt, ss_cold and ff_hot, at most 5 mV like `sa_offset_nominal`. The extracted
+wiring of the tile (typical passives) is:
+
+| Column | BL | BLB |
+|---|---|---|
+| 0, left edge | 15.83 fF | 16.27 fF |
+| 1, middle | 16.02 fF | 16.30 fF |
+| 2, right edge | 16.02 fF | 16.31 fF |
+
+Before the shields, BL of the middle and right columns carried 2.5 fF more
+than BLB, and their nominal offsets were 24 to 40 mV. The design notes give
+both sets of figures. The macro benches use the column extracted alone in
+every one of the 16 places, which the tile's offsets support.
 
 | Port | Layer | Where |
 |---|---|---|
-| BL, BLB | Metal2 | top and bottom of the array, at x = -0.42 and 1.74 um |
+| BL, BLB | Metal2 | top and bottom of the array, at x = -0.42 and 1.74 um (the column's frame runs from x = -0.75 to 4.57 um) |
 | WL0..WL15, DWL, PRE_N, WEN, SAE | Metal3 | across the full width |
 | D, SAO, SAOB | Metal2 | bottom edge |
 | VDDA | Metal4 | over the tie side |
@@ -292,7 +314,7 @@ On a fresh chip machine, from the project's root:
 
 | Command | What it does | How long |
 |---|---|---|
-| `make layout` | draws the column into `build/layout/napwell_column.gds` | a few seconds |
+| `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
 | `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 35 minutes on 8 cores in the CI run of 8c6f635 (beside `make model-checks`), 181 CPU-minutes in all, so about 95 minutes on 2 cores |

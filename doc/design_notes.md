@@ -362,8 +362,8 @@ shield is drawn exactly where the left neighbour's tie-side VSS line lands,
 so between neighbours the two coincide and at the array's edge the shield
 stands alone. The Metal3 VSS straps above and below the array now cross both
 bitlines, and the array's n-wells run to the column's edge so that they merge
-with the neighbour's. The pitch stays 5.32 um, and the left shield overhangs
-the column's frame by 0.68 um at the array's edge.
+with the neighbour's. The pitch stays 5.32 um, and the left shield with its strap
+overhangs the column's frame by 0.715 um at the array's edge.
 
 After the fix the tile is clean in DRC and LVS, and the offsets are:
 

@@ -97,6 +97,7 @@ let width_2 = 0.12
 let width_1 = 0.12
 let width = 0.12
 let runs = 0
+let nudged = 0
 let searching = 1
 
 * Each run gives a weight with the sign of its decision and the size
@@ -124,10 +125,22 @@ while searching > 0
   meas tran bl_split find v(bl) at=$tsplit
   meas tran blb_split find v(blb) at=$tsplit
   let split = bl_split - blb_split
+  * A request that lands on the flip itself can leave the amplifier
+  * undecided past the window (seen at ss, 85 C, 1.08 V). It is run once more
+  * half a resolution higher, which the final bracket cannot tell apart.
   if abs(outcome) < 0.8 * v(vdd)[last]
-    echo "sa_offset: no decision at dv = $request"
-    quit 1
+    setplot const
+    if nudged > 0
+      echo "sa_offset: no decision at dv = $request"
+      quit 1
+    end
+    let nudged = 1
+    let request = request + 0.5 * resolution
+    continue
   end
+  setplot const
+  let nudged = 0
+  setplot $run
   if $?first = 0
     set first = "$curplot"
   end

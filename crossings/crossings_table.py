@@ -230,10 +230,11 @@ def crossing_lines(config, crossing, runs, logs, benches, printed):
         rows = [row for row in config.rows if row.bench == bench]
         if not rows and not failures:
             failures.append("no row of the configuration judges this bench")
+        extracted = _extracted_column(runs, crossing, group_of(config, bench), bench)
         for row in rows:
-            lines.append(_row_line(bench, crossing, row, entries.get(row.name), values, failures))
+            lines.append(_row_line(bench, crossing, row, entries.get(row.name), values, failures, extracted))
         netlists = set().union(*(values.get(row.name, set()) for row in rows))
-        source = netlists.pop() if len(netlists) == 1 else "netlist not named"
+        source = _netlist_name(netlists.pop(), extracted) if len(netlists) == 1 else "netlist not named"
         for name in printed.get(bench, []) if not failures else []:
             value = figures.get(name) or _from_run_log(runs, crossing, group_of(config, bench), bench, name)
             if value and SPREAD.fullmatch(value):
@@ -262,7 +263,20 @@ def _from_run_log(runs, crossing, group, bench, name):
     return None
 
 
-def _row_line(bench, crossing, row, entry, values, failures):
+def _extracted_column(runs, crossing, group, bench):
+    """Whether the bench's runs at this crossing simulated the column as extracted from its layout."""
+    folder = Path(runs) / crossing / group / "spec" / bench
+    return any("napwell_column, extracted by" in path.read_text()
+               for path in folder.glob(f"{crossing}*/cells.spice"))
+
+
+def _netlist_name(netlist, extracted):
+    # signoff calls a run "schematic" when any block in it is one, so a run
+    # on the extracted column is named for the column.
+    return "extracted column" if extracted and netlist == "schematic" else netlist
+
+
+def _row_line(bench, crossing, row, entry, values, failures, extracted=False):
     label = row.name + (" (stretch)" if row.stretch else "")
     if entry is None:
         reason = failures[0] if failures else "the row is missing from spec/table.md"
@@ -281,7 +295,7 @@ def _row_line(bench, crossing, row, entry, values, failures):
     netlists = values.get(row.name, set())
     if len(netlists) != 1:
         raise CrossingsError(f"{crossing}: row {row.name} has {len(netlists)} netlists in spec/values.csv")
-    netlist = next(iter(netlists))
+    netlist = _netlist_name(next(iter(netlists)), extracted)
     how = entry["Where"][len(crossing):].lstrip(", ")
     figure = f"{entry['Worst']} {entry['Unit']}, {netlist}" + (f", {how}" if how else "")
     met = match.group(1) == "met"

@@ -62,14 +62,21 @@ vsae sae_source 0 pulse(0 {vdd} 0.8n 100p 100p 20n 40n)
 xsae_buffer sae sae_source vbench 0 sg13g2_buf_4
 xwire_sae sae 0 cparasitic c=3f
 
-* next stage of each column, its output latch
-xlatch0 sao0 saob0 sae 0 q0 vdd 0 napwell_output_latch
-xlatch1 sao1 saob1 sae 0 q1 vdd 0 napwell_output_latch
-xlatch2 sao2 saob2 sae 0 q2 vdd 0 napwell_output_latch
-.ic v(xlatch0.qi)=0 v(xlatch0.qb)={vdd} v(xlatch1.qi)=0 v(xlatch1.qb)={vdd} v(xlatch2.qi)=0 v(xlatch2.qb)={vdd}
-xq_load0 q_load0 q0 vbench 0 sg13g2_buf_1
-xq_load1 q_load1 q1 vbench 0 sg13g2_buf_1
-xq_load2 q_load2 q2 vbench 0 sg13g2_buf_1
+* next stage of each column, the output latch's input inverters on VDD
+* The latch itself has no layout, so only the load that SAO and SAOB see is
+* drawn here, as in napwell_output_latch.spice.
+xone_p0 one0 saob0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xone_n0 one0 saob0 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xzero_p0 zero0 sao0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xzero_n0 zero0 sao0 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xone_p1 one1 saob1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xone_n1 one1 saob1 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xzero_p1 zero1 sao1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xzero_n1 zero1 sao1 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xone_p2 one2 saob2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xone_n2 one2 saob2 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xzero_p2 zero2 sao2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xzero_n2 zero2 sao2 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xwire_sao0 sao0 0 cparasitic c=1f
 xwire_saob0 saob0 0 cparasitic c=1f
 xwire_sao1 sao1 0 cparasitic c=1f

@@ -119,9 +119,10 @@ Other figures of the same run:
 The crossings of the specification's ranges (ss at 85 C, ff at -40 C and at
 1.08 V, sf and fs at 1.32 V, and the wire loads crossed against the devices)
 are run outside CI by `make crossings`, and `doc/crossings.md` holds the table
-that it types out. Its last run (commit 5515346) was on the schematic column,
-before the layout, and every figure met the row that judges it. It has not
-been run on the extracted column.
+that it types out. Its last run (commit 3a1303c, 27.6 CPU-minutes) was on
+the extracted column with the shields, and every figure met the row that
+judges it. Its `read_split` runs also gave the SAE timing margin at the
+crossings that can lose the split, listed with the corners below.
 
 ## Ports
 

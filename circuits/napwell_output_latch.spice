@@ -3,15 +3,14 @@
 
 * sense outputs to VDD levels
 * After a wake SAO and SAOB are left floating at a few hundred mV once VDDP
-* is off, and they leak away over tens of microseconds. The pull-downs share
-* a footer that is off while the wordlines are clamped, so the inverters draw
-* no current from VDD in retention. The footer only serves the falling edge
-* at precharge, while the data edge comes through the pmos.
+* is off, where these inverters would conduct from VDD. Both are held at VSS
+* while the wordlines are clamped.
+xhold_sao  SAO  WL_CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xhold_saob SAOB WL_CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa_p  one  SAOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsa_n  one  SAOB foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsa_n  one  SAOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsb_p  zero SAO  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsb_n  zero SAO  foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xfoot  foot run  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb_n  zero SAO  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * capture enable, blocked while the wordlines are clamped
 xen_p  run WL_CLAMP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

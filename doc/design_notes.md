@@ -550,28 +550,32 @@ current at tt), still falling at the window's end. After the wake SAO and
 SAOB are left floating at about 0.29 V once VDDP is off. They drive the
 output latches' input inverters on VDD, which conducted through their
 pull-downs. The latch's comment had assumed that SAO and SAOB fall to VSS
-with VDDP. The two pull-downs now share a footer that is off while the
-wordlines are clamped, so the inverters' outputs sit at VDD and draw no
-current. The footer is only in the precharge edge, and the data edge still
-comes through the pmos.
+with VDDP. A footer under the two pull-downs, off while the wordlines are
+clamped, stopped the current, but with it `read_split` and `macro_sequence`
+at ss_cold stopped with "timestep too small" at the first wake (202 ns, node
+`xmacro.array_sleep`, in the CI run of 78b9f52), and the same deck without
+the footer ran through. The latch now holds SAO and SAOB at VSS with two
+minimum nmos gated by WL_CLAMP instead, so the inverters see a clean 0 in
+retention. With them `read_split` at ss_cold runs and gives the same split
+(124.82 against 124.79 mV without them).
 
-Retention current at every corner with the footer, extracted column, rest of
-the macro schematic (`signoff sim signoff/napwell.toml retention --corner
-CORNER`, commit 3d20bce). The current is the larger of the two windows, and
-the shares are those of the second.
+Retention current at every corner with the hold devices, extracted column,
+rest of the macro schematic (`signoff sim signoff/napwell.toml retention
+--corner CORNER` on the latch as committed with this note). The current is the
+larger of the two windows, and the shares are those of the second.
 
 | Corner | Current | Array (header and clamp) | Periphery header | Always-on | VDDA in retention | Drift over the window |
 |---|---|---|---|---|---|---|
-| tt | 12.6 nA | 3.1 nA | 1.9 nA | 7.6 nA | 0.989 V | 0.18% |
-| ss_cold | 0.76 nA | 0.06 nA | 0.001 nA | 0.70 nA | 0.847 V | 2.0% |
-| ff_hot | 910 nA | 335 nA | 180 nA | 396 nA | 1.034 V | 0.001% |
-| sf_cold | 2.4 nA | 0.25 nA | 0.14 nA | 2.0 nA | 0.885 V | 0.69% |
-| fs_hot | 128 nA | 68 nA | 7.5 nA | 52 nA | 0.793 V | 0.019% |
+| tt | 12.6 nA | 3.1 nA | 1.9 nA | 7.6 nA | 0.989 V | 0.32% |
+| ss_cold | 0.70 nA | 0.06 nA | 0.001 nA | 0.64 nA | 0.847 V | 1.7% |
+| ff_hot | 925 nA | 335 nA | 180 nA | 410 nA | 1.034 V | below 0.001% |
+| sf_cold | 2.4 nA | 0.24 nA | 0.14 nA | 2.0 nA | 0.886 V | 0.53% |
+| fs_hot | 131 nA | 68 nA | 7.5 nA | 56 nA | 0.794 V | below 0.001% |
 
 Only ff_hot is judged (`retention_current`, at most 1.5 uA, and the 0.5 uA
 stretch row, which it still misses). The other four corners are not run in
-CI. At ss_cold the current is below a nanoampere and still drifts by 2% over
-the window, which we leave as it is.
+CI. At ss_cold the current is below a nanoampere and still drifts by 1.7%
+over the window, which we leave as it is.
 
 ## Supply current: where the extracted column's 20 uA went
 

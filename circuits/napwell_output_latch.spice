@@ -2,11 +2,7 @@
 .subckt napwell_output_latch SAO SAOB SAE WL_CLAMP Q VDD VSS
 
 * sense outputs to VDD levels
-* After a wake SAO and SAOB are left floating at a few hundred mV once VDDP
-* is off, where these inverters would conduct from VDD. Both are held at VSS
-* while the wordlines are clamped.
-xhold_sao  SAO  WL_CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xhold_saob SAOB WL_CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* SAO and SAOB fall to VSS with VDDP in retention, so these only see gates.
 xsa_p  one  SAOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xsa_n  one  SAOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsb_p  zero SAO  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

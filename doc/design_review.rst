@@ -381,6 +381,6 @@ bitline nodes saved. Five cases came out of it.
        point gives in the same run, and brings it back there after the
        wake. Running it at five corners also showed SAO and SAOB floating
        after the wake and drawing VDD current through the output latch,
-       which a footer in the latch now stops.
+       which now holds them at VSS while the wordlines are clamped.
      - ``retention`` at five corners, outside CI except ff_hot; the
        design notes give each corner's current and shares

@@ -320,7 +320,7 @@ On a fresh chip machine, from the project's root:
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
 | `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 35 minutes on 8 cores in the CI run of 8c6f635 (beside `make model-checks`), 181 CPU-minutes in all, so about 95 minutes on 2 cores |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
-| `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | about 30 CPU-minutes, three runs side by side |
+| `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |
 
 The longest single runs are the six `macro_sequence` runs (five corners and
 0.9 V at tt), 13.9 to 16.2 minutes each in the CI run of acc910c, where they

@@ -531,6 +531,58 @@ a completed run. Their first attempt had stopped earlier, because the decks
 included the corner header by a path relative to the project while ngspice
 runs in the deck's own folder; the decks now include it by absolute path.
 
+## SAE timing margin and the high bitline, from runs
+
+The SAE chain was sized on an estimate of the split at the worst corners, and
+its comment still claimed about 200 mV after the column was drawn. The least
+split on the extracted column is about 1.35 times the 90 mV row, and the
+margin that this leaves in time had only been estimated. `read_split` now
+prints the split's slope at SAE's half-supply crossing (from the split at SAE
+and 20 ps before it, for the column and read with the least split) and the SAE
+timing margin, (least split - 90 mV) / slope, the least over the 16 columns
+and three reads. For a slope that is measured rather than interpolated, the
+bench adds a time point every 20 ps through each read. Without them the split
+at tt came out 11 mV low (142.5 mV against 153.6 mV with 5 ps points, 154.0
+mV with 20 ps points).
+
+The same bench prints the lowest level of the bitline that should stay high
+while the wordline is open, the worst of 16 columns and three reads. The
+amplifier's kick pulls that bitline down by about 0.5 V when SAE fires, and
+it stays there for the rest of the wordline pulse, so the cell on that side
+sees a partial write. The table sets it beside the level at which
+`write_margin` flips the cell (the bitline level at the flip, with the other
+bitline at the supply), as mean plus 6 sigma over 30 samples at the same
+corner, the worse of the two sides. The reads-only supply current is the
+average over the three back-to-back read cycles.
+
+Extracted column, rest of the macro schematic, CI run of 8592e75 (`read_split`,
+and `write_margin` with 30 samples on the schematic bitcell):
+
+| Corner | Least split | Slope at SAE | SAE margin | Lowest high bitline | Flip level, mean + 6 sigma | High bitline above the flip mean | Reads-only current |
+|---|---|---|---|---|---|---|---|
+| tt | 154.1 mV | 1.82 mV/ps | 35.2 ps | 728 mV | 509 mV | 14.8 sigma | 197.3 uA |
+| ss_cold | 124.8 mV | 1.01 mV/ps | 34.5 ps | 710 mV | 415 mV | 17.7 sigma | 170.6 uA |
+| ff_hot | 172.3 mV | 2.39 mV/ps | 33.5 ps | 786 mV | 604 mV | 13.4 sigma | 235.5 uA |
+| sf_cold | 122.6 mV | 1.19 mV/ps | 27.4 ps | 692 mV | 375 mV | 18.8 sigma | 174.0 uA |
+| fs_hot | 154.1 mV | 1.38 mV/ps | 46.4 ps | 651 mV | 531 mV | 10.8 sigma | 179.8 uA |
+
+At the crossings that can lose the split (`make crossings` at 3a1303c, the
+same extracted column, before the output latch's hold devices):
+
+| Crossing | Least split | Slope at SAE | SAE margin | Lowest high bitline | Reads-only current |
+|---|---|---|---|---|---|
+| ss_hot_low | 121.6 mV | 0.97 mV/ps | 32.6 ps | 683 mV | 170.4 uA |
+| ff_hot_low | 144.7 mV | 1.60 mV/ps | 34.2 ps | 644 mV | 186.6 uA |
+| sf_cold_high | 154.4 mV | 2.32 mV/ps | 27.7 ps | 809 mV | 218.2 uA |
+| ss_cold_bcs | 124.8 mV | 1.01 mV/ps | 34.4 ps | 710 mV | 170.5 uA |
+
+The least margin is 27 ps, at sf_cold and sf_cold_high, above the 25 ps at
+which we would re-time the chain, so the chain is kept. At every corner the
+high bitline stays at least 120 mV above the flip level's mean plus 6
+sigma (fs_hot, 10.8 sigma above the mean). The flip level was not measured
+with 30 samples at the crossings, where ff_hot_low has the lowest high
+bitline (644 mV).
+
 ## Retention bench: VDDA from the clamp level
 
 The retention bench used to enter retention from the active state, with VDDA

@@ -290,6 +290,12 @@ def macro_sequence():
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, clock_edges)
     lines += [
+        "* With the shielded column this bench stopped with timestep too small at",
+        "* ss_cold (first wake), ff_hot (2.41 us) or during a read at 772 ns at tt",
+        "* or fs_hot, depending on the step limit and the latch. A tighter tolerance",
+        "* got the first wake through before, at about 1.45 times the run time.",
+        ".option reltol=5e-4",
+        "",
         ".control",
         "set num_threads=1",
         "save vbench vddm vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
@@ -573,7 +579,9 @@ def retention():
     lines += clamp_bench.clamp_level("retention")
     lines += [
         f"save vbench vmacro#branch xmacro.vdda xmacro.vddp {probes}",
-        f"tran 1n {end_ns + PERIOD:.1f}n 0 20n uic",
+        "* With a 20 ns step limit the bench stopped at ss_cold at the wake between",
+        "* the windows (timestep too small), where 10 and 15 ns ran through.",
+        f"tran 1n {end_ns + PERIOD:.1f}n 0 10n uic",
         "",
         "* the wake between the windows must bring VDDP up, or the second entry is no test",
         f"meas tran rewake_vddp_peak max v(xmacro.vddp) from={first_window:.1f}n to={pull:.1f}n",

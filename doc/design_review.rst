@@ -380,7 +380,8 @@ bitline nodes saved. Five cases came out of it.
      - The bench starts VDDA at the clamp level that a replica's operating
        point gives in the same run, and brings it back there after the
        wake. Running it at five corners also showed SAO and SAOB floating
-       after the wake and drawing VDD current through the output latch,
-       which now holds them at VSS while the wordlines are clamped.
+       after the wake and drawing VDD current through the output latch.
+       Two fixes in the latch each stalled another macro bench, so that
+       leak is on the pending list.
      - ``retention`` at five corners, outside CI except ff_hot; the
        design notes give each corner's current and shares

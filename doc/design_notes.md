@@ -594,40 +594,51 @@ settled level from a replica's operating point in the same run, as
 wake between its two windows, VDDA is back at the supply and would again take
 milliseconds to leak down, so a bench source takes VDDA to the clamp level for
 400 ns once both headers are off and then lets go. Each window still ends
-20 us after that and must pass the 1 mV/us check on VDDA and VDDP.
+20 us after that and must pass the 1 mV/us check on VDDA and VDDP. With the
+shielded column a 20 ns step limit stopped the bench at ss_cold at the wake
+between the windows (timestep too small), and 10 and 15 ns both ran through,
+so the bench uses 10 ns.
 
-The first runs of the new bench showed a second window that drew more than
-the first at every corner but ff_hot (43.9 against 9.2 nA of always-on
-current at tt), still falling at the window's end. After the wake SAO and
-SAOB are left floating at about 0.29 V once VDDP is off. They drive the
-output latches' input inverters on VDD, which conducted through their
-pull-downs. The latch's comment had assumed that SAO and SAOB fall to VSS
-with VDDP. A footer under the two pull-downs, off while the wordlines are
-clamped, stopped the current, but with it `read_split` and `macro_sequence`
-at ss_cold stopped with "timestep too small" at the first wake (202 ns, node
-`xmacro.array_sleep`, in the CI run of 78b9f52), and the same deck without
-the footer ran through. The latch now holds SAO and SAOB at VSS with two
-minimum nmos gated by WL_CLAMP instead, so the inverters see a clean 0 in
-retention. With them `read_split` at ss_cold runs and gives the same split
-(124.82 against 124.79 mV without them).
+The new bench showed a second window that drew more than the first at every
+corner but ff_hot (43.9 against 9.2 nA of always-on current at tt), still
+falling at the window's end. After the wake SAO and SAOB are left floating at
+about 0.29 V once VDDP is off, and they leak away over tens of microseconds.
+They drive the output latches' input inverters on VDD, which conduct through
+their pull-downs meanwhile. The latch's comment had assumed that SAO and SAOB
+fall to VSS with VDDP.
 
-Retention current at every corner with the hold devices, extracted column,
-rest of the macro schematic (`signoff sim signoff/napwell.toml retention
---corner CORNER` on the latch as committed with this note). The current is the
-larger of the two windows, and the shares are those of the second.
+Two fixes were tried, and both cut the second window to the first (12.6 nA in
+all at tt). A footer under the two pull-downs, off while the wordlines are
+clamped, stopped `read_split` and `macro_sequence` at ss_cold with "timestep
+too small" at the first wake (202 ns, reported at `xmacro.array_sleep`, in the
+CI run of 78b9f52), where the same deck without the footer ran through. Two
+minimum nmos holding SAO and SAOB at VSS while the wordlines are clamped ran
+`read_split`, `macro_sequence` and the model bench at ss_cold, but in the CI
+run of 8592e75 they stopped `macro_sequence` at tt during a read (771.6 ns),
+`wake_from_clamp` at ss_cold (1.102 us) and the planted fault's `read_split`
+at ss_cold, all reported at the same node. These are the stalls of "Stalls
+that remain sensitive to the step sequence" above, whose cause is still not
+settled. The latch is back as it was, and the leak stands on the pending list
+as a design fault with its two attempts.
 
-| Corner | Current | Array (header and clamp) | Periphery header | Always-on | VDDA in retention | Drift over the window |
-|---|---|---|---|---|---|---|
-| tt | 12.6 nA | 3.1 nA | 1.9 nA | 7.6 nA | 0.989 V | 0.32% |
-| ss_cold | 0.70 nA | 0.06 nA | 0.001 nA | 0.64 nA | 0.847 V | 1.7% |
-| ff_hot | 925 nA | 335 nA | 180 nA | 410 nA | 1.034 V | below 0.001% |
-| sf_cold | 2.4 nA | 0.24 nA | 0.14 nA | 2.0 nA | 0.886 V | 0.53% |
-| fs_hot | 131 nA | 68 nA | 7.5 nA | 56 nA | 0.794 V | below 0.001% |
+Retention current at every corner, extracted column, rest of the macro
+schematic (`signoff sim signoff/napwell.toml retention --corner CORNER` on
+the bench with its 10 ns step limit and the latch as it was). The current is
+the larger of the two windows, here always the second, and the shares are
+those of that window.
+
+| Corner | Current | First window | Array (header and clamp) | Periphery header | Always-on | VDDA in retention | Drift over the second window |
+|---|---|---|---|---|---|---|---|
+| tt | 49.2 nA | 14.3 nA | 3.07 nA | 1.91 nA | 44.2 nA | 0.989 V | 2.9% |
+| ss_cold | 8.69 nA | 0.634 nA | 0.0604 nA | 0.000826 nA | 8.63 nA | 0.847 V | 4.1% |
+| ff_hot | 926 nA | 919 nA | 335 nA | 180 nA | 411 nA | 1.034 V | 0.017% |
+| sf_cold | 2.77 nA | 2.43 nA | 0.247 nA | 0.142 nA | 2.39 nA | 0.885 V | 1.2% |
+| fs_hot | 166 nA | 131 nA | 68.2 nA | 7.52 nA | 89.9 nA | 0.793 V | 2.5% |
 
 Only ff_hot is judged (`retention_current`, at most 1.5 uA, and the 0.5 uA
 stretch row, which it still misses). The other four corners are not run in
-CI. At ss_cold the current is below a nanoampere and still drifts by 1.7%
-over the window, which we leave as it is.
+CI. Where the second window still drifts, its figure is an upper bound on the
+settled current.
 
 ## Supply current: where the extracted column's 20 uA went
 
@@ -691,3 +702,17 @@ from VDD in both, so about 5.5 uA on the extracted column returns to VDD
 somewhere the header probes do not see. We have not traced it. The macro
 benches also cannot run with `--schematic`, because their initial conditions
 name the extracted column's flat nets.
+
+## Stalls with the shielded column
+
+The shields changed the extracted column, and with it the macro benches met
+the stalls of "Stalls that remain sensitive to the step sequence" again,
+always reported at `xmacro.array_sleep`. With the output latch as it is,
+`macro_sequence` stopped at ss_cold at the first wake (202 ns) and at ff_hot
+at 2.41 us with its 2 ns step limit (CI run of 60c5269, ended early), and
+with a 1 ns limit it got past both but stopped at fs_hot during the read at
+770 ns. `retention` stopped at ss_cold with its 20 ns limit. `macro_sequence`
+now runs with reltol 5e-4, which had got the first wake at ss_cold through
+before, at about 1.45 times the run time, and `retention` with a 10 ns
+limit. The cause is still not settled.
+

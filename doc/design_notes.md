@@ -711,8 +711,11 @@ always reported at `xmacro.array_sleep`. With the output latch as it is,
 `macro_sequence` stopped at ss_cold at the first wake (202 ns) and at ff_hot
 at 2.41 us with its 2 ns step limit (CI run of 60c5269, ended early), and
 with a 1 ns limit it got past both but stopped at fs_hot during the read at
-770 ns. `retention` stopped at ss_cold with its 20 ns limit. `macro_sequence`
-now runs with reltol 5e-4, which had got the first wake at ss_cold through
-before, at about 1.45 times the run time, and `retention` with a 10 ns
-limit. The cause is still not settled.
+770 ns. `retention` stopped at ss_cold with its 20 ns limit. With reltol
+5e-4, which had got the first wake at ss_cold through before, and the 2 ns
+limit, `macro_sequence` ran at five of its six runs and stopped at sf_cold at
+2.71 us (CI run of 5b4434c, ended early). A large accepted step came before
+each stall, so `macro_sequence` now runs with reltol 5e-4 and a 1 ns step
+limit, as `read_split` has, and `retention` with a 10 ns limit. The cause is
+still not settled.
 

@@ -290,18 +290,17 @@ def macro_sequence():
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, clock_edges)
     lines += [
-        "* With the shielded column this bench stopped with timestep too small at",
-        "* ss_cold (first wake), ff_hot (2.41 us), sf_cold (2.71 us) or during a",
-        "* read at 772 ns at tt or fs_hot, depending on the step limit, the",
-        "* tolerance and the latch. A large accepted step came before each stall,",
-        "* so the step is held to 1 ns as in read_split, with a tighter tolerance.",
+        "* With the shielded column this bench stops with timestep too small at",
+        "* ss_cold (first wake), ff_hot (2.41 us), sf_cold (0.69 or 2.71 us) or",
+        "* during a read at 772 ns at tt or fs_hot, depending on the step limit,",
+        "* the tolerance and the latch. This tolerance stopped only sf_cold.",
         ".option reltol=5e-4",
         "",
         ".control",
         "set num_threads=1",
         "save vbench vddm vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
         "save " + " ".join(header_probes),
-        f"tran 0.1n {edge(end):.1f}n 0 1n uic",
+        f"tran 0.1n {edge(end):.1f}n 0 2n uic",
         "",
         "* start-up",
         "let half = vecmax(v(vbench)) / 2",

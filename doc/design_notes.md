@@ -365,7 +365,10 @@ bitlines, and the array's n-wells run to the column's edge so that they merge
 with the neighbour's. The pitch stays 5.32 um, and the left shield with its strap
 overhangs the column's frame by 0.715 um at the array's edge.
 
-After the fix the tile is clean in DRC and LVS, and the offsets are:
+After the fix the tile is clean in DRC and LVS, and the offsets are (the
+same runs, at aca3a37; `signoff/tile.toml` then passed whole in the CI run of
+8592e75, with SAO and SAOB loaded by the latch's input inverters in place of
+the whole latch, within 0.01 mV of these):
 
 | Column | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -556,7 +559,9 @@ corner, the worse of the two sides. The reads-only supply current is the
 average over the three back-to-back read cycles.
 
 Extracted column, rest of the macro schematic, CI run of 8592e75 (`read_split`,
-and `write_margin` with 30 samples on the schematic bitcell):
+and `write_margin` with 30 samples on the schematic bitcell). That run's
+output latch held SAO and SAOB at VSS in retention, which was taken out again
+(below), and it moves none of these figures by design.
 
 | Corner | Least split | Slope at SAE | SAE margin | Lowest high bitline | Flip level, mean + 6 sigma | High bitline above the flip mean | Reads-only current |
 |---|---|---|---|---|---|---|---|
@@ -714,8 +719,14 @@ with a 1 ns limit it got past both but stopped at fs_hot during the read at
 770 ns. `retention` stopped at ss_cold with its 20 ns limit. With reltol
 5e-4, which had got the first wake at ss_cold through before, and the 2 ns
 limit, `macro_sequence` ran at five of its six runs and stopped at sf_cold at
-2.71 us (CI run of 5b4434c, ended early). A large accepted step came before
-each stall, so `macro_sequence` now runs with reltol 5e-4 and a 1 ns step
-limit, as `read_split` has, and `retention` with a 10 ns limit. The cause is
-still not settled.
+2.71 us (CI run of 5b4434c, ended early). With reltol 5e-4 and a 1 ns step
+limit as well (CI run of 7617971) it stopped at sf_cold during the read at
+690 ns, and it costs run time on top of the 1.45 times that reltol 5e-4
+alone takes. `macro_sequence` is left at reltol 5e-4 and 2 ns, the setting
+with the fewest stops, and `retention` at a 10 ns limit. CI is not green with
+the shielded column. Every one of these changes moved the stall to another
+corner or instant, so the next step is its cause, not another setting. The
+saved states of "Stalls that remain sensitive to the step sequence" point at
+the output latches' and the decoder's stack nodes, coupled below ground with
+every device around them off.
 

@@ -561,7 +561,8 @@ average over the three back-to-back read cycles.
 Extracted column, rest of the macro schematic, CI run of 8592e75 (`read_split`,
 and `write_margin` with 30 samples on the schematic bitcell). That run's
 output latch held SAO and SAOB at VSS in retention, which was taken out again
-(below), and it moves none of these figures by design.
+(below). Against the CI run of 78b9f52, whose latch had a footer instead, the
+splits at tt, ff_hot, sf_cold and fs_hot moved by at most 0.9 mV.
 
 | Corner | Least split | Slope at SAE | SAE margin | Lowest high bitline | Flip level, mean + 6 sigma | High bitline above the flip mean | Reads-only current |
 |---|---|---|---|---|---|---|---|

@@ -466,18 +466,15 @@ def model_read():
     host.set(reads[-1][0], CE=0)
     end = reads[-1][0] + 1
     timed = reads[1:]
-    steps = int(round((MARK_TO - MARK_FROM) / MARK_STEP))
-    marks = [edge(accept) + MARK_FROM + k * MARK_STEP for accept, _ in timed for k in range(steps + 1)]
 
     lines = ["Napwell reads for the read-path model",
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, range(end + 1))
     lines += [
         "* time points through the timed reads",
-        "vmark mark 0 pwl(" + " ".join(f"{time:.3f}n 0" for time in marks) + ")",
-        "rmark mark 0 1meg",
-        "",
     ]
+    lines += marks([accept for accept, _ in timed], MARK_STEP)
+    lines += [""]
     bitlines = " ".join(f"xmacro.bl{bit} xmacro.blb{bit}" for bit in range(BITS))
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     wordlines = " ".join(sorted({f"xmacro.wl{row}" for _, row in reads}))

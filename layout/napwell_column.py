@@ -166,6 +166,7 @@ rect(bitcell, "metal1", 0.58, 1.46, 0.74, 1.95)
 # and it takes the array's bitline, VSS and VDDP positions.
 COLUMN_LEFT = -0.75
 COLUMN_RIGHT = 4.57
+PITCH = COLUMN_RIGHT - COLUMN_LEFT
 PAIR = 2 * CELL_HEIGHT
 VDDA_X = 3.3
 TIE_VSS_X = 4.0
@@ -176,7 +177,7 @@ PTAP_X = 2.95
 # BL's shield lies exactly where the left neighbour's tie-side VSS line lands,
 # so a column between neighbours and one at the array's edge see the same
 # Metal2 beside BL. BLB's shield is its mirror image about the cell.
-BL_SHIELD_X = TIE_VSS_X - (COLUMN_RIGHT - COLUMN_LEFT)
+BL_SHIELD_X = TIE_VSS_X - PITCH
 BLB_SHIELD_X = 2 * MIRROR - BL_SHIELD_X
 
 column = layout.create_cell("napwell_column")
@@ -626,7 +627,6 @@ layout.write(str(OUT))
 # column's own labels taken off, and the tile labels the per-column ports
 # with the column's index (BL0, SAO2) and the shared ones once.
 PER_COLUMN = ("BL", "BLB", "D", "SAO", "SAOB")
-PITCH = COLUMN_RIGHT - COLUMN_LEFT
 
 column_labels = []
 for name in ("metal1", "metal2", "metal3", "metal4"):

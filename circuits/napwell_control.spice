@@ -69,7 +69,8 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * times. The NAND2 and the driver are skewed for the rising SAE edge. The
 * chain is sized from the split that it must deliver at the worst corners
 * (ss and sf, -40 C). On the extracted column the least split there is about
-* 1.35 times the 90 mV row, which leaves SAE about 27 ps of slack at sf_cold.
+* 1.35 times the 90 mV row (122.6 mV at sf_cold in the CI run of 8592e75),
+* which leaves SAE about 27 ps of slack there.
 * read_split prints the split, its slope at SAE and the slack at every corner.
 xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_p2 saen web VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1

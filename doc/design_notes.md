@@ -731,3 +731,27 @@ saved states of "Stalls that remain sensitive to the step sequence" point at
 the output latches' and the decoder's stack nodes, coupled below ground with
 every device around them off.
 
+
+## Offset search undecided on the flip
+
+The secant search lands much closer to the flip than halving did. At
+ss_hot_low (`make crossings` at 5818568) one request hit the flip so closely
+that the amplifier had not decided by the end of the 6.5 ns window, and the
+bench quit with "no decision". A request that leaves the amplifier undecided
+is now run once more half a resolution (7 uV) higher, which the final bracket
+cannot tell apart. A second undecided run still fails the bench.
+
+## Tile bench voided by the output latch
+
+The first `tile_offset` loaded SAO and SAOB with the output latch, as
+`sa_offset` does. The latch has no layout, and in a configuration of kind
+analog a row whose deck holds a cell with no layout fails ("has no layout
+yet", CI run of 78b9f52). The tile bench now draws only what SAO and SAOB see
+of the latch, its two input inverters, as transistors in the deck. The
+offsets moved by at most 0.01 mV.
+
+## Fault patch out of date
+
+Rewriting the SAE chain's comment left `tests/faults/sae_from_wlen.patch`
+without its context, so the planted fault did not apply (CI run of 78b9f52).
+The patch is typed again against the comment whenever the comment changes.

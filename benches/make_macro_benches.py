@@ -24,6 +24,12 @@ MARK_FROM = 0.45
 MARK_TO = 1.75
 MARK_STEP = 0.01
 SPLIT_MARK_STEP = 0.02
+# Largest time step of the macro benches, in ns. The "timestep too small"
+# stops are a NaN returned by the kit's PSP model inside one Newton
+# iteration, after which ngspice never recovers at any shorter step (see the
+# design notes). They came on the longer steps tried right after a wake or a
+# read; a 0.25 ns limit took every run through.
+STEP_LIMIT = 0.25
 SPLIT_LIMIT_MV = 90.0
 SLOPE_BEFORE_PS = 20.0
 RAMP_NS = 100.0
@@ -290,17 +296,11 @@ def macro_sequence():
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, clock_edges)
     lines += [
-        "* With the shielded column this bench stops with timestep too small at",
-        "* ss_cold (first wake), ff_hot (2.41 us), sf_cold (0.69 or 2.71 us) or",
-        "* during a read at 772 ns at tt or fs_hot, depending on the step limit,",
-        "* the tolerance and the latch. This tolerance stopped only sf_cold.",
-        ".option reltol=5e-4",
-        "",
         ".control",
         "set num_threads=1",
         "save vbench vddm vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
         "save " + " ".join(header_probes),
-        f"tran 0.1n {edge(end):.1f}n 0 2n uic",
+        f"tran 0.1n {edge(end):.1f}n 0 {STEP_LIMIT}n uic",
         "",
         "* start-up",
         "let half = vecmax(v(vbench)) / 2",
@@ -374,9 +374,7 @@ def read_split():
         ".control",
         "set num_threads=1",
         f"save vbench vmacro#branch clk xmacro.sae {wordlines} {bitlines} {outputs}",
-        "* A 1 ns step limit here: with SAE fired from WLEN (the planted fault) the",
-        "* periphery's first power-up stalled the step at ss, -40 C with 2 ns.",
-        f"tran 0.1n {edge(end) + 1:.1f}n 0 1n uic",
+        f"tran 0.1n {edge(end) + 1:.1f}n 0 {STEP_LIMIT}n uic",
         "let half = vecmax(v(vbench)) / 2",
         "",
         "* split of every column at SAE's half-supply crossing",
@@ -482,7 +480,7 @@ def model_read():
         ".control",
         "set num_threads=1",
         f"save vbench clk xmacro.sae {wordlines} xmacro.vdda xmacro.vddp {bitlines} {outputs}",
-        f"tran 0.1n {edge(end):.1f}n 0 1n uic",
+        f"tran 0.1n {edge(end):.1f}n 0 {STEP_LIMIT}n uic",
         "let half = vecmax(v(vbench)) / 2",
         "let start_level = 0.02 * vecmax(v(vbench))",
     ]

@@ -113,7 +113,7 @@ rmark mark 0 1meg
 .control
 set num_threads=1
 save vbench clk xmacro.sae xmacro.wl0 xmacro.wl15 xmacro.vdda xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 310.0n 0 1n uic
+tran 0.1n 310.0n 0 0.25n uic
 let half = vecmax(v(vbench)) / 2
 let start_level = 0.02 * vecmax(v(vbench))
 let difference0 = v(xmacro.bl0) - v(xmacro.blb0)

@@ -190,6 +190,30 @@ The array n-well is VDDA, so the pull-ups see no body bias on the clamped
 rail. Periphery PMOS sit in n-wells at VDD, and every signal from VDD lands on
 gates only, so the switched-off periphery draws nothing through its inputs.
 
+### Sequencer
+
+The sequencer picks its next state at each rising edge of CLK and sets its
+outputs from that state at the following falling edge, so no output moves
+while CLK is high. RST_N low puts it in OFF at once. Its release passes two
+flip-flops, so the state can first leave OFF at the third rising edge after
+RST_N rises. The sequencer neither reads nor drives Q.
+
+| State | READY | WL_CLAMP, PRE_FORCE | ARRAY_SLEEP, PERIPH_SLEEP | Next state, at a rising edge |
+|---|---|---|---|---|
+| OFF (reset) | 0 | 1 | 1 | WAKE when SLEEP is low |
+| WAKE | 0 | 1 | 0 | ACTIVE at the WAKE_CYCLES-th edge in WAKE (WAKE_CYCLES = 2), whatever SLEEP is |
+| ACTIVE | 1 | 0 | 0 | ENTER when SLEEP is high |
+| ENTER | 0 | 1 | 0 | RETAIN when SLEEP is still high, ACTIVE when it is low |
+| RETAIN | 0 | 1 | 1 | WAKE when SLEEP is low |
+
+`sequencer_bench` (`rtl/tb/`, a few seconds) simulates the RTL and the
+synthesised netlist in Icarus against a model written from this table. It
+compares every output with the model after each edge of CLK and RST_N,
+through directed sequences and 20000 fixed-seed random cycles, and counts
+every output that moves while CLK is high outside an asynchronous reset. Its
+reset test holds RST_N low from time zero and counts the outputs that are
+ever unknown after that.
+
 ## Layout
 
 <img src="doc/napwell_column.png" alt="Column layout" align="right" height="500">
@@ -311,11 +335,13 @@ compares the model with transistor reads of a cell shifted by 3 and 6 sigma
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip
-machine, with ngspice 45, Yosys (with read_slang), KLayout's Python module,
-Magic and Netgen, and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff run
-signoff/napwell.toml` simulates every row of the specification at its corners
-on the extracted column, and `signoff run signoff/column.toml` checks the drawn
-column alone. Each prints a verdict on its last line. Only
+machine, with ngspice 45, Yosys (with read_slang), Icarus Verilog 13,
+KLayout's Python module, Magic and Netgen, and the IHP SG13G2 kit in
+`$PDK_ROOT`. Icarus 12 leaves the `$setuphold` delayed nets of the kit's
+flip-flop models undriven, so it cannot simulate the sequencer's netlist.
+`signoff run signoff/napwell.toml` simulates every row of the specification at
+its corners on the extracted column, and `signoff run signoff/column.toml`
+checks the drawn column alone. Each prints a verdict on its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list of open items, `signoff/pending`, which also names the parts not
 built yet.

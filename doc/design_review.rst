@@ -37,15 +37,19 @@ and such parts are listed in ``signoff/pending``.
      - The sequencer decides at the rising edge and changes its outputs at
        the falling edge.
      - ``macro_sequence`` (SLEEP rises with the last inverse write, CE held
-       high through the wake). The Icarus check that no output moves while
-       CLK is high is not yet (``sequencer_bench``).
+       high through the wake). ``sequencer_bench`` counts every output that
+       moves while CLK is high outside an asynchronous reset, in Icarus on
+       the RTL and the synthesised netlist, row ``sequencer_bench``
    * - F4
      - A one-cycle SLEEP pulse went through RETAIN and WAKE and missed the
        100 ns wake limit.
      - high
      - ENTER returns to ACTIVE when SLEEP is low at its next edge.
      - ``macro_sequence`` one-cycle pulse (``pulse_wake_ns``, which enters
-       ``wake_to_read_ns``), row ``wake_time``
+       ``wake_to_read_ns``), row ``wake_time``. ``sequencer_bench`` checks
+       that a one-cycle pulse goes from ENTER back to ACTIVE without RETAIN,
+       row ``sequencer_bench``, and the planted fault
+       ``sequencer_enter_ignores_sleep`` must fail it.
    * - F5
      - A read after wake that returned the word already on Q, and a wake from
        rails still near VDD, passed the wake row without a real read.

@@ -19,6 +19,13 @@ $(RTL_BUILD)/napwell_sequencer.spice: $(RTL_BUILD)/napwell_sequencer.json rtl/ne
 	python3 rtl/netlist_to_spice.py $< --cells $(RTL_CELLS) \
 	  --top napwell_sequencer --source rtl/napwell_sequencer.sv -o $@
 
+# Sequencer through the kit's stock OpenROAD flow, placed and routed in build/flow
+FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: flow
+flow:
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh $(CURDIR)/build/flow
+
 # Column layout, written again on every call since a fault patches its script
 PYTHON_EXE ?= python3
 LAYOUT_GDS := build/layout/napwell_column.gds

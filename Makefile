@@ -136,3 +136,9 @@ $(CROSSING_OUT)/logs/%.status:
 	  --corner $(basename $*) --samples $(if $(filter .mismatch,$(suffix $*)),$(CROSSING_SAMPLES),0) \
 	  -j 1 --out $(CROSSING_OUT)/runs/$(basename $*)/$(subst .,,$(suffix $*)) \
 	  > $(CROSSING_OUT)/logs/$*.log 2>&1; echo $$? > $@
+
+# Datasheet plots from fresh simulations (about 40 CPU-minutes). The SNM
+# butterflies are drawn at the corner where CI finds each SNM least.
+.PHONY: datasheet-plots
+datasheet-plots: deps rtl layout
+	python3 measure/datasheet_plots.py --read-snm-corner fs_hot --hold-snm-corner fs_hot

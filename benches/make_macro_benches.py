@@ -24,12 +24,13 @@ MARK_FROM = 0.45
 MARK_TO = 1.75
 MARK_STEP = 0.01
 SPLIT_MARK_STEP = 0.02
-# Largest time step of the macro benches, in ns. The "timestep too small"
-# stops are a NaN returned by the kit's PSP model inside one Newton
-# iteration, after which ngspice never recovers at any shorter step (see the
-# design notes). They came on the longer steps tried right after a wake or a
-# read; a 0.25 ns limit took every run through.
+# Largest time steps, in ns. The "timestep too small" stops are an overflow
+# inside the kit's PSP model on one Newton iteration, after which ngspice
+# never recovers (design notes). Each setting below is the one that took
+# the most of its bench's runs through.
 STEP_LIMIT = 0.25
+SEQUENCE_STEP_LIMIT = 2
+SEQUENCE_RELTOL = "5e-4"
 SPLIT_LIMIT_MV = 90.0
 SLOPE_BEFORE_PS = 20.0
 RAMP_NS = 100.0
@@ -296,11 +297,13 @@ def macro_sequence():
              "* Typed out by benches/make_macro_benches.py; edit the script, not this file.", ""]
     lines += netlist(host, clock_edges)
     lines += [
+        f".option reltol={SEQUENCE_RELTOL}",
+        "",
         ".control",
         "set num_threads=1",
         "save vbench vddm vmacro#branch ready sleep rst_n " + " ".join(f"q{bit}" for bit in range(BITS)),
         "save " + " ".join(header_probes),
-        f"tran 0.1n {edge(end):.1f}n 0 {STEP_LIMIT}n uic",
+        f"tran 0.1n {edge(end):.1f}n 0 {SEQUENCE_STEP_LIMIT}n uic",
         "",
         "* start-up",
         "let half = vecmax(v(vbench)) / 2",

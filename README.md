@@ -214,6 +214,12 @@ every output that moves while CLK is high outside an asynchronous reset. Its
 reset test holds RST_N low from time zero and counts the outputs that are
 ever unknown after that.
 
+`make flow` takes the sequencer through the kit's stock OpenROAD-flow-scripts
+(`flow/run_flow.sh`, results under `build/flow`) to a routed layout, with the
+slow and fast Liberty, a 50 MHz clock and a 5% derate in `flow/constraint.sdc`.
+The `sequencer_flow` bench runs it and times the routed design at each of the
+two corners alone. It takes under a minute of one core.
+
 ## Layout
 
 <img src="doc/napwell_column.png" alt="Column layout" align="right" height="500">
@@ -336,7 +342,8 @@ compares the model with transistor reads of a cell shifted by 3 and 6 sigma
 
 The project needs `signoff`, the sign-off command installed on the chip
 machine, with ngspice 45, Yosys (with read_slang), Icarus Verilog 13,
-KLayout's Python module, Magic and Netgen, and the IHP SG13G2 kit in
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module,
+Magic and Netgen, and the IHP SG13G2 kit in
 `$PDK_ROOT`. Icarus 12 leaves the `$setuphold` delayed nets of the kit's
 flip-flop models undriven, so it cannot simulate the sequencer's netlist.
 `signoff run signoff/napwell.toml` simulates every row of the specification at

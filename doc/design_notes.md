@@ -724,13 +724,94 @@ limit, `macro_sequence` ran at five of its six runs and stopped at sf_cold at
 limit as well (CI run of 7617971) it stopped at sf_cold during the read at
 690 ns, and it costs run time on top of the 1.45 times that reltol 5e-4
 alone takes. `macro_sequence` is left at reltol 5e-4 and 2 ns, the setting
-with the fewest stops, and `retention` at a 10 ns limit. CI is not green with
-the shielded column. Every one of these changes moved the stall to another
-corner or instant, so the next step is its cause, not another setting. The
-saved states of "Stalls that remain sensitive to the step sequence" point at
-the output latches' and the decoder's stack nodes, coupled below ground with
-every device around them off.
+with the fewest stops, and `retention` at a 10 ns limit. Every one of these
+changes moved the stall to another corner or instant. "Stalls: a NaN inside
+the model" below gives the cause found after them and the setting that
+replaced reltol 5e-4.
 
+## Stalls: a NaN inside the model
+
+Runs made outside CI, on the decks of the CI run of 465c545 (the planted WLEN
+fault's `read_split` at ss_cold, which stopped at 372.6 ns, and
+`macro_sequence` at sf_cold, which stopped at 2.71 us):
+
+The first two items below were run on a restart of the fault's deck at
+200 ns, every node voltage written as an initial condition, which stops in
+the first wake at ss_cold 2.4 ns later in 35 s.
+
+- With `set ngdebug` ngspice prints "non-convergence, node xmacro.array_sleep
+  is nan" for every retry before the stop. The solution is NaN, not slow to
+  converge. `array_sleep` is only the first node of the list (the first node
+  of the deck that is not a source), which is why every stop named it.
+- With floating-point traps on (a preloaded library that enables the traps,
+  run under gdb, the first 14 s untrapped), the first overflow before the
+  stop comes inside the kit's compiled PSP model (`eval_0` of psp103.osdi),
+  in a square of 1 plus an exponential, about 1e155 to 1e171, that feeds a
+  logarithm of the flicker-noise expression. It came in eight evaluations of
+  one Newton iteration: three bitcell access devices on BL (columns 0, 1 and
+  9) and the transmission gates of the address registers (a1, a2, a3). An
+  exponential that large needs a few volts across a junction at -40 C, so
+  the iterate had left the physical range at those nodes. No division by
+  zero or overflow came from the solver. In the next load 316 entries of the
+  matrix were NaN, from about 23 devices around those nodes.
+- The model has no Newton limiting ($limit) and ngspice limits no OSDI
+  device, so nothing pulls such an iterate back before the model overflows.
+- Once one Newton iteration has returned a NaN, every later try fails, down
+  to a step of 1e-21 s. Restarted from the same node voltages (every node's
+  voltage written as an initial condition), the same deck runs on, so what
+  is lost is the integration history, not the circuit's state.
+- Tolerances and solvers do not remove it. At the fault's stop, gmin = 1e-11,
+  itl4 = 40, abstol = 1e-10 and Sparse in place of KLU all stopped at the
+  same 372.568 ns. vntol = 1e-5, rshunt = 1e14, trtol = 20 and reltol = 2e-3
+  stopped earlier (202 ns or 300.6 ns). Trapezoidal integration, gear with
+  maxord = 1 and reltol = 5e-4 got through there, but trapezoidal stopped
+  `macro_sequence` at sf_cold at 1.27 us.
+- The kit's safe-operating-area check (SWSOA = 1, 1.6 V on any terminal
+  pair) printed nothing before the stop, although the overflow above shows
+  an iterate beyond that. It did print from an operating point, so its
+  reports seem to come only from accepted points.
+- The swign = 0 model (induced gate noise off, in a copy of the model files
+  outside the project) stopped at the same instant, so the model's noise node
+  is not the source.
+
+A test bed of restarts through the first wake at ss_cold (12 restarts each,
+from 200.0 to 200.07 ns, 3 to 3.2 ns long) counted the stops:
+
+| setting | stops |
+|---|---|
+| default (1 ns limit) | 9 of 12 |
+| 0.5 ns limit | 9 of 12 |
+| 0.3 ns limit | 4 of 12 |
+| 0.25 ns limit | 1 of 12 |
+| 0.2 ns limit | 4 of 12 |
+| 0.1 ns limit | 0 of 12 |
+| reltol 5e-4 | 3 of 12 |
+| gear, maxord 1 | 5 of 12 |
+| itl4 5 | 9 of 12 |
+| 10 Mohm to VSS on the decoder's stack nodes (8 restarts) | 0 of 8 |
+| the same on the output latches' stack nodes | 5 of 8 |
+| the same on the input registers' keeper nodes | 2 of 8 |
+| all three | 3 of 8 |
+
+The stops come on the longer steps tried after a fast event, and a shorter
+limit makes them rarer, though not in order (4 of 12 at both 0.2 and 0.3 ns).
+The resistor rows show the same scatter: the decoder's alone stopped none,
+with the latches' and registers' added it stopped three.
+
+A 0.25 ns limit for every macro bench at the default tolerance (CI run of
+d3113bd) took the fault's `read_split`, every `read_split` corner and the
+model through, but stopped `macro_sequence` at ss_cold at 1.21 us and
+`wake_from_clamp` at ss_cold at 1.15 us, and took CI to 208.2 CPU-minutes.
+Two more settings of `macro_sequence` at its six runs, outside CI: reltol
+5e-4 with a 1.5 ns limit stopped at tt at 0.9 V (0.93 us), and the default
+tolerance with a 0.5 ns limit stopped at sf_cold (1.09 us). A given deck
+stops at the same instant on every run, so each bench keeps the setting that
+took the most of its runs through: `read_split` and `model_read` 0.25 ns,
+`macro_sequence` reltol 5e-4 with 2 ns (only sf_cold stops, at 2.71 us), and
+`wake_from_clamp` 2 ns. The rows that the stopped run leaves without a figure
+(`function` and `startup` at sf_cold) stand in `signoff/pending`. The stop
+itself stays until the model limits its iterates or ngspice recovers from a
+failed iteration, and a change to the macro can move it.
 
 ## Offset search undecided on the flip
 

@@ -70,6 +70,7 @@ def read_waveform(out, target):
     if again.exists():
         shutil.rmtree(again)
     shutil.copytree(source, again)
+    shutil.copy(Path(out) / "spice" / ".spiceinit", again / ".spiceinit")
     deck = (again / "run.sp").read_text()
     control = deck.index("\n.control\n")
     tran = re.search(r"^tran .*$", deck[control:], re.M)
@@ -115,19 +116,23 @@ def offsets(out, target):
 
 
 def figure_value(printed, name):
-    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", printed, re.M)
+    match = re.search(rf"(?:^|[\s,:]){name}\s*=\s*([-+0-9.eE]+)", printed, re.M)
     if match is None:
         sys.exit(f"no {name} printed")
     return float(match.group(1))
 
 
-def retention(out, target):
-    shares = {"array": [], "periphery header": [], "always-on": []}
-    names = {"array": "entry_array_ua", "periphery header": "entry_periphery_ua", "always-on": "entry_always_on_ua"}
-    for corner in CORNERS:
-        printed = simulate("retention", corner, Path(out) / f"retention_{corner}")
-        for share, name in names.items():
-            shares[share].append(1000.0 * figure_value(printed, name))
+RETENTION_SHARES = {"array": "rewake_array_ua", "periphery header": "rewake_periphery_ua",
+                    "always-on": "rewake_always_on_ua"}
+
+
+def retention_shares(printed_by_corner):
+    """nA of each share at each corner, from what signoff sim printed."""
+    return {share: [1000.0 * figure_value(printed_by_corner[corner], name) for corner in CORNERS]
+            for share, name in RETENTION_SHARES.items()}
+
+
+def draw_retention(shares, target):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     bottom = np.zeros(len(CORNERS))
     for share, values in shares.items():
@@ -136,10 +141,20 @@ def retention(out, target):
     axes.set_yscale("log")
     axes.set_ylabel("retention current (nA)")
     axes.set_title("retention current by share, extracted column")
-    axes.legend(fontsize=8)
+    axes.set_ylim(top=1e4)
+    axes.legend(fontsize=7, loc="upper center", ncol=3)
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
     plt.close(figure)
+
+
+def retention(out, target):
+    printed = {}
+    for corner in CORNERS:
+        folder = Path(out) / f"retention_{corner}"
+        simulate("retention", corner, folder, samples=0)
+        printed[corner] = (run_folder(folder, "retention", corner) / "run.log").read_text()
+    draw_retention(retention_shares(printed), target)
 
 
 def main():

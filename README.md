@@ -46,86 +46,46 @@ schematics; the column netlist in each run folder (for example
 read-path model, compared with a transistor read of the macro on the
 extracted column.
 
-The column now has bitline shields (see Layout), and with them CI is not
-green yet. `macro_sequence` stops with "timestep too small" at sf_cold (CI
-runs of 5b4434c and 7617971, with other settings at other corners, design
-notes), so no whole CI run of the shielded column exists. The table below
-still gives the figures of commit 8c6f635, before the shields. The figures of
-the shielded column that exist are in the design notes: the tile's wiring and
-offsets, the SAE timing margin, the lowest high bitline and the reads-only
-current at every corner (CI run of 8592e75, whose output latch held SAO and
-SAOB in retention), the supply current by rail (before the shields),
-retention at five corners, and `doc/crossings.md` (commit 3a1303c).
+All figures come from one run of `.ci/run` in a fresh clone of commit d492140
+on 2026-12-26, with `../shared` beside it and HOME empty. `signoff/column.toml`
+and `signoff/tile.toml` ended SIGNOFF PASS and `signoff/napwell.toml` SIGNOFF
+OPEN, with every planted fault caught (two in circuits, one in the layout, one
+in the sequencer). `doc/datasheet.md` gives every row with its figure and the
+per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and
+the worst corner is given.
 
-All figures come from one run of `.ci/run` in a fresh clone of commit 8c6f635
-on 2026-12-25, with `../shared` beside it and HOME empty. It exited 0 in 35.2
-minutes on 8 cores, while `make model-checks` ran beside it, with 181.4
-minutes of CPU time. `signoff/column.toml` ended SIGNOFF PASS and
-`signoff/napwell.toml` SIGNOFF OPEN, with both planted circuit faults caught.
-The two runs before the model (commits acc910c and f80d973) gave the same
-figures for every other row. Rows with samples use 30 fixed-seed mismatch
-samples, and the worst corner is given. Rows marked "this project's" are not
-in the specification but are judged all the same.
+Two rows are open. `macro_sequence` stops at sf_cold at 2.71 us with
+"timestep too small", so `function` and `startup` have no figure there; the
+other four corners give 0 bit errors and 109.8 to 110.1 ns. The stop is an
+overflow inside the kit's compiled PSP model on one Newton iteration, after
+which ngspice does not recover; the design notes give how it was traced and
+the settings tried.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt | extracted column |
-| function, bit errors | 0 at every corner | 0 at all five corners | every corner | extracted column |
-| startup, reset release to READY | at most 200 ns | 110.1 ns | ss_cold (worst) | extracted column |
+| function, bit errors | 0 at every corner | 0 at four corners, no figure at sf_cold | every corner | extracted column |
+| startup, reset release to READY | at most 200 ns | 110.1 ns at four corners, no figure at sf_cold | ss_cold (worst) | extracted column |
 | wake_time, wake to first correct read | at most 100 ns | 82.2 ns | ss_cold | extracted column |
-| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.3 ns, 0 bit errors | ss_cold | extracted column |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 141.7 uA | tt | extracted column |
+| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.2 ns, 0 bit errors | ss_cold | extracted column |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 143.9 uA | tt | extracted column |
 | low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | extracted column |
-| split_slow, bitline split at SAE | at least 90 mV | 142.7 mV | ss_cold | extracted column |
-| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 136.3 mV | sf_cold (worst) | extracted column |
-| sa_offset_sigma, floating bitlines | at most 12 mV | 6.76 mV | tt | extracted column |
-| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 1.57 mV | ff_hot (worst) | extracted column |
+| split_slow, bitline split at SAE | at least 90 mV | 124.7 mV | ss_cold | extracted column |
+| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 122.6 mV | sf_cold (worst) | extracted column |
+| sa_offset_sigma, floating bitlines | at most 12 mV | 6.77 mV | tt | extracted column |
+| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.80 mV | ff_hot (worst) | extracted column |
+| tile_offset_left, _middle, _right (tile.toml) | at most 5 mV | 1.74, 1.10, 3.16 mV | ff_hot (worst) | extracted tile |
 | read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) | schematic bitcell |
 | hold_snm_retention, mean minus 3 sigma | at least 80 mV | 273.5 mV | fs_hot (worst) | extracted column |
-| retention_current, CLK stopped | at most 1.5 uA | 0.930 uA | ff_hot | extracted column |
-| retention_current_stretch | at most 0.5 uA | 0.930 uA, not met | ff_hot | extracted column |
+| retention_current, CLK stopped | at most 1.5 uA | 0.926 uA | ff_hot | extracted column |
+| retention_current_stretch | at most 0.5 uA | 0.926 uA, not met | ff_hot | extracted column |
 | write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |
 | column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
 | LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
-| model_agreement, model split against the transistors at SAE | at most 10 mV | 6.06 mV (1.53 to 6.06) | sf_cold (worst) | model, transistors on the extracted column |
-| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 10.75 sigma (10.75 to 14.06) | ss_cold (worst) | model |
-| sequencer_bench, sequencer_reset, flow rows | 0, 0, no violation, no negative slack | not measured, no bench or flow yet | | |
-
-The read path at each corner, from `read_split` (rows 0 and 15 hold
-complementary words and are read 0, 15, 0) and the macro sequence, all on the
-extracted column. The schematic figures of the run before the layout (commit
-200ba38) are in brackets.
-
-| Corner | Least split at SAE | Wordline to SAE, three reads | Access time, CLK to last Q | Supply current at 50 MHz | Wake from retention, from the one-cycle pulse |
-|---|---|---|---|---|---|
-| tt | 157.7 mV (241.4) | 125 to 127 ps (113 to 116) | 1.67 ns (1.56) | 141.7 uA (121.9) | 81.3 ns, 41.3 ns |
-| ss_cold | 142.7 mV (205.6) | 211 to 215 ps (191 to 193) | 2.47 ns (2.30) | 123.6 uA (106.2) | 82.2 ns, 42.3 ns |
-| ff_hot | 170.8 mV (256.5) | 89 to 91 ps (82 to 83) | 1.31 ns (1.18) | 168.9 uA (144.8) | 80.9 ns, 40.9 ns |
-| sf_cold | 136.3 mV (204.6) | 163 to 168 ps (149 to 150) | 1.98 ns (1.82) | 126.0 uA (107.2) | 81.8 ns, 41.7 ns |
-| fs_hot | 176.3 mV (232.3) | 168 to 170 ps (149 to 155) | 2.12 ns (2.05) | 129.5 uA (110.2) | 81.9 ns, 41.9 ns |
-
-The split fell by about a third because the extracted bitline is heavier: the
-bitline capacitance that `sa_offset` measures before SAE is 25.0 to 25.3 fF
-at the five corners, against 17.5 to 19.4 fF on the schematic. Of the
-extracted wiring on BL (14.85 fF), about 9 fF lies in the array and the dummy
-row, close to the 9 fF that the schematic estimated, and the rest in the
-periphery, which the schematic did not count. The wordline-to-SAE interval
-grew by about 10%, since each column's wordline now carries 5.3 um of drawn
-Metal3 and so does DWL. The SAE chain was kept as it is, with the least split
-1.5 times the 90 mV row. Only the supply current at tt is judged (limit 150
-uA), and it rose by 20 uA with the extracted wiring.
-
-Other figures of the same run:
-
-| Figure | Value | Corner | Netlist |
-|---|---|---|---|
-| retention current shares: array, periphery header, always-on | 0.335, 0.180, 0.415 uA | ff_hot | extracted column |
-| VDDA in retention, from the retention bench | 1.034 V | ff_hot | extracted column |
-| VDDA at the clamp level, and at the first wordline after the wake | 0.851 V, 1.083 V | ss_cold | extracted column |
-| high and low bitline drop when SAE fires at about 130 mV of split (the kick) | 389 and 335 mV at ss_cold, 606 and 549 mV at ff_hot | ss_cold, ff_hot | extracted column |
-| SAE load of one amplifier | 12.7 to 12.9 fF | every corner | extracted column |
-| column area, extracted wiring capacitance | 464.2 um2 (6.035 by 76.92 um, pitch 5.32 um), 122.4 fF | layout | extracted column |
-| extracted wiring on BL and on BLB, column alone | 15.83 and 16.28 fF | layout | extracted column |
+| model_agreement, model split against the transistors at SAE | at most 10 mV | 5.98 mV (1.59 to 5.98) | ff_hot (worst) | model, transistors on the extracted column |
+| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 9.91 sigma (9.91 to 12.80) | ss_cold (worst) | model |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised netlist, Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 5.263 ns, 0.112 ns, 5% | slow and fast Liberty | routed sequencer |
 
 The crossings of the specification's ranges (ss at 85 C, ff at -40 C and at
 1.08 V, sf and fs at 1.32 V, and the wire loads crossed against the devices)
@@ -180,7 +140,7 @@ SAE is timed from a dummy wordline (DWL). The decoder drives it through a
 dummy row that is selected on every access and built like a real one, and
 every column loads it with two access gates, so DWL rises with the open
 wordline at every corner. A NAND2 and one driver then fire SAE once the
-bitlines have split by about 136 mV at the worst corner on the extracted
+bitlines have split by about 123 mV at the worst corner (sf_cold) on the extracted
 column (about 205 mV on the schematic).
 
 The retention switch drives the 48 um periphery header through two inverters
@@ -362,7 +322,7 @@ On a fresh chip machine, from the project's root:
 | `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
-| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 35 minutes on 8 cores in the CI run of 8c6f635 (beside `make model-checks`), 181 CPU-minutes in all, so about 95 minutes on 2 cores |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 39.8 minutes on 8 cores in the CI run of d492140, 217.6 CPU-minutes in all, while datasheet plot simulations shared the machine; 195.9 CPU-minutes in the CI run of 465c545 on a machine that ran nothing else |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |
 

@@ -12,8 +12,8 @@ model, the schematic or the extracted layout. "Extracted" means that the
 column (16 bitcells, the dummy row, precharge, write driver and sense
 amplifier) is simulated as extracted from its layout (capacitance only),
 inside a macro whose other blocks are schematics with estimated wire loads.
-Unless a line says otherwise, the figures come from the CI run of d3113bd
-(2026-12-25, ngspice 45, 0.25 ns largest time step in the macro benches).
+Unless a line says otherwise, the figures come from the CI run of d492140
+(2026-12-26, ngspice 45).
 
 ## Block diagram
 
@@ -73,7 +73,8 @@ start them in a fixed random pattern.
 
 The five corners of the tables are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C), ff_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -40 C) and fs_hot
-(fs, 1.08 V, 85 C), with the kit's matching resistor and capacitor corners.
+(fs, 1.08 V, 85 C). ss_cold takes the kit's worst-case resistors and
+capacitors, ff_hot the best-case ones, and the others the typical ones.
 
 ## Access timing
 
@@ -124,7 +125,34 @@ host is accepted at the following rising edge.
 
 ## Figures at each corner
 
-MACRO_TABLE_PLACEHOLDER
+Access time is from CLK rising to the last Q bit crossing half supply in
+`read_split` (extracted column, 1.08 V at ss_cold and sf_cold). The split,
+slope, SAE margin, lowest high bitline and reads-only current come from
+`read_split` with a 0.25 ns largest step, and the energies from
+`macro_sequence` at reltol 5e-4 with a 2 ns largest step, both in the CI run
+of d492140. `macro_sequence` stops at sf_cold (see Open items), so its
+figures are missing there.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Access time (ns) | 1.61 | 2.39 | 1.28 | 1.90 | 2.10 |
+| Least split at SAE (mV) | 154.1 | 124.7 | 171.1 | 122.6 | 153.6 |
+| Split slope at SAE (mV/ps) | 1.82 | 1.01 | 2.35 | 1.20 | 1.36 |
+| SAE timing margin (ps) | 35.2 | 34.5 | 33.4 | 27.3 | 46.7 |
+| Lowest high bitline in a read (mV) | 730 | 710 | 786 | 692 | 652 |
+| Cell flip level, mean + 6 sigma (mV) | 509 | 415 | 604 | 375 | 531 |
+| Read energy (pJ) | 4.84 | 3.75 | 6.36 | | 3.97 |
+| Write energy (pJ) | 2.06 | 1.63 | 2.67 | | 1.68 |
+| Reads-only current at 50 MHz (uA) | 200.8 | 172.8 | 238.5 | 176.5 | 182.8 |
+| Alternating reads and writes at 50 MHz (uA) | 143.9 | 124.6 | 171.0 | | 130.9 |
+| Wake to first correct read (ns) | 81.3 | 82.2 | 80.9 | | 81.8 |
+
+The specification's supply-current row is alternating reads and writes at
+tt, 143.9 uA against 150 uA. Reads alone draw more, 200.8 uA at tt, because a
+read runs the low bitline to ground and kicks the high one, where a write
+swings only the written side. The supply figure moves with the time step:
+with a 0.25 ns step at the default tolerance it read 145.8 uA (CI run of
+d3113bd).
 
 The split, slope and margin are those of `read_split`: the least split over
 16 columns and three reads at SAE's half-supply crossing, its slope there,
@@ -137,10 +165,11 @@ the cell.
 
 ### Retention current
 
-Retention current with the periphery off and CLK stopped, from `retention`
-run by `signoff sim` at each corner outside CI (commit 465c545, extracted
-column, 10 ns largest step). The specification binds it at ff_hot, 1.32 V,
-85 C, where CI runs it.
+Retention current with the periphery off and CLK stopped, in the window
+after the mid-run wake, from `retention` run by `make datasheet-plots` at
+each corner outside CI (commit d492140, extracted column, 10 ns largest
+step). The specification binds it at ff_hot, 1.32 V, 85 C, where CI runs it
+and gets the same 0.926 uA.
 
 | Corner | Total | Array (header and clamp) | Periphery header | Always-on | VDDA |
 |---|---|---|---|---|---|
@@ -158,7 +187,7 @@ Three columns are abutted as they sit in the macro and extracted together.
 Each bitline has a VSS shield at a mirrored position, so it sees the same
 neighbours alone, at the array's edge and between columns. The nominal
 sense-amplifier offset with floating bitlines (`tile_offset`, extracted
-tile, CI run of d3113bd):
+tile, CI run of d492140):
 
 | Column | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -181,11 +210,80 @@ uses the schematic bitcell, hold SNM the extracted column.
 
 ## Every row
 
-ROWS_TABLE_PLACEHOLDER
+Every row of the specification and of this project, from signoff's tables of the CI run of d492140 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
+
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Checkerboard, inverse and sleep-wake sequence at 50 MHz, typical corner | at most 0 bits | 0 bits | tt | transistors, extracted column | met |
+| Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at four corners, no figure at sf_cold | every corner | transistors, extracted column | open |
+| Power-on start-up, reset release to READY | at most 200 ns | 110.1 ns, worst of four corners, no figure at sf_cold | every corner | transistors, extracted column | open |
+| Wake to first correct read, slow corner | at most 100 ns | 82.232 ns | ss_cold | transistors, extracted column | met |
+| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 143.92 uA | tt | transistors, extracted column | met |
+| Error-free reads at 0.9 V, typical corner | at most 0 bits | 0 bits | tt vdd=0.9 | transistors, extracted column | stretch, met |
+| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 124.74 mV | ss_cold | transistors, extracted column | met |
+| Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7705 mV | tt, sigma of 30 samples | extracted column | met |
+| Read SNM, mismatch mean minus 3 sigma, worst corner, schematic | at least 60 mV | 159.33 mV | fs_hot, 3sigma of 30 samples | schematic bitcell | met |
+| Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | extracted column | met |
+| Retention-mode macro current, fast corner | at most 1.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | met |
+| Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | stretch, missed |
+| Model against transistors, bitline split at sense enable | at most 10 mV | 5.982 mV | ff_hot | model against the extracted column | met |
+| Read-failure sigma from the model's importance sampling | at least 6 sigma | 9.911 sigma | ss_cold | model | stretch, met |
+| Sequencer self-checking bench against its model, Icarus | at most 0 checks | 0 checks | no corner | RTL and synthesised netlist | met |
+| Sequencer outputs known after reset, Icarus | at most 0 outputs | 0 outputs | no corner | RTL and synthesised netlist | met |
+| Sequencer through the stock OpenROAD flow, routing violations | at most 0 violations | 0 violations | no corner | routed layout | met |
+| Sequencer setup slack, worst of slow and fast Liberty corners, 5% derate | at least 0 ns | 5.2634 ns | no corner | routed layout | met |
+| Sequencer hold slack, worst of slow and fast Liberty corners, 5% derate | at least 0 ns | 0.1122 ns | no corner | routed layout | met |
+| On-chip variation derate applied in the flow's timing | at least 5 % | 5 % | no corner | the flow's SDC | met |
+| Bitline write margin, mismatch mean minus 3 sigma, every corner, schematic | at least 0 mV | 150.97 mV | sf_cold, 3sigma of 30 samples | schematic bitcell | met |
+| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 122.59 mV | sf_cold | transistors, extracted column | met |
+| Sense-amplifier offset magnitude, nominal devices, floating bitlines, every corner, extracted column | at most 5 mV | 3.8005 mV | ff_hot | extracted column | met |
+| Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.176 ns | ss_cold | transistors, extracted column | met |
+| Bit errors of the reads after the wake from the clamp's settled level, slow corner | at most 0 bits | 0 bits | ss_cold | transistors, extracted column | met |
+| Write and read of both values through one cell, controls from kit buffers, extracted column | at most 0 bits | 0 bits | tt | extracted column | met |
+| LU.b in our own script: largest distance of any N+ area outside a well from a substrate tie | at most 20 um | 10.965 um | tt | layout, own script | met |
+| N+ area that our own LU.b script found and measured, so that a wrong layer map cannot pass | at least 1 um2 | 39.617 um2 | tt | layout, own script | met |
+| Wide-metal spacing rules in our own script, violations on Metal1 to Metal5 and TopMetal2 | at most 0 violations | 0 violations | tt | layout, own script | met |
+| Offset magnitude of the tile's left column, at the array's edge, nominal devices, floating bitlines, extracted tile | at most 5 mV | 1.74 mV | ff_hot | extracted tile | met |
+| Offset magnitude of the tile's middle column, between neighbours, nominal devices, floating bitlines, extracted tile | at most 5 mV | 1.099 mV | ff_hot | extracted tile | met |
+| Offset magnitude of the tile's right column, at the array's edge, nominal devices, floating bitlines, extracted tile | at most 5 mV | 3.163 mV | ff_hot | extracted tile | met |
 
 ## Open items and stretch rows
 
-OPEN_PLACEHOLDER
+The rows below are open in `signoff/pending`, and CI prints them on every
+run.
+
+- `function` and `startup` have no figure at sf_cold. `macro_sequence` stops
+  there at 2.71 us with "timestep too small": one Newton iteration overflows
+  inside the kit's compiled PSP model and ngspice never recovers (design
+  notes). The other four corners give 0 bit errors and 109.8 to 110.1 ns
+  from reset release to READY. The stop is in the simulation, and no run
+  shows the macro failing, but until it runs through, the function row is
+  not met at every corner and no release can be cut.
+- `macro_sequence` takes 17 to 19 minutes a run, more than the 15 minutes
+  that the plan budgets for it.
+- The output latches' input inverters draw VDD current after a wake, while
+  SAO and SAOB float at about 0.29 V in retention. The two fixes tried each
+  moved the simulation stop to another corner, so the latch is as it was.
+- The macro benches name the extracted column's nets in their initial
+  conditions, so they do not run on the schematic column.
+
+Stretch rows, which gate nothing:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Error-free reads at 0.9 V, tt | 0 bits | 0 bits | met |
+| Retention current at ff_hot | at most 0.5 uA | 0.926 uA | missed |
+
+The retention current at ff_hot splits into 335 nA through the array header
+and clamp, 180 nA through the periphery header and 411 nA of always-on
+logic, so no one block carries the miss.
+
+## Plots
+
+`make datasheet-plots` runs `measure/datasheet_plots.py`, which simulates
+afresh through `signoff sim` and draws the plots above. Those committed here
+were made at d492140, with the five retention runs started side by side and
+drawn by the same script's functions.
 
 ## Layout
 

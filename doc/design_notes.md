@@ -836,3 +836,16 @@ offsets moved by at most 0.01 mV.
 Rewriting the SAE chain's comment left `tests/faults/sae_from_wlen.patch`
 without its context, so the planted fault did not apply (CI run of 78b9f52).
 The patch is typed again against the comment whenever the comment changes.
+
+## The rest of VDD at 50 MHz
+
+Before the shields, `macro_sequence` at tt left only 1.0 uA of the 50 MHz
+current for the rest of VDD (the sequencer, the output latches and the clamps
+outside the two headers), against 6.4 uA on the schematic, and about 5.5 uA
+seemed to return to VDD unseen. With the shielded column the same bench
+gives 5.4 uA (CI run of d492140, reltol 5e-4, 2 ns step), and with a 0.25 ns
+step at the default tolerance 8.4 uA (CI run of d3113bd), while the total
+moved from 143.9 to 145.8 uA. The gap is within what the time step moves, so
+it is not traced further. The supply-current row keeps 4 to 6 uA of room
+either way.
+

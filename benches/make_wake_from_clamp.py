@@ -2,10 +2,12 @@
 """Types out benches/wake_from_clamp.sp, a wake from the level that the retention clamp settles to."""
 from pathlib import Path
 
-from make_macro_benches import (BITS, ROWS, SEQUENCE_STEP_LIMIT, SETUP_AFTER_EDGE, STROBE_AFTER_EDGE, WAKE_CYCLES,
+from make_macro_benches import (BITS, ROWS, SETUP_AFTER_EDGE, STROBE_AFTER_EDGE, WAKE_CYCLES,
                                 Host, checkerboard, edge, extreme, macro_and_host, read_errors)
 
 RESET_RELEASE_EDGE = 0
+# 2 ns is the step that took this bench's runs through (design notes)
+STEP_LIMIT = 2
 SYNC_EDGES = 2
 SETTLE_CYCLES = 50
 SLEEP_FALL_EDGE = RESET_RELEASE_EDGE + SYNC_EDGES + SETTLE_CYCLES + 1
@@ -209,7 +211,7 @@ def wake_from_clamp():
     lines += clamp_level("wake_from_clamp")
     lines += [
         f"save vbench ready xmacro.vdda xmacro.vddp {wordlines} {outputs}",
-        f"tran 0.1n {edge(end):.1f}n 0 {SEQUENCE_STEP_LIMIT}n uic",
+        f"tran 0.1n {edge(end):.1f}n 0 {STEP_LIMIT}n uic",
         "let vdda_clamp_v = $clamp_level",
         "let half = vecmax(v(vbench)) / 2",
         "let supply = vecmax(v(vbench))",

@@ -288,6 +288,6 @@ drawn by the same script's functions.
 ## Layout
 
 The column is 6.035 um by 76.92 um (464.2 um2) on a 5.32 um pitch, DRC and
-LVS clean with the kit's decks.
+LVS clean with the kit's decks (CI run of d492140).
 
 ![Column layout](napwell_column.png)

@@ -56,11 +56,19 @@ generated:
 deps:
 	python3 -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# The macro at the typical corner, figures printed
+# The macro at the typical corner, at 1.2 V and at 0.9 V side by side, with
+# each run's simulated time printed every half minute and the figures at the end
+TYPICAL_OUT := build/typical
+
 .PHONY: typical
 typical: deps rtl layout
-	@echo "macro_sequence at tt: about 16 minutes of one core, with nothing printed until signoff gives the figures"
-	signoff sim signoff/napwell.toml macro_sequence --corner tt
+	@mkdir -p $(dir $(TYPICAL_OUT))
+	@echo "macro_sequence at tt, 1.2 V and 0.9 V, in $(TYPICAL_OUT)/spec/macro_sequence"
+	@signoff sim signoff/napwell.toml macro_sequence --corner tt --out $(TYPICAL_OUT) > $(TYPICAL_OUT).log 2>&1 & \
+	  run=$$!; while kill -0 $$run 2> /dev/null; do \
+	    sleep 30; cat $(TYPICAL_OUT)/spec/macro_sequence/*/progress.txt 2> /dev/null || true; \
+	  done; \
+	  wait $$run; status=$$?; cat $(TYPICAL_OUT).log; exit $$status
 
 # Unit tests, then every sign-off configuration whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -113,199 +113,46 @@ rmark mark 0 1meg
 .control
 set num_threads=1
 save vbench clk xmacro.sae xmacro.wl0 xmacro.wl15 xmacro.vdda xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 310.0n 0 0.25n uic
+tran 0.1n 310.0n 0 1n uic
 let half = vecmax(v(vbench)) / 2
 let start_level = 0.02 * vecmax(v(vbench))
-let difference0 = v(xmacro.bl0) - v(xmacro.blb0)
-let difference1 = v(xmacro.bl1) - v(xmacro.blb1)
-let difference2 = v(xmacro.bl2) - v(xmacro.blb2)
-let difference3 = v(xmacro.bl3) - v(xmacro.blb3)
-let difference4 = v(xmacro.bl4) - v(xmacro.blb4)
-let difference5 = v(xmacro.bl5) - v(xmacro.blb5)
-let difference6 = v(xmacro.bl6) - v(xmacro.blb6)
-let difference7 = v(xmacro.bl7) - v(xmacro.blb7)
-let difference8 = v(xmacro.bl8) - v(xmacro.blb8)
-let difference9 = v(xmacro.bl9) - v(xmacro.blb9)
-let difference10 = v(xmacro.bl10) - v(xmacro.blb10)
-let difference11 = v(xmacro.bl11) - v(xmacro.blb11)
-let difference12 = v(xmacro.bl12) - v(xmacro.blb12)
-let difference13 = v(xmacro.bl13) - v(xmacro.blb13)
-let difference14 = v(xmacro.bl14) - v(xmacro.blb14)
-let difference15 = v(xmacro.bl15) - v(xmacro.blb15)
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let difference{$bit} = v(xmacro.bl{$bit}) - v(xmacro.blb{$bit})
+end
 
 * timed read 1, row 15
 meas tran wordline_half1 when v(xmacro.wl15)=half rise=1 td=270.0n
 meas tran wordline_start1 when v(xmacro.wl15)=start_level rise=1 td=270.0n
 meas tran sae_half1 when v(xmacro.sae)=half rise=1 td=270.0n
-meas tran split1_0 find difference0 at=sae_half1
-meas tran split1_1 find difference1 at=sae_half1
-meas tran split1_2 find difference2 at=sae_half1
-meas tran split1_3 find difference3 at=sae_half1
-meas tran split1_4 find difference4 at=sae_half1
-meas tran split1_5 find difference5 at=sae_half1
-meas tran split1_6 find difference6 at=sae_half1
-meas tran split1_7 find difference7 at=sae_half1
-meas tran split1_8 find difference8 at=sae_half1
-meas tran split1_9 find difference9 at=sae_half1
-meas tran split1_10 find difference10 at=sae_half1
-meas tran split1_11 find difference11 at=sae_half1
-meas tran split1_12 find difference12 at=sae_half1
-meas tran split1_13 find difference13 at=sae_half1
-meas tran split1_14 find difference14 at=sae_half1
-meas tran split1_15 find difference15 at=sae_half1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran split1_{$bit} find difference{$bit} at=sae_half1
+end
 meas tran vdda_read find v(xmacro.vdda) at=sae_half1
 meas tran vddp_least min v(xmacro.vddp) from=wordline_start1 to=sae_half1
-meas tran start_bl0 find v(xmacro.bl0) at=wordline_start1
-meas tran start_blb0 find v(xmacro.blb0) at=wordline_start1
-meas tran start_bl1 find v(xmacro.bl1) at=wordline_start1
-meas tran start_blb1 find v(xmacro.blb1) at=wordline_start1
-meas tran start_bl2 find v(xmacro.bl2) at=wordline_start1
-meas tran start_blb2 find v(xmacro.blb2) at=wordline_start1
-meas tran start_bl3 find v(xmacro.bl3) at=wordline_start1
-meas tran start_blb3 find v(xmacro.blb3) at=wordline_start1
-meas tran start_bl4 find v(xmacro.bl4) at=wordline_start1
-meas tran start_blb4 find v(xmacro.blb4) at=wordline_start1
-meas tran start_bl5 find v(xmacro.bl5) at=wordline_start1
-meas tran start_blb5 find v(xmacro.blb5) at=wordline_start1
-meas tran start_bl6 find v(xmacro.bl6) at=wordline_start1
-meas tran start_blb6 find v(xmacro.blb6) at=wordline_start1
-meas tran start_bl7 find v(xmacro.bl7) at=wordline_start1
-meas tran start_blb7 find v(xmacro.blb7) at=wordline_start1
-meas tran start_bl8 find v(xmacro.bl8) at=wordline_start1
-meas tran start_blb8 find v(xmacro.blb8) at=wordline_start1
-meas tran start_bl9 find v(xmacro.bl9) at=wordline_start1
-meas tran start_blb9 find v(xmacro.blb9) at=wordline_start1
-meas tran start_bl10 find v(xmacro.bl10) at=wordline_start1
-meas tran start_blb10 find v(xmacro.blb10) at=wordline_start1
-meas tran start_bl11 find v(xmacro.bl11) at=wordline_start1
-meas tran start_blb11 find v(xmacro.blb11) at=wordline_start1
-meas tran start_bl12 find v(xmacro.bl12) at=wordline_start1
-meas tran start_blb12 find v(xmacro.blb12) at=wordline_start1
-meas tran start_bl13 find v(xmacro.bl13) at=wordline_start1
-meas tran start_blb13 find v(xmacro.blb13) at=wordline_start1
-meas tran start_bl14 find v(xmacro.bl14) at=wordline_start1
-meas tran start_blb14 find v(xmacro.blb14) at=wordline_start1
-meas tran start_bl15 find v(xmacro.bl15) at=wordline_start1
-meas tran start_blb15 find v(xmacro.blb15) at=wordline_start1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran start_bl{$bit} find v(xmacro.bl{$bit}) at=wordline_start1
+  meas tran start_blb{$bit} find v(xmacro.blb{$bit}) at=wordline_start1
+end
 
 * timed read 2, row 0
 meas tran wordline_half2 when v(xmacro.wl0)=half rise=1 td=290.0n
 meas tran wordline_start2 when v(xmacro.wl0)=start_level rise=1 td=290.0n
 meas tran sae_half2 when v(xmacro.sae)=half rise=1 td=290.0n
-meas tran split2_0 find difference0 at=sae_half2
-meas tran split2_1 find difference1 at=sae_half2
-meas tran split2_2 find difference2 at=sae_half2
-meas tran split2_3 find difference3 at=sae_half2
-meas tran split2_4 find difference4 at=sae_half2
-meas tran split2_5 find difference5 at=sae_half2
-meas tran split2_6 find difference6 at=sae_half2
-meas tran split2_7 find difference7 at=sae_half2
-meas tran split2_8 find difference8 at=sae_half2
-meas tran split2_9 find difference9 at=sae_half2
-meas tran split2_10 find difference10 at=sae_half2
-meas tran split2_11 find difference11 at=sae_half2
-meas tran split2_12 find difference12 at=sae_half2
-meas tran split2_13 find difference13 at=sae_half2
-meas tran split2_14 find difference14 at=sae_half2
-meas tran split2_15 find difference15 at=sae_half2
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran split2_{$bit} find difference{$bit} at=sae_half2
+end
 
+compose expected_words values 64353 34995 64353
+let read_number = 0
 let bit_errors = 0
-meas tran r0_0 find v(q0) at=269.0n
-let bit_errors = bit_errors + (r0_0 lt half)
-meas tran r0_1 find v(q1) at=269.0n
-let bit_errors = bit_errors + (r0_1 gt half)
-meas tran r0_2 find v(q2) at=269.0n
-let bit_errors = bit_errors + (r0_2 gt half)
-meas tran r0_3 find v(q3) at=269.0n
-let bit_errors = bit_errors + (r0_3 gt half)
-meas tran r0_4 find v(q4) at=269.0n
-let bit_errors = bit_errors + (r0_4 gt half)
-meas tran r0_5 find v(q5) at=269.0n
-let bit_errors = bit_errors + (r0_5 lt half)
-meas tran r0_6 find v(q6) at=269.0n
-let bit_errors = bit_errors + (r0_6 lt half)
-meas tran r0_7 find v(q7) at=269.0n
-let bit_errors = bit_errors + (r0_7 gt half)
-meas tran r0_8 find v(q8) at=269.0n
-let bit_errors = bit_errors + (r0_8 lt half)
-meas tran r0_9 find v(q9) at=269.0n
-let bit_errors = bit_errors + (r0_9 lt half)
-meas tran r0_10 find v(q10) at=269.0n
-let bit_errors = bit_errors + (r0_10 gt half)
-meas tran r0_11 find v(q11) at=269.0n
-let bit_errors = bit_errors + (r0_11 lt half)
-meas tran r0_12 find v(q12) at=269.0n
-let bit_errors = bit_errors + (r0_12 lt half)
-meas tran r0_13 find v(q13) at=269.0n
-let bit_errors = bit_errors + (r0_13 lt half)
-meas tran r0_14 find v(q14) at=269.0n
-let bit_errors = bit_errors + (r0_14 lt half)
-meas tran r0_15 find v(q15) at=269.0n
-let bit_errors = bit_errors + (r0_15 lt half)
-meas tran r1_0 find v(q0) at=289.0n
-let bit_errors = bit_errors + (r1_0 lt half)
-meas tran r1_1 find v(q1) at=289.0n
-let bit_errors = bit_errors + (r1_1 lt half)
-meas tran r1_2 find v(q2) at=289.0n
-let bit_errors = bit_errors + (r1_2 gt half)
-meas tran r1_3 find v(q3) at=289.0n
-let bit_errors = bit_errors + (r1_3 gt half)
-meas tran r1_4 find v(q4) at=289.0n
-let bit_errors = bit_errors + (r1_4 lt half)
-meas tran r1_5 find v(q5) at=289.0n
-let bit_errors = bit_errors + (r1_5 lt half)
-meas tran r1_6 find v(q6) at=289.0n
-let bit_errors = bit_errors + (r1_6 gt half)
-meas tran r1_7 find v(q7) at=289.0n
-let bit_errors = bit_errors + (r1_7 lt half)
-meas tran r1_8 find v(q8) at=289.0n
-let bit_errors = bit_errors + (r1_8 gt half)
-meas tran r1_9 find v(q9) at=289.0n
-let bit_errors = bit_errors + (r1_9 gt half)
-meas tran r1_10 find v(q10) at=289.0n
-let bit_errors = bit_errors + (r1_10 gt half)
-meas tran r1_11 find v(q11) at=289.0n
-let bit_errors = bit_errors + (r1_11 lt half)
-meas tran r1_12 find v(q12) at=289.0n
-let bit_errors = bit_errors + (r1_12 gt half)
-meas tran r1_13 find v(q13) at=289.0n
-let bit_errors = bit_errors + (r1_13 gt half)
-meas tran r1_14 find v(q14) at=289.0n
-let bit_errors = bit_errors + (r1_14 gt half)
-meas tran r1_15 find v(q15) at=289.0n
-let bit_errors = bit_errors + (r1_15 lt half)
-meas tran r2_0 find v(q0) at=309.0n
-let bit_errors = bit_errors + (r2_0 lt half)
-meas tran r2_1 find v(q1) at=309.0n
-let bit_errors = bit_errors + (r2_1 gt half)
-meas tran r2_2 find v(q2) at=309.0n
-let bit_errors = bit_errors + (r2_2 gt half)
-meas tran r2_3 find v(q3) at=309.0n
-let bit_errors = bit_errors + (r2_3 gt half)
-meas tran r2_4 find v(q4) at=309.0n
-let bit_errors = bit_errors + (r2_4 gt half)
-meas tran r2_5 find v(q5) at=309.0n
-let bit_errors = bit_errors + (r2_5 lt half)
-meas tran r2_6 find v(q6) at=309.0n
-let bit_errors = bit_errors + (r2_6 lt half)
-meas tran r2_7 find v(q7) at=309.0n
-let bit_errors = bit_errors + (r2_7 gt half)
-meas tran r2_8 find v(q8) at=309.0n
-let bit_errors = bit_errors + (r2_8 lt half)
-meas tran r2_9 find v(q9) at=309.0n
-let bit_errors = bit_errors + (r2_9 lt half)
-meas tran r2_10 find v(q10) at=309.0n
-let bit_errors = bit_errors + (r2_10 gt half)
-meas tran r2_11 find v(q11) at=309.0n
-let bit_errors = bit_errors + (r2_11 lt half)
-meas tran r2_12 find v(q12) at=309.0n
-let bit_errors = bit_errors + (r2_12 lt half)
-meas tran r2_13 find v(q13) at=309.0n
-let bit_errors = bit_errors + (r2_13 lt half)
-meas tran r2_14 find v(q14) at=309.0n
-let bit_errors = bit_errors + (r2_14 lt half)
-meas tran r2_15 find v(q15) at=309.0n
-let bit_errors = bit_errors + (r2_15 lt half)
+foreach strobe 269.0n 289.0n 309.0n
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level find v(q{$bit}) at={$strobe}
+    let expected = floor(expected_words[read_number] / 2^{$bit}) - 2 * floor(expected_words[read_number] / 2^({$bit} + 1))
+    let bit_errors = bit_errors + ((level gt half) ne expected)
+  end
+  let read_number = read_number + 1
+end
 print bit_errors
 wrdata wordline.txt v(xmacro.wl15)
 .endc

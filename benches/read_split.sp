@@ -82,6 +82,11 @@ xload_q14 qo14 q14 vbench 0 sg13g2_buf_1
 xload_q15 qo15 q15 vbench 0 sg13g2_buf_1
 xload_ready readyo ready vbench 0 sg13g2_buf_1
 
+* supply charge meter: the charge delivered is 1 - v(meter), in coulombs
+fmeter 0 meter vmacro 1
+cmeter meter 0 1
+.ic v(meter)=1
+
 * power-up state: cells, output latches and the array rail
 .ic v(xmacro.vdda)={vdd}
 .ic v(xmacro.xcol0.xcell0_q)={vdd} v(xmacro.xcol0.xcell0_qb)=0 v(xmacro.xcol0.xcell1_q)={vdd} v(xmacro.xcol0.xcell1_qb)=0 v(xmacro.xcol0.xcell2_q)=0 v(xmacro.xcol0.xcell2_qb)={vdd} v(xmacro.xcol0.xcell3_q)={vdd} v(xmacro.xcol0.xcell3_qb)=0 v(xmacro.xcol0.xcell4_q)=0 v(xmacro.xcol0.xcell4_qb)={vdd} v(xmacro.xcol0.xcell5_q)={vdd} v(xmacro.xcol0.xcell5_qb)=0 v(xmacro.xcol0.xcell6_q)={vdd} v(xmacro.xcol0.xcell6_qb)=0 v(xmacro.xcol0.xcell7_q)=0 v(xmacro.xcol0.xcell7_qb)={vdd} v(xmacro.xcol0.xcell8_q)={vdd} v(xmacro.xcol0.xcell8_qb)=0 v(xmacro.xcol0.xcell9_q)={vdd} v(xmacro.xcol0.xcell9_qb)=0 v(xmacro.xcol0.xcell10_q)={vdd} v(xmacro.xcol0.xcell10_qb)=0 v(xmacro.xcol0.xcell11_q)={vdd} v(xmacro.xcol0.xcell11_qb)=0 v(xmacro.xcol0.xcell12_q)={vdd} v(xmacro.xcol0.xcell12_qb)=0 v(xmacro.xcol0.xcell13_q)=0 v(xmacro.xcol0.xcell13_qb)={vdd} v(xmacro.xcol0.xcell14_q)={vdd} v(xmacro.xcol0.xcell14_qb)=0 v(xmacro.xcol0.xcell15_q)={vdd} v(xmacro.xcol0.xcell15_qb)=0
@@ -113,1144 +118,128 @@ rmark mark 0 1meg
 .control
 set num_threads=1
 save vbench vmacro#branch clk xmacro.sae xmacro.wl0 xmacro.wl15 xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 391.0n 0 0.25n uic
+save xmacro.sao0 xmacro.saob0 meter
+tran 0.1n 391.0n 0 1n uic
 let half = vecmax(v(vbench)) / 2
 
-* split of every column at SAE's half-supply crossing
-let difference0 = v(xmacro.bl0) - v(xmacro.blb0)
-let difference1 = v(xmacro.bl1) - v(xmacro.blb1)
-let difference2 = v(xmacro.bl2) - v(xmacro.blb2)
-let difference3 = v(xmacro.bl3) - v(xmacro.blb3)
-let difference4 = v(xmacro.bl4) - v(xmacro.blb4)
-let difference5 = v(xmacro.bl5) - v(xmacro.blb5)
-let difference6 = v(xmacro.bl6) - v(xmacro.blb6)
-let difference7 = v(xmacro.bl7) - v(xmacro.blb7)
-let difference8 = v(xmacro.bl8) - v(xmacro.blb8)
-let difference9 = v(xmacro.bl9) - v(xmacro.blb9)
-let difference10 = v(xmacro.bl10) - v(xmacro.blb10)
-let difference11 = v(xmacro.bl11) - v(xmacro.blb11)
-let difference12 = v(xmacro.bl12) - v(xmacro.blb12)
-let difference13 = v(xmacro.bl13) - v(xmacro.blb13)
-let difference14 = v(xmacro.bl14) - v(xmacro.blb14)
-let difference15 = v(xmacro.bl15) - v(xmacro.blb15)
+* Per read: the split of every column at SAE's half-supply crossing, its
+* slope over the 20 ps before, the SAE margin to the 90 mV row, the lowest
+* level of the high bitline while the wordline is open, the data and the
+* access time. Then the least split, with the slope there, the least
+* margin, the lowest high bitline and the longest access.
+let split_mv = 1e3
+let sae_margin_ps = 1e30
+let high_bitline_least_v = 1e30
+let access_ns = 0
+let bit_errors = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let difference{$bit} = v(xmacro.bl{$bit}) - v(xmacro.blb{$bit})
+end
 
-* read 1, row 0
+* read 1, row 0, word 21845
 meas tran wordline1 when v(xmacro.wl0)=half rise=1 td=330.0n
 meas tran wordline_fall1 when v(xmacro.wl0)=half fall=1 td=330.0n
 meas tran sae1 when v(xmacro.sae)=half rise=1 td=330.0n
 let wordline_to_sae1_ps = (sae1 - wordline1) * 1e12
 let before_sae1 = sae1 - 20e-12
-meas tran split1_0 find difference0 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_1 find difference1 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_2 find difference2 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_3 find difference3 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_4 find difference4 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_5 find difference5 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_6 find difference6 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_7 find difference7 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_8 find difference8 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_9 find difference9 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_10 find difference10 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_11 find difference11 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_12 find difference12 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_13 find difference13 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_14 find difference14 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran split1_15 find difference15 when v(xmacro.sae)=half rise=1 td=330.0n
-meas tran early1_0 find difference0 at=before_sae1
-let slope1_0 = (abs(split1_0) - abs(early1_0)) / 20 * 1e3
-let margin1_0 = (abs(split1_0) * 1e3 - 90) / slope1_0
-meas tran high1_0 min v(xmacro.bl0) from=wordline1 to=wordline_fall1
-meas tran early1_1 find difference1 at=before_sae1
-let slope1_1 = (abs(split1_1) - abs(early1_1)) / 20 * 1e3
-let margin1_1 = (abs(split1_1) * 1e3 - 90) / slope1_1
-meas tran high1_1 min v(xmacro.blb1) from=wordline1 to=wordline_fall1
-meas tran early1_2 find difference2 at=before_sae1
-let slope1_2 = (abs(split1_2) - abs(early1_2)) / 20 * 1e3
-let margin1_2 = (abs(split1_2) * 1e3 - 90) / slope1_2
-meas tran high1_2 min v(xmacro.bl2) from=wordline1 to=wordline_fall1
-meas tran early1_3 find difference3 at=before_sae1
-let slope1_3 = (abs(split1_3) - abs(early1_3)) / 20 * 1e3
-let margin1_3 = (abs(split1_3) * 1e3 - 90) / slope1_3
-meas tran high1_3 min v(xmacro.blb3) from=wordline1 to=wordline_fall1
-meas tran early1_4 find difference4 at=before_sae1
-let slope1_4 = (abs(split1_4) - abs(early1_4)) / 20 * 1e3
-let margin1_4 = (abs(split1_4) * 1e3 - 90) / slope1_4
-meas tran high1_4 min v(xmacro.bl4) from=wordline1 to=wordline_fall1
-meas tran early1_5 find difference5 at=before_sae1
-let slope1_5 = (abs(split1_5) - abs(early1_5)) / 20 * 1e3
-let margin1_5 = (abs(split1_5) * 1e3 - 90) / slope1_5
-meas tran high1_5 min v(xmacro.blb5) from=wordline1 to=wordline_fall1
-meas tran early1_6 find difference6 at=before_sae1
-let slope1_6 = (abs(split1_6) - abs(early1_6)) / 20 * 1e3
-let margin1_6 = (abs(split1_6) * 1e3 - 90) / slope1_6
-meas tran high1_6 min v(xmacro.bl6) from=wordline1 to=wordline_fall1
-meas tran early1_7 find difference7 at=before_sae1
-let slope1_7 = (abs(split1_7) - abs(early1_7)) / 20 * 1e3
-let margin1_7 = (abs(split1_7) * 1e3 - 90) / slope1_7
-meas tran high1_7 min v(xmacro.blb7) from=wordline1 to=wordline_fall1
-meas tran early1_8 find difference8 at=before_sae1
-let slope1_8 = (abs(split1_8) - abs(early1_8)) / 20 * 1e3
-let margin1_8 = (abs(split1_8) * 1e3 - 90) / slope1_8
-meas tran high1_8 min v(xmacro.bl8) from=wordline1 to=wordline_fall1
-meas tran early1_9 find difference9 at=before_sae1
-let slope1_9 = (abs(split1_9) - abs(early1_9)) / 20 * 1e3
-let margin1_9 = (abs(split1_9) * 1e3 - 90) / slope1_9
-meas tran high1_9 min v(xmacro.blb9) from=wordline1 to=wordline_fall1
-meas tran early1_10 find difference10 at=before_sae1
-let slope1_10 = (abs(split1_10) - abs(early1_10)) / 20 * 1e3
-let margin1_10 = (abs(split1_10) * 1e3 - 90) / slope1_10
-meas tran high1_10 min v(xmacro.bl10) from=wordline1 to=wordline_fall1
-meas tran early1_11 find difference11 at=before_sae1
-let slope1_11 = (abs(split1_11) - abs(early1_11)) / 20 * 1e3
-let margin1_11 = (abs(split1_11) * 1e3 - 90) / slope1_11
-meas tran high1_11 min v(xmacro.blb11) from=wordline1 to=wordline_fall1
-meas tran early1_12 find difference12 at=before_sae1
-let slope1_12 = (abs(split1_12) - abs(early1_12)) / 20 * 1e3
-let margin1_12 = (abs(split1_12) * 1e3 - 90) / slope1_12
-meas tran high1_12 min v(xmacro.bl12) from=wordline1 to=wordline_fall1
-meas tran early1_13 find difference13 at=before_sae1
-let slope1_13 = (abs(split1_13) - abs(early1_13)) / 20 * 1e3
-let margin1_13 = (abs(split1_13) * 1e3 - 90) / slope1_13
-meas tran high1_13 min v(xmacro.blb13) from=wordline1 to=wordline_fall1
-meas tran early1_14 find difference14 at=before_sae1
-let slope1_14 = (abs(split1_14) - abs(early1_14)) / 20 * 1e3
-let margin1_14 = (abs(split1_14) * 1e3 - 90) / slope1_14
-meas tran high1_14 min v(xmacro.bl14) from=wordline1 to=wordline_fall1
-meas tran early1_15 find difference15 at=before_sae1
-let slope1_15 = (abs(split1_15) - abs(early1_15)) / 20 * 1e3
-let margin1_15 = (abs(split1_15) * 1e3 - 90) / slope1_15
-meas tran high1_15 min v(xmacro.blb15) from=wordline1 to=wordline_fall1
-let read1_errors = 0
-meas tran data1_0 find v(q0) at=349.0n
-let read1_errors = read1_errors + (data1_0 lt half)
-meas tran data1_1 find v(q1) at=349.0n
-let read1_errors = read1_errors + (data1_1 gt half)
-meas tran data1_2 find v(q2) at=349.0n
-let read1_errors = read1_errors + (data1_2 lt half)
-meas tran data1_3 find v(q3) at=349.0n
-let read1_errors = read1_errors + (data1_3 gt half)
-meas tran data1_4 find v(q4) at=349.0n
-let read1_errors = read1_errors + (data1_4 lt half)
-meas tran data1_5 find v(q5) at=349.0n
-let read1_errors = read1_errors + (data1_5 gt half)
-meas tran data1_6 find v(q6) at=349.0n
-let read1_errors = read1_errors + (data1_6 lt half)
-meas tran data1_7 find v(q7) at=349.0n
-let read1_errors = read1_errors + (data1_7 gt half)
-meas tran data1_8 find v(q8) at=349.0n
-let read1_errors = read1_errors + (data1_8 lt half)
-meas tran data1_9 find v(q9) at=349.0n
-let read1_errors = read1_errors + (data1_9 gt half)
-meas tran data1_10 find v(q10) at=349.0n
-let read1_errors = read1_errors + (data1_10 lt half)
-meas tran data1_11 find v(q11) at=349.0n
-let read1_errors = read1_errors + (data1_11 gt half)
-meas tran data1_12 find v(q12) at=349.0n
-let read1_errors = read1_errors + (data1_12 lt half)
-meas tran data1_13 find v(q13) at=349.0n
-let read1_errors = read1_errors + (data1_13 gt half)
-meas tran data1_14 find v(q14) at=349.0n
-let read1_errors = read1_errors + (data1_14 lt half)
-meas tran data1_15 find v(q15) at=349.0n
-let read1_errors = read1_errors + (data1_15 gt half)
+let word = 21845
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran split find difference{$bit} when v(xmacro.sae)=half rise=1 td=330.0n
+  meas tran early find difference{$bit} at=before_sae1
+  let slope = (abs(split) - abs(early)) / 20 * 1e3
+  let margin = (abs(split) * 1e3 - 90) / slope
+  let stored = floor(word / 2^{$bit}) - 2 * floor(word / 2^({$bit} + 1))
+  if stored gt 0.5
+    meas tran high min v(xmacro.bl{$bit}) from=wordline1 to=wordline_fall1
+  else
+    meas tran high min v(xmacro.blb{$bit}) from=wordline1 to=wordline_fall1
+  end
+  meas tran data find v(q{$bit}) at=349.0n
+  let bit_errors = bit_errors + ((data gt half) ne stored)
+  if abs(split) lt split_mv
+    let split_mv = abs(split)
+    let split_slope_mv_per_ps = slope
+  end
+  let sae_margin_ps = min(sae_margin_ps, margin)
+  let high_bitline_least_v = min(high_bitline_least_v, high)
+end
 
-* read 2, row 15
+* read 2, row 15, word 43690
 meas tran wordline2 when v(xmacro.wl15)=half rise=1 td=350.0n
 meas tran wordline_fall2 when v(xmacro.wl15)=half fall=1 td=350.0n
 meas tran sae2 when v(xmacro.sae)=half rise=1 td=350.0n
 let wordline_to_sae2_ps = (sae2 - wordline2) * 1e12
 let before_sae2 = sae2 - 20e-12
-meas tran split2_0 find difference0 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_1 find difference1 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_2 find difference2 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_3 find difference3 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_4 find difference4 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_5 find difference5 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_6 find difference6 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_7 find difference7 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_8 find difference8 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_9 find difference9 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_10 find difference10 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_11 find difference11 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_12 find difference12 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_13 find difference13 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_14 find difference14 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran split2_15 find difference15 when v(xmacro.sae)=half rise=1 td=350.0n
-meas tran early2_0 find difference0 at=before_sae2
-let slope2_0 = (abs(split2_0) - abs(early2_0)) / 20 * 1e3
-let margin2_0 = (abs(split2_0) * 1e3 - 90) / slope2_0
-meas tran high2_0 min v(xmacro.blb0) from=wordline2 to=wordline_fall2
-meas tran early2_1 find difference1 at=before_sae2
-let slope2_1 = (abs(split2_1) - abs(early2_1)) / 20 * 1e3
-let margin2_1 = (abs(split2_1) * 1e3 - 90) / slope2_1
-meas tran high2_1 min v(xmacro.bl1) from=wordline2 to=wordline_fall2
-meas tran early2_2 find difference2 at=before_sae2
-let slope2_2 = (abs(split2_2) - abs(early2_2)) / 20 * 1e3
-let margin2_2 = (abs(split2_2) * 1e3 - 90) / slope2_2
-meas tran high2_2 min v(xmacro.blb2) from=wordline2 to=wordline_fall2
-meas tran early2_3 find difference3 at=before_sae2
-let slope2_3 = (abs(split2_3) - abs(early2_3)) / 20 * 1e3
-let margin2_3 = (abs(split2_3) * 1e3 - 90) / slope2_3
-meas tran high2_3 min v(xmacro.bl3) from=wordline2 to=wordline_fall2
-meas tran early2_4 find difference4 at=before_sae2
-let slope2_4 = (abs(split2_4) - abs(early2_4)) / 20 * 1e3
-let margin2_4 = (abs(split2_4) * 1e3 - 90) / slope2_4
-meas tran high2_4 min v(xmacro.blb4) from=wordline2 to=wordline_fall2
-meas tran early2_5 find difference5 at=before_sae2
-let slope2_5 = (abs(split2_5) - abs(early2_5)) / 20 * 1e3
-let margin2_5 = (abs(split2_5) * 1e3 - 90) / slope2_5
-meas tran high2_5 min v(xmacro.bl5) from=wordline2 to=wordline_fall2
-meas tran early2_6 find difference6 at=before_sae2
-let slope2_6 = (abs(split2_6) - abs(early2_6)) / 20 * 1e3
-let margin2_6 = (abs(split2_6) * 1e3 - 90) / slope2_6
-meas tran high2_6 min v(xmacro.blb6) from=wordline2 to=wordline_fall2
-meas tran early2_7 find difference7 at=before_sae2
-let slope2_7 = (abs(split2_7) - abs(early2_7)) / 20 * 1e3
-let margin2_7 = (abs(split2_7) * 1e3 - 90) / slope2_7
-meas tran high2_7 min v(xmacro.bl7) from=wordline2 to=wordline_fall2
-meas tran early2_8 find difference8 at=before_sae2
-let slope2_8 = (abs(split2_8) - abs(early2_8)) / 20 * 1e3
-let margin2_8 = (abs(split2_8) * 1e3 - 90) / slope2_8
-meas tran high2_8 min v(xmacro.blb8) from=wordline2 to=wordline_fall2
-meas tran early2_9 find difference9 at=before_sae2
-let slope2_9 = (abs(split2_9) - abs(early2_9)) / 20 * 1e3
-let margin2_9 = (abs(split2_9) * 1e3 - 90) / slope2_9
-meas tran high2_9 min v(xmacro.bl9) from=wordline2 to=wordline_fall2
-meas tran early2_10 find difference10 at=before_sae2
-let slope2_10 = (abs(split2_10) - abs(early2_10)) / 20 * 1e3
-let margin2_10 = (abs(split2_10) * 1e3 - 90) / slope2_10
-meas tran high2_10 min v(xmacro.blb10) from=wordline2 to=wordline_fall2
-meas tran early2_11 find difference11 at=before_sae2
-let slope2_11 = (abs(split2_11) - abs(early2_11)) / 20 * 1e3
-let margin2_11 = (abs(split2_11) * 1e3 - 90) / slope2_11
-meas tran high2_11 min v(xmacro.bl11) from=wordline2 to=wordline_fall2
-meas tran early2_12 find difference12 at=before_sae2
-let slope2_12 = (abs(split2_12) - abs(early2_12)) / 20 * 1e3
-let margin2_12 = (abs(split2_12) * 1e3 - 90) / slope2_12
-meas tran high2_12 min v(xmacro.blb12) from=wordline2 to=wordline_fall2
-meas tran early2_13 find difference13 at=before_sae2
-let slope2_13 = (abs(split2_13) - abs(early2_13)) / 20 * 1e3
-let margin2_13 = (abs(split2_13) * 1e3 - 90) / slope2_13
-meas tran high2_13 min v(xmacro.bl13) from=wordline2 to=wordline_fall2
-meas tran early2_14 find difference14 at=before_sae2
-let slope2_14 = (abs(split2_14) - abs(early2_14)) / 20 * 1e3
-let margin2_14 = (abs(split2_14) * 1e3 - 90) / slope2_14
-meas tran high2_14 min v(xmacro.blb14) from=wordline2 to=wordline_fall2
-meas tran early2_15 find difference15 at=before_sae2
-let slope2_15 = (abs(split2_15) - abs(early2_15)) / 20 * 1e3
-let margin2_15 = (abs(split2_15) * 1e3 - 90) / slope2_15
-meas tran high2_15 min v(xmacro.bl15) from=wordline2 to=wordline_fall2
-let read2_errors = 0
-meas tran data2_0 find v(q0) at=369.0n
-let read2_errors = read2_errors + (data2_0 gt half)
-meas tran data2_1 find v(q1) at=369.0n
-let read2_errors = read2_errors + (data2_1 lt half)
-meas tran data2_2 find v(q2) at=369.0n
-let read2_errors = read2_errors + (data2_2 gt half)
-meas tran data2_3 find v(q3) at=369.0n
-let read2_errors = read2_errors + (data2_3 lt half)
-meas tran data2_4 find v(q4) at=369.0n
-let read2_errors = read2_errors + (data2_4 gt half)
-meas tran data2_5 find v(q5) at=369.0n
-let read2_errors = read2_errors + (data2_5 lt half)
-meas tran data2_6 find v(q6) at=369.0n
-let read2_errors = read2_errors + (data2_6 gt half)
-meas tran data2_7 find v(q7) at=369.0n
-let read2_errors = read2_errors + (data2_7 lt half)
-meas tran data2_8 find v(q8) at=369.0n
-let read2_errors = read2_errors + (data2_8 gt half)
-meas tran data2_9 find v(q9) at=369.0n
-let read2_errors = read2_errors + (data2_9 lt half)
-meas tran data2_10 find v(q10) at=369.0n
-let read2_errors = read2_errors + (data2_10 gt half)
-meas tran data2_11 find v(q11) at=369.0n
-let read2_errors = read2_errors + (data2_11 lt half)
-meas tran data2_12 find v(q12) at=369.0n
-let read2_errors = read2_errors + (data2_12 gt half)
-meas tran data2_13 find v(q13) at=369.0n
-let read2_errors = read2_errors + (data2_13 lt half)
-meas tran data2_14 find v(q14) at=369.0n
-let read2_errors = read2_errors + (data2_14 gt half)
-meas tran data2_15 find v(q15) at=369.0n
-let read2_errors = read2_errors + (data2_15 lt half)
+let word = 43690
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran split find difference{$bit} when v(xmacro.sae)=half rise=1 td=350.0n
+  meas tran early find difference{$bit} at=before_sae2
+  let slope = (abs(split) - abs(early)) / 20 * 1e3
+  let margin = (abs(split) * 1e3 - 90) / slope
+  let stored = floor(word / 2^{$bit}) - 2 * floor(word / 2^({$bit} + 1))
+  if stored gt 0.5
+    meas tran high min v(xmacro.bl{$bit}) from=wordline2 to=wordline_fall2
+  else
+    meas tran high min v(xmacro.blb{$bit}) from=wordline2 to=wordline_fall2
+  end
+  meas tran data find v(q{$bit}) at=369.0n
+  let bit_errors = bit_errors + ((data gt half) ne stored)
+  if abs(split) lt split_mv
+    let split_mv = abs(split)
+    let split_slope_mv_per_ps = slope
+  end
+  let sae_margin_ps = min(sae_margin_ps, margin)
+  let high_bitline_least_v = min(high_bitline_least_v, high)
+end
 meas tran clock2 when v(clk)=half rise=1 td=349.0n
-meas tran access2_q0 when v(q0)=half cross=1 td=350.00n
-meas tran access2_q1 when v(q1)=half cross=1 td=350.00n
-meas tran access2_q2 when v(q2)=half cross=1 td=350.00n
-meas tran access2_q3 when v(q3)=half cross=1 td=350.00n
-meas tran access2_q4 when v(q4)=half cross=1 td=350.00n
-meas tran access2_q5 when v(q5)=half cross=1 td=350.00n
-meas tran access2_q6 when v(q6)=half cross=1 td=350.00n
-meas tran access2_q7 when v(q7)=half cross=1 td=350.00n
-meas tran access2_q8 when v(q8)=half cross=1 td=350.00n
-meas tran access2_q9 when v(q9)=half cross=1 td=350.00n
-meas tran access2_q10 when v(q10)=half cross=1 td=350.00n
-meas tran access2_q11 when v(q11)=half cross=1 td=350.00n
-meas tran access2_q12 when v(q12)=half cross=1 td=350.00n
-meas tran access2_q13 when v(q13)=half cross=1 td=350.00n
-meas tran access2_q14 when v(q14)=half cross=1 td=350.00n
-meas tran access2_q15 when v(q15)=half cross=1 td=350.00n
-let access2_last = access2_q0
-if access2_q1 gt access2_last
-  let access2_last = access2_q1
+let access2_last = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran crossing when v(q{$bit})=half cross=1 td=350.00n
+  let access2_last = max(access2_last, crossing)
 end
-if access2_q2 gt access2_last
-  let access2_last = access2_q2
-end
-if access2_q3 gt access2_last
-  let access2_last = access2_q3
-end
-if access2_q4 gt access2_last
-  let access2_last = access2_q4
-end
-if access2_q5 gt access2_last
-  let access2_last = access2_q5
-end
-if access2_q6 gt access2_last
-  let access2_last = access2_q6
-end
-if access2_q7 gt access2_last
-  let access2_last = access2_q7
-end
-if access2_q8 gt access2_last
-  let access2_last = access2_q8
-end
-if access2_q9 gt access2_last
-  let access2_last = access2_q9
-end
-if access2_q10 gt access2_last
-  let access2_last = access2_q10
-end
-if access2_q11 gt access2_last
-  let access2_last = access2_q11
-end
-if access2_q12 gt access2_last
-  let access2_last = access2_q12
-end
-if access2_q13 gt access2_last
-  let access2_last = access2_q13
-end
-if access2_q14 gt access2_last
-  let access2_last = access2_q14
-end
-if access2_q15 gt access2_last
-  let access2_last = access2_q15
-end
-let access2_ns = (access2_last - clock2) * 1e9
+let access_ns = max(access_ns, (access2_last - clock2) * 1e9)
 
-* read 3, row 0
+* read 3, row 0, word 21845
 meas tran wordline3 when v(xmacro.wl0)=half rise=1 td=370.0n
 meas tran wordline_fall3 when v(xmacro.wl0)=half fall=1 td=370.0n
 meas tran sae3 when v(xmacro.sae)=half rise=1 td=370.0n
 let wordline_to_sae3_ps = (sae3 - wordline3) * 1e12
 let before_sae3 = sae3 - 20e-12
-meas tran split3_0 find difference0 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_1 find difference1 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_2 find difference2 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_3 find difference3 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_4 find difference4 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_5 find difference5 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_6 find difference6 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_7 find difference7 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_8 find difference8 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_9 find difference9 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_10 find difference10 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_11 find difference11 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_12 find difference12 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_13 find difference13 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_14 find difference14 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran split3_15 find difference15 when v(xmacro.sae)=half rise=1 td=370.0n
-meas tran early3_0 find difference0 at=before_sae3
-let slope3_0 = (abs(split3_0) - abs(early3_0)) / 20 * 1e3
-let margin3_0 = (abs(split3_0) * 1e3 - 90) / slope3_0
-meas tran high3_0 min v(xmacro.bl0) from=wordline3 to=wordline_fall3
-meas tran early3_1 find difference1 at=before_sae3
-let slope3_1 = (abs(split3_1) - abs(early3_1)) / 20 * 1e3
-let margin3_1 = (abs(split3_1) * 1e3 - 90) / slope3_1
-meas tran high3_1 min v(xmacro.blb1) from=wordline3 to=wordline_fall3
-meas tran early3_2 find difference2 at=before_sae3
-let slope3_2 = (abs(split3_2) - abs(early3_2)) / 20 * 1e3
-let margin3_2 = (abs(split3_2) * 1e3 - 90) / slope3_2
-meas tran high3_2 min v(xmacro.bl2) from=wordline3 to=wordline_fall3
-meas tran early3_3 find difference3 at=before_sae3
-let slope3_3 = (abs(split3_3) - abs(early3_3)) / 20 * 1e3
-let margin3_3 = (abs(split3_3) * 1e3 - 90) / slope3_3
-meas tran high3_3 min v(xmacro.blb3) from=wordline3 to=wordline_fall3
-meas tran early3_4 find difference4 at=before_sae3
-let slope3_4 = (abs(split3_4) - abs(early3_4)) / 20 * 1e3
-let margin3_4 = (abs(split3_4) * 1e3 - 90) / slope3_4
-meas tran high3_4 min v(xmacro.bl4) from=wordline3 to=wordline_fall3
-meas tran early3_5 find difference5 at=before_sae3
-let slope3_5 = (abs(split3_5) - abs(early3_5)) / 20 * 1e3
-let margin3_5 = (abs(split3_5) * 1e3 - 90) / slope3_5
-meas tran high3_5 min v(xmacro.blb5) from=wordline3 to=wordline_fall3
-meas tran early3_6 find difference6 at=before_sae3
-let slope3_6 = (abs(split3_6) - abs(early3_6)) / 20 * 1e3
-let margin3_6 = (abs(split3_6) * 1e3 - 90) / slope3_6
-meas tran high3_6 min v(xmacro.bl6) from=wordline3 to=wordline_fall3
-meas tran early3_7 find difference7 at=before_sae3
-let slope3_7 = (abs(split3_7) - abs(early3_7)) / 20 * 1e3
-let margin3_7 = (abs(split3_7) * 1e3 - 90) / slope3_7
-meas tran high3_7 min v(xmacro.blb7) from=wordline3 to=wordline_fall3
-meas tran early3_8 find difference8 at=before_sae3
-let slope3_8 = (abs(split3_8) - abs(early3_8)) / 20 * 1e3
-let margin3_8 = (abs(split3_8) * 1e3 - 90) / slope3_8
-meas tran high3_8 min v(xmacro.bl8) from=wordline3 to=wordline_fall3
-meas tran early3_9 find difference9 at=before_sae3
-let slope3_9 = (abs(split3_9) - abs(early3_9)) / 20 * 1e3
-let margin3_9 = (abs(split3_9) * 1e3 - 90) / slope3_9
-meas tran high3_9 min v(xmacro.blb9) from=wordline3 to=wordline_fall3
-meas tran early3_10 find difference10 at=before_sae3
-let slope3_10 = (abs(split3_10) - abs(early3_10)) / 20 * 1e3
-let margin3_10 = (abs(split3_10) * 1e3 - 90) / slope3_10
-meas tran high3_10 min v(xmacro.bl10) from=wordline3 to=wordline_fall3
-meas tran early3_11 find difference11 at=before_sae3
-let slope3_11 = (abs(split3_11) - abs(early3_11)) / 20 * 1e3
-let margin3_11 = (abs(split3_11) * 1e3 - 90) / slope3_11
-meas tran high3_11 min v(xmacro.blb11) from=wordline3 to=wordline_fall3
-meas tran early3_12 find difference12 at=before_sae3
-let slope3_12 = (abs(split3_12) - abs(early3_12)) / 20 * 1e3
-let margin3_12 = (abs(split3_12) * 1e3 - 90) / slope3_12
-meas tran high3_12 min v(xmacro.bl12) from=wordline3 to=wordline_fall3
-meas tran early3_13 find difference13 at=before_sae3
-let slope3_13 = (abs(split3_13) - abs(early3_13)) / 20 * 1e3
-let margin3_13 = (abs(split3_13) * 1e3 - 90) / slope3_13
-meas tran high3_13 min v(xmacro.blb13) from=wordline3 to=wordline_fall3
-meas tran early3_14 find difference14 at=before_sae3
-let slope3_14 = (abs(split3_14) - abs(early3_14)) / 20 * 1e3
-let margin3_14 = (abs(split3_14) * 1e3 - 90) / slope3_14
-meas tran high3_14 min v(xmacro.bl14) from=wordline3 to=wordline_fall3
-meas tran early3_15 find difference15 at=before_sae3
-let slope3_15 = (abs(split3_15) - abs(early3_15)) / 20 * 1e3
-let margin3_15 = (abs(split3_15) * 1e3 - 90) / slope3_15
-meas tran high3_15 min v(xmacro.blb15) from=wordline3 to=wordline_fall3
-let read3_errors = 0
-meas tran data3_0 find v(q0) at=389.0n
-let read3_errors = read3_errors + (data3_0 lt half)
-meas tran data3_1 find v(q1) at=389.0n
-let read3_errors = read3_errors + (data3_1 gt half)
-meas tran data3_2 find v(q2) at=389.0n
-let read3_errors = read3_errors + (data3_2 lt half)
-meas tran data3_3 find v(q3) at=389.0n
-let read3_errors = read3_errors + (data3_3 gt half)
-meas tran data3_4 find v(q4) at=389.0n
-let read3_errors = read3_errors + (data3_4 lt half)
-meas tran data3_5 find v(q5) at=389.0n
-let read3_errors = read3_errors + (data3_5 gt half)
-meas tran data3_6 find v(q6) at=389.0n
-let read3_errors = read3_errors + (data3_6 lt half)
-meas tran data3_7 find v(q7) at=389.0n
-let read3_errors = read3_errors + (data3_7 gt half)
-meas tran data3_8 find v(q8) at=389.0n
-let read3_errors = read3_errors + (data3_8 lt half)
-meas tran data3_9 find v(q9) at=389.0n
-let read3_errors = read3_errors + (data3_9 gt half)
-meas tran data3_10 find v(q10) at=389.0n
-let read3_errors = read3_errors + (data3_10 lt half)
-meas tran data3_11 find v(q11) at=389.0n
-let read3_errors = read3_errors + (data3_11 gt half)
-meas tran data3_12 find v(q12) at=389.0n
-let read3_errors = read3_errors + (data3_12 lt half)
-meas tran data3_13 find v(q13) at=389.0n
-let read3_errors = read3_errors + (data3_13 gt half)
-meas tran data3_14 find v(q14) at=389.0n
-let read3_errors = read3_errors + (data3_14 lt half)
-meas tran data3_15 find v(q15) at=389.0n
-let read3_errors = read3_errors + (data3_15 gt half)
+let word = 21845
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran split find difference{$bit} when v(xmacro.sae)=half rise=1 td=370.0n
+  meas tran early find difference{$bit} at=before_sae3
+  let slope = (abs(split) - abs(early)) / 20 * 1e3
+  let margin = (abs(split) * 1e3 - 90) / slope
+  let stored = floor(word / 2^{$bit}) - 2 * floor(word / 2^({$bit} + 1))
+  if stored gt 0.5
+    meas tran high min v(xmacro.bl{$bit}) from=wordline3 to=wordline_fall3
+  else
+    meas tran high min v(xmacro.blb{$bit}) from=wordline3 to=wordline_fall3
+  end
+  meas tran data find v(q{$bit}) at=389.0n
+  let bit_errors = bit_errors + ((data gt half) ne stored)
+  if abs(split) lt split_mv
+    let split_mv = abs(split)
+    let split_slope_mv_per_ps = slope
+  end
+  let sae_margin_ps = min(sae_margin_ps, margin)
+  let high_bitline_least_v = min(high_bitline_least_v, high)
+end
 meas tran clock3 when v(clk)=half rise=1 td=369.0n
-meas tran access3_q0 when v(q0)=half cross=1 td=370.00n
-meas tran access3_q1 when v(q1)=half cross=1 td=370.00n
-meas tran access3_q2 when v(q2)=half cross=1 td=370.00n
-meas tran access3_q3 when v(q3)=half cross=1 td=370.00n
-meas tran access3_q4 when v(q4)=half cross=1 td=370.00n
-meas tran access3_q5 when v(q5)=half cross=1 td=370.00n
-meas tran access3_q6 when v(q6)=half cross=1 td=370.00n
-meas tran access3_q7 when v(q7)=half cross=1 td=370.00n
-meas tran access3_q8 when v(q8)=half cross=1 td=370.00n
-meas tran access3_q9 when v(q9)=half cross=1 td=370.00n
-meas tran access3_q10 when v(q10)=half cross=1 td=370.00n
-meas tran access3_q11 when v(q11)=half cross=1 td=370.00n
-meas tran access3_q12 when v(q12)=half cross=1 td=370.00n
-meas tran access3_q13 when v(q13)=half cross=1 td=370.00n
-meas tran access3_q14 when v(q14)=half cross=1 td=370.00n
-meas tran access3_q15 when v(q15)=half cross=1 td=370.00n
-let access3_last = access3_q0
-if access3_q1 gt access3_last
-  let access3_last = access3_q1
+let access3_last = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran crossing when v(q{$bit})=half cross=1 td=370.00n
+  let access3_last = max(access3_last, crossing)
 end
-if access3_q2 gt access3_last
-  let access3_last = access3_q2
-end
-if access3_q3 gt access3_last
-  let access3_last = access3_q3
-end
-if access3_q4 gt access3_last
-  let access3_last = access3_q4
-end
-if access3_q5 gt access3_last
-  let access3_last = access3_q5
-end
-if access3_q6 gt access3_last
-  let access3_last = access3_q6
-end
-if access3_q7 gt access3_last
-  let access3_last = access3_q7
-end
-if access3_q8 gt access3_last
-  let access3_last = access3_q8
-end
-if access3_q9 gt access3_last
-  let access3_last = access3_q9
-end
-if access3_q10 gt access3_last
-  let access3_last = access3_q10
-end
-if access3_q11 gt access3_last
-  let access3_last = access3_q11
-end
-if access3_q12 gt access3_last
-  let access3_last = access3_q12
-end
-if access3_q13 gt access3_last
-  let access3_last = access3_q13
-end
-if access3_q14 gt access3_last
-  let access3_last = access3_q14
-end
-if access3_q15 gt access3_last
-  let access3_last = access3_q15
-end
-let access3_ns = (access3_last - clock3) * 1e9
-
-* least split, longest access
-let split_mv = abs(split1_0)
-if abs(split1_1) lt split_mv
-  let split_mv = abs(split1_1)
-end
-if abs(split1_2) lt split_mv
-  let split_mv = abs(split1_2)
-end
-if abs(split1_3) lt split_mv
-  let split_mv = abs(split1_3)
-end
-if abs(split1_4) lt split_mv
-  let split_mv = abs(split1_4)
-end
-if abs(split1_5) lt split_mv
-  let split_mv = abs(split1_5)
-end
-if abs(split1_6) lt split_mv
-  let split_mv = abs(split1_6)
-end
-if abs(split1_7) lt split_mv
-  let split_mv = abs(split1_7)
-end
-if abs(split1_8) lt split_mv
-  let split_mv = abs(split1_8)
-end
-if abs(split1_9) lt split_mv
-  let split_mv = abs(split1_9)
-end
-if abs(split1_10) lt split_mv
-  let split_mv = abs(split1_10)
-end
-if abs(split1_11) lt split_mv
-  let split_mv = abs(split1_11)
-end
-if abs(split1_12) lt split_mv
-  let split_mv = abs(split1_12)
-end
-if abs(split1_13) lt split_mv
-  let split_mv = abs(split1_13)
-end
-if abs(split1_14) lt split_mv
-  let split_mv = abs(split1_14)
-end
-if abs(split1_15) lt split_mv
-  let split_mv = abs(split1_15)
-end
-if abs(split2_0) lt split_mv
-  let split_mv = abs(split2_0)
-end
-if abs(split2_1) lt split_mv
-  let split_mv = abs(split2_1)
-end
-if abs(split2_2) lt split_mv
-  let split_mv = abs(split2_2)
-end
-if abs(split2_3) lt split_mv
-  let split_mv = abs(split2_3)
-end
-if abs(split2_4) lt split_mv
-  let split_mv = abs(split2_4)
-end
-if abs(split2_5) lt split_mv
-  let split_mv = abs(split2_5)
-end
-if abs(split2_6) lt split_mv
-  let split_mv = abs(split2_6)
-end
-if abs(split2_7) lt split_mv
-  let split_mv = abs(split2_7)
-end
-if abs(split2_8) lt split_mv
-  let split_mv = abs(split2_8)
-end
-if abs(split2_9) lt split_mv
-  let split_mv = abs(split2_9)
-end
-if abs(split2_10) lt split_mv
-  let split_mv = abs(split2_10)
-end
-if abs(split2_11) lt split_mv
-  let split_mv = abs(split2_11)
-end
-if abs(split2_12) lt split_mv
-  let split_mv = abs(split2_12)
-end
-if abs(split2_13) lt split_mv
-  let split_mv = abs(split2_13)
-end
-if abs(split2_14) lt split_mv
-  let split_mv = abs(split2_14)
-end
-if abs(split2_15) lt split_mv
-  let split_mv = abs(split2_15)
-end
-if abs(split3_0) lt split_mv
-  let split_mv = abs(split3_0)
-end
-if abs(split3_1) lt split_mv
-  let split_mv = abs(split3_1)
-end
-if abs(split3_2) lt split_mv
-  let split_mv = abs(split3_2)
-end
-if abs(split3_3) lt split_mv
-  let split_mv = abs(split3_3)
-end
-if abs(split3_4) lt split_mv
-  let split_mv = abs(split3_4)
-end
-if abs(split3_5) lt split_mv
-  let split_mv = abs(split3_5)
-end
-if abs(split3_6) lt split_mv
-  let split_mv = abs(split3_6)
-end
-if abs(split3_7) lt split_mv
-  let split_mv = abs(split3_7)
-end
-if abs(split3_8) lt split_mv
-  let split_mv = abs(split3_8)
-end
-if abs(split3_9) lt split_mv
-  let split_mv = abs(split3_9)
-end
-if abs(split3_10) lt split_mv
-  let split_mv = abs(split3_10)
-end
-if abs(split3_11) lt split_mv
-  let split_mv = abs(split3_11)
-end
-if abs(split3_12) lt split_mv
-  let split_mv = abs(split3_12)
-end
-if abs(split3_13) lt split_mv
-  let split_mv = abs(split3_13)
-end
-if abs(split3_14) lt split_mv
-  let split_mv = abs(split3_14)
-end
-if abs(split3_15) lt split_mv
-  let split_mv = abs(split3_15)
-end
+let access_ns = max(access_ns, (access3_last - clock3) * 1e9)
 let split_mv = split_mv * 1e3
-let bit_errors = read1_errors + read2_errors + read3_errors
-let access_ns = access2_ns
-if access3_ns gt access_ns
-  let access_ns = access3_ns
-end
-
-* split slope at the least split, least SAE margin, lowest high bitline
-let least_split = abs(split1_0)
-let split_slope_mv_per_ps = slope1_0
-if abs(split1_1) lt least_split
-  let least_split = abs(split1_1)
-  let split_slope_mv_per_ps = slope1_1
-end
-if abs(split1_2) lt least_split
-  let least_split = abs(split1_2)
-  let split_slope_mv_per_ps = slope1_2
-end
-if abs(split1_3) lt least_split
-  let least_split = abs(split1_3)
-  let split_slope_mv_per_ps = slope1_3
-end
-if abs(split1_4) lt least_split
-  let least_split = abs(split1_4)
-  let split_slope_mv_per_ps = slope1_4
-end
-if abs(split1_5) lt least_split
-  let least_split = abs(split1_5)
-  let split_slope_mv_per_ps = slope1_5
-end
-if abs(split1_6) lt least_split
-  let least_split = abs(split1_6)
-  let split_slope_mv_per_ps = slope1_6
-end
-if abs(split1_7) lt least_split
-  let least_split = abs(split1_7)
-  let split_slope_mv_per_ps = slope1_7
-end
-if abs(split1_8) lt least_split
-  let least_split = abs(split1_8)
-  let split_slope_mv_per_ps = slope1_8
-end
-if abs(split1_9) lt least_split
-  let least_split = abs(split1_9)
-  let split_slope_mv_per_ps = slope1_9
-end
-if abs(split1_10) lt least_split
-  let least_split = abs(split1_10)
-  let split_slope_mv_per_ps = slope1_10
-end
-if abs(split1_11) lt least_split
-  let least_split = abs(split1_11)
-  let split_slope_mv_per_ps = slope1_11
-end
-if abs(split1_12) lt least_split
-  let least_split = abs(split1_12)
-  let split_slope_mv_per_ps = slope1_12
-end
-if abs(split1_13) lt least_split
-  let least_split = abs(split1_13)
-  let split_slope_mv_per_ps = slope1_13
-end
-if abs(split1_14) lt least_split
-  let least_split = abs(split1_14)
-  let split_slope_mv_per_ps = slope1_14
-end
-if abs(split1_15) lt least_split
-  let least_split = abs(split1_15)
-  let split_slope_mv_per_ps = slope1_15
-end
-if abs(split2_0) lt least_split
-  let least_split = abs(split2_0)
-  let split_slope_mv_per_ps = slope2_0
-end
-if abs(split2_1) lt least_split
-  let least_split = abs(split2_1)
-  let split_slope_mv_per_ps = slope2_1
-end
-if abs(split2_2) lt least_split
-  let least_split = abs(split2_2)
-  let split_slope_mv_per_ps = slope2_2
-end
-if abs(split2_3) lt least_split
-  let least_split = abs(split2_3)
-  let split_slope_mv_per_ps = slope2_3
-end
-if abs(split2_4) lt least_split
-  let least_split = abs(split2_4)
-  let split_slope_mv_per_ps = slope2_4
-end
-if abs(split2_5) lt least_split
-  let least_split = abs(split2_5)
-  let split_slope_mv_per_ps = slope2_5
-end
-if abs(split2_6) lt least_split
-  let least_split = abs(split2_6)
-  let split_slope_mv_per_ps = slope2_6
-end
-if abs(split2_7) lt least_split
-  let least_split = abs(split2_7)
-  let split_slope_mv_per_ps = slope2_7
-end
-if abs(split2_8) lt least_split
-  let least_split = abs(split2_8)
-  let split_slope_mv_per_ps = slope2_8
-end
-if abs(split2_9) lt least_split
-  let least_split = abs(split2_9)
-  let split_slope_mv_per_ps = slope2_9
-end
-if abs(split2_10) lt least_split
-  let least_split = abs(split2_10)
-  let split_slope_mv_per_ps = slope2_10
-end
-if abs(split2_11) lt least_split
-  let least_split = abs(split2_11)
-  let split_slope_mv_per_ps = slope2_11
-end
-if abs(split2_12) lt least_split
-  let least_split = abs(split2_12)
-  let split_slope_mv_per_ps = slope2_12
-end
-if abs(split2_13) lt least_split
-  let least_split = abs(split2_13)
-  let split_slope_mv_per_ps = slope2_13
-end
-if abs(split2_14) lt least_split
-  let least_split = abs(split2_14)
-  let split_slope_mv_per_ps = slope2_14
-end
-if abs(split2_15) lt least_split
-  let least_split = abs(split2_15)
-  let split_slope_mv_per_ps = slope2_15
-end
-if abs(split3_0) lt least_split
-  let least_split = abs(split3_0)
-  let split_slope_mv_per_ps = slope3_0
-end
-if abs(split3_1) lt least_split
-  let least_split = abs(split3_1)
-  let split_slope_mv_per_ps = slope3_1
-end
-if abs(split3_2) lt least_split
-  let least_split = abs(split3_2)
-  let split_slope_mv_per_ps = slope3_2
-end
-if abs(split3_3) lt least_split
-  let least_split = abs(split3_3)
-  let split_slope_mv_per_ps = slope3_3
-end
-if abs(split3_4) lt least_split
-  let least_split = abs(split3_4)
-  let split_slope_mv_per_ps = slope3_4
-end
-if abs(split3_5) lt least_split
-  let least_split = abs(split3_5)
-  let split_slope_mv_per_ps = slope3_5
-end
-if abs(split3_6) lt least_split
-  let least_split = abs(split3_6)
-  let split_slope_mv_per_ps = slope3_6
-end
-if abs(split3_7) lt least_split
-  let least_split = abs(split3_7)
-  let split_slope_mv_per_ps = slope3_7
-end
-if abs(split3_8) lt least_split
-  let least_split = abs(split3_8)
-  let split_slope_mv_per_ps = slope3_8
-end
-if abs(split3_9) lt least_split
-  let least_split = abs(split3_9)
-  let split_slope_mv_per_ps = slope3_9
-end
-if abs(split3_10) lt least_split
-  let least_split = abs(split3_10)
-  let split_slope_mv_per_ps = slope3_10
-end
-if abs(split3_11) lt least_split
-  let least_split = abs(split3_11)
-  let split_slope_mv_per_ps = slope3_11
-end
-if abs(split3_12) lt least_split
-  let least_split = abs(split3_12)
-  let split_slope_mv_per_ps = slope3_12
-end
-if abs(split3_13) lt least_split
-  let least_split = abs(split3_13)
-  let split_slope_mv_per_ps = slope3_13
-end
-if abs(split3_14) lt least_split
-  let least_split = abs(split3_14)
-  let split_slope_mv_per_ps = slope3_14
-end
-if abs(split3_15) lt least_split
-  let least_split = abs(split3_15)
-  let split_slope_mv_per_ps = slope3_15
-end
-let sae_margin_ps = margin1_0
-if margin1_1 lt sae_margin_ps
-  let sae_margin_ps = margin1_1
-end
-if margin1_2 lt sae_margin_ps
-  let sae_margin_ps = margin1_2
-end
-if margin1_3 lt sae_margin_ps
-  let sae_margin_ps = margin1_3
-end
-if margin1_4 lt sae_margin_ps
-  let sae_margin_ps = margin1_4
-end
-if margin1_5 lt sae_margin_ps
-  let sae_margin_ps = margin1_5
-end
-if margin1_6 lt sae_margin_ps
-  let sae_margin_ps = margin1_6
-end
-if margin1_7 lt sae_margin_ps
-  let sae_margin_ps = margin1_7
-end
-if margin1_8 lt sae_margin_ps
-  let sae_margin_ps = margin1_8
-end
-if margin1_9 lt sae_margin_ps
-  let sae_margin_ps = margin1_9
-end
-if margin1_10 lt sae_margin_ps
-  let sae_margin_ps = margin1_10
-end
-if margin1_11 lt sae_margin_ps
-  let sae_margin_ps = margin1_11
-end
-if margin1_12 lt sae_margin_ps
-  let sae_margin_ps = margin1_12
-end
-if margin1_13 lt sae_margin_ps
-  let sae_margin_ps = margin1_13
-end
-if margin1_14 lt sae_margin_ps
-  let sae_margin_ps = margin1_14
-end
-if margin1_15 lt sae_margin_ps
-  let sae_margin_ps = margin1_15
-end
-if margin2_0 lt sae_margin_ps
-  let sae_margin_ps = margin2_0
-end
-if margin2_1 lt sae_margin_ps
-  let sae_margin_ps = margin2_1
-end
-if margin2_2 lt sae_margin_ps
-  let sae_margin_ps = margin2_2
-end
-if margin2_3 lt sae_margin_ps
-  let sae_margin_ps = margin2_3
-end
-if margin2_4 lt sae_margin_ps
-  let sae_margin_ps = margin2_4
-end
-if margin2_5 lt sae_margin_ps
-  let sae_margin_ps = margin2_5
-end
-if margin2_6 lt sae_margin_ps
-  let sae_margin_ps = margin2_6
-end
-if margin2_7 lt sae_margin_ps
-  let sae_margin_ps = margin2_7
-end
-if margin2_8 lt sae_margin_ps
-  let sae_margin_ps = margin2_8
-end
-if margin2_9 lt sae_margin_ps
-  let sae_margin_ps = margin2_9
-end
-if margin2_10 lt sae_margin_ps
-  let sae_margin_ps = margin2_10
-end
-if margin2_11 lt sae_margin_ps
-  let sae_margin_ps = margin2_11
-end
-if margin2_12 lt sae_margin_ps
-  let sae_margin_ps = margin2_12
-end
-if margin2_13 lt sae_margin_ps
-  let sae_margin_ps = margin2_13
-end
-if margin2_14 lt sae_margin_ps
-  let sae_margin_ps = margin2_14
-end
-if margin2_15 lt sae_margin_ps
-  let sae_margin_ps = margin2_15
-end
-if margin3_0 lt sae_margin_ps
-  let sae_margin_ps = margin3_0
-end
-if margin3_1 lt sae_margin_ps
-  let sae_margin_ps = margin3_1
-end
-if margin3_2 lt sae_margin_ps
-  let sae_margin_ps = margin3_2
-end
-if margin3_3 lt sae_margin_ps
-  let sae_margin_ps = margin3_3
-end
-if margin3_4 lt sae_margin_ps
-  let sae_margin_ps = margin3_4
-end
-if margin3_5 lt sae_margin_ps
-  let sae_margin_ps = margin3_5
-end
-if margin3_6 lt sae_margin_ps
-  let sae_margin_ps = margin3_6
-end
-if margin3_7 lt sae_margin_ps
-  let sae_margin_ps = margin3_7
-end
-if margin3_8 lt sae_margin_ps
-  let sae_margin_ps = margin3_8
-end
-if margin3_9 lt sae_margin_ps
-  let sae_margin_ps = margin3_9
-end
-if margin3_10 lt sae_margin_ps
-  let sae_margin_ps = margin3_10
-end
-if margin3_11 lt sae_margin_ps
-  let sae_margin_ps = margin3_11
-end
-if margin3_12 lt sae_margin_ps
-  let sae_margin_ps = margin3_12
-end
-if margin3_13 lt sae_margin_ps
-  let sae_margin_ps = margin3_13
-end
-if margin3_14 lt sae_margin_ps
-  let sae_margin_ps = margin3_14
-end
-if margin3_15 lt sae_margin_ps
-  let sae_margin_ps = margin3_15
-end
-let high_bitline_least_v = high1_0
-if high1_1 lt high_bitline_least_v
-  let high_bitline_least_v = high1_1
-end
-if high1_2 lt high_bitline_least_v
-  let high_bitline_least_v = high1_2
-end
-if high1_3 lt high_bitline_least_v
-  let high_bitline_least_v = high1_3
-end
-if high1_4 lt high_bitline_least_v
-  let high_bitline_least_v = high1_4
-end
-if high1_5 lt high_bitline_least_v
-  let high_bitline_least_v = high1_5
-end
-if high1_6 lt high_bitline_least_v
-  let high_bitline_least_v = high1_6
-end
-if high1_7 lt high_bitline_least_v
-  let high_bitline_least_v = high1_7
-end
-if high1_8 lt high_bitline_least_v
-  let high_bitline_least_v = high1_8
-end
-if high1_9 lt high_bitline_least_v
-  let high_bitline_least_v = high1_9
-end
-if high1_10 lt high_bitline_least_v
-  let high_bitline_least_v = high1_10
-end
-if high1_11 lt high_bitline_least_v
-  let high_bitline_least_v = high1_11
-end
-if high1_12 lt high_bitline_least_v
-  let high_bitline_least_v = high1_12
-end
-if high1_13 lt high_bitline_least_v
-  let high_bitline_least_v = high1_13
-end
-if high1_14 lt high_bitline_least_v
-  let high_bitline_least_v = high1_14
-end
-if high1_15 lt high_bitline_least_v
-  let high_bitline_least_v = high1_15
-end
-if high2_0 lt high_bitline_least_v
-  let high_bitline_least_v = high2_0
-end
-if high2_1 lt high_bitline_least_v
-  let high_bitline_least_v = high2_1
-end
-if high2_2 lt high_bitline_least_v
-  let high_bitline_least_v = high2_2
-end
-if high2_3 lt high_bitline_least_v
-  let high_bitline_least_v = high2_3
-end
-if high2_4 lt high_bitline_least_v
-  let high_bitline_least_v = high2_4
-end
-if high2_5 lt high_bitline_least_v
-  let high_bitline_least_v = high2_5
-end
-if high2_6 lt high_bitline_least_v
-  let high_bitline_least_v = high2_6
-end
-if high2_7 lt high_bitline_least_v
-  let high_bitline_least_v = high2_7
-end
-if high2_8 lt high_bitline_least_v
-  let high_bitline_least_v = high2_8
-end
-if high2_9 lt high_bitline_least_v
-  let high_bitline_least_v = high2_9
-end
-if high2_10 lt high_bitline_least_v
-  let high_bitline_least_v = high2_10
-end
-if high2_11 lt high_bitline_least_v
-  let high_bitline_least_v = high2_11
-end
-if high2_12 lt high_bitline_least_v
-  let high_bitline_least_v = high2_12
-end
-if high2_13 lt high_bitline_least_v
-  let high_bitline_least_v = high2_13
-end
-if high2_14 lt high_bitline_least_v
-  let high_bitline_least_v = high2_14
-end
-if high2_15 lt high_bitline_least_v
-  let high_bitline_least_v = high2_15
-end
-if high3_0 lt high_bitline_least_v
-  let high_bitline_least_v = high3_0
-end
-if high3_1 lt high_bitline_least_v
-  let high_bitline_least_v = high3_1
-end
-if high3_2 lt high_bitline_least_v
-  let high_bitline_least_v = high3_2
-end
-if high3_3 lt high_bitline_least_v
-  let high_bitline_least_v = high3_3
-end
-if high3_4 lt high_bitline_least_v
-  let high_bitline_least_v = high3_4
-end
-if high3_5 lt high_bitline_least_v
-  let high_bitline_least_v = high3_5
-end
-if high3_6 lt high_bitline_least_v
-  let high_bitline_least_v = high3_6
-end
-if high3_7 lt high_bitline_least_v
-  let high_bitline_least_v = high3_7
-end
-if high3_8 lt high_bitline_least_v
-  let high_bitline_least_v = high3_8
-end
-if high3_9 lt high_bitline_least_v
-  let high_bitline_least_v = high3_9
-end
-if high3_10 lt high_bitline_least_v
-  let high_bitline_least_v = high3_10
-end
-if high3_11 lt high_bitline_least_v
-  let high_bitline_least_v = high3_11
-end
-if high3_12 lt high_bitline_least_v
-  let high_bitline_least_v = high3_12
-end
-if high3_13 lt high_bitline_least_v
-  let high_bitline_least_v = high3_13
-end
-if high3_14 lt high_bitline_least_v
-  let high_bitline_least_v = high3_14
-end
-if high3_15 lt high_bitline_least_v
-  let high_bitline_least_v = high3_15
-end
 
 * supply current of the three reads
-meas tran read_supply avg vmacro#branch from=330.0n to=390.0n
-let read_current_ua = -read_supply * 1e6
+let delivered = 1 - v(meter)
+meas tran read_current_ua_from find delivered at=330.0n
+meas tran read_current_ua_to find delivered at=390.0n
+let read_current_ua = (read_current_ua_to - read_current_ua_from) / 60.0e-9 * 1e6
 print split_mv wordline_to_sae1_ps wordline_to_sae2_ps wordline_to_sae3_ps access_ns bit_errors
 print split_slope_mv_per_ps sae_margin_ps high_bitline_least_v read_current_ua
 .endc

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from snm import read_butterfly  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import rawfile  # noqa: E402
 
 CONFIG = "signoff/napwell.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -65,26 +67,11 @@ def butterfly(kind, corner, out, axes):
 
 def read_waveform(out, target):
     simulate("read_split", READ_CORNER, out, samples=0)
-    source = run_folder(out, "read_split", READ_CORNER)
-    again = Path(out) / "read_waves"
-    if again.exists():
-        shutil.rmtree(again)
-    shutil.copytree(source, again)
-    shutil.copy(Path(out) / "spice" / ".spiceinit", again / ".spiceinit")
-    deck = (again / "run.sp").read_text()
-    control = deck.index("\n.control\n")
-    tran = re.search(r"^tran .*$", deck[control:], re.M)
-    if tran is None:
-        sys.exit("read_split deck has no tran line")
-    start = control + tran.end()
-    saves = "save " + " ".join(READ_NODES)
-    writes = "\nset wr_singlescale\nwrdata read_waves.txt " + " ".join(f"v({node})" for node in READ_NODES) + "\nquit\n"
-    deck = deck[:control] + "\n.control\nset num_threads=1\n" + saves + "\n" + tran.group(0) + writes + ".endc\n" + deck[deck.index("\n.endc\n", start) + 7:]
-    (again / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=again, capture_output=True, text=True)
-    if result.returncode != 0 or "too small" in result.stdout + result.stderr:
-        sys.exit(f"read waveform run failed in {again}")
-    data = np.loadtxt(again / "read_waves.txt", skiprows=0)
+    waves = rawfile.read(run_folder(out, "read_split", READ_CORNER) / "joined.raw")
+    missing = [node for node in READ_NODES if f"v({node})" not in waves.names]
+    if missing:
+        sys.exit(f"read_split saved no {', '.join(missing)}")
+    data = np.column_stack([waves.time] + [waves.values[:, waves.names.index(f"v({node})")] for node in READ_NODES])
     time_ns = data[:, 0] * 1e9
     keep = (time_ns >= READ_FROM_NS) & (time_ns <= READ_TO_NS)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -153,7 +140,7 @@ def retention(out, target):
     for corner in CORNERS:
         folder = Path(out) / f"retention_{corner}"
         simulate("retention", corner, folder, samples=0)
-        printed[corner] = (run_folder(folder, "retention", corner) / "run.log").read_text()
+        printed[corner] = (run_folder(folder, "retention", corner) / "command.log").read_text()
     draw_retention(retention_shares(printed), target)
 
 

@@ -10,7 +10,8 @@ from scipy.stats import chi2
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bitline, cell, readpath, sampling, sense_amp, spice, transistor  # noqa: E402
+from model import bitline, cell, readpath, sampling, sense_amp, transistor  # noqa: E402
+from sim import ngspice as spice  # noqa: E402
 
 DRAWS = 20000
 SEED = 1
@@ -95,6 +96,7 @@ def main():
     print(f"wordline_to_sae_model_ps = {1e12 * timing.interval:.2f}")
     print(f"wordline_to_sae_transistor_ps = {read.interval_ps:.2f}")
     print(f"transistor_bit_errors = {read.bit_errors:.0f}")
+    print(f"restarts = {read.restarts}")
 
     # parameters
     print(f"read_current_ua = {1e6 * table.read_current:.3f}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import spice
+from sim import ngspice as spice
 
 SWING_CHARGE = 17.5e-15
 RELEASE = 0.2e-9

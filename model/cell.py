@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from model import netlist, spice
+from model import netlist
+from sim import ngspice as spice
 
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 MISMATCH_KEYS = {"delvto": "threshold", "factuo": "current_factor", "dw": "width", "dl": "length"}

@@ -2,7 +2,6 @@
 """Checks of the read-path model outside CI: its estimator against plain Monte Carlo, and its physics against shifted-threshold transistor reads."""
 import argparse
 import json
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,13 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench, netlist, sampling, sense_amp, spice, transistor  # noqa: E402
+from model import bench, netlist, sampling, sense_amp, transistor  # noqa: E402
+from sim import ngspice as spice  # noqa: E402
 
 REDUCED_SPLIT = 0.020
 PLAIN_DRAWS = 200000
 SHIFTS = [(0, 0), (3, 0), (6, 0), (0, 3), (0, 6)]
 PROBE_COLUMN = 0
-STEP_LIMITS = ["1n", "0.7n", "0.5n"]
 
 
 def estimator_check(model):
@@ -65,8 +64,8 @@ def shifted_read(root, header, netlist_path, folder, access, pulldown):
     text = Path(netlist_path).read_text()
     parameters_of_cell, shifted = netlist.shifted_bitcell(text)
     roles = netlist.read_devices(text)
-    deck = transistor.deck(root, header, netlist_path)
-    sram = str((Path(root) / "circuits" / "napwell_sram.spice").resolve())
+    deck = transistor.deck_path(root).read_text()
+    sram = "$ROOT/circuits/napwell_sram.spice"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probe_macro.spice").write_text(probe_macro(root, shifted))
     if f".include {sram}" not in deck:
@@ -77,23 +76,11 @@ def shifted_read(root, header, netlist_path, folder, access, pulldown):
     values[f"shift_{roles['pulldown']}"] = pulldown
     deck = deck.replace(".control", "\n".join(f".param {name}={value:.6f}" for name, value in values.items())
                         + "\n.ic v(xmacro.xprobe.q)=0 v(xmacro.xprobe.qb)={vdd}\n.control", 1)
+    path = folder / "shifted_read.sp"
+    path.write_text(deck)
     compared = f"split2_{PROBE_COLUMN}"
-    # The periphery's first power-up can stall the time step at array_sleep
-    # (design notes, stalls), and the step limit moves that stall, so a stalled
-    # run is tried again with two others. Only a completed run gives a figure.
-    tran = re.search(r"^tran .* 0 1n uic$", deck, re.MULTILINE)
-    if not tran:
-        raise spice.SimulationError("the transistor read has no 1 ns step limit to vary")
-    for limit in STEP_LIMITS:
-        try:
-            result = spice.run(deck.replace(tran.group(0), tran.group(0).replace(" 0 1n uic", f" 0 {limit} uic")),
-                               folder, "shifted_read", [compared], minutes=40)
-            return 1e3 * result[compared], limit
-        except spice.SimulationError as error:
-            if "imestep too small" not in (folder / "shifted_read.log").read_text():
-                raise
-            last = error
-    raise last
+    result, restarts = transistor.run_read(path, header, netlist_path, folder, [compared])
+    return 1e3 * result[compared], restarts
 
 
 def physics_check(root, header, netlist_path, folder, model, jobs):
@@ -106,11 +93,11 @@ def physics_check(root, header, netlist_path, folder, model, jobs):
                                                            folder / f"shift_{case[2]}_{case[3]}", case[0], case[1]),
                                  cases))
     rows = []
-    for (access, pulldown, k_access, k_pulldown), (split, limit) in zip(cases, measured):
+    for (access, pulldown, k_access, k_pulldown), (split, restarts) in zip(cases, measured):
         predicted = 1e3 * float(model.split(access, pulldown, side)[0])
         rows.append({"access_sigma": k_access, "pulldown_sigma": k_pulldown, "access_shift_mv": 1e3 * access,
                      "pulldown_shift_mv": 1e3 * pulldown, "transistor_mv": abs(split), "model_mv": predicted,
-                     "step_limit": limit})
+                     "restarts": restarts})
     return rows
 
 

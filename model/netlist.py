@@ -1,7 +1,7 @@
 """Subcircuits read from the signed-off netlist, and a bench copy of the bitcell with its gates shifted."""
 import re
 
-from model.spice import SimulationError
+from sim.ngspice import SimulationError
 
 
 def subcircuit(netlist_text, name):

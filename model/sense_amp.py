@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from sim import ngspice as spice
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_BENCH = ROOT / "benches" / "sa_offset.sp"

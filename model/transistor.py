@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from sim import ngspice as spice
+from sim import resume
 
 COLUMNS = 16
 
@@ -26,6 +27,7 @@ class TransistorRead:
     split_mv: np.ndarray
     interval_ps: float
     bit_errors: float
+    restarts: int
 
     def least(self, sign):
         """Least split magnitude among the columns that discharge one side (sign of BL - BLB)."""
@@ -35,19 +37,20 @@ class TransistorRead:
         return float(np.min(np.abs(chosen)))
 
 
-def deck(root, header, netlist_path):
-    source = (Path(root) / "benches" / "model_read.sp").read_text().splitlines()
-    body = []
-    for line in source[1:]:
-        if re.match(r"\s*\.include\s+\$ROOT/circuits/napwell_column\.spice", line):
-            continue
-        body.append(line.replace("$ROOT", str(Path(root).resolve())))
-    return spice.preamble("Napwell transistor read", header, netlist_path, stdcells=True) + "\n".join(body) + "\n"
+def deck_path(root):
+    return Path(root) / "benches" / "model_read.sp"
+
+
+def run_read(path, header, netlist_path, folder, names):
+    """Runs a read deck through the resuming runner; returns its printed values and its count of restarts."""
+    deck = resume.Deck.read(path, resume.netlist_cells(netlist_path))
+    run = resume.Segments(deck, header, netlist_path, folder, minutes=40).run()
+    return spice.parse_values(run.output, names, source=Path(path).stem), len(run.restarts)
 
 
 def marked_windows(root):
     """(first, last) time of each run of the bench's time marks, in seconds."""
-    for line in (Path(root) / "benches" / "model_read.sp").read_text().splitlines():
+    for line in deck_path(root).read_text().splitlines():
         if line.startswith("vmark "):
             marks = np.array([float(value[:-1]) for value in line.split("(")[1].split()[0::2]]) * 1e-9
             breaks = np.flatnonzero(np.diff(marks) > 1e-9)
@@ -64,7 +67,7 @@ def measure(root, header, netlist_path, folder):
         names += [f"wordline_half{number}", f"wordline_start{number}", f"sae_half{number}"]
         names += [f"split{number}_{bit}" for bit in range(COLUMNS)]
     names += [f"start_bl{bit}" for bit in range(COLUMNS)] + [f"start_blb{bit}" for bit in range(COLUMNS)]
-    values = spice.run(deck(root, header, netlist_path), folder, "transistor_read", names, minutes=40)
+    values, restarts = run_read(deck_path(root), header, netlist_path, folder, names)
     windows = marked_windows(root)
     if len(windows) != 2:
         raise spice.SimulationError(f"benches/model_read.sp marks {len(windows)} reads, not 2")
@@ -97,4 +100,4 @@ def measure(root, header, netlist_path, folder):
                         values["vdda_read"], values["vddp_least"])
     splits = np.array([1e3 * values[f"split2_{bit}"] for bit in range(COLUMNS)])
     compared = 1e12 * (values["sae_half2"] - values["wordline_half2"])
-    return TransistorRead(splits, compared, values["bit_errors"]), timing
+    return TransistorRead(splits, compared, values["bit_errors"], restarts), timing

@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench, bitline, cell, netlist, readpath, spice, transistor  # noqa: E402
+from model import bench, bitline, cell, netlist, readpath, transistor  # noqa: E402
+from sim import ngspice as spice  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model"
 VDD = 1.2
@@ -110,13 +111,13 @@ def test_split_beyond_the_charge_map_fails():
 @pytest.mark.parametrize("splits, bl, blb", [([150.0, -140.0, 145.0, -160.0], 140.0, 145.0),
                                              ([-160.0, 145.0, -140.0, 150.0], 140.0, 145.0)])
 def test_least_split_of_each_side_in_both_orders(splits, bl, blb):
-    read = transistor.TransistorRead(np.array(splits), 200.0, 0.0)
+    read = transistor.TransistorRead(np.array(splits), 200.0, 0.0, 0)
     assert read.least(-1) == bl
     assert read.least(1) == blb
 
 
 def test_least_split_without_that_side_fails():
-    read = transistor.TransistorRead(np.array([150.0, 145.0]), 200.0, 0.0)
+    read = transistor.TransistorRead(np.array([150.0, 145.0]), 200.0, 0.0, 0)
     with pytest.raises(spice.SimulationError):
         read.least(-1)
 
@@ -133,7 +134,7 @@ class FixedSplit:
 @pytest.mark.parametrize("values, worst", [({"BL": 0.140, "BLB": 0.151}, ("BL", 3.0)),
                                            ({"BL": 0.142, "BLB": 0.147}, ("BLB", 5.0))])
 def test_worst_agreement_in_both_orders(values, worst):
-    read = transistor.TransistorRead(np.array([-143.0, 152.0]), 200.0, 0.0)
+    read = transistor.TransistorRead(np.array([-143.0, 152.0]), 200.0, 0.0, 0)
     rows, chosen = bench.agreement(FixedSplit(values), read)
     assert chosen[3] == worst[0]
     assert chosen[0] == pytest.approx(worst[1])

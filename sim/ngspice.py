@@ -1,4 +1,4 @@
-"""Runs ngspice decks for the read-path model and reads back what they print."""
+"""Runs ngspice decks for the benches and the read-path model, and reads back what they print."""
 import os
 import queue
 import re
@@ -20,6 +20,11 @@ FATAL = [
     re.compile(r"measure .* failed", re.IGNORECASE),
     re.compile(r"^\s*ERROR", re.IGNORECASE),
     re.compile(r"no such command available", re.IGNORECASE),
+]
+# What ngspice prints when a transient gives up on its time step
+STOPS = [
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
 ]
 
 
@@ -70,9 +75,11 @@ def parse_values(text, names, source="ngspice"):
     return values
 
 
-def check_fatal(lines, name, log_path):
-    """Raises on the first line that voids a run."""
+def check_fatal(lines, name, log_path, allowed=()):
+    """Raises on the first line that voids a run, unless it matches one of allowed."""
     for line in lines:
+        if any(pattern.search(line) for pattern in allowed):
+            continue
         if any(pattern.search(line) for pattern in FATAL):
             raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
 
@@ -153,8 +160,12 @@ class Session:
             self.lines.put(line)
         self.lines.put(None)
 
-    def command(self, text):
-        """Sends one or more command lines and returns what ngspice printed for them."""
+    def command(self, text, allowed=(), watch=None):
+        """Sends one or more command lines and returns what ngspice printed for them.
+
+        A line that matches one of allowed is not fatal; the caller judges it.
+        A line for which watch returns true is taken by it and left out.
+        """
         self.count += 1
         marker = f"@@{self.name}_{self.count}"
         try:
@@ -173,6 +184,8 @@ class Session:
             if line is None:
                 self.close()
                 raise SimulationError(f"{self.name}: ngspice quit, see {self.log_path}")
+            if watch and watch(line):
+                continue
             self.log.write(line)
             line = PROMPT.sub("", line.rstrip("\n"))
             if line.strip() == marker:
@@ -180,7 +193,7 @@ class Session:
             output.append(line)
         self.log.flush()
         try:
-            check_fatal(output, self.name, self.log_path)
+            check_fatal(output, self.name, self.log_path, allowed)
         except SimulationError:
             self.close()
             raise

@@ -112,12 +112,35 @@ class Deck:
                 names.update(words[1:])
         return names
 
+    def held(self):
+        """Nodes that a voltage source at the top level holds against ground.
+
+        Their level at a restart is the source's own, and a node that only
+        sources and a switch's control touch (the retention bench's hold
+        control) has no diagonal element in KLU's matrix, where an initial
+        condition would need one.
+        """
+        nodes, depth = set(), 0
+        for line in self.circuit:
+            words = line.lower().split()
+            if not words:
+                continue
+            if words[0] == ".subckt":
+                depth += 1
+            elif words[0] == ".ends":
+                depth -= 1
+            elif depth == 0 and words[0].startswith("v") and len(words) >= 3 and "0" in words[1:3]:
+                nodes.update(node for node in words[1:3] if node != "0")
+        return nodes
+
     def restarted(self, start, state):
         """The circuit lines of a segment that starts at start (s) from state, {node: volts}."""
         lines = []
         placed = False
+        held = self.held()
         conditions = [".ic " + " ".join(f"v({node})={volts}" for node, volts in chunk)
-                      for chunk in chunks(sorted(state.items()), 4)]
+                      for chunk in chunks(sorted((node, volts) for node, volts in state.items()
+                                                 if node.lower() not in held), 4)]
         for line in self.circuit:
             if re.match(r"\s*\.ic\s", line, re.IGNORECASE):
                 if not placed:
@@ -244,10 +267,14 @@ class Segments:
 
         session.command(f"trace {self.nodes[0]}")
         output = session.command(self.deck.transient.line(start, stop), allowed=ngspice.STOPS, watch=progress)
+        stopped = STOP.search(output)
+        if not stopped and any(pattern.search(output) for pattern in ngspice.STOPS):
+            said = [line.strip() for line in output.splitlines() if re.search(r"warning|error|memory", line, re.I)]
+            raise SimulationError(f"segment {number} was aborted, not stopped on its time step"
+                                  f"{': ' + '; '.join(said) if said else ''} (see {session.log_path})")
         ended = start + last_time(session)
         self.report(ended, number)
         session.command("rusage all")
-        stopped = STOP.search(output)
         if stopped:
             return ended, stopped.group(2) or stopped.group(3).strip()
         if any(pattern.search(output) for pattern in ngspice.STOPS) or ended < stop * (1 - 1e-9):

@@ -26,6 +26,16 @@ xforward q qb vdd 0 inverter
 xback qb q vdd 0 keeper
 .ic v(q)=0 v(qb)={vdd}
 
+* A switch held open by a node that only its source drives, as the retention
+* bench holds VDDA: KLU has no diagonal element there for an initial condition.
+vhold_control hold_control 0 pwl(0 0 1n 0)
+vhold_level hold_level 0 0
+shold q hold_level hold_control 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+* the macro benches' solver
+.option klu
+
 .control
 set num_threads=1
 save vsupply#branch data n4 q enable

@@ -313,6 +313,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list of open items, `signoff/pending`, which also names the parts not
 built yet.
 
+The macro benches (`macro_sequence`, `read_split`, `retention`,
+`wake_from_clamp` and the model bench's transistor read) are plain ngspice
+decks in `benches/` that `sim/resume.py` runs as command benches. Where
+ngspice stops on the kit model's overflow, it resumes the transient from the
+last accepted point, with every node's voltage there as an initial condition
+and the stimulus moved on in time, and the measures read the joined
+waveforms. Each bench prints `restarts`, the number that it made; a fourth
+stop fails the bench. The run folder holds each segment's deck and log (with
+ngspice's `rusage` account), the joined waveforms (`joined.raw`) and
+`progress.txt`, the simulated time so far.
+
 ## Running it
 
 On a fresh chip machine, from the project's root:
@@ -321,7 +332,7 @@ On a fresh chip machine, from the project's root:
 |---|---|---|
 | `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
-| `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, printing its figures | about 16 minutes on one core, with nothing printed between the build and the figures |
+| `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 20 minutes on two cores |
 | `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 33.0 minutes on 8 cores in the CI run of 87f9758 with 207.2 CPU-minutes in all, and 35.0 minutes with 220.7 in that of f33a5eb on the same decks, so 105 to 110 minutes on 2 cores; this is over the 200 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |

@@ -805,13 +805,13 @@ model through, but stopped `macro_sequence` at ss_cold at 1.21 us and
 Two more settings of `macro_sequence` at its six runs, outside CI: reltol
 5e-4 with a 1.5 ns limit stopped at tt at 0.9 V (0.93 us), and the default
 tolerance with a 0.5 ns limit stopped at sf_cold (1.09 us). A given deck
-stops at the same instant on every run, so each bench keeps the setting that
+stops at the same instant on every run, so each bench kept the setting that
 took the most of its runs through: `read_split` and `model_read` 0.25 ns,
 `macro_sequence` reltol 5e-4 with 2 ns (only sf_cold stops, at 2.71 us), and
-`wake_from_clamp` 2 ns. The rows that the stopped run leaves without a figure
-(`function` and `startup` at sf_cold) stand in `signoff/pending`. The stop
-itself stays until the model limits its iterates or ngspice recovers from a
-failed iteration, and a change to the macro can move it.
+`wake_from_clamp` 2 ns. "Runs that resume where ngspice stops" below replaces
+these settings with a restart, which the stop itself cannot prevent: it stays
+until the model limits its iterates or ngspice recovers from a failed
+iteration.
 
 ## Offset search undecided on the flip
 
@@ -849,3 +849,178 @@ moved from 143.9 to 145.8 uA. The gap is within what the time step moves, so
 it is not traced further. The supply-current row keeps 4 to 6 uA of room
 either way.
 
+
+## Runs that resume where ngspice stops
+
+Since the model's overflow leaves the circuit's state sound, the macro benches
+now run through `sim/resume.py`, which resumes a stopped transient instead of
+dodging the stop with its settings. It reads a deck's control block as the
+setup, the saves just before the one transient (the waveforms that the
+measures read), the transient and the measures, and runs the transient in an
+ngspice session that also saves every node of the circuit (1630 in the
+macro, listed by a two-point transient first). When ngspice gives up on its
+time step, the runner prints every node's voltage at the last accepted point
+to 16 digits and starts a new session on the same deck, with those voltages as
+initial conditions in place of the deck's own (all but the nodes that a
+top-level source holds against ground, below) and every PWL source moved
+back by that time. That segment starts from an operating point held at those
+voltages (no uic), so the devices' internal nodes start consistent with them.
+What a restart loses is the integration history: the first step is backward
+Euler. After the last segment the saved waveforms of all segments are joined
+into one raw file and loaded, and the measures run on it as on one run. A run
+may restart three times; a fourth stop fails the bench with its time and the
+node that ngspice named. Each macro bench prints `restarts`, and the model
+bench prints the restarts of its transistor read.
+
+Two things were found on the way, in runs outside CI on the decks of this
+change:
+
+- A stop and resume of the transient, first used to report progress every
+  2000 time points, changes how ngspice steps. With it `macro_sequence` at tt
+  stopped at 2741 ns, where the uninterrupted run does not, and read
+  143.9278 uA against 143.9234 uA. At reltol 1e-4 a resume failed on its very
+  first step, with "Timestep too small ... cause unrecorded". Progress now
+  comes from a trace of one node, which prints each accepted time point and
+  leaves the steps alone.
+- Without pauses the runner steps exactly as the deck does in batch. On
+  `read_split` at tt both gave the same 3265 time points, within 5e-23 s, and
+  the saved voltages within 2.4e-13 V. The decks typed out with control-language
+  loops print the same figures as the unrolled ones: `macro_sequence` at tt
+  (before the charge meter below) gave 0 bit errors, 109.9005 ns, 143.9234 uA
+  and 81.329 ns, as the old deck did under signoff, and `read_split` gave the
+  figures of the CI run of d492140 at all five corners to the printed digits,
+  except the reads-only current at ss_cold (173.11 against 172.8 uA; the old
+  deck was not run again there).
+
+The default tolerance stops too often for three restarts. `macro_sequence` at
+tt with gear and the default reltol stopped twice with a 2 ns step limit and
+four times with 1 ns, where the fourth stop at 2641.3 ns failed the run as it
+should. With reltol 5e-4 and 2 ns, sf_cold stops once, at 2711.79 ns (the
+instant of the CI runs before), and runs on to 0 bit errors, 109.98 ns from
+reset to READY and an 81.70 ns wake.
+
+A restart changes no figure. At tt each bench was run plain and with two
+restarts forced at chosen instants, `macro_sequence` at 201.0 ns (inside the
+first wake, when both headers turn on at 200 ns) and 610.95 ns (inside the
+first read, with the wordline up and SAE not yet fired), and `read_split` at
+201.0 ns and 330.95 ns (inside its first read):
+
+Runs outside CI at c414e15, tt, extracted column; the plain `macro_sequence`
+run is `signoff sim signoff/napwell.toml macro_sequence --corner tt`, and the
+restarted one ran `sim/resume.py --restart-at 201.0n 610.95n` on the header
+and netlist of that run's folder.
+
+| Bench and figure | Plain | Two restarts forced | Bound of the comparison |
+|---|---|---|---|
+| `macro_sequence` bit errors | 0 | 0 | equal |
+| reset release to READY | 109.9005 ns | 109.9005 ns | 0.1 ns |
+| wake after retention, wake after the short pulse | 81.329, 41.277 ns | 81.329, 41.277 ns | 0.1 ns |
+| supply current from the meter | 146.5865 uA | 146.5963 uA (+0.007%) | 1% |
+| supply current, sampled average | 143.9234 uA | 143.9415 uA (+0.013%) | 1% |
+| read and write energy | 4.9222, 2.1139 pJ | 4.9226, 2.1140 pJ | 1% |
+| `read_split` least split at SAE | 154.0905 mV | 154.0904 mV | 1 mV |
+| SAE timing margin | 35.2266 ps | 35.2265 ps | 0.1 ns |
+| lowest high bitline | 728.39 mV | 728.19 mV | 1 mV |
+| access time | 1.613 ns | 1.613 ns | 0.1 ns |
+| reads-only current | 201.27 uA | 201.59 uA (+0.16%) | 1% |
+
+The largest change is the reads-only current of `read_split`, 0.16%, whose
+restart falls inside the measured read itself.
+
+`tests/test_resume.py` does the same in CI on an inverter chain into a latch
+on the kit's devices, with restarts inside an edge and inside the latch's
+write, and also checks that a fourth restart fails.
+
+## Restart refused at a node that only a source drives
+
+`retention` at ss_cold, run by `make datasheet-plots` at c414e15, stopped
+once at 20.46 us (node `xmacro.array_sleep`), and its second segment then
+failed before its first point: "The needed element doesn't exist in the
+matrix, but KLU mode cannot create a new element. Please specify an existing
+element for .ic", then "doAnalyses: out of memory". The runner gave every
+node an initial condition, and one of them, the bench's `hold_control`, is
+touched only by its voltage source and by the control input of the VDDA hold
+switch. Neither stamps the node's diagonal, and an initial condition without
+uic needs that element, which KLU cannot add once the matrix is built. The
+runner then failed on the next command without saying why.
+
+Fix: a restart leaves out the nodes that a top-level voltage source holds
+against ground, whose level at the restart is the source's own, and a
+segment that ngspice aborts without a time-step stop now fails with
+ngspice's own warning. The inverter chain of `tests/test_resume.py` now
+carries such a node (a switch held open by a source) and the macro decks'
+`.option klu`; without the fix its restarted run fails with the message
+above. CI runs `retention` at ff_hot only, where it did not stop, so no CI
+run met this.
+
+## Supply current from a charge meter
+
+The supply current was the average of `i(vmacro)` over its accepted time
+points. A current spike followed by a long step counts far more or less than
+it carried, and the average depends on the step limit. On `read_split` at tt
+(extracted column) the three reads drew 200.81, 198.47 and 197.17 uA with step
+limits of 0.25, 0.5 and 1 ns. The benches now integrate the supply current in
+the circuit: a current-controlled current source copies it into a 1 F
+capacitor, so the charge delivered is integrated by the simulator's own method
+and step. The capacitor starts at 1 V, so that its charge never limits the time
+step, and the restart state is printed to 16 digits for the same reason. The
+same reads give 201.17, 201.21 and 201.27 uA from the meter. `macro_sequence`
+at tt gives 146.59 uA from the meter against 143.92 uA from the sampled
+average, and 146.69 against 145.67 uA at a tenfold tighter reltol. The
+`supply_current` row and the read and write energies now come from the meter.
+The shares by rail are still averages of the sampled header currents, so
+`active_sampled_ua` is printed beside them and the always-on share is taken
+against it.
+
+## Bench settings
+
+With restarts no setting has to dodge the stop. Each bench was run at its
+setting and at a tighter one, at tt unless noted, outside CI on the decks of
+this change (extracted column, the rest of the macro schematic). CPU times are
+of one run beside up to seven others on the 8 cores.
+
+| Bench, setting | Tighter | Figures, setting and tighter | CPU |
+|---|---|---|---|
+| `macro_sequence`, gear, reltol 5e-4, 2 ns | reltol 5e-5 | bit errors 0 and 0; reset to READY 109.9005 and 109.8949 ns; wake 81.329 and 81.322 ns; supply current 146.59 and 146.69 uA; read and write energy 4.922 and 4.926, 2.114 and 2.115 pJ | 1189 and 2304 s |
+| `read_split`, gear, 1 ns (was 0.25 ns) | 0.5 ns | least split 154.09 and 154.07 mV (154.07 at 0.25 ns); slope 1.819 and 1.818 mV/ps; SAE margin 35.23 and 35.23 ps; lowest high bitline 728.4 and 728.6 mV; access 1.613 and 1.612 ns; reads-only current 201.27 and 201.21 uA | 202 and 214 s (240 at 0.25 ns) |
+| `model_read` in the model bench, gear, 1 ns (was 0.25 ns) | 0.5 ns | transistor split 153.85 and 153.85 mV (153.90 at 0.25 ns); split error 1.709 and 1.716 mV; read_fail_sigma 11.758 and 11.758 | 8350 and 8713 Newton iterations (9904 at 0.25 ns) |
+| `wake_from_clamp` at ss_cold, gear, 2 ns | 1 ns | wake 82.18 and 82.29 ns; VDDA at the first wordline 1.0831 and 1.0831 V; bit errors 0 and 0 | 283 and 324 s |
+| `retention` at ff_hot, gear, 20 ns (was 10 ns) | 10 ns | 0.92617 and 0.92617 uA; array 0.3348, periphery 0.1799, always-on 0.4115 uA in both | 165 and 261 s |
+
+The figure that moved most is the wake time, by 0.11 ns of 82. Settings that
+were tried for `macro_sequence` to save time and not kept:
+
+| Setting at tt | Result |
+|---|---|
+| gear, default reltol, 2 ns | 985 s with two restarts; 1 ns stopped four times |
+| gear, reltol 5e-4, trtol 14 | 82676 Newton iterations by 2422 ns, against 54306 for the whole run at trtol 7 |
+| gear, reltol 5e-4, itl4 20 or 40 | the same time points and figures as itl4 10, since no point needed 10 iterations |
+| trapezoidal, reltol 5e-4, 2 ns | 864 s (795 to 865 s at the other corners), but a supply current of 147.65 uA against 146.62 uA at reltol 5e-5, and three restarts at sf_cold, the most allowed |
+| trapezoidal, reltol 2.5e-4, at sf_cold | no stop, 1053 s against 1132 s for gear at reltol 5e-4 |
+
+Gear at reltol 5e-4 and 2 ns stays. It reads the current within 0.1% of its
+tighter run and stops at most once a run.
+
+## Where a macro run's time goes
+
+ngspice's own account (`rusage all`, which the runner logs after every
+segment) for `macro_sequence` at tt, gear, reltol 5e-4 and 2 ns:
+
+| Item | Value |
+|---|---|
+| transient analysis | 1230.3 s |
+| device evaluation and loading (load time) | 1108.0 s, 90% |
+| matrix factor and solve | 51.6 and 11.9 s |
+| truncation error | 25.5 s |
+| netlist expansion and parsing | 6.6 s |
+| accepted and rejected time points | 10237 and 2732 |
+| Newton iterations | 54306, 5.3 an accepted point |
+| equations | 12509, of which 10851 are the three internal nodes of each of the 3617 devices |
+
+Nearly all the time is the kit's PSP model evaluated for 3617 devices, about
+20 ms a Newton iteration, so the solver is no lever. Of 123 accepted points in
+a read or write cycle, 47 fall in the nanosecond after the rising edge and 37
+in the one after the falling edge. The step limit governs only the rest of
+the cycle and the microsecond of retention (523 points), which is why neither
+the step limit nor reltol changes the run time by much. The reset phase takes
+632 points.

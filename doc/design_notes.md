@@ -899,33 +899,39 @@ should. With reltol 5e-4 and 2 ns, sf_cold stops once, at 2711.79 ns (the
 instant of the CI runs before), and runs on to 0 bit errors, 109.98 ns from
 reset to READY and an 81.70 ns wake.
 
-A restart changes no figure. At tt each bench was run plain and with two
+A restart moves every figure by less than the bound that it is compared
+with. At tt each bench was run plain and with two
 restarts forced at chosen instants, `macro_sequence` at 201.0 ns (inside the
 first wake, when both headers turn on at 200 ns) and 610.95 ns (inside the
 first read, with the wordline up and SAE not yet fired), and `read_split` at
 201.0 ns and 330.95 ns (inside its first read):
 
-Runs outside CI at c414e15, tt, extracted column; the plain `macro_sequence`
-run is `signoff sim signoff/napwell.toml macro_sequence --corner tt`, and the
-restarted one ran `sim/resume.py --restart-at 201.0n 610.95n` on the header
-and netlist of that run's folder.
+Runs outside CI, tt, extracted column. The plain runs are `signoff sim
+signoff/napwell.toml BENCH --corner tt` (a plain run makes no restart, so it
+is the same at c414e15 and 154246c); the restarted ones ran `sim/resume.py
+--restart-at` at 154246c on the header and netlist of the plain run's folder.
 
 | Bench and figure | Plain | Two restarts forced | Bound of the comparison |
 |---|---|---|---|
 | `macro_sequence` bit errors | 0 | 0 | equal |
 | reset release to READY | 109.9005 ns | 109.9005 ns | 0.1 ns |
 | wake after retention, wake after the short pulse | 81.329, 41.277 ns | 81.329, 41.277 ns | 0.1 ns |
-| supply current from the meter | 146.5865 uA | 146.5963 uA (+0.007%) | 1% |
-| supply current, sampled average | 143.9234 uA | 143.9415 uA (+0.013%) | 1% |
-| read and write energy | 4.9222, 2.1139 pJ | 4.9226, 2.1140 pJ | 1% |
+| supply current from the meter | 146.5865 uA | 146.7187 uA (+0.09%) | 1% |
+| supply current, sampled average | 143.9234 uA | 144.0118 uA (+0.06%) | 1% |
+| read and write energy | 4.9222, 2.1139 pJ | 4.9288, 2.1137 pJ | 1% |
 | `read_split` least split at SAE | 154.0905 mV | 154.0904 mV | 1 mV |
 | SAE timing margin | 35.2266 ps | 35.2265 ps | 0.1 ns |
 | lowest high bitline | 728.39 mV | 728.19 mV | 1 mV |
-| access time | 1.613 ns | 1.613 ns | 0.1 ns |
-| reads-only current | 201.27 uA | 201.59 uA (+0.16%) | 1% |
+| access time | 1.6131 ns | 1.6131 ns | 0.1 ns |
+| reads-only current from the meter | 201.27 uA | 202.36 uA (+0.54%) | 1% |
 
-The largest change is the reads-only current of `read_split`, 0.16%, whose
-restart falls inside the measured read itself.
+The largest change is the reads-only current of `read_split`, 0.54%, whose
+second restart falls inside the 60 ns window that it integrates; the first
+step after a restart is backward Euler, and the supply spike of the read is
+integrated on steps that differ from the plain run's. Before the fix of the
+next section, when the restart also gave the source-held nodes an initial
+condition, the same two restarts read 201.59 uA (+0.16%) and
+`macro_sequence` 146.5963 uA (+0.007%).
 
 `tests/test_resume.py` does the same in CI on an inverter chain into a latch
 on the kit's devices, with restarts inside an edge and inside the latch's
@@ -951,7 +957,9 @@ ngspice's own warning. The inverter chain of `tests/test_resume.py` now
 carries such a node (a switch held open by a source) and the macro decks'
 `.option klu`; without the fix its restarted run fails with the message
 above. CI runs `retention` at ff_hot only, where it did not stop, so no CI
-run met this.
+run met this. At 154246c the same run restarts once and ends, with 8.686 nA
+in the window after the mid-run wake (8.69 nA at d492140, before restarts,
+with a 10 ns step).
 
 ## Supply current from a charge meter
 

@@ -46,31 +46,32 @@ schematics; the column netlist in each run folder (for example
 read-path model, compared with a transistor read of the macro on the
 extracted column.
 
-All figures come from one run of `.ci/run` in a fresh clone of commit d492140
-on 2026-12-26, with `../shared` beside it and HOME empty. `signoff/column.toml`
-and `signoff/tile.toml` ended SIGNOFF PASS and `signoff/napwell.toml` SIGNOFF
-OPEN, with every planted fault caught (two in circuits, one in the layout, one
-in the sequencer). `doc/datasheet.md` gives every row with its figure and the
+All figures come from one run of `.ci/run` in a fresh clone of commit 20f8cc1
+on 2026-12-26, with `../shared` beside it and HOME empty. `signoff/column.toml`,
+`signoff/napwell.toml` and `signoff/tile.toml` all ended SIGNOFF PASS, with
+every planted fault caught (two in circuits, one in the layout, one in the
+sequencer). `doc/datasheet.md` gives every row with its figure and the
 per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and
 the worst corner is given.
 
-Two rows are open. `macro_sequence` stops at sf_cold at 2.71 us with
-"timestep too small", so `function` and `startup` have no figure there; the
-other four corners give 0 bit errors and 109.8 to 110.1 ns. The stop is an
-overflow inside the kit's compiled PSP model on one Newton iteration, after
-which ngspice does not recover; the design notes give how it was traced and
-the settings tried.
+Every row of the specification is met except the retention stretch. The kit's
+PSP model still overflows on one Newton iteration of `macro_sequence` at
+sf_cold (2711.79 ns), and the run resumes from its last accepted point (one
+restart; see Sign-off) and meets `function` and `startup` there. The open items in
+`signoff/pending` are the stretch row and the project's own: the CI's CPU
+time, the run time of `macro_sequence`, the output latches' leak after a wake
+and the macro benches' schematic runs.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt | extracted column |
-| function, bit errors | 0 at every corner | 0 at four corners, no figure at sf_cold | every corner | extracted column |
-| startup, reset release to READY | at most 200 ns | 110.1 ns at four corners, no figure at sf_cold | ss_cold (worst) | extracted column |
+| function, bit errors | 0 at every corner | 0 at five corners (one restart at sf_cold) | every corner | extracted column |
+| startup, reset release to READY | at most 200 ns | 110.1 ns (109.8 to 110.1 at five corners) | ss_cold (worst) | extracted column |
 | wake_time, wake to first correct read | at most 100 ns | 82.2 ns | ss_cold | extracted column |
 | wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.2 ns, 0 bit errors | ss_cold | extracted column |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 143.9 uA | tt | extracted column |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 146.6 uA, from the supply's charge | tt | extracted column |
 | low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | extracted column |
-| split_slow, bitline split at SAE | at least 90 mV | 124.7 mV | ss_cold | extracted column |
+| split_slow, bitline split at SAE | at least 90 mV | 124.8 mV | ss_cold | extracted column |
 | split_corners (this project's), least split at SAE | at least 90 mV at every corner | 122.6 mV | sf_cold (worst) | extracted column |
 | sa_offset_sigma, floating bitlines | at most 12 mV | 6.77 mV | tt | extracted column |
 | sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.80 mV | ff_hot (worst) | extracted column |
@@ -82,8 +83,8 @@ the settings tried.
 | write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |
 | column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
 | LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
-| model_agreement, model split against the transistors at SAE | at most 10 mV | 5.98 mV (1.59 to 5.98) | ff_hot (worst) | model, transistors on the extracted column |
-| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 9.91 sigma (9.91 to 12.80) | ss_cold (worst) | model |
+| model_agreement, model split against the transistors at SAE | at most 10 mV | 5.39 mV (1.71 to 5.39) | sf_cold (worst) | model, transistors on the extracted column |
+| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 9.91 sigma (9.91 to 12.81) | ss_cold (worst) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised netlist, Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 5.263 ns, 0.112 ns, 5% | slow and fast Liberty | routed sequencer |
 
@@ -273,7 +274,8 @@ Every parameter is simulated at the corner inside the one command bench,
 The model is compared with the last read of `benches/model_read.sp`, of
 another row. The split is taken at SAE's half-supply crossing in both, and
 the least split of the columns that discharge each bitline is compared. The
-figures below come from the model bench in the CI run of 8c6f635. The splits
+figures below come from the model bench in the CI run of 20f8cc1, where its
+transistor read made no restart at any corner. The splits
 and intervals are the worse of the two bitlines, `read_fail_sigma` is the
 worse side at the real SAE, and the low and high values use the offset
 sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma). The
@@ -281,18 +283,18 @@ sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma). The
 
 | Corner | Split, model | Split, transistors | Error | Wordline to SAE, model and transistors | read_fail_sigma | At a 90 mV split | Offset sigma, noise estimate | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 171.97 mV | 171.28 mV | 1.53 mV | 127.9, 126.0 ps | 12.84 (11.35 to 13.91) | 8.64 (7.30 to 9.66) | 6.76, 0.70 mV | 5.5 min |
-| ss_cold | 135.94 mV | 140.10 mV | 5.61 mV | 205.3, 206.0 ps | 10.75 (9.63 to 11.54) | 8.64 (7.53 to 9.46) | 5.61, 0.55 mV | 5.6 min |
-| ff_hot | 196.09 mV | 191.35 mV | 5.72 mV | 88.7, 87.1 ps | 14.06 (12.22 to 15.38) | 8.27 (6.81 to 9.42) | 7.97, 0.83 mV | 5.5 min |
-| sf_cold | 131.46 mV | 136.02 mV | 6.06 mV | 158.6, 159.9 ps | 11.09 (9.84 to 11.98) | 9.01 (7.79 to 9.92) | 5.75, 0.63 mV | 5.7 min |
-| fs_hot | 172.99 mV | 171.87 mV | 1.97 mV | 167.0, 163.8 ps | 12.51 (11.06 to 13.56) | 8.40 (7.11 to 9.39) | 6.86, 0.69 mV | 5.7 min |
+| tt | 153.49 mV | 153.85 mV | 1.71 mV | 124.7, 123.1 ps | 11.76 (10.32 to 12.79) | 8.24 (6.97 to 9.21) | 6.77, 0.69 mV | 6.4 min |
+| ss_cold | 120.12 mV | 124.89 mV | 4.82 mV | 200.5, 202.0 ps | 9.91 (8.82 to 10.69) | 8.38 (7.31 to 9.17) | 5.62, 0.54 mV | 6.7 min |
+| ff_hot | 177.05 mV | 174.24 mV | 4.76 mV | 86.5, 85.0 ps | 12.81 (11.06 to 14.08) | 7.75 (6.39 to 8.83) | 7.99, 0.82 mV | 6.7 min |
+| sf_cold | 117.54 mV | 122.83 mV | 5.39 mV | 155.3, 157.0 ps | 10.24 (9.02 to 11.11) | 8.71 (7.53 to 9.58) | 5.75, 0.62 mV | 6.4 min |
+| fs_hot | 154.12 mV | 153.83 mV | 2.02 mV | 162.4, 159.7 ps | 11.45 (10.06 to 12.46) | 8.02 (6.80 to 8.95) | 6.86, 0.68 mV | 6.5 min |
 
 The importance-sampling estimates used 20000 draws with a relative error of
-2.6 to 2.9%. The noise is an estimate, since ngspice has no periodic noise
+2.5 to 2.8%. The noise is an estimate, since ngspice has no periodic noise
 analysis: the amplifier's part (0.22 to 0.54 mV) comes from a .noise run at
 its balanced point over the bandwidth of its own integration time, and the
-bitlines' kT/C adds 0.51 to 0.63 mV. An estimate at ss_cold with the same
-parameters, run by hand, put the most probable failure at 8.8 sigma of access
+bitlines' kT/C adds 0.50 to 0.62 mV. An estimate at ss_cold with the
+parameters of an earlier run, made outside the bench, put the most probable failure at 8.8 sigma of access
 threshold, 0.4 sigma of pull-down and 6.3 sigma of offset, so the figure
 rests on the cell table far from its nominal point. `make model-checks`
 compares the model with transistor reads of a cell shifted by 3 and 6 sigma
@@ -318,7 +320,8 @@ The macro benches (`macro_sequence`, `read_split`, `retention`,
 decks in `benches/` that `sim/resume.py` runs as command benches. Where
 ngspice stops on the kit model's overflow, it resumes the transient from the
 last accepted point, with every node's voltage there as an initial condition
-and the stimulus moved on in time, and the measures read the joined
+(but those of the nodes that a source holds against ground) and the stimulus
+moved on in time, and the measures read the joined
 waveforms. Each bench prints `restarts`, the number that it made; a fourth
 stop fails the bench. The run folder holds each segment's deck and log (with
 ngspice's `rusage` account), the joined waveforms (`joined.raw`) and
@@ -333,16 +336,34 @@ On a fresh chip machine, from the project's root:
 | `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 20 minutes on two cores |
-| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 33.0 minutes on 8 cores in the CI run of 87f9758 with 207.2 CPU-minutes in all, and 35.0 minutes with 220.7 in that of f33a5eb on the same decks, so 105 to 110 minutes on 2 cores; this is over the 200 CPU-minutes that CI may take, and stands in `signoff/pending` |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 34.7 minutes on 8 cores in the CI run of 20f8cc1, with 212.2 CPU-minutes in all (the table below), so about 106 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |
 
-The longest single runs are the six `macro_sequence` runs (five corners and
-0.9 V at tt), 13.9 to 16.2 minutes each in the CI run of acc910c, where they
-ran side by side with the other benches on 8 cores, and 17.6 to 20.8 minutes
-in the CI run of 8c6f635, which shared the machine with `make model-checks`.
-The model bench takes 5.5 to 5.7 CPU-minutes a corner. `signoff/column.toml`
-takes under a minute.
+Where the CPU time of the CI run of 20f8cc1 went. Each run is one ngspice
+process on one core, so its time from the first to the last file of its run
+folder is its CPU time, taken beside up to seven other runs on the 8 cores.
+The rest of the 212.2 CPU-minutes is the builds, the unit tests, the
+configurations' own checks and Python.
+
+| Bench | Runs | Each | Sum |
+|---|---|---|---|
+| `macro_sequence`, gear, reltol 5e-4, 2 ns step limit | five corners and 0.9 V at tt | 16.9 to 19.5 min (sf_cold with one restart 19.5) | 111.9 min |
+| `model`, its transistor read at a 1 ns step limit | five corners | 6.4 to 6.7 min, of which the transistor read 3.1 to 3.4 | 32.9 min |
+| `read_split`, 1 ns step limit | five corners | 3.4 to 3.6 min | 17.3 min |
+| `hold_snm` | 30 samples at five corners | 0.10 to 0.14 min | 17.3 min |
+| `sa_offset` | 30 samples at tt, nominal at five corners | 0.14 to 0.25 min | 6.7 min |
+| planted faults | `sae_from_wlen` (`read_split` at ss_cold), `sense_pair_minimum_length` (30 `sa_offset` samples) | | about 9.6 min |
+| `wake_from_clamp`, 2 ns step limit | ss_cold | 4.7 min | 4.7 min |
+| `tile_offset` (tile.toml) | three corners | | 3.8 min |
+| `retention`, 20 ns step limit | ff_hot | 3.0 min | 3.0 min |
+| `read_snm`, `write_margin`, `column_read`, `sequencer_flow`, `sequencer_bench` | | | 4.0 min |
+
+A `macro_sequence` run is 90% device evaluation in the kit's PSP model
+(design notes, "Where a macro run's time goes"), so the time goes with the
+number of Newton iterations, about 20 ms each, and no setting that keeps the
+figures' accuracy cuts it by the 50 CPU-minutes that 160 needs.
+`signoff/column.toml` takes under a minute.
 
 CI (`.ci/run`) installs the system packages as well, checks that every
 typed-out netlist equals its script's output, runs `make test`, prints

@@ -12,7 +12,7 @@ model, the schematic or the extracted layout. "Extracted" means that the
 column (16 bitcells, the dummy row, precharge, write driver and sense
 amplifier) is simulated as extracted from its layout (capacitance only),
 inside a macro whose other blocks are schematics with estimated wire loads.
-Unless a line says otherwise, the figures come from the CI run of d492140
+Unless a line says otherwise, the figures come from the CI run of 20f8cc1
 (2026-12-26, ngspice 45).
 
 ## Block diagram
@@ -128,31 +128,35 @@ host is accepted at the following rising edge.
 Access time is from CLK rising to the last Q bit crossing half supply in
 `read_split` (extracted column, 1.08 V at ss_cold and sf_cold). The split,
 slope, SAE margin, lowest high bitline and reads-only current come from
-`read_split` with a 0.25 ns largest step, and the energies from
-`macro_sequence` at reltol 5e-4 with a 2 ns largest step, both in the CI run
-of d492140. `macro_sequence` stops at sf_cold (see Open items), so its
-figures are missing there.
+`read_split` with a 1 ns largest step, and the supply current, energies and
+wake times from `macro_sequence` at reltol 5e-4 with a 2 ns largest step, both
+in the CI run of 20f8cc1. The supply current, the reads-only current and the
+energies are the charge delivered by the supply, integrated in the circuit.
+`macro_sequence` at sf_cold resumed once, at 2711.79 ns, where the kit's
+model overflows (design notes); every other run of this table ran through.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Access time (ns) | 1.61 | 2.39 | 1.28 | 1.90 | 2.10 |
-| Least split at SAE (mV) | 154.1 | 124.7 | 171.1 | 122.6 | 153.6 |
-| Split slope at SAE (mV/ps) | 1.82 | 1.01 | 2.35 | 1.20 | 1.36 |
-| SAE timing margin (ps) | 35.2 | 34.5 | 33.4 | 27.3 | 46.7 |
-| Lowest high bitline in a read (mV) | 730 | 710 | 786 | 692 | 652 |
+| Access time (ns) | 1.61 | 2.38 | 1.28 | 1.93 | 2.11 |
+| Least split at SAE (mV) | 154.1 | 124.8 | 172.3 | 122.6 | 154.1 |
+| Split slope at SAE (mV/ps) | 1.82 | 1.01 | 2.39 | 1.19 | 1.38 |
+| SAE timing margin (ps) | 35.2 | 34.5 | 33.5 | 27.4 | 46.4 |
+| Lowest high bitline in a read (mV) | 728 | 710 | 786 | 692 | 651 |
 | Cell flip level, mean + 6 sigma (mV) | 509 | 415 | 604 | 375 | 531 |
-| Read energy (pJ) | 4.84 | 3.75 | 6.36 | | 3.97 |
-| Write energy (pJ) | 2.06 | 1.63 | 2.67 | | 1.68 |
-| Reads-only current at 50 MHz (uA) | 200.8 | 172.8 | 238.5 | 176.5 | 182.8 |
-| Alternating reads and writes at 50 MHz (uA) | 143.9 | 124.6 | 171.0 | | 130.9 |
-| Wake to first correct read (ns) | 81.3 | 82.2 | 80.9 | | 81.8 |
+| Read energy (pJ) | 4.92 | 3.80 | 6.48 | 3.88 | 4.03 |
+| Write energy (pJ) | 2.11 | 1.66 | 2.74 | 1.71 | 1.72 |
+| Reads-only current at 50 MHz (uA) | 201.3 | 173.6 | 239.4 | 176.5 | 182.3 |
+| Alternating reads and writes at 50 MHz (uA) | 146.6 | 126.6 | 174.7 | 129.4 | 133.3 |
+| Reset release to READY (ns) | 109.9 | 110.1 | 109.8 | 110.0 | 110.0 |
+| Wake to first correct read (ns) | 81.3 | 82.2 | 80.9 | 81.7 | 81.8 |
 
 The specification's supply-current row is alternating reads and writes at
-tt, 143.9 uA against 150 uA. Reads alone draw more, 200.8 uA at tt, because a
+tt, 146.6 uA against 150 uA. Reads alone draw more, 201.3 uA at tt, because a
 read runs the low bitline to ground and kicks the high one, where a write
-swings only the written side. The supply figure moves with the time step:
-with a 0.25 ns step at the default tolerance it read 145.8 uA (CI run of
-d3113bd).
+swings only the written side. Before c414e15 the benches took the supply current as the average of its sampled points, which
+moved with the time step (143.9 uA at a 2 ns step, 145.8 uA at 0.25 ns); the
+charge meter reads 146.59 uA at reltol 5e-4 and 146.69 uA at 5e-5 (design
+notes, "Supply current from a charge meter").
 
 The split, slope and margin are those of `read_split`: the least split over
 16 columns and three reads at SAE's half-supply crossing, its slope there,
@@ -167,16 +171,17 @@ the cell.
 
 Retention current with the periphery off and CLK stopped, in the window
 after the mid-run wake, from `retention` run by `make datasheet-plots` at
-each corner outside CI (commit d492140, extracted column, 10 ns largest
-step). The specification binds it at ff_hot, 1.32 V, 85 C, where CI runs it
-and gets the same 0.926 uA.
+each corner outside CI (commit 154246c, extracted column, 20 ns largest
+step). The run at ss_cold resumed once, at 20.46 us, where the kit's model
+overflows; the others ran through. The specification binds the current at
+ff_hot, 1.32 V, 85 C, where the CI run of 20f8cc1 gets the same 0.926 uA.
 
 | Corner | Total | Array (header and clamp) | Periphery header | Always-on | VDDA |
 |---|---|---|---|---|---|
-| tt | 49.2 nA | 3.07 nA | 1.91 nA | 44.2 nA | 0.989 V |
-| ss_cold | 8.69 nA | 0.060 nA | 0.001 nA | 8.63 nA | 0.847 V |
+| tt | 49.2 nA | 3.06 nA | 1.91 nA | 44.2 nA | 0.989 V |
+| ss_cold | 8.69 nA | 0.060 nA | 0.001 nA | 8.62 nA | 0.847 V |
 | ff_hot | 926 nA | 335 nA | 180 nA | 411 nA | 1.034 V |
-| sf_cold | 2.77 nA | 0.247 nA | 0.142 nA | 2.39 nA | 0.885 V |
+| sf_cold | 2.78 nA | 0.247 nA | 0.142 nA | 2.39 nA | 0.885 V |
 | fs_hot | 166 nA | 68.2 nA | 7.52 nA | 89.9 nA | 0.793 V |
 
 ![Retention current by share](datasheet_retention.png)
@@ -187,7 +192,7 @@ Three columns are abutted as they sit in the macro and extracted together.
 Each bitline has a VSS shield at a mirrored position, so it sees the same
 neighbours alone, at the array's edge and between columns. The nominal
 sense-amplifier offset with floating bitlines (`tile_offset`, extracted
-tile, CI run of d492140):
+tile, CI run of 20f8cc1):
 
 | Column | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -210,24 +215,24 @@ uses the schematic bitcell, hold SNM the extracted column.
 
 ## Every row
 
-Every row of the specification and of this project, from signoff's tables of the CI run of d492140 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
+Every row of the specification and of this project, from signoff's tables of the CI run of 20f8cc1 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Checkerboard, inverse and sleep-wake sequence at 50 MHz, typical corner | at most 0 bits | 0 bits | tt | transistors, extracted column | met |
-| Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at four corners, no figure at sf_cold | every corner | transistors, extracted column | open |
-| Power-on start-up, reset release to READY | at most 200 ns | 110.1 ns, worst of four corners, no figure at sf_cold | every corner | transistors, extracted column | open |
+| Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at five corners, one restart at sf_cold | every corner | transistors, extracted column | met |
+| Power-on start-up, reset release to READY | at most 200 ns | 110.1 ns, worst of five corners | every corner | transistors, extracted column | met |
 | Wake to first correct read, slow corner | at most 100 ns | 82.232 ns | ss_cold | transistors, extracted column | met |
-| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 143.92 uA | tt | transistors, extracted column | met |
+| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 146.59 uA | tt | transistors, extracted column | met |
 | Error-free reads at 0.9 V, typical corner | at most 0 bits | 0 bits | tt vdd=0.9 | transistors, extracted column | stretch, met |
-| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 124.74 mV | ss_cold | transistors, extracted column | met |
+| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 124.79 mV | ss_cold | transistors, extracted column | met |
 | Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7705 mV | tt, sigma of 30 samples | extracted column | met |
 | Read SNM, mismatch mean minus 3 sigma, worst corner, schematic | at least 60 mV | 159.33 mV | fs_hot, 3sigma of 30 samples | schematic bitcell | met |
 | Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | extracted column | met |
 | Retention-mode macro current, fast corner | at most 1.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | met |
 | Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | stretch, missed |
-| Model against transistors, bitline split at sense enable | at most 10 mV | 5.982 mV | ff_hot | model against the extracted column | met |
-| Read-failure sigma from the model's importance sampling | at least 6 sigma | 9.911 sigma | ss_cold | model | stretch, met |
+| Model against transistors, bitline split at sense enable | at most 10 mV | 5.39 mV | sf_cold | model against the extracted column | met |
+| Read-failure sigma from the model's importance sampling | at least 6 sigma | 9.912 sigma | ss_cold | model | stretch, met |
 | Sequencer self-checking bench against its model, Icarus | at most 0 checks | 0 checks | no corner | RTL and synthesised netlist | met |
 | Sequencer outputs known after reset, Icarus | at most 0 outputs | 0 outputs | no corner | RTL and synthesised netlist | met |
 | Sequencer through the stock OpenROAD flow, routing violations | at most 0 violations | 0 violations | no corner | routed layout | met |
@@ -235,7 +240,7 @@ Every row of the specification and of this project, from signoff's tables of the
 | Sequencer hold slack, worst of slow and fast Liberty corners, 5% derate | at least 0 ns | 0.1122 ns | no corner | routed layout | met |
 | On-chip variation derate applied in the flow's timing | at least 5 % | 5 % | no corner | the flow's SDC | met |
 | Bitline write margin, mismatch mean minus 3 sigma, every corner, schematic | at least 0 mV | 150.97 mV | sf_cold, 3sigma of 30 samples | schematic bitcell | met |
-| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 122.59 mV | sf_cold | transistors, extracted column | met |
+| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 122.64 mV | sf_cold | transistors, extracted column | met |
 | Sense-amplifier offset magnitude, nominal devices, floating bitlines, every corner, extracted column | at most 5 mV | 3.8005 mV | ff_hot | extracted column | met |
 | Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.176 ns | ss_cold | transistors, extracted column | met |
 | Bit errors of the reads after the wake from the clamp's settled level, slow corner | at most 0 bits | 0 bits | ss_cold | transistors, extracted column | met |
@@ -249,23 +254,18 @@ Every row of the specification and of this project, from signoff's tables of the
 
 ## Open items and stretch rows
 
-The rows below are open in `signoff/pending`, and CI prints them on every
-run.
+Every row of the specification is met except the retention stretch. The
+items below are open in `signoff/pending`, and CI prints them on every run.
 
-- `function` and `startup` have no figure at sf_cold. `macro_sequence` stops
-  there at 2.71 us with "timestep too small": one Newton iteration overflows
-  inside the kit's compiled PSP model and ngspice never recovers (design
-  notes). The other four corners give 0 bit errors and 109.8 to 110.1 ns
-  from reset release to READY. The stop is in the simulation, and no run
-  shows the macro failing, but until it runs through, the function row is
-  not met at every corner and no release can be cut.
-- `macro_sequence` takes 17 to 19 minutes a run, more than the 15 minutes
-  that the plan budgets for it.
 - The output latches' input inverters draw VDD current after a wake, while
-  SAO and SAOB float at about 0.29 V in retention. The two fixes tried each
-  moved the simulation stop to another corner, so the latch is as it was.
+  SAO and SAOB float at about 0.29 V in retention (44.2 nA of the 49.2 nA
+  at tt is the always-on share). The latch is as it was.
 - The macro benches name the extracted column's nets in their initial
   conditions, so they do not run on the schematic column.
+- `macro_sequence` takes 16.9 to 19.5 CPU-minutes a run, more than the
+  15 minutes that the plan budgets for it, and a whole CI run took 212.2
+  CPU-minutes against 160. Both are the kit's PSP model evaluated on every
+  Newton iteration (design notes).
 
 Stretch rows, which gate nothing:
 
@@ -282,12 +282,12 @@ logic, so no one block carries the miss.
 
 `make datasheet-plots` runs `measure/datasheet_plots.py`, which simulates
 afresh through `signoff sim` and draws the plots above. Those committed here
-were made at d492140, with the five retention runs started side by side and
-drawn by the same script's functions.
+were made by one run of it at 154246c; the butterflies and the offset
+histogram came out the same, byte for byte, as those of d492140.
 
 ## Layout
 
 The column is 6.035 um by 76.92 um (464.2 um2) on a 5.32 um pitch, DRC and
-LVS clean with the kit's decks (CI run of d492140).
+LVS clean with the kit's decks (CI run of 20f8cc1).
 
 ![Column layout](napwell_column.png)

@@ -937,6 +937,28 @@ condition, the same two restarts read 201.59 uA (+0.16%) and
 on the kit's devices, with restarts inside an edge and inside the latch's
 write, and also checks that a fourth restart fails.
 
+Restarts of every macro bench at the five corners and at 0.9 V at tt. The
+CI run of 20f8cc1 ran `macro_sequence`, `read_split` and the model bench at
+their corners, `retention` at ff_hot and `wake_from_clamp` at ss_cold; the
+other runs are `signoff sim ... --corner C [--at vdd=0.9]` at 154246c, outside
+CI, on the same decks.
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | tt, 0.9 V |
+|---|---|---|---|---|---|---|
+| `macro_sequence` | 0 | 0 | 0 | 1, at 2711.791 ns, node `xmacro.array_sleep` | 0 | 0 |
+| `read_split` | 0 | 0 | 0 | 0 | 0 | 0 (outside CI) |
+| `model_read` in the model bench | 0 | 0 | 0 | 0 | 0 | 0 (outside CI; see below) |
+| `retention` | 0 | 1, at 20461.912 ns, node `xmacro.array_sleep` | 0 | 0 | 0 | 0 |
+| `wake_from_clamp` | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every run ended, and every row that it judges is met except the retention
+stretch at ff_hot. At 0.9 V the model
+bench's transistor read ran to its end, but the model bench then failed by
+its own check: at 0.9 V the first read falls outside the 10 ps time marks
+that the deck places around the read at 1.2 V, so the model takes no
+wordline waveform there. The model bench has no row at 0.9 V, and its marks
+stay as they are.
+
 ## Restart refused at a node that only a source drives
 
 `retention` at ss_cold, run by `make datasheet-plots` at c414e15, stopped
@@ -1032,3 +1054,15 @@ in the one after the falling edge. The step limit governs only the rest of
 the cycle and the microsecond of retention (523 points), which is why neither
 the step limit nor reltol changes the run time by much. The reset phase takes
 632 points.
+
+The whole CI run of 20f8cc1 took 212.2 CPU-minutes against 160, of which the
+six `macro_sequence` runs took 111.9, the model bench 32.9 and `read_split`
+17.3 (README, run-time table). The settings that this change relaxed where
+restarts made it safe (`read_split` and `model_read` from 0.25 to 1 ns,
+`retention` from 10 to 20 ns) saved less than the runs' spread from the
+machine's load: the two CI runs before it, on the same decks, took 207.2 and
+220.7 CPU-minutes. Since every macro run's time is Newton iterations at about
+20 ms each in the kit's model, 52 CPU-minutes more would need
+`macro_sequence` at about 10 minutes a run, and none of the settings above
+comes near that while it keeps its figures within 0.1% and its stops within
+three. The row `ci_cpu_time` stays open with that figure.

@@ -1,5 +1,4 @@
 """The transistor reads of the model bench: the timing that the model takes, and the read that it is compared with."""
-import re
 from dataclasses import dataclass
 from pathlib import Path
 

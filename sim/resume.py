@@ -277,7 +277,7 @@ class Segments:
         session.command("rusage all")
         if stopped:
             return ended, stopped.group(2) or stopped.group(3).strip()
-        if any(pattern.search(output) for pattern in ngspice.STOPS) or ended < stop * (1 - 1e-9):
+        if ended < stop * (1 - 1e-9):
             raise SimulationError(f"segment {number} ended at {ended * 1e9:.3f} ns without a stop that names "
                                   f"its node (see {session.log_path})")
         return ended, None

@@ -34,11 +34,16 @@ standard cells for the transistor benches.
 ## Results
 
 The column (16 cells, dummy row, precharge, write driver and sense amplifier)
-is drawn, and every macro bench, `read_split`, `sa_offset`, `hold_snm`,
-`retention` and `wake_from_clamp` simulates its netlist as extracted from the
-layout (capacitance only). The decoder, control, registers, output latches,
-retention switch and sequencer are schematics with estimated wire loads, and
-`read_snm` and `write_margin` use the schematic bitcell. signoff's own table
+is drawn, and every macro bench, `read_split`, `sa_offset`, `retention` and
+`wake_from_clamp` simulates its netlist as extracted from the layout
+(capacitance only). `hold_snm` sweeps a separate schematic bitcell on the
+VDDA that the extracted array sets in retention. The decoder, control,
+registers, output latches, retention switch and sequencer are schematics.
+Of the nets between blocks, the wordlines, DWL, PRE_N, WEN, SAE, VDDA and
+VDDP carry estimated wire; the predecoder lines, the dummy row's select line,
+WLEN, the address and data lines, SAO, SAOB, Q and the sequencer's outputs do
+not yet (`signoff/pending`). `read_snm` and `write_margin` use the schematic
+bitcell. signoff's own table
 marks every row "met on the schematic" because some blocks in each deck are
 schematics; the column netlist in each run folder (for example
 `build/signoff/napwell/spec/read_split/ss_cold/cells.spice`) begins with
@@ -54,13 +59,16 @@ sequencer). `doc/datasheet.md` gives every row with its figure and the
 per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and
 the worst corner is given.
 
-Every row of the specification is met except the retention stretch. The kit's
+Every row of the specification is met except the retention stretch, on the
+wire loads that the netlists carry now (above). The kit's
 PSP model still overflows on one Newton iteration of `macro_sequence` at
 sf_cold (2711.79 ns), and the run resumes from its last accepted point (one
 restart; see Sign-off) and meets `function` and `startup` there. The open items in
 `signoff/pending` are the stretch row and the project's own: the CI's CPU
-time, the run time of `macro_sequence`, the output latches' leak after a wake
-and the macro benches' schematic runs.
+time, the run time of `macro_sequence`, the output latches' leak after a wake,
+the macro benches' schematic runs, the wire of the nets between blocks that
+have none yet, a reset taken in retention, the retention current with CLK
+running, and a planted fault that stops SAE.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -77,7 +85,7 @@ and the macro benches' schematic runs.
 | sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.80 mV | ff_hot (worst) | extracted column |
 | tile_offset_left, _middle, _right (tile.toml) | at most 5 mV | 1.74, 1.10, 3.16 mV | ff_hot (worst) | extracted tile |
 | read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) | schematic bitcell |
-| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 273.5 mV | fs_hot (worst) | extracted column |
+| hold_snm_retention, mean minus 3 sigma | at least 80 mV | 273.5 mV | fs_hot (worst) | schematic cell on the extracted array's VDDA |
 | retention_current, CLK stopped | at most 1.5 uA | 0.926 uA | ff_hot | extracted column |
 | retention_current_stretch | at most 0.5 uA | 0.926 uA, not met | ff_hot | extracted column |
 | write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |

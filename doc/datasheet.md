@@ -11,7 +11,9 @@ Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. "Extracted" means that the
 column (16 bitcells, the dummy row, precharge, write driver and sense
 amplifier) is simulated as extracted from its layout (capacitance only),
-inside a macro whose other blocks are schematics with estimated wire loads.
+inside a macro whose other blocks are schematics. Only some nets between
+blocks carry estimated wire so far (Open items), so the timing and supply
+figures are those of a macro without the rest of its wiring.
 Unless a line says otherwise, the figures come from the CI run of 20f8cc1
 (2026-12-26, ngspice 45).
 
@@ -209,7 +211,8 @@ The offset of 30 mismatch samples at tt (extracted column) has a sigma of
 
 Read SNM and hold SNM on the retention rail are worst at fs_hot: 159.3 mV and
 273.5 mV (mean minus 3 sigma of 30 samples), against 60 mV and 80 mV. Read SNM
-uses the schematic bitcell, hold SNM the extracted column.
+uses the schematic bitcell. Hold SNM sweeps a schematic bitcell on the VDDA
+that the extracted array sets in retention, not a cell of the extracted column.
 
 ![Read and hold butterflies at fs_hot](datasheet_butterflies.png)
 
@@ -228,7 +231,7 @@ Every row of the specification and of this project, from signoff's tables of the
 | Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 124.79 mV | ss_cold | transistors, extracted column | met |
 | Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7705 mV | tt, sigma of 30 samples | extracted column | met |
 | Read SNM, mismatch mean minus 3 sigma, worst corner, schematic | at least 60 mV | 159.33 mV | fs_hot, 3sigma of 30 samples | schematic bitcell | met |
-| Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | extracted column | met |
+| Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | schematic cell on the extracted array's VDDA | met |
 | Retention-mode macro current, fast corner | at most 1.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | met |
 | Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | stretch, missed |
 | Model against transistors, bitline split at sense enable | at most 10 mV | 5.39 mV | sf_cold | model against the extracted column | met |
@@ -262,6 +265,17 @@ items below are open in `signoff/pending`, and CI prints them on every run.
   at tt is the always-on share). The latch is as it was.
 - The macro benches name the extracted column's nets in their initial
   conditions, so they do not run on the schematic column.
+- The predecoder lines, the dummy row's select line, WLEN, the address and
+  data lines, SAO, SAOB, Q and the sequencer's outputs carry no estimated
+  wire yet; the wordlines, DWL, PRE_N, WEN, SAE, VDDA and VDDP do. A probe run
+  of the plan's review, with 10 fF on each predecoder line, cut the least
+  split at sf_cold from 122.6 to 50.8 mV, so the split, SAE margin and supply
+  figures above stand only until those wires are in.
+- A reset taken in retention is not simulated. Counted from the RTL, the
+  first read after such a reset comes about 101.9 ns after SLEEP falls at
+  ss_cold, against 100 ns.
+- Retention current with CLK running is not given, and no planted fault
+  stops SAE.
 - `macro_sequence` takes 16.9 to 19.5 CPU-minutes a run, more than the
   15 minutes that the plan budgets for it, and a whole CI run took 212.2
   CPU-minutes against 160. Both are the kit's PSP model evaluated on every

@@ -55,8 +55,10 @@ All figures come from one run of `.ci/run` in a fresh clone of commit 20f8cc1
 on 2026-12-26, with `../shared` beside it and HOME empty. `signoff/column.toml`,
 `signoff/napwell.toml` and `signoff/tile.toml` all ended SIGNOFF PASS, with
 every planted fault caught (two in circuits, one in the layout, one in the
-sequencer). `doc/datasheet.md` gives every row with its figure and the
-per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and
+sequencer). The CI run of 394922d, whose code differs only by an unused
+import and an unreachable check, ended the same way with the same figures
+(34.9 minutes, 212.6 CPU-minutes). `doc/datasheet.md` gives every row with
+its figure and the per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and
 the worst corner is given.
 
 Every row of the specification is met except the retention stretch, on the
@@ -344,7 +346,7 @@ On a fresh chip machine, from the project's root:
 | `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 20 minutes on two cores |
-| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 34.7 minutes on 8 cores in the CI run of 20f8cc1, with 212.2 CPU-minutes in all (the table below), so about 106 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 34.7 minutes on 8 cores in the CI run of 20f8cc1, with 212.2 CPU-minutes in all (the table below), and 34.9 minutes with 212.6 in that of 394922d, so about 106 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |
 

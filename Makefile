@@ -40,7 +40,7 @@ layout-picture: layout
 # Typed-out netlists and benches
 GENERATED := circuits/napwell_column.spice circuits/napwell_row_decoder.spice \
   circuits/napwell_sram.spice benches/macro_sequence.sp benches/read_split.sp benches/model_read.sp benches/retention.sp \
-  benches/hold_snm.sp benches/wake_from_clamp.sp
+  benches/hold_snm.sp benches/wake_from_clamp.sp benches/read_cycle.sp benches/retention_clock.sp
 
 .PHONY: generated
 generated:
@@ -107,6 +107,8 @@ CROSSING_TABLE := crossings/crossings_table.py
 CROSSING_OUT := build/crossings
 CROSSING_BENCHES := read_snm write_margin hold_snm sa_offset read_split retention wake_from_clamp
 CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v wake_from_clamp.vdda_clamp_v
+# hold_snm sweeps a schematic bitcell on the VDDA that the extracted array sets
+CROSSING_LABELS := hold_snm=schematic cell on the extracted array's VDDA
 CROSSING_SAMPLES := 3
 CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 
@@ -131,7 +133,7 @@ crossings: deps rtl layout
 	  $(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
 	python3 $(CROSSING_TABLE) table $(CROSSING_CONFIG) --runs $(CROSSING_OUT)/runs \
 	  --logs $(CROSSING_OUT)/logs --run $(CROSSING_OUT)/run.txt --cpu $(CROSSING_OUT)/cpu.txt \
-	  $(CROSSING_SELECT) --printed "$(CROSSING_PRINTED)" -o doc/crossings.md
+	  $(CROSSING_SELECT) --printed "$(CROSSING_PRINTED)" --labels "$(CROSSING_LABELS)" -o doc/crossings.md
 
 crossing-runs: $(patsubst %,$(CROSSING_OUT)/logs/%.status,$(CROSSING_RUNS))
 
@@ -150,3 +152,16 @@ $(CROSSING_OUT)/logs/%.status:
 .PHONY: datasheet-plots
 datasheet-plots: deps rtl layout
 	python3 measure/datasheet_plots.py --read-snm-corner fs_hot --hold-snm-corner fs_hot
+
+# Retention current with CLK running at 50 MHz, outside CI, at tt and ff_hot
+RETENTION_CLOCK_OUT := build/retention_clock
+
+.PHONY: retention-clock
+retention-clock: deps rtl layout
+	rm -rf $(RETENTION_CLOCK_OUT)
+	mkdir -p $(RETENTION_CLOCK_OUT)
+	@for corner in tt ff_hot; do \
+	  signoff sim extras/napwell_extras.toml retention_clock --corner $$corner -j 1 \
+	    --out $(RETENTION_CLOCK_OUT)/$$corner > $(RETENTION_CLOCK_OUT)/$$corner.log 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat $(RETENTION_CLOCK_OUT)/*.log; exit $$status

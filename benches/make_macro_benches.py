@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Types out the macro benches macro_sequence.sp, read_split.sp, model_read.sp and retention.sp.
+"""Types out the macro benches macro_sequence.sp, read_split.sp, model_read.sp, retention.sp and retention_clock.sp, and read_cycle.sp.
 
 The decks drive the macro like a host would: every input comes from a
 stimulus on the bench supply through a kit buffer, changing 0.5 ns after a
 rising edge of CLK, and every Q pin drives a kit buffer. sim/resume.py runs
 them, resuming a transient that ngspice stops (design notes).
 """
+import sys
 from pathlib import Path
 
 from macro_bench import (BITS, HOLD_RELEASE_NS, PERIOD, RESET_RELEASE_EDGE, RETAINED_RESET_EDGE, ROWS,
                          SETUP_AFTER_EDGE, STROBE_AFTER_EDGE, SYNC_EDGES, WAKE_CYCLES, Host, checkerboard,
-                         clamp_level, cycle_energy, edge, indented, last_q_crossing, macro_and_host, marks, netlist,
+                         clamp_level, clock_source, cycle_energy, edge, indented, last_q_crossing, macro_and_host, marks, netlist,
                          numbers, power_up_word, read_errors, replica_then_macro, retained_state,
                          supply_average)
 
@@ -28,8 +29,11 @@ SPLIT_LIMIT_MV = 90.0
 SLOPE_BEFORE_PS = 20.0
 RAMP_NS = 100.0
 DRIFT_NS = 100.0
+CLOCK_LEAD_NS = 200.0
 
 HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE.parent / "circuits"))
+from floorplan import load_ff  # noqa: E402
 
 
 def power_on(host):
@@ -103,9 +107,28 @@ def macro_sequence():
     host.access(last_read + 1, 1)
     pulse_accept = last_read + 3
     reads.append((pulse_accept, checkerboard(1) ^ 0xFFFF))
-    end = pulse_accept + 1
 
-    clock_edges = [k for k in range(end + 1) if not stop_after < k < resume]
+    # retention again, a reset pulsed while CLK is stopped, and SLEEP falling
+    # at the second rising edge after RST_N rises, the earliest that the
+    # datasheet allows
+    host.set(pulse_accept, SLEEP=1, CE=0)
+    reset_stop = pulse_accept + WAKE_CYCLES + 2
+    host.set(reset_stop + 2, RST_N=0)
+    host.set(reset_stop + 4, RST_N=1)
+    reset_resume = reset_stop + 6
+    reset_sleep_fall = reset_resume + SYNC_EDGES - 1
+    host.set(reset_sleep_fall, SLEEP=0)
+    host.access(reset_sleep_fall, 0)
+    reset_accept = reset_sleep_fall + WAKE_CYCLES + 2
+
+    # read back from row 0 up, the first read the complement of the held Q
+    for row in range(ROWS):
+        if row:
+            host.access(reset_accept + row - 1, row)
+        reads.append((reset_accept + row, checkerboard(row) ^ 0xFFFF))
+    end = reset_accept + ROWS
+
+    clock_edges = [k for k in range(end + 1) if not stop_after < k < resume and not reset_stop < k < reset_resume]
     lines = netlist(host, clock_edges, meter=True)
     lines += [
         f".option reltol={SEQUENCE_RELTOL}",
@@ -138,17 +161,17 @@ def macro_sequence():
     lines += cycle_energy("write", active_writes)
     lines += ["", "* read data, each read the complement of the one before"]
     lines += read_errors(reads)
-    lines += ["", "* wake from retention and from the one-cycle pulse, at the last Q bit to cross"]
-    for name, fall in (("retention", sleep_fall), ("pulse", last_read + 1)):
+    lines += ["", "* wake from retention, from the one-cycle pulse and after the reset, at the last Q bit to cross"]
+    for name, fall in (("retention", sleep_fall), ("pulse", last_read + 1), ("reset", reset_sleep_fall)):
         start = edge(fall) + SETUP_AFTER_EDGE
         lines += last_q_crossing(name, start)
         lines.append(f"let {name}_wake_ns = ({name}_last - {start:.2f}e-9) * 1e9")
     lines += [
-        "let wake_to_read_ns = max(retention_wake_ns, pulse_wake_ns)",
+        "let wake_to_read_ns = max(max(retention_wake_ns, pulse_wake_ns), reset_wake_ns)",
         "",
         "print bit_errors power_on_ready_ns active_current_ua",
         "print active_sampled_ua active_array_ua active_periphery_ua active_always_on_ua read_energy_pj write_energy_pj",
-        "print retention_wake_ns pulse_wake_ns wake_to_read_ns",
+        "print retention_wake_ns pulse_wake_ns reset_wake_ns wake_to_read_ns",
         ".endc",
         ".end",
         "",
@@ -238,11 +261,21 @@ def read_split():
             "  let high_bitline_least_v = min(high_bitline_least_v, high)",
             "end",
         ]
-        if number > 1:
-            lines.append(f"meas tran clock{number} when v(clk)=half rise=1 td={start - 1:.1f}n")
-            lines += last_q_crossing(f"access{number}", start)
-            lines.append(f"let access_ns = max(access_ns, (access{number}_last - clock{number}) * 1e9)")
+    # Q only crosses on a read that comes out right, so the access time is
+    # measured only then and the split figures stand on their own.
+    access = []
+    for number, (accept, _) in enumerate(reads[1:], 2):
+        start = edge(accept)
+        access.append(f"meas tran clock{number} when v(clk)=half rise=1 td={start - 1:.1f}n")
+        access += last_q_crossing(f"access{number}", start)
+        access.append(f"let access_ns = max(access_ns, (access{number}_last - clock{number}) * 1e9)")
+    lines += ["", "* access time, the second and third reads flip every Q bit", "if bit_errors lt 0.5"]
+    lines += indented(access)
     lines += [
+        "  print access_ns",
+        "else",
+        "  echo read_split: reads came out wrong, so no access time",
+        "end",
         "let split_mv = split_mv * 1e3",
         "",
         "* supply current of the three reads",
@@ -251,7 +284,7 @@ def read_split():
     lines += supply_average("read_current_ua", edge(reads[0][0]), edge(reads[-1][0]) + PERIOD)
     intervals = " ".join(f"wordline_to_sae{number}_ps" for number in range(1, len(reads) + 1))
     lines += [
-        f"print split_mv {intervals} access_ns bit_errors",
+        f"print split_mv {intervals} bit_errors",
         "print split_slope_mv_per_ps sae_margin_ps high_bitline_least_v read_current_ua",
         ".endc",
         ".end",
@@ -263,16 +296,19 @@ def read_split():
 def model_read():
     """Three reads of the powered-up data, resolved in time for the read-path model.
 
-    Rows 0, 15 and 0 are read from the first accepted edge after READY, as in
-    read_split but without its writes. The model takes its wordline waveform,
-    SAE instant and bitline levels from the second read and is compared with
-    the third, so both follow a read. The time points are held to MARK_STEP
-    through those two reads, where read_split's step is up to 40 ps.
+    Row 15 is read three times from the first accepted edge after READY. The
+    model takes its wordline waveform, SAE instant and bitline levels from the
+    second read and is compared with the third, so both follow a read of the
+    same row. Rows differ in their wordline's timing and shape: row 0's shorter
+    predecoder lines give it about 15 ps more to SAE, and row 15's wordline,
+    at the array's edge, rises faster than row 14's. Row 15 waits on the longest
+    lines, as DWL does. The time points are held to MARK_STEP through those two
+    reads, where read_split's step is up to 40 ps.
     """
     host = Host()
     power_on(host)
     first = 12
-    reads = [(first, 0), (first + 1, ROWS - 1), (first + 2, 0)]
+    reads = [(first + number, ROWS - 1) for number in range(3)]
     for accept, row in reads:
         host.access(accept - 1, row)
     host.set(reads[-1][0], CE=0)
@@ -330,7 +366,7 @@ def model_read():
     deck(HERE / "model_read.sp", "Napwell reads for the read-path model", lines)
 
 
-def retention():
+def retention(clock_running=False):
     # VDDA starts each settling time at the replica's clamp level. Left alone after
     # an entry, it falls from the supply only as fast as the array leaks (at tt
     # still 4 mV/us at 1.045 V after 20 us), which would take milliseconds to
@@ -358,6 +394,13 @@ def retention():
     pulled = pull + RAMP_NS
     second_release = pull + HOLD_RELEASE_NS
     end_ns = second_release + 1 + SETTLE_NS
+
+    # CLK at 50 MHz through each window and the lead-in before it, with SLEEP high
+    if clock_running:
+        for window_end in (first_window, end_ns):
+            first_edge = int((window_end - WINDOW_NS - CLOCK_LEAD_NS - edge(0)) / PERIOD) + 1
+            clock_edges += range(first_edge, int((window_end - edge(0)) / PERIOD) + 1)
+        clock_edges = sorted(set(clock_edges))
 
     macro = ["* RST_N low and SLEEP high at t = 0: the sequencer starts in OFF, whose",
              "* outputs are those of RETAIN."]
@@ -439,7 +482,113 @@ def retention():
         ".end",
         "",
     ]
-    deck(HERE / "retention.sp", "Napwell retention current with CLK stopped", lines)
+    if clock_running:
+        deck(HERE / "retention_clock.sp", "Napwell retention current with CLK running at 50 MHz", lines)
+    else:
+        deck(HERE / "retention.sp", "Napwell retention current with CLK stopped", lines)
+
+
+def read_cycle():
+    """A read, a write and a read through the control, the decoder, 16 columns and the output latches.
+
+    Kit buffers stand in for the input registers and change their outputs in
+    the low phase before each rising edge. The cells start in the checkerboard
+    and Q in the complement of the first read, so every read must flip every
+    Q bit.
+    """
+    accesses = [(0, False), (0, True), (0, False)]
+    last = len(accesses) - 1
+    written = checkerboard(0) ^ 0xFFFF
+    expected = [checkerboard(0), None, written]
+
+    def inputs(level_of):
+        """PWL points of an input that takes level_of(k) 0.5 ns after the falling edge before rising edge k."""
+        points = [(0.0, level_of(0))]
+        for k in range(1, last + 1):
+            if level_of(k) != points[-1][1]:
+                time = edge(k) - PERIOD / 2 + SETUP_AFTER_EDGE
+                points += [(time, points[-1][1]), (time + 0.1, level_of(k))]
+        return " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in points)
+
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    lines = [
+        ".include $ROOT/circuits/napwell_column.spice",
+        ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "",
+        "* supplies: the periphery and array on the supply, as while ACTIVE, and the bench's",
+        "vvdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "",
+        "* control, decoder, columns and output latches, PRE_FORCE and WL_CLAMP low",
+        "xcontrol clk access write 0 dwl pre_n wlen wen sae vdd vdd 0 napwell_control",
+        f"xdecoder address0 address1 address2 address3 wlen 0 {wordlines} dwl vdd vdd 0 napwell_row_decoder",
+    ]
+    lines += [f"xcol{bit} bl{bit} blb{bit} {wordlines} dwl pre_n wen sae data{bit} sao{bit} saob{bit} "
+              "vdd vdd vdd 0 napwell_column" for bit in range(BITS)]
+    lines += [f"xout{bit} sao{bit} saob{bit} sae 0 q{bit} vdd 0 napwell_output_latch" for bit in range(BITS)]
+    lines += ["", "* wire between the blocks, as in the macro"]
+    wires = {"WLEN": ["wlen"], "PRE_N, WEN": ["pre_n", "wen"], "SAE": ["sae"], "access, write": ["access", "write"],
+             "address0..address3": [f"address{bit}" for bit in range(4)],
+             "data0..data15": [f"data{bit}" for bit in range(BITS)],
+             "SAO, SAOB": [f"sao{bit}" for bit in range(BITS)] + [f"saob{bit}" for bit in range(BITS)],
+             "Q0..Q15": [f"q{bit}" for bit in range(BITS)]}
+    for net, names in wires.items():
+        lines += [f"xwire_{name} {name} 0 cparasitic c={load_ff(net)}f" for name in names]
+
+    clock = clock_source(range(last + 1))
+    sources = {"access": lambda k: 1, "write": lambda k: int(accesses[k][1])}
+    sources.update({f"address{bit}": (lambda k, bit=bit: (accesses[k][0] >> bit) & 1) for bit in range(4)})
+    sources.update({f"data{bit}": (lambda k, bit=bit: (written >> bit) & 1) for bit in range(BITS)})
+    lines += ["", "* clock and register outputs through kit buffers",
+              f"vclk clk_h 0 pwl({clock})", "xbuf_clk clk clk_h vbench 0 sg13g2_buf_4"]
+    for name, level_of in sources.items():
+        lines += [f"v{name} {name}_h 0 pwl({inputs(level_of)})", f"xbuf_{name} {name} {name}_h vbench 0 sg13g2_buf_1"]
+    lines += ["", "* Q loads"]
+    lines += [f"xload_q{bit} qo{bit} q{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
+
+    lines += ["", "* checkerboard in the cells, precharged bitlines, Q the complement of the first read",
+              ".ic " + " ".join(f"v(bl{bit})={{vdd}} v(blb{bit})={{vdd}}" for bit in range(BITS))]
+    for bit in range(BITS):
+        pairs = []
+        for row in range(ROWS):
+            one = (checkerboard(row) >> bit) & 1
+            pairs.append(f"v(xcol{bit}.xcell{row}_q)={'{vdd}' if one else '0'} "
+                         f"v(xcol{bit}.xcell{row}_qb)={'0' if one else '{vdd}'}")
+        lines.append(".ic " + " ".join(pairs))
+    latches = []
+    for bit in range(BITS):
+        held = 1 - ((checkerboard(0) >> bit) & 1)
+        latches.append(f"v(xout{bit}.qi)={'{vdd}' if held else '0'} v(xout{bit}.qb)={'0' if held else '{vdd}'}")
+    lines.append(".ic " + " ".join(latches))
+
+    reads = [(k, word) for k, word in enumerate(expected) if word is not None]
+    write_edge = edge(1)
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save vbench clk sae wl0 bl0 blb0 {outputs}",
+        f"tran 0.1n {edge(last + 1):.1f}n 0 {STEP_LIMIT}n uic",
+        "let half = vecmax(v(vbench)) / 2",
+        "",
+    ]
+    lines += read_errors(reads)
+    lines += [
+        "",
+        "* A read's wordline ends at SAE, a write's lasts the high phase, and SAE",
+        "* stays low through a write. Levels and extremes only, so that a fault",
+        "* that stops SAE still gives every figure.",
+        f"meas tran read_wordline_v find v(wl0) at={edge(0) + 5:.1f}n",
+        f"meas tran write_wordline_v find v(wl0) at={write_edge + 5:.1f}n",
+        f"meas tran write_sae_v max v(sae) from={write_edge:.1f}n to={write_edge + PERIOD / 2:.1f}n",
+        f"meas tran read_low_bitline_v min v(blb0) from={edge(0):.1f}n to={edge(0) + PERIOD / 2:.1f}n",
+        "print bit_errors read_wordline_v write_wordline_v write_sae_v read_low_bitline_v",
+        ".endc",
+        ".end",
+        "",
+    ]
+    deck(HERE / "read_cycle.sp", "Napwell read and write cycles through the control, decoder and columns", lines)
 
 
 if __name__ == "__main__":
@@ -447,3 +596,5 @@ if __name__ == "__main__":
     read_split()
     model_read()
     retention()
+    retention(clock_running=True)
+    read_cycle()

@@ -22,13 +22,13 @@ vce ce_h 0 pwl(0.00n 0 230.50n 0 230.60n {vdd} 290.50n {vdd} 290.60n 0)
 xbuf_ce ce ce_h vbench 0 sg13g2_buf_1
 vwe we_h 0 pwl(0.00n 0)
 xbuf_we we we_h vbench 0 sg13g2_buf_1
-va0 a0_h 0 pwl(0.00n 0 250.50n 0 250.60n {vdd} 270.50n {vdd} 270.60n 0)
+va0 a0_h 0 pwl(0.00n 0 230.50n 0 230.60n {vdd})
 xbuf_a0 a0 a0_h vbench 0 sg13g2_buf_1
-va1 a1_h 0 pwl(0.00n 0 250.50n 0 250.60n {vdd} 270.50n {vdd} 270.60n 0)
+va1 a1_h 0 pwl(0.00n 0 230.50n 0 230.60n {vdd})
 xbuf_a1 a1 a1_h vbench 0 sg13g2_buf_1
-va2 a2_h 0 pwl(0.00n 0 250.50n 0 250.60n {vdd} 270.50n {vdd} 270.60n 0)
+va2 a2_h 0 pwl(0.00n 0 230.50n 0 230.60n {vdd})
 xbuf_a2 a2 a2_h vbench 0 sg13g2_buf_1
-va3 a3_h 0 pwl(0.00n 0 250.50n 0 250.60n {vdd} 270.50n {vdd} 270.60n 0)
+va3 a3_h 0 pwl(0.00n 0 230.50n 0 230.60n {vdd})
 xbuf_a3 a3 a3_h vbench 0 sg13g2_buf_1
 vd0 d0_h 0 pwl(0.00n 0)
 xbuf_d0 d0 d0_h vbench 0 sg13g2_buf_1
@@ -112,7 +112,7 @@ rmark mark 0 1meg
 
 .control
 set num_threads=1
-save vbench clk xmacro.sae xmacro.wl0 xmacro.wl15 xmacro.vdda xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save vbench clk xmacro.sae xmacro.wl15 xmacro.vdda xmacro.vddp xmacro.bl0 xmacro.blb0 xmacro.bl1 xmacro.blb1 xmacro.bl2 xmacro.blb2 xmacro.bl3 xmacro.blb3 xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7 xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11 xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 tran 0.1n 310.0n 0 1n uic
 let half = vecmax(v(vbench)) / 2
 let start_level = 0.02 * vecmax(v(vbench))
@@ -134,15 +134,15 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran start_blb{$bit} find v(xmacro.blb{$bit}) at=wordline_start1
 end
 
-* timed read 2, row 0
-meas tran wordline_half2 when v(xmacro.wl0)=half rise=1 td=290.0n
-meas tran wordline_start2 when v(xmacro.wl0)=start_level rise=1 td=290.0n
+* timed read 2, row 15
+meas tran wordline_half2 when v(xmacro.wl15)=half rise=1 td=290.0n
+meas tran wordline_start2 when v(xmacro.wl15)=start_level rise=1 td=290.0n
 meas tran sae_half2 when v(xmacro.sae)=half rise=1 td=290.0n
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran split2_{$bit} find difference{$bit} at=sae_half2
 end
 
-compose expected_words values 64353 34995 64353
+compose expected_words values 34995 34995 34995
 let read_number = 0
 let bit_errors = 0
 foreach strobe 269.0n 289.0n 309.0n

@@ -191,13 +191,6 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let sae_margin_ps = min(sae_margin_ps, margin)
   let high_bitline_least_v = min(high_bitline_least_v, high)
 end
-meas tran clock2 when v(clk)=half rise=1 td=349.0n
-let access2_last = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran crossing when v(q{$bit})=half cross=1 td=350.00n
-  let access2_last = max(access2_last, crossing)
-end
-let access_ns = max(access_ns, (access2_last - clock2) * 1e9)
 
 * read 3, row 0, word 21845
 meas tran wordline3 when v(xmacro.wl0)=half rise=1 td=370.0n
@@ -226,13 +219,27 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let sae_margin_ps = min(sae_margin_ps, margin)
   let high_bitline_least_v = min(high_bitline_least_v, high)
 end
-meas tran clock3 when v(clk)=half rise=1 td=369.0n
-let access3_last = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran crossing when v(q{$bit})=half cross=1 td=370.00n
-  let access3_last = max(access3_last, crossing)
+
+* access time, the second and third reads flip every Q bit
+if bit_errors lt 0.5
+  meas tran clock2 when v(clk)=half rise=1 td=349.0n
+  let access2_last = 0
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran crossing when v(q{$bit})=half cross=1 td=350.00n
+    let access2_last = max(access2_last, crossing)
+  end
+  let access_ns = max(access_ns, (access2_last - clock2) * 1e9)
+  meas tran clock3 when v(clk)=half rise=1 td=369.0n
+  let access3_last = 0
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran crossing when v(q{$bit})=half cross=1 td=370.00n
+    let access3_last = max(access3_last, crossing)
+  end
+  let access_ns = max(access_ns, (access3_last - clock3) * 1e9)
+  print access_ns
+else
+  echo read_split: reads came out wrong, so no access time
 end
-let access_ns = max(access_ns, (access3_last - clock3) * 1e9)
 let split_mv = split_mv * 1e3
 
 * supply current of the three reads
@@ -240,7 +247,7 @@ let delivered = 1 - v(meter)
 meas tran read_current_ua_from find delivered at=330.0n
 meas tran read_current_ua_to find delivered at=390.0n
 let read_current_ua = (read_current_ua_to - read_current_ua_from) / 60.0e-9 * 1e6
-print split_mv wordline_to_sae1_ps wordline_to_sae2_ps wordline_to_sae3_ps access_ns bit_errors
+print split_mv wordline_to_sae1_ps wordline_to_sae2_ps wordline_to_sae3_ps bit_errors
 print split_slope_mv_per_ps sae_margin_ps high_bitline_least_v read_current_ua
 .endc
 .end

@@ -2,11 +2,13 @@
 """Types out circuits/napwell_row_decoder.spice."""
 from pathlib import Path
 
+from floorplan import HIGH_LINES, LOW_LINES, load_ff
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 # Wordline wire from the driver to the first column. The run across the
 # columns is drawn and comes from their extraction.
-WIRE_FF = 1
+WIRE_FF = load_ff("WL0..WL15, DWL")
 
 
 def device(name, drain, gate, source, bulk, model, width):
@@ -57,7 +59,9 @@ lines += [
     "* dummy row for the SAE timing",
     "* It is selected on every access and built like a real row, with the same",
     "* predecoder, fanout, driver, clamp and wire, so DWL rises with the open",
-    "* wordline at every corner. Its gate load sits in the columns.",
+    "* wordline at every corner. Its gate load sits in the columns. The dummy",
+    "* predecoder sits beside the dummy row, so its line is drawn out to the",
+    "* length of the longest predecoder line, whose delay every real row waits on.",
 ]
 lines += nand("dpre", "dpn", ["VDDP", "VDDP", "WLEN"], wp=0.6, wn=0.9)
 lines += inverter("dprei", "dp", "dpn", wp=1.2, wn=0.6)
@@ -68,6 +72,10 @@ lines += inverter("dwld", "DWL", "dwlb", wp=2.0, wn=1.0)
 lines += ["", "* wordline clamps, on VDD levels while the periphery is unpowered"]
 lines += [device(f"clamp{row}", f"WL{row}", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5) for row in range(16)]
 lines.append(device("dclamp", "DWL", "WL_CLAMP", "VSS", "VSS", NMOS, 0.5))
+
+lines += ["", "* predecoder lines up the decoder"]
+lines += [f"xwire_{line} {line} VSS cparasitic c={load_ff(line)}f" for line in list(LOW_LINES) + list(HIGH_LINES)]
+lines.append(f"xwire_dp dp VSS cparasitic c={load_ff('dp')}f")
 
 lines += ["", "* wordline wire to the first column"]
 lines += [f"xwire{row} WL{row} VSS cparasitic c={WIRE_FF}f" for row in range(16)]

@@ -2,6 +2,8 @@
 """Types out circuits/napwell_sram.spice, the macro's top level."""
 from pathlib import Path
 
+from floorplan import load_ff
+
 BITS = 16
 ROWS = 16
 
@@ -50,15 +52,33 @@ lines += [
 ]
 lines += ["", "* output latches"]
 lines += [f"xout{bit} sao{bit} saob{bit} sae WL_CLAMP Q{bit} VDD VSS napwell_output_latch" for bit in range(BITS)]
+
+
+def wire(net, names):
+    return [f"xwire_{name.lower()} {name} VSS cparasitic c={load_ff(net)}f" for name in names]
+
+
+lines += ["", "* wire between the blocks, estimated from the floorplan"]
+lines += wire("WLEN", ["wlen"])
+lines += wire("address0..address3", [f"address{bit}" for bit in range(4)])
+lines += wire("access, write", ["access", "write"])
+lines += wire("data0..data15", [f"data{bit}" for bit in range(BITS)])
+lines += wire("SAO, SAOB", [f"sao{bit}" for bit in range(BITS)] + [f"saob{bit}" for bit in range(BITS)])
+lines += wire("Q0..Q15", outputs)
+lines += wire("PRE_N, WEN", ["pre_n", "wen"])
+lines += wire("SAE", ["sae"])
+lines += wire("WL_CLAMP", ["WL_CLAMP"])
+lines += wire("PRE_FORCE", ["PRE_FORCE"])
+lines += wire("ARRAY_SLEEP, PERIPH_SLEEP", ["ARRAY_SLEEP", "PERIPH_SLEEP"])
+lines += wire("READY", ["READY"])
+lines += wire("CLK", ["CLK"])
+lines += wire("A0..A3, CE, WE", address + ["CE", "WE"])
+lines += wire("D0..D15", data)
 lines += [
     "",
-    "* wire loads outside the drawn columns",
-    "* PRE_N, WEN, SAE and VDDA run across the columns in their own layout, so",
-    "* only the run from the control and the retention switch to the first column",
-    "* is estimated here. VDDP keeps the share of the decoder, control and registers.",
-    "xwire_pre pre_n VSS cparasitic c=2f",
-    "xwire_wen wen VSS cparasitic c=2f",
-    "xwire_sae sae VSS cparasitic c=2f",
+    "* rails outside the drawn columns",
+    "* VDDA runs from the switch to the columns' own rails. VDDP keeps the share",
+    "* of the decoder, control and registers.",
     "xwire_vdda VDDA VSS cparasitic c=10f",
     "xwire_vddp VDDP VSS cparasitic c=60f",
     ".ends napwell_sram",

@@ -43,13 +43,17 @@ xprb_n prb pr VSS  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xpro_p PRE_N prb VDDP VNW sg13_lv_pmos w=8u l=0.13u ng=4
 xpro_n PRE_N prb VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* WLEN: rises after CLKD, falls with CLK
+* WLEN: rises after CLKD, falls with CLK, or once SAE fires on a read
+* Ending a read's wordline at the decision stops the low bitline near the
+* split that SAE needs and ends the partial write of the kicked high side.
 xwl_p1 wln CLK  VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xwl_p2 wln clkd VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xwl_p3 wln en   VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xwl_n1 wln CLK  wl_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-xwl_n2 wl_s1 clkd wl_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-xwl_n3 wl_s2 en VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+xwl_p4 wln saen VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xwl_n1 wln CLK  wl_s1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl_n2 wl_s1 clkd wl_s2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl_n3 wl_s2 en wl_s3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl_n4 wl_s3 saen VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xwlo_p WLEN wln VDDP VNW sg13_lv_pmos w=2.4u l=0.13u ng=1
 xwlo_n WLEN wln VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
@@ -66,16 +70,22 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * SAE from the dummy wordline
 * The chain starts at DWL, which rises with the open wordline, so the decoder,
 * the wordline driver and the wordline load sit outside the interval that it
-* times. The NAND2 and the driver are skewed for the rising SAE edge. The
-* chain is sized from the split that it must deliver at the worst corners
-* (ss and sf, -40 C). On the extracted column the least split there is about
-* 1.35 times the 90 mV row (122.6 mV at sf_cold in the CI run of 8592e75),
-* which leaves SAE about 27 ps of slack there.
-* read_split prints the split, its slope at SAE and the slack at every corner.
-xsa_p1 saen DWL VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsa_p2 saen web VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+* times. DWL's select line carries the longest predecoder line's wire. The
+* NAND2 and the driver are skewed for the rising SAE edge. The chain is sized
+* from the split that it must deliver at the worst corners (ss and sf, -40 C),
+* where the extracted column gives about 1.5 times the 90 mV row
+* (read_split at sf_cold, design notes).
+* SAE is held by its own feedback until CLK falls, since DWL falls soon
+* after it with the read's wordline. The hold branch sits beside DWL, so the
+* timed pull-down stays two devices deep.
+xsa_p1 saen web  VDDP   VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_p2 saen DWL  sa_up  VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_p3 sa_up SAE VDDP   VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsa_p4 sa_up CLK VDDP   VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsa_n1 saen DWL sa_s VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xsa_n2 sa_s web VSS  VSS sg13_lv_nmos w=6u l=0.13u ng=3
+xsa_h1 saen SAE sa_h VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsa_h2 sa_h CLK sa_s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsao_p SAE saen VDDP VNW sg13_lv_pmos w=20u l=0.13u ng=10
 xsao_n SAE saen VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1
 .ends napwell_control

@@ -181,7 +181,9 @@ xwld15_n WL15 wlb15 VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 * dummy row for the SAE timing
 * It is selected on every access and built like a real row, with the same
 * predecoder, fanout, driver, clamp and wire, so DWL rises with the open
-* wordline at every corner. Its gate load sits in the columns.
+* wordline at every corner. Its gate load sits in the columns. The dummy
+* predecoder sits beside the dummy row, so its line is drawn out to the
+* length of the longest predecoder line, whose delay every real row waits on.
 xdpre_p0 dpn VDDP VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdpre_p1 dpn VDDP VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdpre_p2 dpn WLEN VDDP VNW sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -220,22 +222,33 @@ xclamp14 WL14 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xclamp15 WL15 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdclamp DWL WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* predecoder lines up the decoder
+xwire_p00 p00 VSS cparasitic c=7.7f
+xwire_p01 p01 VSS cparasitic c=8.2f
+xwire_p02 p02 VSS cparasitic c=8.6f
+xwire_p03 p03 VSS cparasitic c=9.1f
+xwire_p10 p10 VSS cparasitic c=3.6f
+xwire_p11 p11 VSS cparasitic c=5.4f
+xwire_p12 p12 VSS cparasitic c=7.3f
+xwire_p13 p13 VSS cparasitic c=9.1f
+xwire_dp dp VSS cparasitic c=9.1f
+
 * wordline wire to the first column
-xwire0 WL0 VSS cparasitic c=1f
-xwire1 WL1 VSS cparasitic c=1f
-xwire2 WL2 VSS cparasitic c=1f
-xwire3 WL3 VSS cparasitic c=1f
-xwire4 WL4 VSS cparasitic c=1f
-xwire5 WL5 VSS cparasitic c=1f
-xwire6 WL6 VSS cparasitic c=1f
-xwire7 WL7 VSS cparasitic c=1f
-xwire8 WL8 VSS cparasitic c=1f
-xwire9 WL9 VSS cparasitic c=1f
-xwire10 WL10 VSS cparasitic c=1f
-xwire11 WL11 VSS cparasitic c=1f
-xwire12 WL12 VSS cparasitic c=1f
-xwire13 WL13 VSS cparasitic c=1f
-xwire14 WL14 VSS cparasitic c=1f
-xwire15 WL15 VSS cparasitic c=1f
-xwire_dummy DWL VSS cparasitic c=1f
+xwire0 WL0 VSS cparasitic c=1.0f
+xwire1 WL1 VSS cparasitic c=1.0f
+xwire2 WL2 VSS cparasitic c=1.0f
+xwire3 WL3 VSS cparasitic c=1.0f
+xwire4 WL4 VSS cparasitic c=1.0f
+xwire5 WL5 VSS cparasitic c=1.0f
+xwire6 WL6 VSS cparasitic c=1.0f
+xwire7 WL7 VSS cparasitic c=1.0f
+xwire8 WL8 VSS cparasitic c=1.0f
+xwire9 WL9 VSS cparasitic c=1.0f
+xwire10 WL10 VSS cparasitic c=1.0f
+xwire11 WL11 VSS cparasitic c=1.0f
+xwire12 WL12 VSS cparasitic c=1.0f
+xwire13 WL13 VSS cparasitic c=1.0f
+xwire14 WL14 VSS cparasitic c=1.0f
+xwire15 WL15 VSS cparasitic c=1.0f
+xwire_dummy DWL VSS cparasitic c=1.0f
 .ends napwell_row_decoder

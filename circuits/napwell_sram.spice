@@ -79,13 +79,113 @@ xout13 sao13 saob13 sae WL_CLAMP Q13 VDD VSS napwell_output_latch
 xout14 sao14 saob14 sae WL_CLAMP Q14 VDD VSS napwell_output_latch
 xout15 sao15 saob15 sae WL_CLAMP Q15 VDD VSS napwell_output_latch
 
-* wire loads outside the drawn columns
-* PRE_N, WEN, SAE and VDDA run across the columns in their own layout, so
-* only the run from the control and the retention switch to the first column
-* is estimated here. VDDP keeps the share of the decoder, control and registers.
-xwire_pre pre_n VSS cparasitic c=2f
-xwire_wen wen VSS cparasitic c=2f
-xwire_sae sae VSS cparasitic c=2f
+* wire between the blocks, estimated from the floorplan
+xwire_wlen wlen VSS cparasitic c=5.9f
+xwire_address0 address0 VSS cparasitic c=5.1f
+xwire_address1 address1 VSS cparasitic c=5.1f
+xwire_address2 address2 VSS cparasitic c=5.1f
+xwire_address3 address3 VSS cparasitic c=5.1f
+xwire_access access VSS cparasitic c=2.5f
+xwire_write write VSS cparasitic c=2.5f
+xwire_data0 data0 VSS cparasitic c=2.2f
+xwire_data1 data1 VSS cparasitic c=2.2f
+xwire_data2 data2 VSS cparasitic c=2.2f
+xwire_data3 data3 VSS cparasitic c=2.2f
+xwire_data4 data4 VSS cparasitic c=2.2f
+xwire_data5 data5 VSS cparasitic c=2.2f
+xwire_data6 data6 VSS cparasitic c=2.2f
+xwire_data7 data7 VSS cparasitic c=2.2f
+xwire_data8 data8 VSS cparasitic c=2.2f
+xwire_data9 data9 VSS cparasitic c=2.2f
+xwire_data10 data10 VSS cparasitic c=2.2f
+xwire_data11 data11 VSS cparasitic c=2.2f
+xwire_data12 data12 VSS cparasitic c=2.2f
+xwire_data13 data13 VSS cparasitic c=2.2f
+xwire_data14 data14 VSS cparasitic c=2.2f
+xwire_data15 data15 VSS cparasitic c=2.2f
+xwire_sao0 sao0 VSS cparasitic c=1.0f
+xwire_sao1 sao1 VSS cparasitic c=1.0f
+xwire_sao2 sao2 VSS cparasitic c=1.0f
+xwire_sao3 sao3 VSS cparasitic c=1.0f
+xwire_sao4 sao4 VSS cparasitic c=1.0f
+xwire_sao5 sao5 VSS cparasitic c=1.0f
+xwire_sao6 sao6 VSS cparasitic c=1.0f
+xwire_sao7 sao7 VSS cparasitic c=1.0f
+xwire_sao8 sao8 VSS cparasitic c=1.0f
+xwire_sao9 sao9 VSS cparasitic c=1.0f
+xwire_sao10 sao10 VSS cparasitic c=1.0f
+xwire_sao11 sao11 VSS cparasitic c=1.0f
+xwire_sao12 sao12 VSS cparasitic c=1.0f
+xwire_sao13 sao13 VSS cparasitic c=1.0f
+xwire_sao14 sao14 VSS cparasitic c=1.0f
+xwire_sao15 sao15 VSS cparasitic c=1.0f
+xwire_saob0 saob0 VSS cparasitic c=1.0f
+xwire_saob1 saob1 VSS cparasitic c=1.0f
+xwire_saob2 saob2 VSS cparasitic c=1.0f
+xwire_saob3 saob3 VSS cparasitic c=1.0f
+xwire_saob4 saob4 VSS cparasitic c=1.0f
+xwire_saob5 saob5 VSS cparasitic c=1.0f
+xwire_saob6 saob6 VSS cparasitic c=1.0f
+xwire_saob7 saob7 VSS cparasitic c=1.0f
+xwire_saob8 saob8 VSS cparasitic c=1.0f
+xwire_saob9 saob9 VSS cparasitic c=1.0f
+xwire_saob10 saob10 VSS cparasitic c=1.0f
+xwire_saob11 saob11 VSS cparasitic c=1.0f
+xwire_saob12 saob12 VSS cparasitic c=1.0f
+xwire_saob13 saob13 VSS cparasitic c=1.0f
+xwire_saob14 saob14 VSS cparasitic c=1.0f
+xwire_saob15 saob15 VSS cparasitic c=1.0f
+xwire_q0 Q0 VSS cparasitic c=2.0f
+xwire_q1 Q1 VSS cparasitic c=2.0f
+xwire_q2 Q2 VSS cparasitic c=2.0f
+xwire_q3 Q3 VSS cparasitic c=2.0f
+xwire_q4 Q4 VSS cparasitic c=2.0f
+xwire_q5 Q5 VSS cparasitic c=2.0f
+xwire_q6 Q6 VSS cparasitic c=2.0f
+xwire_q7 Q7 VSS cparasitic c=2.0f
+xwire_q8 Q8 VSS cparasitic c=2.0f
+xwire_q9 Q9 VSS cparasitic c=2.0f
+xwire_q10 Q10 VSS cparasitic c=2.0f
+xwire_q11 Q11 VSS cparasitic c=2.0f
+xwire_q12 Q12 VSS cparasitic c=2.0f
+xwire_q13 Q13 VSS cparasitic c=2.0f
+xwire_q14 Q14 VSS cparasitic c=2.0f
+xwire_q15 Q15 VSS cparasitic c=2.0f
+xwire_pre_n pre_n VSS cparasitic c=2.2f
+xwire_wen wen VSS cparasitic c=2.2f
+xwire_sae sae VSS cparasitic c=19.9f
+xwire_wl_clamp WL_CLAMP VSS cparasitic c=30.7f
+xwire_pre_force PRE_FORCE VSS cparasitic c=3.0f
+xwire_array_sleep ARRAY_SLEEP VSS cparasitic c=1.7f
+xwire_periph_sleep PERIPH_SLEEP VSS cparasitic c=1.7f
+xwire_ready READY VSS cparasitic c=2.5f
+xwire_clk CLK VSS cparasitic c=21.3f
+xwire_a0 A0 VSS cparasitic c=1.4f
+xwire_a1 A1 VSS cparasitic c=1.4f
+xwire_a2 A2 VSS cparasitic c=1.4f
+xwire_a3 A3 VSS cparasitic c=1.4f
+xwire_ce CE VSS cparasitic c=1.4f
+xwire_we WE VSS cparasitic c=1.4f
+xwire_d0 D0 VSS cparasitic c=0.8f
+xwire_d1 D1 VSS cparasitic c=0.8f
+xwire_d2 D2 VSS cparasitic c=0.8f
+xwire_d3 D3 VSS cparasitic c=0.8f
+xwire_d4 D4 VSS cparasitic c=0.8f
+xwire_d5 D5 VSS cparasitic c=0.8f
+xwire_d6 D6 VSS cparasitic c=0.8f
+xwire_d7 D7 VSS cparasitic c=0.8f
+xwire_d8 D8 VSS cparasitic c=0.8f
+xwire_d9 D9 VSS cparasitic c=0.8f
+xwire_d10 D10 VSS cparasitic c=0.8f
+xwire_d11 D11 VSS cparasitic c=0.8f
+xwire_d12 D12 VSS cparasitic c=0.8f
+xwire_d13 D13 VSS cparasitic c=0.8f
+xwire_d14 D14 VSS cparasitic c=0.8f
+xwire_d15 D15 VSS cparasitic c=0.8f
+
+* rails outside the drawn columns
+* VDDA runs from the switch to the columns' own rails. VDDP keeps the share
+* of the decoder, control and registers.
 xwire_vdda VDDA VSS cparasitic c=10f
 xwire_vddp VDDP VSS cparasitic c=60f
 .ends napwell_sram

@@ -200,7 +200,7 @@ def figures_of(texts):
 
 # One crossing
 
-def crossing_lines(config, crossing, runs, logs, benches, printed):
+def crossing_lines(config, crossing, runs, logs, benches, printed, labels=None):
     table, values, log = [], {}, {}
     for group in groups_of(config, benches):
         folder = Path(runs) / crossing / group / "spec"
@@ -230,7 +230,9 @@ def crossing_lines(config, crossing, runs, logs, benches, printed):
         rows = [row for row in config.rows if row.bench == bench]
         if not rows and not failures:
             failures.append("no row of the configuration judges this bench")
-        extracted = _extracted_column(runs, crossing, group_of(config, bench), bench)
+        extracted = None
+        if _extracted_column(runs, crossing, group_of(config, bench), bench):
+            extracted = (labels or {}).get(bench, "extracted column")
         for row in rows:
             lines.append(_row_line(bench, crossing, row, entries.get(row.name), values, failures, extracted))
         netlists = set().union(*(values.get(row.name, set()) for row in rows))
@@ -272,11 +274,12 @@ def _extracted_column(runs, crossing, group, bench):
 
 def _netlist_name(netlist, extracted):
     # signoff calls a run "schematic" when any block in it is one, so a run
-    # on the extracted column is named for the column.
-    return "extracted column" if extracted and netlist == "schematic" else netlist
+    # on the extracted column is named for the column, or as --labels names it
+    # for a bench whose figure comes from a schematic block beside that column.
+    return extracted if extracted and netlist == "schematic" else netlist
 
 
-def _row_line(bench, crossing, row, entry, values, failures, extracted=False):
+def _row_line(bench, crossing, row, entry, values, failures, extracted=None):
     label = row.name + (" (stretch)" if row.stretch else "")
     if entry is None:
         reason = failures[0] if failures else "the row is missing from spec/table.md"
@@ -402,12 +405,24 @@ def benches_at(config, benches, only, crossing):
     return [bench for bench in benches if crossing in only.get(bench, [crossing] if own else [])]
 
 
-def build(config_path, runs, logs, benches, printed, only_text, root):
+def parse_labels(text, benches):
+    """'BENCH=TEXT;BENCH=TEXT' as {bench: text}."""
+    labels = {}
+    for item in filter(None, (part.strip() for part in text.split(";"))):
+        bench, _, label = item.partition("=")
+        if bench not in benches or not label.strip():
+            raise CrossingsError(f"--labels {item!r} is not BENCH=TEXT of a bench that runs")
+        labels[bench] = label.strip()
+    return labels
+
+
+def build(config_path, runs, logs, benches, printed, only_text, root, labels_text=""):
     config = load_config(config_path, root)
     unknown = [bench for bench in benches if bench not in config.benches]
     if unknown:
         raise CrossingsError(f"no bench {', '.join(unknown)} in {config_path}")
     only = parse_only(only_text, benches, config)
+    labels = parse_labels(labels_text, benches)
     named = {}
     for figure in printed:
         bench, _, name = figure.partition(".")
@@ -417,7 +432,7 @@ def build(config_path, runs, logs, benches, printed, only_text, root):
     lines = []
     for corner in crossings_of(config, only):
         lines += crossing_lines(config, corner["name"], runs, logs,
-                                benches_at(config, benches, only, corner["name"]), named)
+                                benches_at(config, benches, only, corner["name"]), named, labels)
     return config, only, lines
 
 
@@ -441,6 +456,8 @@ def main(argv=None):
     table.add_argument("--benches", required=True)
     table.add_argument("--printed", default="")
     table.add_argument("--only", default="", help="BENCH=CROSSING,... for a bench kept to some crossings")
+    table.add_argument("--labels", default="",
+                       help="BENCH=TEXT;... the netlist named for a bench run beside the extracted column")
     table.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()
@@ -464,7 +481,7 @@ def main(argv=None):
             print(" ".join(runs[crossing, group]))
             return 0
         config, only, lines = build(args.config, args.runs, args.logs, args.benches.split(),
-                                    args.printed.split(), args.only, root)
+                                    args.printed.split(), args.only, root, args.labels)
         text = document(config, only, lines, _run_facts(args.run, args.cpu))
     except (CrossingsError, KeyError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)

@@ -389,3 +389,83 @@ bitline nodes saved. Five cases came out of it.
        leak is on the pending list.
      - ``retention`` at five corners, outside CI except ff_hot; the
        design notes give each corner's current and shares
+
+Cases between the blocks
+------------------------
+
+The landed macro was read once more across its blocks (every netlist, the
+sequencer and the benches), with ``read_split`` at sf_cold and
+``macro_sequence`` at tt run with estimated loads on the nets between
+blocks. Five cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - Every real wordline waits on two predecoder lines that run along the
+       array, while the dummy row's select line ``dp`` only reaches its own
+       two gates. Only the wordlines and DWL had wire, so the replica
+       tracked the real path in the netlist alone. With 10 fF on each
+       predecoder line and nothing on ``dp``, ``read_split`` at sf_cold
+       gave a 50.8 mV split and an SAE margin of -42 ps.
+     - high
+     - A floorplan in the README with the length and layer of every net
+       between blocks, each net given its estimated load from the kit's
+       capacitance per um (``circuits/floorplan.py``), and ``dp`` drawn
+       out to the longest predecoder line's length with the same load.
+       The chain needed no re-timing.
+     - ``read_split`` at five corners (``split_slow``, ``split_corners``,
+       ``sae_margin_ps``); ``make crossings``
+   * - I2
+     - A reset pulsed in RETAIN with CLK stopped, then SLEEP dropped just
+       after the first rising edge: the reset's release passes two
+       flip-flops, so the first read would come about 101.9 ns after SLEEP
+       falls at ss_cold.
+     - medium
+     - A rule in the datasheet and README: after RST_N rises, SLEEP falls
+       no sooner than the second rising edge of CLK. The wake then takes
+       as many edges as one from RETAIN.
+     - ``sequencer_bench`` (the wake's edge count after a reset in
+       retention against one from RETAIN, ``late_wakes``);
+       ``macro_sequence`` wakes once after such a reset, its wake enters
+       ``wake_to_read_ns`` and every row is read back
+   * - I3
+     - The unloaded nets toggled about 115 fJ a cycle that no bench saw,
+       and with their loads ``macro_sequence`` gave 151.9 uA at tt against
+       150 uA. A read also kept its wordline open for about 9 ns after
+       SAE.
+     - medium
+     - The loads of I1, and a read's wordline ends once SAE has fired (a
+       write keeps its whole pulse). The supply current is met, but not
+       with the 5% margin that was set for it: most of a read's charge is
+       the sense amplifier's own reset, not the bitlines (design notes).
+     - ``macro_sequence`` at five corners and 0.9 V (current by rail, read
+       and write energy), ``read_split`` (reads-only current), and
+       ``read_cycle`` at five corners (the wordline of a read closed, that
+       of a write open, SAE low through a write)
+   * - I4
+     - ``hold_snm`` sweeps a schematic bitcell on the VDDA that the
+       extracted array sets, and some documents called its figure
+       extracted.
+     - medium
+     - Every label says "schematic cell on the extracted array's VDDA",
+       and ``make crossings`` names it so through ``--labels``.
+     - README, datasheet, ``doc/crossings.md``;
+       ``tests/test_crossings_table.py``
+   * - I5
+     - Two cases of the first review were never built: retention with CLK
+       running (the sequencer's flip-flops draw several uA) and a planted
+       fault that stops SAE.
+     - medium
+     - The retention current with CLK running at 50 MHz at tt and ff_hot
+       is in the datasheet, which states that the 1.5 uA row holds with
+       CLK stopped. The fault ``sae_never_fires`` leaves the SAE driver's
+       PMOS on VSS.
+     - ``make retention-clock``; the fault in ``signoff/napwell.toml``,
+       failing ``read_cycle_errors`` on its bit errors at five corners

@@ -18,6 +18,8 @@ REDUCED_SPLIT = 0.020
 PLAIN_DRAWS = 200000
 SHIFTS = [(0, 0), (3, 0), (6, 0), (0, 3), (0, 6)]
 PROBE_COLUMN = 0
+# the row of the bench's compared read
+PROBE_ROW = 15
 
 
 def estimator_check(model):
@@ -39,21 +41,22 @@ def estimator_check(model):
 
 
 def probe_macro(root, shifted):
-    """The macro with column 0's row-0 cell replaced by the gate-shifted bench copy of the bitcell.
+    """The macro with column 0's cell in the compared row replaced by the gate-shifted bench copy of the bitcell.
 
-    The column's own row-0 cell keeps its place on the bitlines with its wordline
-    tied low, so the bitlines carry one more access drain than in the macro. The
-    probe cell holds 0, so BL discharges.
+    The column's own cell in that row keeps its place on the bitlines with its
+    wordline tied low, so the bitlines carry one more access drain than in the
+    macro. The probe cell holds 0, so BL discharges.
     """
+    wordline = f"WL{PROBE_ROW}"
     lines = []
     for line in (Path(root) / "circuits" / "napwell_sram.spice").read_text().splitlines():
         words = line.split()
         if words[:1] == [f"xcol{PROBE_COLUMN}"]:
-            if words[3] != "WL0":
+            if words[3 + PROBE_ROW] != wordline:
                 raise spice.SimulationError(f"unexpected column line: {line}")
-            words[3] = "VSS"
+            words[3 + PROBE_ROW] = "VSS"
             lines.append(" ".join(words))
-            lines.append(f"xprobe bl{PROBE_COLUMN} blb{PROBE_COLUMN} WL0 VDDA VSS napwell_bitcell_shifted")
+            lines.append(f"xprobe bl{PROBE_COLUMN} blb{PROBE_COLUMN} {wordline} VDDA VSS napwell_bitcell_shifted")
             continue
         lines.append(line)
     return shifted + "\n".join(lines) + "\n"

@@ -11,11 +11,11 @@ SCRIPT = ROOT / "crossings" / "crossings_table.py"
 CASE = ROOT / "tests" / "cases" / "crossings"
 
 
-def run_table(folder, output="crossings.md", benches="margin split", only="split=hot,cold"):
+def run_table(folder, output="crossings.md", benches="margin split", only="split=hot,cold", labels=""):
     return subprocess.run(
         [sys.executable, str(SCRIPT), "table", "crossings.toml", "--runs", "runs", "--logs", "logs",
          "--run", "run.txt", "--cpu", "cpu.txt", "--benches", benches, "--printed", "margin.rail_v",
-         "--only", only, "-o", output],
+         "--only", only, "--labels", labels, "-o", output],
         cwd=folder, capture_output=True, text=True)
 
 
@@ -142,3 +142,22 @@ def test_figure_cut_from_the_short_line_comes_from_the_run_log(case):
     done = run_table(case)
     rows = result_rows((case / "crossings.md").read_text())
     assert rows[2][2:] == ["rail_v, not printed", "none", "", "fails, no figure"]
+
+
+def test_extracted_runs_named_for_the_column_or_their_label(case):
+    for bench, group in (("margin", "mismatch"), ("split", "nominal")):
+        cells = case / "runs" / "hot" / group / "spec" / bench / "hot" / "cells.spice"
+        cells.parent.mkdir(parents=True, exist_ok=True)
+        cells.write_text("* The cells of bench\n* napwell_column, extracted by Magic\n")
+    done = run_table(case, labels="margin=schematic cell on the extracted array's VDDA")
+    assert done.returncode == 0, done.stderr
+    rows = result_rows((case / "crossings.md").read_text())
+    assert rows[0][2] == "211.38 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples"
+    assert rows[3][2] == "71.5 mV, extracted column"
+    assert rows[4][2] == "250.1 mV, schematic, 3sigma of 3 samples"
+
+
+def test_label_of_a_bench_that_does_not_run_fails(case):
+    done = run_table(case, labels="nobench=some netlist")
+    assert done.returncode != 0
+    assert "--labels" in done.stderr

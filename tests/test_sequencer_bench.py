@@ -19,11 +19,12 @@ spec.loader.exec_module(bench)
 def test_summary_fields():
     text = ("coverage: 537 returns from ENTER to ACTIVE\n"
             "SUMMARY seed 1 wake_cycles 2 directed_cycles 202 random_cycles 20000 "
-            "mismatches 3 high_phase_moves 1 stimulus_errors 0\n")
+            "mismatches 3 high_phase_moves 1 stimulus_errors 0 late_wakes 2\n")
     summary = bench.parse_summary(text, bench.MAIN_FIELDS)
     assert summary["random_cycles"] == 20000
     assert summary["mismatches"] == 3
     assert summary["high_phase_moves"] == 1
+    assert summary["late_wakes"] == 2
 
 
 def test_truncated_log_has_no_summary():

@@ -13,6 +13,7 @@ module napwell_sequencer_tb;
   localparam realtime SETTLE        = 0.1;
   localparam int      MESSAGE_LIMIT = 20;
   localparam int      REACH_EDGES   = 20;
+  localparam int      RESET_RECOVERY_EDGES = 2;
 
   logic CLK = 1'b0;
   logic RST_N;
@@ -38,6 +39,10 @@ module napwell_sequencer_tb;
   int  pulse_returns;
   int  wake_interrupts;
   int  clock_stops;
+  int  wake_edges_plain;
+  int  wake_edges_reset;
+  int  wake_edges_early;
+  int  late_wakes;
   sequence_state_t last_state = OFF;
 
   // Device and model
@@ -289,6 +294,50 @@ module napwell_sequencer_tb;
     hold(1'b0, 2);
   endtask
 
+  // Rising edges from SLEEP falling to the first one with READY high
+  task automatic count_wake_edges(output int edges);
+    edges = 0;
+    while (actual[4] !== 1'b1 && edges < REACH_EDGES) begin
+      @(posedge CLK);
+      edges++;
+    end
+  endtask
+
+  // A reset pulsed in RETAIN with CLK stopped. By the datasheet's rule SLEEP
+  // falls no sooner than the second rising edge after RST_N rises, and the
+  // wake must then take as many edges as one from RETAIN. SLEEP falling one
+  // edge early is run too, and its count only reported.
+  task automatic reset_in_retention(input int recovery_edges, output int edges);
+    reach(RETAIN, 1'b1);
+    hold(1'b1, 1);
+    clock_held = 1'b1;
+    clock_stops++;
+    @(negedge CLK);
+    #(2 * PERIOD + 2.5) RST_N = 1'b0;
+    #(PERIOD) RST_N = 1'b1;
+    #(PERIOD) clock_held = 1'b0;
+    hold(1'b1, recovery_edges);
+    SLEEP = 1'b0;
+    count_wake_edges(edges);
+    hold(1'b0, 2);
+  endtask
+
+  task automatic wake_after_reset();
+    reach(RETAIN, 1'b1);
+    hold(1'b1, 2);
+    SLEEP = 1'b0;
+    count_wake_edges(wake_edges_plain);
+    hold(1'b0, 2);
+
+    reset_in_retention(RESET_RECOVERY_EDGES, wake_edges_reset);
+    if (wake_edges_reset != wake_edges_plain) begin
+      late_wakes++;
+      note($sformatf("READY came %0d edges after SLEEP fell after a reset in retention, %0d after RETAIN",
+                     wake_edges_reset, wake_edges_plain));
+    end
+    reset_in_retention(RESET_RECOVERY_EDGES - 1, wake_edges_early);
+  endtask
+
   // Assertion in the high phase and in the low phase of every state, then a
   // second assertion while the synchroniser is still releasing
   task automatic resets();
@@ -390,6 +439,7 @@ module napwell_sequencer_tb;
     sleep_during_wake();
     resets();
     reset_while_stopped();
+    wake_after_reset();
     random_sequences();
 
     wait (!reset_pending && !clock_held);
@@ -402,8 +452,10 @@ module napwell_sequencer_tb;
              resets_in[OFF], resets_in[WAKE], resets_in[ACTIVE], resets_in[ENTER], resets_in[RETAIN]);
     $display("coverage: %0d returns from ENTER to ACTIVE, %0d edges in WAKE with SLEEP high, %0d clock stops",
              pulse_returns, wake_interrupts, clock_stops);
-    $display("SUMMARY seed %0d wake_cycles %0d directed_cycles %0d random_cycles %0d mismatches %0d high_phase_moves %0d stimulus_errors %0d",
-             start_seed, WAKE_CYCLES, directed_cycles, random_cycles, mismatches, high_phase_moves, stimulus_errors);
+    $display("coverage: READY %0d edges after SLEEP falls from RETAIN, %0d after a reset in retention, %0d with SLEEP one edge early",
+             wake_edges_plain, wake_edges_reset, wake_edges_early);
+    $display("SUMMARY seed %0d wake_cycles %0d directed_cycles %0d random_cycles %0d mismatches %0d high_phase_moves %0d stimulus_errors %0d late_wakes %0d",
+             start_seed, WAKE_CYCLES, directed_cycles, random_cycles, mismatches, high_phase_moves, stimulus_errors, late_wakes);
     $finish;
   end
 

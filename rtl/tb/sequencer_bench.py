@@ -24,7 +24,7 @@ ICARUS_MAJOR = 13
 MAIN_TOP = "napwell_sequencer_tb"
 RESET_TOP = "napwell_sequencer_reset_tb"
 MAIN_FIELDS = ["seed", "wake_cycles", "directed_cycles", "random_cycles",
-               "mismatches", "high_phase_moves", "stimulus_errors"]
+               "mismatches", "high_phase_moves", "stimulus_errors", "late_wakes"]
 RESET_FIELDS = ["cycles", "reset_checks", "unknown_samples", "unknown_outputs"]
 
 
@@ -181,12 +181,12 @@ def main():
                          defines, parameters)
         if not (bench["directed_cycles"] and bench["random_cycles"] and reset["reset_checks"]):
             raise BenchError(f"{name}: a sequence of the bench ran no cycles")
-        failures += bench["mismatches"] + bench["high_phase_moves"] + bench["stimulus_errors"]
+        failures += bench["mismatches"] + bench["high_phase_moves"] + bench["stimulus_errors"] + bench["late_wakes"]
         unknown_outputs += reset["unknown_outputs"]
         print(f"{name}: WAKE_CYCLES {bench['wake_cycles']}, seed {bench['seed']}, "
               f"{bench['directed_cycles']} directed and {bench['random_cycles']} random cycles, "
               f"{bench['mismatches']} mismatches, {bench['high_phase_moves']} moves with CLK high, "
-              f"{bench['stimulus_errors']} stimulus errors")
+              f"{bench['stimulus_errors']} stimulus errors, {bench['late_wakes']} late wakes after a reset in retention")
         print(f"{name}: reset test of {reset['cycles']} cycles, {reset['reset_checks']} checks, "
               f"{reset['unknown_samples']} unknown samples in {reset['unknown_outputs']} outputs")
 

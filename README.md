@@ -130,6 +130,13 @@ stop low after the falling edge that follows the fourth rising edge with SLEEP
 high (WAKE_CYCLES + 2, with WAKE_CYCLES = 2), which covers a SLEEP that rises
 while the macro is still waking. CLK must run again before SLEEP falls.
 
+RST_N may be pulsed in RETAIN, with CLK stopped, and the array keeps its
+data. Its release passes two flip-flops, so after RST_N rises SLEEP must stay
+high until 0.5 ns after the second rising edge of CLK. The wake then takes as
+many edges as one from RETAIN. A SLEEP that falls one edge sooner is not
+lost, but the first access comes one cycle later, about 102 ns after SLEEP
+falls at ss_cold.
+
 ## Blocks
 
 | Block | File | Ports |
@@ -148,11 +155,14 @@ while the macro is still waking. CLK must run again before SLEEP falls.
 | Macro | `circuits/napwell_sram.spice` (typed out by `make_sram.py`) | VDD VSS CLK RST_N SLEEP CE WE A0..A3 D0..D15 Q0..Q15 READY |
 
 SAE is timed from a dummy wordline (DWL). The decoder drives it through a
-dummy row that is selected on every access and built like a real one, and
-every column loads it with two access gates, so DWL rises with the open
-wordline at every corner. A NAND2 and one driver then fire SAE once the
-bitlines have split by about 123 mV at the worst corner (sf_cold) on the extracted
-column (about 205 mV on the schematic).
+dummy row that is selected on every access and built like a real one, its
+select line as long as the longest predecoder line, and every column loads it
+with two access gates, so DWL rises with the open wordline at every corner. A
+NAND2 and one driver then fire SAE once the bitlines have split by about
+139 mV at the worst corner (sf_cold) on the extracted column. SAE holds itself
+high until CLK falls, and on a read its firing also ends WLEN, so the
+wordline closes about 0.5 ns after SAE rises at tt. A write keeps its wordline
+for the whole high phase.
 
 The retention switch drives the 48 um periphery header through two inverters
 of its own, so the sequencer's minimum buffer sees only a small gate.
@@ -160,6 +170,62 @@ of its own, so the sequencer's minimum buffer sees only a small gate.
 The array n-well is VDDA, so the pull-ups see no body bias on the clamped
 rail. Periphery PMOS sit in n-wells at VDD, and every signal from VDD lands on
 gates only, so the switched-off periphery draws nothing through its inputs.
+
+### Floorplan
+
+The macro is 16 drawn columns side by side, 85.84 um wide, with the
+register row at the bottom edge, the output latches above it and then the
+columns' periphery, the dummy row and rows 0 to 15. The wordline drivers
+sit beside their rows on the left. Below them, left of the columns'
+periphery, sit the predecoders, then the control, then the sequencer, the
+retention switch and the address, CE and WE registers. Each data register
+and output latch sits under its own column, so D, SAO, SAOB and Q stay
+short, while the predecoder lines, WL_CLAMP, SAE and CLK run the macro's
+height or width.
+
+Only the column is drawn. Every net between blocks carries an estimated
+wire load (the kit's `cparasitic`), its length taken from this floorplan
+and its capacitance from the kit's OpenROAD layer figures (0.169, 0.183
+and 0.167 fF/um on Metal2, Metal3 and Metal4). `circuits/floorplan.py`
+holds the lengths and prints this table, and the netlist scripts take the
+loads from it. The runs of PRE_N, WEN, SAE, DWL and the wordlines across
+the columns are drawn and come from the extraction.
+
+| Net | Route | Layer | Length | Load |
+|---|---|---|---|---|
+| p00 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 45.5 um | 7.7 fF |
+| p01 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 48.2 um | 8.2 fF |
+| p02 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 50.9 um | 8.6 fF |
+| p03 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 53.6 um | 9.1 fF |
+| p10 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 21.5 um | 3.6 fF |
+| p11 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 32.2 um | 5.4 fF |
+| p12 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 42.9 um | 7.3 fF |
+| p13 | predecoder up the decoder's channel to the last row it feeds | Metal2 | 53.6 um | 9.1 fF |
+| dp | dummy predecoder to the dummy row, drawn out to the longest predecoder line's length | Metal2 | 53.6 um | 9.1 fF |
+| WL0..WL15, DWL | driver to the first column; across the columns drawn | Metal3 | 5.5 um | 1.0 fF |
+| WLEN | control up to the nine predecoders | Metal2 | 35.0 um | 5.9 fF |
+| address0..address3 | register beside the sequencer to the predecoders | Metal2 | 30.0 um | 5.1 fF |
+| access, write | register to the control | Metal2 | 15.0 um | 2.5 fF |
+| data0..data15 | register under its column, past the latch, to the write driver | Metal2 | 13.0 um | 2.2 fF |
+| SAO, SAOB | sense amplifier to the latch under its column | Metal2 | 6.0 um | 1.0 fF |
+| Q0..Q15 | latch down past the register row to the bottom edge | Metal2 | 12.0 um | 2.0 fF |
+| PRE_N, WEN | control to the first column; across the columns drawn | Metal3 | 12.0 um | 2.2 fF |
+| SAE | control to the first column, and down to and along the latch row | Metal3 | 108.8 um | 19.9 fF |
+| WL_CLAMP | sequencer up the driver column to row 15, and along the latch row | Metal2 | 181.4 um | 30.7 fF |
+| PRE_FORCE | sequencer to the control | Metal2 | 18.0 um | 3.0 fF |
+| ARRAY_SLEEP, PERIPH_SLEEP | sequencer to the retention switch | Metal2 | 10.0 um | 1.7 fF |
+| READY | sequencer to the access gate and the pin | Metal2 | 15.0 um | 2.5 fF |
+| CLK | pin to the sequencer, control and control registers, and along the register row | Metal2 | 125.8 um | 21.3 fF |
+| A0..A3, CE, WE | pin to its register | Metal2 | 8.0 um | 1.4 fF |
+| D0..D15 | pin to its register | Metal2 | 5.0 um | 0.8 fF |
+
+Each real wordline waits on two predecoder lines, and those of rows 12 to
+15 run almost the array's height. The dummy row's own predecoder sits
+beside it, so its select line `dp` is drawn out to the length of the
+longest predecoder line. The replica then carries every wire of the path
+that it times. VDDA (10 fF from the switch to the columns' rails) and VDDP
+(60 fF over the decoder, control and registers) carry their rails' share
+as before.
 
 ### Sequencer
 
@@ -348,6 +414,7 @@ On a fresh chip machine, from the project's root:
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 20 minutes on two cores |
 | `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 34.7 minutes on 8 cores in the CI run of 20f8cc1, with 212.2 CPU-minutes in all (the table below), and 34.9 minutes with 212.6 in that of 394922d, so about 106 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
+| `make retention-clock` | runs the retention bench with CLK running at 50 MHz at tt and ff_hot, side by side (not part of CI) | about 11 minutes of one core each |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |
 
 Where the CPU time of the CI run of 20f8cc1 went. Each run is one ngspice

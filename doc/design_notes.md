@@ -1066,3 +1066,141 @@ machine's load: the two CI runs before it, on the same decks, took 207.2 and
 `macro_sequence` at about 10 minutes a run, and none of the settings above
 comes near that while it keeps its figures within 0.1% and its stops within
 three. The row `ci_cpu_time` stays open with that figure.
+
+## Wire between the blocks
+
+Only the wordlines, DWL, PRE_N, WEN, SAE and the two rails carried estimated
+wire. Every wordline driver waits on two predecoder lines, and those of the
+top rows run nearly the array's height, while the dummy row's select line
+`dp` reached only its own two gates. The replica therefore tracked the real
+path only because the netlist left the real path's wire out. A probe of the
+plan's review with 10 fF on each predecoder line and nothing on `dp` gave a
+50.8 mV split and an SAE margin of -42 ps at sf_cold.
+
+The macro's floorplan is now written down (README), with every net between
+blocks given a length, a layer and a load from the kit's capacitance per um
+(`circuits/floorplan.py`, which the netlist scripts read). The dummy
+predecoder sits beside the dummy row, so `dp` is drawn out to the length of
+the longest predecoder line (53.6 um of Metal2, 9.1 fF, as for p03 and p13).
+SAE gained the run along the output latches (19.9 fF in all).
+
+`read_split` before and after, extracted column, rest of the macro schematic.
+Before is the CI run of 20f8cc1. "Loads" and "loads and read end" are
+`signoff sim signoff/napwell.toml read_split --corner CORNER` outside CI on
+this change, the first with the control as it was, the second with the
+read's wordline ended at SAE (next section).
+
+| Corner | Least split, before / loads / loads and read end | SAE margin | Lowest high bitline | Access | Reads-only current |
+|---|---|---|---|---|---|
+| tt | 154.1 / 166.4 / 177.5 mV | 35.2 / 41.6 / 47.3 ps | 728 / 730 / 807 mV | 1.61 / 1.71 / 1.73 ns | 201.3 / 208.6 / 199.5 uA |
+| ss_cold | 124.8 / 136.5 / 145.3 mV | 34.5 / 45.6 / 54.0 ps | 710 / 708 / 748 mV | 2.38 / 2.59 / 2.58 ns | 173.6 / 178.8 / 169.5 uA |
+| ff_hot | 172.3 / 183.9 / 189.5 mV | 33.5 / 38.0 / 46.0 ps | 786 / 786 / 866 mV | 1.28 / 1.33 / 1.35 ns | 239.4 / 247.7 / 241.1 uA |
+| sf_cold | 122.6 / 130.4 / 139.3 mV | 27.4 / 33.7 / 40.8 ps | 692 / 694 / 750 mV | 1.93 / 2.05 / 2.05 ns | 176.5 / 182.8 / 167.1 uA |
+| fs_hot | 154.1 / 166.8 / 178.1 mV | 46.4 / 55.2 / 62.7 ps | 651 / 651 / 718 mV | 2.11 / 2.10 / 2.26 ns | 182.3 / 188.3 / 183.2 uA |
+
+With `dp` loaded like the longest line the replica tracks the slowest row,
+and the split grew instead of falling. SAE's own run along the latch row
+slows its edge, so it crosses half supply later, and the read end adds the
+WLEN gate and the hold devices to the node that drives SAE. The least margin
+is now 40.8 ps at sf_cold, above the 25 ps at which we would re-time, so the
+chain is unchanged. Rows 0 to 3 wait on shorter lines than row 15, so their
+wordlines lead DWL and get more time (186 against 171 ps from wordline to
+SAE at sf_cold). `read_split` reads rows 0, 15 and 0, so its least split
+includes the slowest row.
+
+## Reads that end at SAE
+
+The control now ends WLEN once SAE fires on a read. The SAE gate takes a
+hold branch (SAE and CLK in series, beside DWL), so SAE stays high until CLK
+falls after its wordline has closed, and WLEN's NAND takes the SAE gate's
+output as a fourth input. A write never fires SAE, so it keeps its wordline
+for the whole high phase. `read_cycle` (a read, a write and a read through
+the control, decoder, 16 extracted columns and the latches) checks both
+levels 5 ns into the cycle at five corners: the read's wordline is at 0 V and
+the write's at the supply, and SAE stays below 9 mV through the write.
+
+The read's wordline closes about 0.5 ns after SAE at tt, and the low bitline
+stops near 0.15 V instead of 0 V. That saved less than the review expected.
+With separate supplies for each block in `read_cycle` at tt (extracted
+column, outside CI), a read draws 3.70 pC with the wordline held to the end
+of the phase and 3.47 pC with the early end, and a write 1.23 pC. Of a read's
+charge, 2.39 pC goes to the columns, 0.62 pC to the control, 0.23 pC to the
+decoder and 0.24 pC to the output latches. On the schematic column, with the
+sense amplifier on a supply of its own, the amplifier takes 99 of column 0's
+111 fC: its reset of nl, nr, SAO and SAOB after each decision, and the
+bitlines that the reset couples back up through the input pair. The bitlines'
+own precharge is the other 12 fC.
+
+`macro_sequence` at tt with the loads and the early end gives 148.26 uA
+against the 150 uA row, 4.93 pJ a read and 2.19 pJ a write. The row is met,
+but not with the 5% margin (142.5 uA) that we set for it. Three attempts:
+
+| Attempt | Run | Result |
+|---|---|---|
+| Read's wordline ended at SAE (kept) | `macro_sequence` at tt | 148.26 uA, from about 151 uA with the same loads and the wordline held (estimated from `read_cycle`: 0.23 pC less a read) |
+| The decoder's falling edges twice as strong, so the wordline closes sooner (predecoder inverter NMOS, NAND2 PMOS, driver NMOS and WLEN's pull-down doubled) | `read_cycle` at tt | the wordline closed 143 ps sooner and the low bitline stopped at 0.31 V, but a read drew 3.65 pC against 3.47 pC; not kept |
+| The amplifier without its MOS capacitors on nl and nr, schematic column | `read_cycle` at tt | 0.38 pC less a read, about 4.8 uA less in the sequence, so still about 143.5 uA; it would also move the offset rows and the drawn column, so it was not kept |
+
+Clock-gating the 16 data registers on reads would save a further 1.8 uA or
+so (8.85 fC a register and cycle at tt with D held, one register in a bench
+of its own), less the gate's own clock. The margin needs the amplifier's
+reset charge cut, which is a change of the drawn column and its offset rows,
+so it stays open in `signoff/pending`.
+
+## A reset taken in retention
+
+RST_N clears the sequencer at once and is released through two flip-flops.
+Pulsed in RETAIN with CLK stopped, and with SLEEP dropped just after the
+first rising edge, the state would leave OFF one edge late, and the first
+read would come about 102 ns after SLEEP falls at ss_cold. We kept the
+synchroniser and made it a rule: after RST_N rises, SLEEP stays high until
+the second rising edge of CLK. The wake then takes the same edges as one
+from RETAIN. `sequencer_bench` counts the rising edges from SLEEP falling to
+READY after a plain retention and after a reset taken in retention by the
+rule, and any difference counts as a failure (`late_wakes`). It also runs
+SLEEP one edge early and prints that count (5 against 4 at WAKE_CYCLES = 2).
+`macro_sequence` now ends with a second retention, a reset pulsed while CLK
+is stopped, a wake by the rule and all 16 rows read back, and its wake time
+enters `wake_to_read_ns`.
+
+## Retention with CLK running
+
+The 1.5 uA retention row holds with CLK stopped. `make retention-clock` runs
+the retention bench with CLK running at 50 MHz through both windows and the
+200 ns before each (`benches/retention_clock.sp`, outside CI). At tt the
+macro draws 7.33 uA and at ff_hot 9.65 uA, of which 7.33 and 9.14 uA are
+always-on: the sequencer's flip-flops and CLK's coupling into the n-wells of
+the periphery's input gates, which sit at VDD. The array and the periphery
+header draw what they draw with CLK stopped (0.335 and 0.180 uA at ff_hot).
+A host that keeps CLK running in retention therefore pays about 7 uA.
+
+## A short bench of the access cycle
+
+The planted fault that stops SAE needed a row on a short bench. `read_cycle`
+runs the control, the decoder, the 16 extracted columns and the output
+latches through a read, a write and a read from a set state (70 ns, about
+45 s of one core at tt), with kit buffers in place of the input registers.
+Its row `read_cycle_errors` counts the bits of the two reads, at five
+corners. The fault `sae_never_fires` leaves the SAE driver's PMOS on VSS, and
+the row reads 16 bit errors at tt and sf_cold (run outside CI on a patched
+copy). `sae_from_wlen` needed a new patch against the changed control. With
+SAE fired from WLEN, SAE rises before the wordline does and then ends WLEN,
+so the wordline is open for only about 0.45 ns and the split at ss_cold is
+0.88 mV. The
+bench's access measure then had no Q edge to find and voided the run, so
+`read_split` measures the access time only when the reads came out right.
+
+## Model timing from the compared row
+
+With the predecoder lines loaded, rows no longer share their wordline's
+timing. The model bench took its timing from a read of row 15 and was
+compared with a read of row 0, whose shorter lines give it about 20 ps more
+to SAE. At sf_cold the model then read 131.2 mV against 160.0 mV (error
+28.9 mV, outside CI). Reading rows 14 and 15 instead still left 19.9 mV at
+tt with the intervals 2.7 ps apart, because row 15's wordline, at the
+array's edge, rises faster than row 14's after its half-supply point (0.869
+against 0.844 V 40 ps after it). `benches/model_read.sp` now reads row 15
+three times, takes the timing from the second read and compares the model
+with the third. Outside CI the error is then 2.78 mV at tt and 2.46 mV at
+sf_cold (`signoff sim signoff/napwell.toml model --corner CORNER`).
+`model/checks.py` moved its probe cell to row 15 to match.

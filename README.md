@@ -39,10 +39,8 @@ is drawn, and every macro bench, `read_split`, `sa_offset`, `retention` and
 (capacitance only). `hold_snm` sweeps a separate schematic bitcell on the
 VDDA that the extracted array sets in retention. The decoder, control,
 registers, output latches, retention switch and sequencer are schematics.
-Of the nets between blocks, the wordlines, DWL, PRE_N, WEN, SAE, VDDA and
-VDDP carry estimated wire; the predecoder lines, the dummy row's select line,
-WLEN, the address and data lines, SAO, SAOB, Q and the sequencer's outputs do
-not yet (`signoff/pending`). `read_snm` and `write_margin` use the schematic
+Every net between blocks carries its estimated wire from the floorplan
+(Blocks, Floorplan). `read_snm` and `write_margin` use the schematic
 bitcell. signoff's own table
 marks every row "met on the schematic" because some blocks in each deck are
 schematics; the column netlist in each run folder (for example
@@ -101,10 +99,11 @@ running, and a planted fault that stops SAE.
 The crossings of the specification's ranges (ss at 85 C, ff at -40 C and at
 1.08 V, sf and fs at 1.32 V, and the wire loads crossed against the devices)
 are run outside CI by `make crossings`, and `doc/crossings.md` holds the table
-that it types out. Its last run (commit 3a1303c, 27.6 CPU-minutes) was on
-the extracted column with the shields, and every figure met the row that
-judges it. Its `read_split` runs also gave the SAE timing margin at the
-crossings that can lose the split, listed with the corners below.
+that it types out. Its last run (commit 74be197, 33.4 CPU-minutes) was on
+the extracted column with every net between blocks loaded, and every figure
+met the row that judges it. Its `read_split` runs also gave the SAE timing
+margin at the crossings that can lose the split (design notes, "Wire between
+the blocks"), 36.3 ps at the least (sf_cold_high).
 
 ## Ports
 
@@ -415,7 +414,7 @@ On a fresh chip machine, from the project's root:
 | `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 34.7 minutes on 8 cores in the CI run of 20f8cc1, with 212.2 CPU-minutes in all (the table below), and 34.9 minutes with 212.6 in that of 394922d, so about 106 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make retention-clock` | runs the retention bench with CLK running at 50 MHz at tt and ff_hot, side by side (not part of CI) | about 11 minutes of one core each |
-| `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 27.6 CPU-minutes at 3a1303c, three runs side by side |
+| `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 33.4 CPU-minutes at 74be197, three runs side by side |
 
 Where the CPU time of the CI run of 20f8cc1 went. Each run is one ngspice
 process on one core, so its time from the first to the last file of its run

@@ -2,7 +2,7 @@ Typed out by crossings/crossings_table.py through `make crossings`. Edit the scr
 
 # Crossings
 
-Each block's shortest bench is run once at the crossings of process, supply, temperature and passives that CI leaves out, and each figure is held to the row that judges it at the CI corners. Every figure below comes from one run, `make crossings` on 2026-12-25, commit 3a1303c, 27.6 CPU-minutes. Benches with mismatch rows ran 3 fixed-seed samples at each crossing, so their sigma is a rough estimate and a figure near its limit needs the full 30-sample run. The other benches ran once with nominal devices. The netlist of each figure is named beside it, and a run that crashed, timed out or printed no figure is listed as failing.
+Each block's shortest bench is run once at the crossings of process, supply, temperature and passives that CI leaves out, and each figure is held to the row that judges it at the CI corners. Every figure below comes from one run, `make crossings` on 2026-12-26, commit 74be197, 33.4 CPU-minutes. Benches with mismatch rows ran 3 fixed-seed samples at each crossing, so their sigma is a rough estimate and a figure near its limit needs the full 30-sample run. The other benches ran once with nominal devices. The netlist of each figure is named beside it, and a run that crashed, timed out or printed no figure is listed as failing.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -26,60 +26,60 @@ Some benches ran at a few crossings only, to keep the run short. A CI corner is 
 |---|---|---|---|---|---|
 | read_snm | ss_hot_low | 211.38 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | ss_hot_low | 231.53 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | ss_hot_low | 363.04 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | ss_hot_low | vdda_retention_v = 0.89187 to 0.8938 (sigma 0.00108) over the samples, extracted column | none |  | printed only |
+| hold_snm | ss_hot_low | 363.04 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | ss_hot_low | vdda_retention_v = 0.89187 to 0.8938 (sigma 0.00108) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
 | sa_offset | ss_hot_low | 2.1705 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | ss_hot_low | 8.0681 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | ss_hot_low | 121.57 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | ss_hot_low | 121.57 mV, extracted column | split_slow | at least 90 mV | meets |
-| wake_from_clamp | ss_hot_low | 82.305 ns, extracted column | wake_from_clamp | at most 100 ns | meets |
+| sa_offset | ss_hot_low | 8.068 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| read_split | ss_hot_low | 141.54 mV, extracted column | split_corners | at least 90 mV | meets |
+| read_split | ss_hot_low | 141.54 mV, extracted column | split_slow | at least 90 mV | meets |
+| wake_from_clamp | ss_hot_low | 82.726 ns, extracted column | wake_from_clamp | at most 100 ns | meets |
 | wake_from_clamp | ss_hot_low | 0 bits, extracted column | wake_from_clamp_errors | at most 0 bits | meets |
 | wake_from_clamp | ss_hot_low | vdda_clamp_v = 0.89623, extracted column | none |  | printed only |
 | read_snm | ff_cold_high | 232.93 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | ff_cold_high | 338.49 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | ff_cold_high | 420.52 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | ff_cold_high | vdda_retention_v = 1.0812 to 1.0832 (sigma 0.00111) over the samples, extracted column | none |  | printed only |
-| sa_offset | ff_cold_high | 3.5165 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | ff_cold_high | 9.6567 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| hold_snm | ff_cold_high | 420.52 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | ff_cold_high | vdda_retention_v = 1.0812 to 1.0832 (sigma 0.00111) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
+| sa_offset | ff_cold_high | 3.5155 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
+| sa_offset | ff_cold_high | 9.6525 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
 | read_snm | ff_hot_low | 167.72 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | ff_hot_low | 268.29 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | ff_hot_low | 299.59 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | ff_hot_low | vdda_retention_v = 0.79726 to 0.79891 (sigma 0.000858) over the samples, extracted column | none |  | printed only |
-| sa_offset | ff_hot_low | 2.8275 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | ff_hot_low | 9.0668 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | ff_hot_low | 144.73 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | ff_hot_low | 144.73 mV, extracted column | split_slow | at least 90 mV | meets |
+| hold_snm | ff_hot_low | 299.59 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | ff_hot_low | vdda_retention_v = 0.79726 to 0.79891 (sigma 0.000858) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
+| sa_offset | ff_hot_low | 2.827 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
+| sa_offset | ff_hot_low | 9.0613 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| read_split | ff_hot_low | 164.93 mV, extracted column | split_corners | at least 90 mV | meets |
+| read_split | ff_hot_low | 164.93 mV, extracted column | split_slow | at least 90 mV | meets |
 | read_snm | sf_cold_high | 281.96 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | sf_cold_high | 261.86 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | sf_cold_high | 445.75 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | sf_cold_high | vdda_retention_v = 1.1011 to 1.1032 (sigma 0.00111) over the samples, extracted column | none |  | printed only |
-| sa_offset | sf_cold_high | 3.032 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | sf_cold_high | 9.044 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | sf_cold_high | 154.43 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | sf_cold_high | 154.43 mV, extracted column | split_slow | at least 90 mV | meets |
+| hold_snm | sf_cold_high | 445.75 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | sf_cold_high | vdda_retention_v = 1.1011 to 1.1032 (sigma 0.00111) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
+| sa_offset | sf_cold_high | 3.0315 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
+| sa_offset | sf_cold_high | 9.0421 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| read_split | sf_cold_high | 175.9 mV, extracted column | split_corners | at least 90 mV | meets |
+| read_split | sf_cold_high | 175.9 mV, extracted column | split_slow | at least 90 mV | meets |
 | read_snm | fs_hot_high | 186.03 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | fs_hot_high | 422.62 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | fs_hot_high | 377.53 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | fs_hot_high | vdda_retention_v = 1.0222 to 1.0242 (sigma 0.0011) over the samples, extracted column | none |  | printed only |
-| sa_offset | fs_hot_high | 3.606 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | fs_hot_high | 10.702 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| retention | fs_hot_high | 0.15779 uA, extracted column | retention_current | at most 1.5 uA | meets |
-| retention | fs_hot_high | 0.15779 uA, extracted column | retention_current_stretch (stretch) | at most 0.5 uA | meets (stretch) |
+| hold_snm | fs_hot_high | 377.53 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | fs_hot_high | vdda_retention_v = 1.0222 to 1.0242 (sigma 0.0011) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
+| sa_offset | fs_hot_high | 3.605 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
+| sa_offset | fs_hot_high | 10.696 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| retention | fs_hot_high | 0.23654 uA, extracted column | retention_current | at most 1.5 uA | meets |
+| retention | fs_hot_high | 0.23654 uA, extracted column | retention_current_stretch (stretch) | at most 0.5 uA | meets (stretch) |
 | retention | fs_hot_high | vdda_retention_v = 1.0265, extracted column | none |  | printed only |
 | read_snm | ff_hot_wcs | 185.65 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | ff_hot_wcs | 383 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | ff_hot_wcs | 371.09 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | ff_hot_wcs | vdda_retention_v = 1.0286 to 1.0303 (sigma 0.00086) over the samples, extracted column | none |  | printed only |
-| sa_offset | ff_hot_wcs | 3.8115 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | ff_hot_wcs | 10.867 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| hold_snm | ff_hot_wcs | 371.09 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | ff_hot_wcs | vdda_retention_v = 1.0286 to 1.0303 (sigma 0.00086) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
+| sa_offset | ff_hot_wcs | 3.8095 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
+| sa_offset | ff_hot_wcs | 10.852 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
 | read_snm | ss_cold_bcs | 235.94 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | ss_cold_bcs | 190.45 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
-| hold_snm | ss_cold_bcs | 351.55 mV, extracted column, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
-| hold_snm | ss_cold_bcs | vdda_retention_v = 0.84881 to 0.85088 (sigma 0.00114) over the samples, extracted column | none |  | printed only |
+| hold_snm | ss_cold_bcs | 351.55 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
+| hold_snm | ss_cold_bcs | vdda_retention_v = 0.84881 to 0.85088 (sigma 0.00114) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
 | sa_offset | ss_cold_bcs | 1.8485 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
-| sa_offset | ss_cold_bcs | 6.8082 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | ss_cold_bcs | 124.82 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | ss_cold_bcs | 124.82 mV, extracted column | split_slow | at least 90 mV | meets |
+| sa_offset | ss_cold_bcs | 6.8056 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
+| read_split | ss_cold_bcs | 143.72 mV, extracted column | split_corners | at least 90 mV | meets |
+| read_split | ss_cold_bcs | 143.72 mV, extracted column | split_slow | at least 90 mV | meets |
 
 ## Misses and failures
 

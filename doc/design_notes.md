@@ -1108,6 +1108,18 @@ wordlines lead DWL and get more time (186 against 171 ps from wordline to
 SAE at sf_cold). `read_split` reads rows 0, 15 and 0, so its least split
 includes the slowest row.
 
+At the crossings that can lose the split (`make crossings` at 74be197, 33.4
+CPU-minutes, extracted column with the floorplan's wire and the read end):
+
+| Crossing | Least split | Slope at SAE | SAE margin | Lowest high bitline | Access | Reads-only current |
+|---|---|---|---|---|---|---|
+| ss_hot_low | 141.5 mV | 0.99 mV/ps | 52.2 ps | 754 mV | 2.80 ns | 170.1 uA |
+| ff_hot_low | 164.9 mV | 1.63 mV/ps | 46.0 ps | 723 mV | 1.85 ns | 188.2 uA |
+| sf_cold_high | 175.9 mV | 2.37 mV/ps | 36.3 ps | 889 mV | 1.32 ns | 215.0 uA |
+| ss_cold_bcs | 143.7 mV | 1.02 mV/ps | 52.5 ps | 753 mV | 2.54 ns | 168.7 uA |
+
+The least margin over the corners and crossings is 36.3 ps, at sf_cold_high.
+
 ## Reads that end at SAE
 
 The control now ends WLEN once SAE fires on a read. The SAE gate takes a

@@ -49,38 +49,33 @@ schematics; the column netlist in each run folder (for example
 read-path model, compared with a transistor read of the macro on the
 extracted column.
 
-All figures come from one run of `.ci/run` in a fresh clone of commit 20f8cc1
-on 2026-12-26, with `../shared` beside it and HOME empty. `signoff/column.toml`,
-`signoff/napwell.toml` and `signoff/tile.toml` all ended SIGNOFF PASS, with
-every planted fault caught (two in circuits, one in the layout, one in the
-sequencer). The CI run of 394922d, whose code differs only by an unused
-import and an unreachable check, ended the same way with the same figures
-(34.9 minutes, 212.6 CPU-minutes). `doc/datasheet.md` gives every row with
-its figure and the per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and
-the worst corner is given.
+All figures come from one run of `.ci/run` in a fresh clone of commit 880d26d
+on 2026-12-26, with `../shared` beside it and HOME empty (43.5 minutes on
+8 cores, 283.5 CPU-minutes). `signoff/column.toml`, `signoff/napwell.toml`
+and `signoff/tile.toml` all ended SIGNOFF PASS, with every planted fault
+caught (three in circuits, one in the layout, one in the sequencer).
+`doc/datasheet.md` gives every row with its figure and the per-corner
+figures. Rows with samples use 30 fixed-seed mismatch samples, and the worst
+corner is given.
 
-Every row of the specification is met except the retention stretch, on the
-wire loads that the netlists carry now (above). The kit's
-PSP model still overflows on one Newton iteration of `macro_sequence` at
-sf_cold (2711.79 ns), and the run resumes from its last accepted point (one
-restart; see Sign-off) and meets `function` and `startup` there. The open items in
+Every row of the specification is met except the retention stretch. No
+macro run stopped in that CI run, so none resumed. The open items in
 `signoff/pending` are the stretch row and the project's own: the CI's CPU
-time, the run time of `macro_sequence`, the output latches' leak after a wake,
-the macro benches' schematic runs, the wire of the nets between blocks that
-have none yet, a reset taken in retention, the retention current with CLK
-running, and a planted fault that stops SAE.
+time, the run time of `macro_sequence`, the supply current's 5% margin, the
+output latches' leak after a wake and the macro benches' schematic runs.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt | extracted column |
-| function, bit errors | 0 at every corner | 0 at five corners (one restart at sf_cold) | every corner | extracted column |
-| startup, reset release to READY | at most 200 ns | 110.1 ns (109.8 to 110.1 at five corners) | ss_cold (worst) | extracted column |
-| wake_time, wake to first correct read | at most 100 ns | 82.2 ns | ss_cold | extracted column |
-| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.2 ns, 0 bit errors | ss_cold | extracted column |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 146.6 uA, from the supply's charge | tt | extracted column |
+| function, bit errors | 0 at every corner | 0 at five corners | every corner | extracted column |
+| startup, reset release to READY | at most 200 ns | 110.2 ns (109.8 to 110.2 at five corners) | ss_cold (worst) | extracted column |
+| wake_time, wake to first correct read, after RETAIN and after a reset in retention | at most 100 ns | 82.5 ns | ss_cold | extracted column |
+| wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.6 ns, 0 bit errors | ss_cold | extracted column |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 148.3 uA, from the supply's charge | tt | extracted column |
 | low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | extracted column |
-| split_slow, bitline split at SAE | at least 90 mV | 124.8 mV | ss_cold | extracted column |
-| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 122.6 mV | sf_cold (worst) | extracted column |
+| split_slow, bitline split at SAE | at least 90 mV | 145.3 mV | ss_cold | extracted column |
+| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 139.3 mV | sf_cold (worst) | extracted column |
+| read_cycle_errors (this project's), read, write and read through the control | 0 at every corner | 0 | every corner | extracted column |
 | sa_offset_sigma, floating bitlines | at most 12 mV | 6.77 mV | tt | extracted column |
 | sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.80 mV | ff_hot (worst) | extracted column |
 | tile_offset_left, _middle, _right (tile.toml) | at most 5 mV | 1.74, 1.10, 3.16 mV | ff_hot (worst) | extracted tile |
@@ -91,8 +86,8 @@ running, and a planted fault that stops SAE.
 | write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |
 | column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
 | LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
-| model_agreement, model split against the transistors at SAE | at most 10 mV | 5.39 mV (1.71 to 5.39) | sf_cold (worst) | model, transistors on the extracted column |
-| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 9.91 sigma (9.91 to 12.81) | ss_cold (worst) | model |
+| model_agreement, model split against the transistors at SAE | at most 10 mV | 3.05 mV (2.46 to 3.05) | fs_hot (worst) | model, transistors on the extracted column |
+| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 10.52 sigma (10.52 to 13.27) | ss_cold (worst) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised netlist, Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 5.263 ns, 0.112 ns, 5% | slow and fast Liberty | routed sequencer |
 
@@ -342,14 +337,16 @@ Every parameter is simulated at the corner inside the one command bench,
 | cell current table | DC sweeps of a bench copy of the bitcell from the netlist, with a source in series with each gate and the 1 node held at VDDA |
 | access and pull-down sigma | the kit's mismatch library: the threshold term, with the mobility, width and length terms folded in at each device's own I/gm from the cell's read point |
 | bitline charge map | a known current drawn from one bitline of the extracted column, precharge released and SAE low, both bitlines recorded |
-| wordline waveform, SAE instant, VDDA, starting levels | the middle read of `benches/model_read.sp`, the whole macro with time points every 10 ps through the read |
+| wordline waveform, SAE instant, VDDA, starting levels | the second of three reads of row 15 in `benches/model_read.sp`, the whole macro with time points every 10 ps through the read |
 | offset mean and sigma | 30 fixed seeds of the offset bench's circuit, each found by a bracket and secant search |
 | noise | an estimate from a .noise run of the amplifier at its balanced point, plus the bitlines' kT/C |
 
-The model is compared with the last read of `benches/model_read.sp`, of
-another row. The split is taken at SAE's half-supply crossing in both, and
+The model is compared with the third read of row 15. Rows differ in their
+wordline's timing, since each waits on predecoder lines of its own length, so
+the timing and the compared read come from the same row, the slowest one
+(design notes). The split is taken at SAE's half-supply crossing in both, and
 the least split of the columns that discharge each bitline is compared. The
-figures below come from the model bench in the CI run of 20f8cc1, where its
+figures below come from the model bench in the CI run of 880d26d, where its
 transistor read made no restart at any corner. The splits
 and intervals are the worse of the two bitlines, `read_fail_sigma` is the
 worse side at the real SAE, and the low and high values use the offset
@@ -358,11 +355,11 @@ sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma). The
 
 | Corner | Split, model | Split, transistors | Error | Wordline to SAE, model and transistors | read_fail_sigma | At a 90 mV split | Offset sigma, noise estimate | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 153.49 mV | 153.85 mV | 1.71 mV | 124.7, 123.1 ps | 11.76 (10.32 to 12.79) | 8.24 (6.97 to 9.21) | 6.77, 0.69 mV | 6.4 min |
-| ss_cold | 120.12 mV | 124.89 mV | 4.82 mV | 200.5, 202.0 ps | 9.91 (8.82 to 10.69) | 8.38 (7.31 to 9.17) | 5.62, 0.54 mV | 6.7 min |
-| ff_hot | 177.05 mV | 174.24 mV | 4.76 mV | 86.5, 85.0 ps | 12.81 (11.06 to 14.08) | 7.75 (6.39 to 8.83) | 7.99, 0.82 mV | 6.7 min |
-| sf_cold | 117.54 mV | 122.83 mV | 5.39 mV | 155.3, 157.0 ps | 10.24 (9.02 to 11.11) | 8.71 (7.53 to 9.58) | 5.75, 0.62 mV | 6.4 min |
-| fs_hot | 154.12 mV | 153.83 mV | 2.02 mV | 162.4, 159.7 ps | 11.45 (10.06 to 12.46) | 8.02 (6.80 to 8.95) | 6.86, 0.68 mV | 6.5 min |
+| tt | 165.55 mV | 168.33 mV | 2.78 mV | 131.3, 131.2 ps | 12.27 (10.82 to 13.30) | 8.24 (6.97 to 9.21) | 6.77, 0.69 mV | 6.9 min |
+| ss_cold | 135.15 mV | 137.82 mV | 2.67 mV | 215.2, 215.2 ps | 10.52 (9.43 to 11.29) | 8.39 (7.32 to 9.18) | 5.62, 0.54 mV | 6.8 min |
+| ff_hot | 187.36 mV | 186.77 mV | 2.58 mV | 90.2, 90.2 ps | 13.27 (11.50 to 14.54) | 7.75 (6.39 to 8.83) | 7.99, 0.82 mV | 6.6 min |
+| sf_cold | 129.16 mV | 131.62 mV | 2.46 mV | 164.9, 164.7 ps | 10.76 (9.55 to 11.62) | 8.72 (7.53 to 9.59) | 5.75, 0.62 mV | 6.4 min |
+| fs_hot | 165.66 mV | 168.71 mV | 3.05 mV | 170.8, 170.8 ps | 11.92 (10.53 to 12.92) | 8.02 (6.80 to 8.95) | 6.86, 0.68 mV | 6.4 min |
 
 The importance-sampling estimates used 20000 draws with a relative error of
 2.5 to 2.8%. The noise is an estimate, since ngspice has no periodic noise
@@ -410,35 +407,38 @@ On a fresh chip machine, from the project's root:
 |---|---|---|
 | `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
-| `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 20 minutes on two cores |
-| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 34.7 minutes on 8 cores in the CI run of 20f8cc1, with 212.2 CPU-minutes in all (the table below), and 34.9 minutes with 212.6 in that of 394922d, so about 106 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
+| `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 30 minutes on two cores |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 43.5 minutes on 8 cores in the CI run of 880d26d, with 283.5 CPU-minutes in all (the table below), so about 142 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make retention-clock` | runs the retention bench with CLK running at 50 MHz at tt and ff_hot, side by side (not part of CI) | about 11 minutes of one core each |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 33.4 CPU-minutes at 74be197, three runs side by side |
 
-Where the CPU time of the CI run of 20f8cc1 went. Each run is one ngspice
+Where the CPU time of the CI run of 880d26d went. Each run is one ngspice
 process on one core, so its time from the first to the last file of its run
 folder is its CPU time, taken beside up to seven other runs on the 8 cores.
-The rest of the 212.2 CPU-minutes is the builds, the unit tests, the
+The rest of the 283.5 CPU-minutes is the builds, the unit tests, the
 configurations' own checks and Python.
 
 | Bench | Runs | Each | Sum |
 |---|---|---|---|
-| `macro_sequence`, gear, reltol 5e-4, 2 ns step limit | five corners and 0.9 V at tt | 16.9 to 19.5 min (sf_cold with one restart 19.5) | 111.9 min |
-| `model`, its transistor read at a 1 ns step limit | five corners | 6.4 to 6.7 min, of which the transistor read 3.1 to 3.4 | 32.9 min |
-| `read_split`, 1 ns step limit | five corners | 3.4 to 3.6 min | 17.3 min |
-| `hold_snm` | 30 samples at five corners | 0.10 to 0.14 min | 17.3 min |
-| `sa_offset` | 30 samples at tt, nominal at five corners | 0.14 to 0.25 min | 6.7 min |
-| planted faults | `sae_from_wlen` (`read_split` at ss_cold), `sense_pair_minimum_length` (30 `sa_offset` samples) | | about 9.6 min |
-| `wake_from_clamp`, 2 ns step limit | ss_cold | 4.7 min | 4.7 min |
-| `tile_offset` (tile.toml) | three corners | | 3.8 min |
-| `retention`, 20 ns step limit | ff_hot | 3.0 min | 3.0 min |
-| `read_snm`, `write_margin`, `column_read`, `sequencer_flow`, `sequencer_bench` | | | 4.0 min |
+| `macro_sequence`, gear, reltol 5e-4, 2 ns step limit | five corners and 0.9 V at tt | 26.6 to 29.7 min | 168.8 min |
+| `model`, its transistor read at a 1 ns step limit | five corners | 6.4 to 6.9 min | 33.1 min |
+| `hold_snm` | 30 samples at five corners | 0.12 to 0.15 min | 19.4 min |
+| `read_split`, 1 ns step limit | five corners | 3.4 to 3.9 min | 17.9 min |
+| planted faults | `sae_never_fires` (`read_cycle` at five corners), `sae_from_wlen` (`read_split` at ss_cold), `sense_pair_minimum_length` (30 `sa_offset` samples) | | 16.3 min |
+| `sa_offset` | 30 samples at tt, nominal at five corners | | 7.2 min |
+| `wake_from_clamp`, 2 ns step limit | ss_cold | 5.8 min | 5.8 min |
+| `read_cycle`, 1 ns step limit | five corners | 0.6 to 0.8 min | 3.4 min |
+| `tile_offset` (tile.toml) | three corners | | 3.3 min |
+| `retention`, 20 ns step limit | ff_hot | 3.2 min | 3.2 min |
+| `read_snm`, `write_margin`, `column_read`, `sequencer_flow`, `sequencer_bench` | | | 4.3 min |
 
 A `macro_sequence` run is 90% device evaluation in the kit's PSP model
 (design notes, "Where a macro run's time goes"), so the time goes with the
-number of Newton iterations, about 20 ms each, and no setting that keeps the
-figures' accuracy cuts it by the 50 CPU-minutes that 160 needs.
+number of Newton iterations, about 22 ms each. Its sequence now ends with a
+second retention, a reset taken there and all 16 rows read back, which took
+the run at tt from 54306 to 74855 Newton iterations and the six runs from
+111.9 to 168.8 CPU-minutes.
 `signoff/column.toml` takes under a minute.
 
 CI (`.ci/run`) installs the system packages as well, checks that every

@@ -11,10 +11,9 @@ Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. "Extracted" means that the
 column (16 bitcells, the dummy row, precharge, write driver and sense
 amplifier) is simulated as extracted from its layout (capacitance only),
-inside a macro whose other blocks are schematics. Only some nets between
-blocks carry estimated wire so far (Open items), so the timing and supply
-figures are those of a macro without the rest of its wiring.
-Unless a line says otherwise, the figures come from the CI run of 20f8cc1
+inside a macro whose other blocks are schematics. Every net between blocks
+carries an estimated wire load from the floorplan in the README.
+Unless a line says otherwise, the figures come from the CI run of 880d26d
 (2026-12-26, ngspice 45).
 
 ## Block diagram
@@ -139,33 +138,36 @@ Access time is from CLK rising to the last Q bit crossing half supply in
 slope, SAE margin, lowest high bitline and reads-only current come from
 `read_split` with a 1 ns largest step, and the supply current, energies and
 wake times from `macro_sequence` at reltol 5e-4 with a 2 ns largest step, both
-in the CI run of 20f8cc1. The supply current, the reads-only current and the
+in the CI run of 880d26d, with every net between blocks loaded and a read's
+wordline ended at SAE. The supply current, the reads-only current and the
 energies are the charge delivered by the supply, integrated in the circuit.
-`macro_sequence` at sf_cold resumed once, at 2711.79 ns, where the kit's
-model overflows (design notes); every other run of this table ran through.
+No run of this table stopped on the kit model's overflow.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Access time (ns) | 1.61 | 2.38 | 1.28 | 1.93 | 2.11 |
-| Least split at SAE (mV) | 154.1 | 124.8 | 172.3 | 122.6 | 154.1 |
-| Split slope at SAE (mV/ps) | 1.82 | 1.01 | 2.39 | 1.19 | 1.38 |
-| SAE timing margin (ps) | 35.2 | 34.5 | 33.5 | 27.4 | 46.4 |
-| Lowest high bitline in a read (mV) | 728 | 710 | 786 | 692 | 651 |
+| Access time (ns) | 1.73 | 2.58 | 1.35 | 2.05 | 2.26 |
+| Least split at SAE (mV) | 177.5 | 145.3 | 189.5 | 139.3 | 178.1 |
+| Split slope at SAE (mV/ps) | 1.85 | 1.02 | 2.15 | 1.21 | 1.40 |
+| SAE timing margin (ps) | 47.3 | 54.0 | 46.0 | 40.8 | 62.7 |
+| Lowest high bitline in a read (mV) | 807 | 748 | 866 | 750 | 718 |
 | Cell flip level, mean + 6 sigma (mV) | 509 | 415 | 604 | 375 | 531 |
-| Read energy (pJ) | 4.92 | 3.80 | 6.48 | 3.88 | 4.03 |
-| Write energy (pJ) | 2.11 | 1.66 | 2.74 | 1.71 | 1.72 |
-| Reads-only current at 50 MHz (uA) | 201.3 | 173.6 | 239.4 | 176.5 | 182.3 |
-| Alternating reads and writes at 50 MHz (uA) | 146.6 | 126.6 | 174.7 | 129.4 | 133.3 |
-| Reset release to READY (ns) | 109.9 | 110.1 | 109.8 | 110.0 | 110.0 |
-| Wake to first correct read (ns) | 81.3 | 82.2 | 80.9 | 81.7 | 81.8 |
+| Read energy (pJ) | 4.93 | 3.80 | 6.54 | 3.77 | 4.07 |
+| Write energy (pJ) | 2.19 | 1.73 | 2.81 | 1.77 | 1.77 |
+| Reads-only current at 50 MHz (uA) | 199.5 | 169.5 | 241.1 | 167.1 | 183.2 |
+| Alternating reads and writes at 50 MHz (uA) | 148.3 | 128.1 | 177.2 | 128.3 | 135.3 |
+| of which VDDA, VDDP and the rest of VDD (uA) | 4.4, 135.4, 5.8 | 3.8, 117.5, 4.7 | 5.2, 157.7, 10.9 | 4.1, 116.9, 5.2 | 3.9, 123.5, 5.3 |
+| Reset release to READY (ns) | 109.9 | 110.2 | 109.8 | 110.0 | 110.0 |
+| Wake to first correct read after RETAIN (ns) | 81.5 | 82.5 | 81.0 | 81.9 | 82.1 |
+| Wake to first correct read after a reset in retention (ns) | 81.5 | 82.5 | 81.0 | 81.9 | 82.1 |
 
 The specification's supply-current row is alternating reads and writes at
-tt, 146.6 uA against 150 uA. Reads alone draw more, 201.3 uA at tt, because a
-read runs the low bitline to ground and kicks the high one, where a write
-swings only the written side. Before c414e15 the benches took the supply current as the average of its sampled points, which
-moved with the time step (143.9 uA at a 2 ns step, 145.8 uA at 0.25 ns); the
-charge meter reads 146.59 uA at reltol 5e-4 and 146.69 uA at 5e-5 (design
-notes, "Supply current from a charge meter").
+tt, 148.3 uA against 150 uA. Reads alone draw more, 199.5 uA at tt. A read's
+wordline now closes about 0.5 ns after SAE, so the low bitline stops near
+0.15 V, but most of a read's charge is the sense amplifier's own reset after
+its decision (design notes, "Reads that end at SAE"), and the row is met
+without the 5% margin that we set for it. The supply current is the charge
+meter's (reltol 5e-4 against 5e-5 moved it by 0.07% at the last check, design
+notes, "Bench settings").
 
 The split, slope and margin are those of `read_split`: the least split over
 16 columns and three reads at SAE's half-supply crossing, its slope there,
@@ -183,7 +185,7 @@ after the mid-run wake, from `retention` run by `make datasheet-plots` at
 each corner outside CI (commit 154246c, extracted column, 20 ns largest
 step). The run at ss_cold resumed once, at 20.46 us, where the kit's model
 overflows; the others ran through. The specification binds the current at
-ff_hot, 1.32 V, 85 C, where the CI run of 20f8cc1 gets the same 0.926 uA.
+ff_hot, 1.32 V, 85 C, where the CI run of 880d26d gets 0.926 uA with every net between blocks loaded.
 
 | Corner | Total | Array (header and clamp) | Periphery header | Always-on | VDDA |
 |---|---|---|---|---|---|
@@ -196,7 +198,8 @@ ff_hot, 1.32 V, 85 C, where the CI run of 20f8cc1 gets the same 0.926 uA.
 ![Retention current by share](datasheet_retention.png)
 
 These figures and the specification's 1.5 uA row hold with CLK stopped. With
-CLK running at 50 MHz in retention (`make retention-clock`, outside CI,
+CLK running at 50 MHz in retention (`make retention-clock` on the netlists of
+74be197, outside CI,
 extracted column, SLEEP high throughout the windows), the sequencer's
 flip-flops and CLK's coupling into the periphery's n-wells add about 7 uA:
 
@@ -213,7 +216,7 @@ Three columns are abutted as they sit in the macro and extracted together.
 Each bitline has a VSS shield at a mirrored position, so it sees the same
 neighbours alone, at the array's edge and between columns. The nominal
 sense-amplifier offset with floating bitlines (`tile_offset`, extracted
-tile, CI run of 20f8cc1):
+tile, CI run of 880d26d):
 
 | Column | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -237,24 +240,24 @@ that the extracted array sets in retention, not a cell of the extracted column.
 
 ## Every row
 
-Every row of the specification and of this project, from signoff's tables of the CI run of 20f8cc1 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
+Every row of the specification and of this project, from signoff's tables of the CI run of 880d26d (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Checkerboard, inverse and sleep-wake sequence at 50 MHz, typical corner | at most 0 bits | 0 bits | tt | transistors, extracted column | met |
-| Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at five corners, one restart at sf_cold | every corner | transistors, extracted column | met |
-| Power-on start-up, reset release to READY | at most 200 ns | 110.1 ns, worst of five corners | every corner | transistors, extracted column | met |
-| Wake to first correct read, slow corner | at most 100 ns | 82.232 ns | ss_cold | transistors, extracted column | met |
-| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 146.59 uA | tt | transistors, extracted column | met |
+| Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at five corners | every corner | transistors, extracted column | met |
+| Power-on start-up, reset release to READY | at most 200 ns | 110.15 ns, worst of five corners | every corner | transistors, extracted column | met |
+| Wake to first correct read, slow corner | at most 100 ns | 82.532 ns, after RETAIN and after a reset in retention | ss_cold | transistors, extracted column | met |
+| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 148.26 uA | tt | transistors, extracted column | met |
 | Error-free reads at 0.9 V, typical corner | at most 0 bits | 0 bits | tt vdd=0.9 | transistors, extracted column | stretch, met |
-| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 124.79 mV | ss_cold | transistors, extracted column | met |
+| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 145.28 mV | ss_cold | transistors, extracted column | met |
 | Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7705 mV | tt, sigma of 30 samples | extracted column | met |
 | Read SNM, mismatch mean minus 3 sigma, worst corner, schematic | at least 60 mV | 159.33 mV | fs_hot, 3sigma of 30 samples | schematic bitcell | met |
 | Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | schematic cell on the extracted array's VDDA | met |
-| Retention-mode macro current, fast corner | at most 1.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | met |
-| Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92617 uA | ff_hot | transistors, extracted column | stretch, missed |
-| Model against transistors, bitline split at sense enable | at most 10 mV | 5.39 mV | sf_cold | model against the extracted column | met |
-| Read-failure sigma from the model's importance sampling | at least 6 sigma | 9.912 sigma | ss_cold | model | stretch, met |
+| Retention-mode macro current, fast corner | at most 1.5 uA | 0.92629 uA | ff_hot | transistors, extracted column | met |
+| Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92629 uA | ff_hot | transistors, extracted column | stretch, missed |
+| Model against transistors, bitline split at sense enable | at most 10 mV | 3.047 mV | fs_hot | model against the extracted column | met |
+| Read-failure sigma from the model's importance sampling | at least 6 sigma | 10.519 sigma | ss_cold | model | stretch, met |
 | Sequencer self-checking bench against its model, Icarus | at most 0 checks | 0 checks | no corner | RTL and synthesised netlist | met |
 | Sequencer outputs known after reset, Icarus | at most 0 outputs | 0 outputs | no corner | RTL and synthesised netlist | met |
 | Sequencer through the stock OpenROAD flow, routing violations | at most 0 violations | 0 violations | no corner | routed layout | met |
@@ -262,10 +265,11 @@ Every row of the specification and of this project, from signoff's tables of the
 | Sequencer hold slack, worst of slow and fast Liberty corners, 5% derate | at least 0 ns | 0.1122 ns | no corner | routed layout | met |
 | On-chip variation derate applied in the flow's timing | at least 5 % | 5 % | no corner | the flow's SDC | met |
 | Bitline write margin, mismatch mean minus 3 sigma, every corner, schematic | at least 0 mV | 150.97 mV | sf_cold, 3sigma of 30 samples | schematic bitcell | met |
-| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 122.64 mV | sf_cold | transistors, extracted column | met |
+| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 139.34 mV | sf_cold | transistors, extracted column | met |
 | Sense-amplifier offset magnitude, nominal devices, floating bitlines, every corner, extracted column | at most 5 mV | 3.8005 mV | ff_hot | extracted column | met |
-| Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.176 ns | ss_cold | transistors, extracted column | met |
+| Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.565 ns | ss_cold | transistors, extracted column | met |
 | Bit errors of the reads after the wake from the clamp's settled level, slow corner | at most 0 bits | 0 bits | ss_cold | transistors, extracted column | met |
+| Read, write and read again through the control, decoder and 16 columns, bit errors, every corner, extracted column | at most 0 bits | 0 bits at five corners | every corner | transistors, extracted column | met |
 | Write and read of both values through one cell, controls from kit buffers, extracted column | at most 0 bits | 0 bits | tt | extracted column | met |
 | LU.b in our own script: largest distance of any N+ area outside a well from a substrate tie | at most 20 um | 10.965 um | tt | layout, own script | met |
 | N+ area that our own LU.b script found and measured, so that a wrong layer map cannot pass | at least 1 um2 | 39.617 um2 | tt | layout, own script | met |
@@ -288,10 +292,11 @@ items below are open in `signoff/pending`, and CI prints them on every run.
   that we set for it (148.3 uA against 142.5 uA). Most of a read's charge
   is the sense amplifier's reset after each decision, so the margin needs a
   change of the drawn column (design notes, "Reads that end at SAE").
-- `macro_sequence` takes 16.9 to 19.5 CPU-minutes a run, more than the
-  15 minutes that the plan budgets for it, and a whole CI run took 212.2
+- `macro_sequence` takes 26.6 to 29.7 CPU-minutes a run, more than the
+  15 minutes that the plan budgets for it, and a whole CI run took 283.5
   CPU-minutes against 160. Both are the kit's PSP model evaluated on every
-  Newton iteration (design notes).
+  Newton iteration (design notes), and the sequence now ends with a reset
+  taken in retention and all 16 rows read back.
 
 Stretch rows, which gate nothing:
 
@@ -314,6 +319,6 @@ histogram came out the same, byte for byte, as those of d492140.
 ## Layout
 
 The column is 6.035 um by 76.92 um (464.2 um2) on a 5.32 um pitch, DRC and
-LVS clean with the kit's decks (CI run of 20f8cc1).
+LVS clean with the kit's decks (CI run of 880d26d).
 
 ![Column layout](napwell_column.png)

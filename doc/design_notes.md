@@ -695,7 +695,8 @@ bitline is already at 0 V and the kick has already set the high one at
 0.73 V, and at the wordline's end (10.6 ns) they are at -0.01 and 0.725 V,
 so the early end would save about 7 fC a read (0.2%). It would also need SAE
 latched on its own, because SAE follows the dummy wordline and the output
-latch captures while it is high.
+latch captures while it is high. It has since been built, with SAE latched,
+once the wire loads made the supply current tight ("Reads that end at SAE").
 
 A read costs 2.4 times a write, so reads alone draw more than the 50 MHz row,
 which is judged on alternating reads and writes as the specification defines
@@ -1173,13 +1174,18 @@ rule, and any difference counts as a failure (`late_wakes`). It also runs
 SLEEP one edge early and prints that count (5 against 4 at WAKE_CYCLES = 2).
 `macro_sequence` now ends with a second retention, a reset pulsed while CLK
 is stopped, a wake by the rule and all 16 rows read back, and its wake time
-enters `wake_to_read_ns`.
+enters `wake_to_read_ns`. In the CI run of 880d26d it wakes at ss_cold in
+82.52 ns against 82.53 ns after RETAIN, with 0 bit errors at every corner.
+The added sequence took `macro_sequence` at tt from 54306 to 74855 Newton
+iterations, and the six runs in CI from 111.9 to 168.8 CPU-minutes (283.5
+CPU-minutes in all).
 
 ## Retention with CLK running
 
 The 1.5 uA retention row holds with CLK stopped. `make retention-clock` runs
 the retention bench with CLK running at 50 MHz through both windows and the
-200 ns before each (`benches/retention_clock.sp`, outside CI). At tt the
+200 ns before each (`benches/retention_clock.sp`, outside CI, on the
+netlists of 74be197). At tt the
 macro draws 7.33 uA and at ff_hot 9.65 uA, of which 7.33 and 9.14 uA are
 always-on: the sequencer's flip-flops and CLK's coupling into the n-wells of
 the periphery's input gates, which sit at VDD. The array and the periphery

@@ -278,8 +278,8 @@ module napwell_sequencer_tb;
     hold(1'b0, 2);
   endtask
 
-  // Reset asserted and released while CLK is stopped in RETAIN
-  task automatic reset_while_stopped();
+  // Reset asserted and released while CLK is stopped in RETAIN, then CLK again
+  task automatic stopped_reset();
     reach(RETAIN, 1'b1);
     hold(1'b1, 1);
     clock_held = 1'b1;
@@ -288,6 +288,10 @@ module napwell_sequencer_tb;
     #(3 * PERIOD + 2.5) RST_N = 1'b0;
     #(2 * PERIOD) RST_N = 1'b1;
     #(2 * PERIOD) clock_held = 1'b0;
+  endtask
+
+  task automatic reset_while_stopped();
+    stopped_reset();
     hold(1'b1, 4);
     expect_state(OFF);
     reach(ACTIVE, 1'b0);
@@ -308,14 +312,7 @@ module napwell_sequencer_tb;
   // wake must then take as many edges as one from RETAIN. SLEEP falling one
   // edge early is run too, and its count only reported.
   task automatic reset_in_retention(input int recovery_edges, output int edges);
-    reach(RETAIN, 1'b1);
-    hold(1'b1, 1);
-    clock_held = 1'b1;
-    clock_stops++;
-    @(negedge CLK);
-    #(2 * PERIOD + 2.5) RST_N = 1'b0;
-    #(PERIOD) RST_N = 1'b1;
-    #(PERIOD) clock_held = 1'b0;
+    stopped_reset();
     hold(1'b1, recovery_edges);
     SLEEP = 1'b0;
     count_wake_edges(edges);

@@ -1222,3 +1222,56 @@ three times, takes the timing from the second read and compares the model
 with the third. Outside CI the error is then 2.78 mV at tt and 2.46 mV at
 sf_cold (`signoff sim signoff/napwell.toml model --corner CORNER`).
 `model/checks.py` moved its probe cell to row 15 to match.
+
+## Output latch isolated from the sense outputs
+
+After a wake, SAO and SAOB come from the switched-off VDDP and float in
+retention (about 0.29 V at tt), and they drove the output latch's input
+inverters on VDD, whose pull-downs then conducted. The latch's comment said
+that they fall to VSS. Each input inverter is now a NOR with WL_CLAMP: while
+the wordlines are clamped its output is held low and its PMOS stack is cut
+at VDD, and the set and reset stacks lose the WL_CLAMP inverter that they
+no longer need. The NOR's PMOS are 0.3 um each. At 0.6 um a latch drew
+7.35 nA at ff_hot against 5.28 nA before (SAO and SAOB at 0 V), at 0.3 um
+5.11 nA (one latch on its own, `.op` at each level from 0 to 0.6 V). The
+old latch drew 913 nA at ff_hot and 28 nA at tt with its inputs at 0.3 V,
+the new one 4.7 and 0.06 nA.
+
+`retention` outside CI with the new latch (`signoff sim signoff/napwell.toml
+retention --corner CORNER`, extracted column), against the CI run of 880d26d
+at ff_hot and `make datasheet-plots` at 154246c elsewhere:
+
+| Corner | Total, before and after | Always-on, before and after | Restarts after |
+|---|---|---|---|
+| tt | 49.2, 12.4 nA | 44.2, 7.4 nA | 0 |
+| ss_cold | 8.69, 0.73 nA | 8.62, 0.67 nA | 0 (1 before) |
+| ff_hot | 926.3, 923.6 nA | 411.5, 408.9 nA | 0 |
+| sf_cold | 2.78, 2.32 nA | 2.39, 1.93 nA | 0 |
+| fs_hot | 166, 126.8 nA | 89.9, 51.1 nA | 0 |
+
+At ff_hot the change is small. The old latch's share there fits SAO and SAOB
+near VSS (16 latches at 5.3 nA each), which the hot junctions pull them to,
+so the miss of the stretch lies elsewhere (next section).
+
+## Retention budget
+
+The stretch row is 0.5 uA at ff_hot, and this project's own goal is 20 nA at
+tt, below the whole leakage of the kit's 2048-bit macro. At tt the isolated
+latch brings the macro to 12.4 nA, so the goal at tt is met. At ff_hot the
+shares, with the always-on share split by benches of each part alone
+(outside CI, ff_hot, 1.32 V, 85 C):
+
+| Share at ff_hot | Now | Target | Lever |
+|---|---|---|---|
+| Array, header and clamp (VDDA at 1.034 V) | 335 nA | 150 nA | a deeper clamp (hold SNM is 273.5 mV at fs_hot against the 80 mV row), or the array's VSS raised in retention, which needs a VSS of its own in the drawn column |
+| Periphery header, 48 um at minimum length | 180 nA | 40 nA | two devices in series, each wider, for the stack effect; or a smaller peak from a precharge in steps |
+| Sequencer, the synthesised netlist alone, CLK low | 262 nA | 200 nA | fewer or smaller cells; the kit's cells leak this much at ff, 85 C |
+| 16 output latches (5.1 nA each) | 82 nA | 60 nA | smaller keeper and output driver |
+| Rest of the always-on share (the header drivers, the access gate, junctions) | 65 nA | 50 nA | |
+| Total | 924 nA | 500 nA | |
+
+The always-on share alone is 409 nA, so the stretch needs the array and
+the periphery header cut to about a third of their leakage together. The
+header and the array's rail change the retention switch and the column that
+every macro bench holds, and are not built yet, so `retention_current_stretch`
+stays open.

@@ -61,8 +61,8 @@ corner is given.
 Every row of the specification is met except the retention stretch. No
 macro run stopped in that CI run, so none resumed. The open items in
 `signoff/pending` are the stretch row and the project's own: the CI's CPU
-time, the run time of `macro_sequence`, the supply current's 5% margin, the
-output latches' leak after a wake and the macro benches' schematic runs.
+time, the run time of `macro_sequence`, the supply current's 5% margin and
+the macro benches' schematic runs.
 
 | Row | Limit | Figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -164,6 +164,9 @@ of its own, so the sequencer's minimum buffer sees only a small gate.
 The array n-well is VDDA, so the pull-ups see no body bias on the clamped
 rail. Periphery PMOS sit in n-wells at VDD, and every signal from VDD lands on
 gates only, so the switched-off periphery draws nothing through its inputs.
+The way back is isolated as well: SAO and SAOB float in retention, and each
+output latch takes them through NOR gates with WL_CLAMP, so they draw nothing
+from VDD at any level.
 
 ### Floorplan
 

@@ -181,19 +181,22 @@ the cell.
 ### Retention current
 
 Retention current with the periphery off and CLK stopped, in the window
-after the mid-run wake, from `retention` run by `make datasheet-plots` at
-each corner outside CI (commit 154246c, extracted column, 20 ns largest
-step). The run at ss_cold resumed once, at 20.46 us, where the kit's model
-overflows; the others ran through. The specification binds the current at
-ff_hot, 1.32 V, 85 C, where the CI run of 880d26d gets 0.926 uA with every net between blocks loaded.
+after the mid-run wake, from `retention` run at each corner outside CI
+(`signoff sim signoff/napwell.toml retention --corner CORNER` at ef77bbc,
+extracted column, 20 ns largest step), with the output latches' inputs
+isolated. No run resumed. The specification binds the current at ff_hot,
+1.32 V, 85 C.
 
 | Corner | Total | Array (header and clamp) | Periphery header | Always-on | VDDA |
 |---|---|---|---|---|---|
-| tt | 49.2 nA | 3.06 nA | 1.91 nA | 44.2 nA | 0.989 V |
-| ss_cold | 8.69 nA | 0.060 nA | 0.001 nA | 8.62 nA | 0.847 V |
-| ff_hot | 926 nA | 335 nA | 180 nA | 411 nA | 1.034 V |
-| sf_cold | 2.78 nA | 0.247 nA | 0.142 nA | 2.39 nA | 0.885 V |
-| fs_hot | 166 nA | 68.2 nA | 7.52 nA | 89.9 nA | 0.793 V |
+| tt | 12.4 nA | 3.06 nA | 1.91 nA | 7.40 nA | 0.989 V |
+| ss_cold | 0.726 nA | 0.060 nA | 0.001 nA | 0.665 nA | 0.847 V |
+| ff_hot | 924 nA | 335 nA | 180 nA | 409 nA | 1.034 V |
+| sf_cold | 2.32 nA | 0.247 nA | 0.142 nA | 1.93 nA | 0.886 V |
+| fs_hot | 127 nA | 68.2 nA | 7.52 nA | 51.1 nA | 0.793 V |
+
+The plot below is of the run at 154246c, before the latch's inputs were
+isolated, when the always-on share at tt was 44.2 nA of 49.2 nA.
 
 ![Retention current by share](datasheet_retention.png)
 
@@ -283,9 +286,6 @@ Every row of the specification and of this project, from signoff's tables of the
 Every row of the specification is met except the retention stretch. The
 items below are open in `signoff/pending`, and CI prints them on every run.
 
-- The output latches' input inverters draw VDD current after a wake, while
-  SAO and SAOB float at about 0.29 V in retention (44.2 nA of the 49.2 nA
-  at tt is the always-on share). The latch is as it was.
 - The macro benches name the extracted column's nets in their initial
   conditions, so they do not run on the schematic column.
 - The supply current at tt meets the 150 uA row, but without the 5% margin
@@ -306,8 +306,10 @@ Stretch rows, which gate nothing:
 | Retention current at ff_hot | at most 0.5 uA | 0.926 uA | missed |
 
 The retention current at ff_hot splits into 335 nA through the array header
-and clamp, 180 nA through the periphery header and 411 nA of always-on
-logic, so no one block carries the miss.
+and clamp, 180 nA through the periphery header and 409 nA of always-on
+logic, of which the sequencer's standard cells draw about 262 nA, so no one
+block carries the miss (design notes, "Retention budget"). At tt the macro
+draws 12.4 nA.
 
 ## Plots
 

@@ -49,9 +49,9 @@ schematics; the column netlist in each run folder (for example
 read-path model, compared with a transistor read of the macro on the
 extracted column.
 
-All figures come from one run of `.ci/run` in a fresh clone of commit 880d26d
-on 2026-12-26, with `../shared` beside it and HOME empty (43.5 minutes on
-8 cores, 283.5 CPU-minutes). `signoff/column.toml`, `signoff/napwell.toml`
+All figures come from one run of `.ci/run` in a fresh clone of commit b3e5b24
+on 2026-12-26, with `../shared` beside it and HOME empty (40.6 minutes on
+8 cores, 272.4 CPU-minutes). `signoff/column.toml`, `signoff/napwell.toml`
 and `signoff/tile.toml` all ended SIGNOFF PASS, with every planted fault
 caught (three in circuits, one in the layout, one in the sequencer).
 `doc/datasheet.md` gives every row with its figure and the per-corner
@@ -69,25 +69,25 @@ the macro benches' schematic runs.
 | function_tt, bit errors | 0 | 0 | tt | extracted column |
 | function, bit errors | 0 at every corner | 0 at five corners | every corner | extracted column |
 | startup, reset release to READY | at most 200 ns | 110.2 ns (109.8 to 110.2 at five corners) | ss_cold (worst) | extracted column |
-| wake_time, wake to first correct read, after RETAIN and after a reset in retention | at most 100 ns | 82.5 ns | ss_cold | extracted column |
+| wake_time, wake to first correct read, after RETAIN and after a reset in retention | at most 100 ns | 82.6 ns | ss_cold | extracted column |
 | wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.6 ns, 0 bit errors | ss_cold | extracted column |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 148.3 uA, from the supply's charge | tt | extracted column |
+| supply_current, 50 MHz reads and writes | at most 150 uA | 148.1 uA, from the supply's charge | tt | extracted column |
 | low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | extracted column |
-| split_slow, bitline split at SAE | at least 90 mV | 145.3 mV | ss_cold | extracted column |
-| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 139.3 mV | sf_cold (worst) | extracted column |
+| split_slow, bitline split at SAE | at least 90 mV | 145.4 mV | ss_cold | extracted column |
+| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 139.4 mV | sf_cold (worst) | extracted column |
 | read_cycle_errors (this project's), read, write and read through the control | 0 at every corner | 0 | every corner | extracted column |
-| sa_offset_sigma, floating bitlines | at most 12 mV | 6.77 mV | tt | extracted column |
-| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.80 mV | ff_hot (worst) | extracted column |
+| sa_offset_sigma, floating bitlines | at most 12 mV | 6.75 mV | tt | extracted column |
+| sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.76 mV | ff_hot (worst) | extracted column |
 | tile_offset_left, _middle, _right (tile.toml) | at most 5 mV | 1.74, 1.10, 3.16 mV | ff_hot (worst) | extracted tile |
 | read_snm, mean minus 3 sigma | at least 60 mV | 159.3 mV | fs_hot (worst) | schematic bitcell |
 | hold_snm_retention, mean minus 3 sigma | at least 80 mV | 273.5 mV | fs_hot (worst) | schematic cell on the extracted array's VDDA |
-| retention_current, CLK stopped | at most 1.5 uA | 0.926 uA | ff_hot | extracted column |
-| retention_current_stretch | at most 0.5 uA | 0.926 uA, not met | ff_hot | extracted column |
+| retention_current, CLK stopped | at most 1.5 uA | 0.924 uA | ff_hot | extracted column |
+| retention_current_stretch | at most 0.5 uA | 0.924 uA, not met (12.4 nA at tt outside CI) | ff_hot | extracted column |
 | write_margin (this project's), mean minus 3 sigma | above 0 | 151.0 mV | sf_cold (worst) | schematic bitcell |
 | column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
 | LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
 | model_agreement, model split against the transistors at SAE | at most 10 mV | 3.05 mV (2.46 to 3.05) | fs_hot (worst) | model, transistors on the extracted column |
-| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 10.52 sigma (10.52 to 13.27) | ss_cold (worst) | model |
+| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 10.52 sigma (10.52 to 13.33) | ss_cold (worst) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised netlist, Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 5.263 ns, 0.112 ns, 5% | slow and fast Liberty | routed sequencer |
 
@@ -349,7 +349,7 @@ wordline's timing, since each waits on predecoder lines of its own length, so
 the timing and the compared read come from the same row, the slowest one
 (design notes). The split is taken at SAE's half-supply crossing in both, and
 the least split of the columns that discharge each bitline is compared. The
-figures below come from the model bench in the CI run of 880d26d, where its
+figures below come from the model bench in the CI run of b3e5b24, where its
 transistor read made no restart at any corner. The splits
 and intervals are the worse of the two bitlines, `read_fail_sigma` is the
 worse side at the real SAE, and the low and high values use the offset
@@ -358,15 +358,15 @@ sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma). The
 
 | Corner | Split, model | Split, transistors | Error | Wordline to SAE, model and transistors | read_fail_sigma | At a 90 mV split | Offset sigma, noise estimate | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 165.55 mV | 168.33 mV | 2.78 mV | 131.3, 131.2 ps | 12.27 (10.82 to 13.30) | 8.24 (6.97 to 9.21) | 6.77, 0.69 mV | 6.9 min |
-| ss_cold | 135.15 mV | 137.82 mV | 2.67 mV | 215.2, 215.2 ps | 10.52 (9.43 to 11.29) | 8.39 (7.32 to 9.18) | 5.62, 0.54 mV | 6.8 min |
-| ff_hot | 187.36 mV | 186.77 mV | 2.58 mV | 90.2, 90.2 ps | 13.27 (11.50 to 14.54) | 7.75 (6.39 to 8.83) | 7.99, 0.82 mV | 6.6 min |
-| sf_cold | 129.16 mV | 131.62 mV | 2.46 mV | 164.9, 164.7 ps | 10.76 (9.55 to 11.62) | 8.72 (7.53 to 9.59) | 5.75, 0.62 mV | 6.4 min |
-| fs_hot | 165.66 mV | 168.71 mV | 3.05 mV | 170.8, 170.8 ps | 11.92 (10.53 to 12.92) | 8.02 (6.80 to 8.95) | 6.86, 0.68 mV | 6.4 min |
+| tt | 165.54 mV | 168.51 mV | 2.97 mV | 131.3, 131.3 ps | 12.29 (10.84 to 13.32) | 8.26 (6.98 to 9.23) | 6.75, 0.60 mV | 6.1 min |
+| ss_cold | 135.16 mV | 137.92 mV | 2.76 mV | 215.2, 215.3 ps | 10.52 (9.42 to 11.29) | 8.39 (7.32 to 9.18) | 5.62, 0.54 mV | 6.3 min |
+| ff_hot | 187.90 mV | 187.27 mV | 2.60 mV | 90.4, 90.4 ps | 13.33 (11.56 to 14.60) | 7.79 (6.42 to 8.87) | 7.96, 0.64 mV | 6.6 min |
+| sf_cold | 129.17 mV | 131.62 mV | 2.46 mV | 164.9, 164.7 ps | 10.76 (9.54 to 11.62) | 8.72 (7.53 to 9.59) | 5.76, 0.54 mV | 6.1 min |
+| fs_hot | 165.80 mV | 168.85 mV | 3.05 mV | 170.9, 170.9 ps | 11.95 (10.55 to 12.95) | 8.04 (6.81 to 8.97) | 6.84, 0.64 mV | 6.2 min |
 
 The importance-sampling estimates used 20000 draws with a relative error of
 2.5 to 2.8%. The noise is an estimate, since ngspice has no periodic noise
-analysis: the amplifier's part (0.22 to 0.54 mV) comes from a .noise run at
+analysis: the amplifier's part (0.17 to 0.21 mV) comes from a .noise run at
 its balanced point over the bandwidth of its own integration time, and the
 bitlines' kT/C adds 0.50 to 0.62 mV. An estimate at ss_cold with the
 parameters of an earlier run, made outside the bench, put the most probable failure at 8.8 sigma of access
@@ -411,37 +411,37 @@ On a fresh chip machine, from the project's root:
 | `make layout` | draws the column and the three-column tile into `build/layout/` | a few seconds |
 | `make layout-picture` | draws the layout again and renders `doc/napwell_column.png` | a few seconds |
 | `make typical` | installs the Python packages, builds the sequencer netlist and the layout, and runs the macro sequence at the typical corner on the extracted column, at 1.2 V and 0.9 V side by side, printing each run's simulated time every half minute and the figures at the end | about 30 minutes on two cores |
-| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 43.5 minutes on 8 cores in the CI run of 880d26d, with 283.5 CPU-minutes in all (the table below), so about 142 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
+| `make test` | installs the Python packages, builds the sequencer netlist and the layout, runs the unit tests and then `signoff run` whole on every configuration in `signoff/` | 40.6 minutes on 8 cores in the CI run of b3e5b24, with 272.4 CPU-minutes in all (the table below), so about 136 minutes on 2 cores; this is over the 160 CPU-minutes that CI may take, and stands in `signoff/pending` |
 | `make model-checks` | runs the model bench at ss_cold and tt, then its estimator against plain Monte Carlo and its split against shifted-threshold transistor reads (not part of CI) | about 21 minutes of wall time on 6 cores at 73de9e3; its CPU time was not measured |
 | `make retention-clock` | runs the retention bench with CLK running at 50 MHz at tt and ff_hot, side by side (not part of CI) | about 11 minutes of one core each |
 | `make crossings` | runs each block's shortest bench at the crossings and types out `doc/crossings.md` (not part of CI) | 33.4 CPU-minutes at 74be197, three runs side by side |
 
-Where the CPU time of the CI run of 880d26d went. Each run is one ngspice
+Where the CPU time of the CI run of b3e5b24 went. Each run is one ngspice
 process on one core, so its time from the first to the last file of its run
 folder is its CPU time, taken beside up to seven other runs on the 8 cores.
-The rest of the 283.5 CPU-minutes is the builds, the unit tests, the
+The rest of the 272.4 CPU-minutes is the builds, the unit tests, the
 configurations' own checks and Python.
 
 | Bench | Runs | Each | Sum |
 |---|---|---|---|
-| `macro_sequence`, gear, reltol 5e-4, 2 ns step limit | five corners and 0.9 V at tt | 26.6 to 29.7 min | 168.8 min |
-| `model`, its transistor read at a 1 ns step limit | five corners | 6.4 to 6.9 min | 33.1 min |
-| `hold_snm` | 30 samples at five corners | 0.12 to 0.15 min | 19.4 min |
-| `read_split`, 1 ns step limit | five corners | 3.4 to 3.9 min | 17.9 min |
-| planted faults | `sae_never_fires` (`read_cycle` at five corners), `sae_from_wlen` (`read_split` at ss_cold), `sense_pair_minimum_length` (30 `sa_offset` samples) | | 16.3 min |
-| `sa_offset` | 30 samples at tt, nominal at five corners | | 7.2 min |
-| `wake_from_clamp`, 2 ns step limit | ss_cold | 5.8 min | 5.8 min |
-| `read_cycle`, 1 ns step limit | five corners | 0.6 to 0.8 min | 3.4 min |
-| `tile_offset` (tile.toml) | three corners | | 3.3 min |
-| `retention`, 20 ns step limit | ff_hot | 3.2 min | 3.2 min |
-| `read_snm`, `write_margin`, `column_read`, `sequencer_flow`, `sequencer_bench` | | | 4.3 min |
+| `macro_sequence`, gear, reltol 5e-4, 2 ns step limit | five corners and 0.9 V at tt | 25.9 to 28.6 min | 163.7 min |
+| `model`, its transistor read at a 1 ns step limit | five corners | 6.1 to 6.6 min | 31.3 min |
+| `hold_snm` | 30 samples at five corners | 0.11 to 0.20 min | 19.2 min |
+| `read_split`, 1 ns step limit | five corners | 3.3 to 4.0 min | 17.4 min |
+| planted faults | `sae_never_fires` (`read_cycle` at five corners), `sae_from_wlen` (`read_split` at ss_cold), `sense_pair_minimum_length` (30 `sa_offset` samples) | | 14.3 min |
+| `sa_offset` | 30 samples at tt, nominal at five corners | | 7.3 min |
+| `wake_from_clamp`, 2 ns step limit | ss_cold | 5.0 min | 5.0 min |
+| `read_cycle`, 1 ns step limit | five corners | 0.6 to 0.7 min | 3.1 min |
+| `tile_offset` (tile.toml) | three corners | | 3.1 min |
+| `retention`, 20 ns step limit | ff_hot | 3.1 min | 3.1 min |
+| `read_snm`, `write_margin`, `column_read`, `sequencer_flow`, `sequencer_bench` | | | 4.2 min |
 
 A `macro_sequence` run is 90% device evaluation in the kit's PSP model
 (design notes, "Where a macro run's time goes"), so the time goes with the
 number of Newton iterations, about 22 ms each. Its sequence now ends with a
 second retention, a reset taken there and all 16 rows read back, which took
 the run at tt from 54306 to 74855 Newton iterations and the six runs from
-111.9 to 168.8 CPU-minutes.
+111.9 to 163.7 CPU-minutes.
 `signoff/column.toml` takes under a minute.
 
 CI (`.ci/run`) installs the system packages as well, checks that every

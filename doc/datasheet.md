@@ -13,7 +13,7 @@ column (16 bitcells, the dummy row, precharge, write driver and sense
 amplifier) is simulated as extracted from its layout (capacitance only),
 inside a macro whose other blocks are schematics. Every net between blocks
 carries an estimated wire load from the floorplan in the README.
-Unless a line says otherwise, the figures come from the CI run of 880d26d
+Unless a line says otherwise, the figures come from the CI run of b3e5b24
 (2026-12-26, ngspice 45).
 
 ## Block diagram
@@ -138,30 +138,30 @@ Access time is from CLK rising to the last Q bit crossing half supply in
 slope, SAE margin, lowest high bitline and reads-only current come from
 `read_split` with a 1 ns largest step, and the supply current, energies and
 wake times from `macro_sequence` at reltol 5e-4 with a 2 ns largest step, both
-in the CI run of 880d26d, with every net between blocks loaded and a read's
+in the CI run of b3e5b24, with every net between blocks loaded and a read's
 wordline ended at SAE. The supply current, the reads-only current and the
 energies are the charge delivered by the supply, integrated in the circuit.
 No run of this table stopped on the kit model's overflow.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Access time (ns) | 1.73 | 2.58 | 1.35 | 2.05 | 2.26 |
-| Least split at SAE (mV) | 177.5 | 145.3 | 189.5 | 139.3 | 178.1 |
-| Split slope at SAE (mV/ps) | 1.85 | 1.02 | 2.15 | 1.21 | 1.40 |
-| SAE timing margin (ps) | 47.3 | 54.0 | 46.0 | 40.8 | 62.7 |
+| Access time (ns) | 1.75 | 2.60 | 1.37 | 2.06 | 2.30 |
+| Least split at SAE (mV) | 177.7 | 145.4 | 189.8 | 139.4 | 178.3 |
+| Split slope at SAE (mV/ps) | 1.86 | 1.02 | 2.14 | 1.21 | 1.40 |
+| SAE timing margin (ps) | 47.2 | 54.1 | 46.4 | 40.8 | 63.0 |
 | Lowest high bitline in a read (mV) | 807 | 748 | 866 | 750 | 718 |
 | Cell flip level, mean + 6 sigma (mV) | 509 | 415 | 604 | 375 | 531 |
-| Read energy (pJ) | 4.93 | 3.80 | 6.54 | 3.77 | 4.07 |
+| Read energy (pJ) | 4.92 | 3.79 | 6.51 | 3.75 | 4.07 |
 | Write energy (pJ) | 2.19 | 1.73 | 2.81 | 1.77 | 1.77 |
-| Reads-only current at 50 MHz (uA) | 199.5 | 169.5 | 241.1 | 167.1 | 183.2 |
-| Alternating reads and writes at 50 MHz (uA) | 148.3 | 128.1 | 177.2 | 128.3 | 135.3 |
-| of which VDDA, VDDP and the rest of VDD (uA) | 4.4, 135.4, 5.8 | 3.8, 117.5, 4.7 | 5.2, 157.7, 10.9 | 4.1, 116.9, 5.2 | 3.9, 123.5, 5.3 |
+| Reads-only current at 50 MHz (uA) | 199.1 | 169.0 | 240.3 | 166.6 | 182.9 |
+| Alternating reads and writes at 50 MHz (uA) | 148.1 | 127.9 | 176.6 | 127.8 | 135.2 |
+| of which VDDA, VDDP and the rest of VDD (uA) | 4.4, 135.4, 5.6 | 3.8, 117.6, 4.5 | 5.2, 157.8, 10.2 | 4.1, 116.9, 4.7 | 3.9, 123.6, 5.2 |
 | Reset release to READY (ns) | 109.9 | 110.2 | 109.8 | 110.0 | 110.0 |
-| Wake to first correct read after RETAIN (ns) | 81.5 | 82.5 | 81.0 | 81.9 | 82.1 |
+| Wake to first correct read after RETAIN (ns) | 81.5 | 82.6 | 81.0 | 81.9 | 82.1 |
 | Wake to first correct read after a reset in retention (ns) | 81.5 | 82.5 | 81.0 | 81.9 | 82.1 |
 
 The specification's supply-current row is alternating reads and writes at
-tt, 148.3 uA against 150 uA. Reads alone draw more, 199.5 uA at tt. A read's
+tt, 148.1 uA against 150 uA. Reads alone draw more, 199.1 uA at tt. A read's
 wordline now closes about 0.5 ns after SAE, so the low bitline stops near
 0.15 V, but most of a read's charge is the sense amplifier's own reset after
 its decision (design notes, "Reads that end at SAE"), and the row is met
@@ -219,7 +219,7 @@ Three columns are abutted as they sit in the macro and extracted together.
 Each bitline has a VSS shield at a mirrored position, so it sees the same
 neighbours alone, at the array's edge and between columns. The nominal
 sense-amplifier offset with floating bitlines (`tile_offset`, extracted
-tile, CI run of 880d26d):
+tile, CI run of b3e5b24):
 
 | Column | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -228,7 +228,8 @@ tile, CI run of 880d26d):
 | right, array edge | 2.33 mV | 1.48 mV | 3.16 mV |
 
 The offset of 30 mismatch samples at tt (extracted column) has a sigma of
-6.77 mV, against the specification's 12 mV.
+6.75 mV, against the specification's 12 mV (6.77 mV before the output
+latch's inputs were isolated; the histogram below is of that earlier run).
 
 ![Sense amplifier offset](datasheet_offsets.png)
 
@@ -243,24 +244,24 @@ that the extracted array sets in retention, not a cell of the extracted column.
 
 ## Every row
 
-Every row of the specification and of this project, from signoff's tables of the CI run of 880d26d (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
+Every row of the specification and of this project, from signoff's tables of the CI run of b3e5b24 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Checkerboard, inverse and sleep-wake sequence at 50 MHz, typical corner | at most 0 bits | 0 bits | tt | transistors, extracted column | met |
 | Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at five corners | every corner | transistors, extracted column | met |
 | Power-on start-up, reset release to READY | at most 200 ns | 110.15 ns, worst of five corners | every corner | transistors, extracted column | met |
-| Wake to first correct read, slow corner | at most 100 ns | 82.532 ns, after RETAIN and after a reset in retention | ss_cold | transistors, extracted column | met |
-| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 148.26 uA | tt | transistors, extracted column | met |
+| Wake to first correct read, slow corner | at most 100 ns | 82.564 ns, after RETAIN and after a reset in retention | ss_cold | transistors, extracted column | met |
+| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 148.13 uA | tt | transistors, extracted column | met |
 | Error-free reads at 0.9 V, typical corner | at most 0 bits | 0 bits | tt vdd=0.9 | transistors, extracted column | stretch, met |
-| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 145.28 mV | ss_cold | transistors, extracted column | met |
-| Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7705 mV | tt, sigma of 30 samples | extracted column | met |
+| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 145.35 mV | ss_cold | transistors, extracted column | met |
+| Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7527 mV | tt, sigma of 30 samples | extracted column | met |
 | Read SNM, mismatch mean minus 3 sigma, worst corner, schematic | at least 60 mV | 159.33 mV | fs_hot, 3sigma of 30 samples | schematic bitcell | met |
 | Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | schematic cell on the extracted array's VDDA | met |
-| Retention-mode macro current, fast corner | at most 1.5 uA | 0.92629 uA | ff_hot | transistors, extracted column | met |
-| Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92629 uA | ff_hot | transistors, extracted column | stretch, missed |
-| Model against transistors, bitline split at sense enable | at most 10 mV | 3.047 mV | fs_hot | model against the extracted column | met |
-| Read-failure sigma from the model's importance sampling | at least 6 sigma | 10.519 sigma | ss_cold | model | stretch, met |
+| Retention-mode macro current, fast corner | at most 1.5 uA | 0.92355 uA | ff_hot | transistors, extracted column | met |
+| Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92355 uA | ff_hot | transistors, extracted column | stretch, missed |
+| Model against transistors, bitline split at sense enable | at most 10 mV | 3.05 mV | fs_hot | model against the extracted column | met |
+| Read-failure sigma from the model's importance sampling | at least 6 sigma | 10.517 sigma | ss_cold | model | stretch, met |
 | Sequencer self-checking bench against its model, Icarus | at most 0 checks | 0 checks | no corner | RTL and synthesised netlist | met |
 | Sequencer outputs known after reset, Icarus | at most 0 outputs | 0 outputs | no corner | RTL and synthesised netlist | met |
 | Sequencer through the stock OpenROAD flow, routing violations | at most 0 violations | 0 violations | no corner | routed layout | met |
@@ -268,9 +269,9 @@ Every row of the specification and of this project, from signoff's tables of the
 | Sequencer hold slack, worst of slow and fast Liberty corners, 5% derate | at least 0 ns | 0.1122 ns | no corner | routed layout | met |
 | On-chip variation derate applied in the flow's timing | at least 5 % | 5 % | no corner | the flow's SDC | met |
 | Bitline write margin, mismatch mean minus 3 sigma, every corner, schematic | at least 0 mV | 150.97 mV | sf_cold, 3sigma of 30 samples | schematic bitcell | met |
-| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 139.34 mV | sf_cold | transistors, extracted column | met |
-| Sense-amplifier offset magnitude, nominal devices, floating bitlines, every corner, extracted column | at most 5 mV | 3.8005 mV | ff_hot | extracted column | met |
-| Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.565 ns | ss_cold | transistors, extracted column | met |
+| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 139.36 mV | sf_cold | transistors, extracted column | met |
+| Sense-amplifier offset magnitude, nominal devices, floating bitlines, every corner, extracted column | at most 5 mV | 3.7615 mV | ff_hot | extracted column | met |
+| Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.574 ns | ss_cold | transistors, extracted column | met |
 | Bit errors of the reads after the wake from the clamp's settled level, slow corner | at most 0 bits | 0 bits | ss_cold | transistors, extracted column | met |
 | Read, write and read again through the control, decoder and 16 columns, bit errors, every corner, extracted column | at most 0 bits | 0 bits at five corners | every corner | transistors, extracted column | met |
 | Write and read of both values through one cell, controls from kit buffers, extracted column | at most 0 bits | 0 bits | tt | extracted column | met |
@@ -289,11 +290,11 @@ items below are open in `signoff/pending`, and CI prints them on every run.
 - The macro benches name the extracted column's nets in their initial
   conditions, so they do not run on the schematic column.
 - The supply current at tt meets the 150 uA row, but without the 5% margin
-  that we set for it (148.3 uA against 142.5 uA). Most of a read's charge
+  that we set for it (148.1 uA against 142.5 uA). Most of a read's charge
   is the sense amplifier's reset after each decision, so the margin needs a
   change of the drawn column (design notes, "Reads that end at SAE").
-- `macro_sequence` takes 26.6 to 29.7 CPU-minutes a run, more than the
-  15 minutes that the plan budgets for it, and a whole CI run took 283.5
+- `macro_sequence` takes 25.9 to 28.6 CPU-minutes a run, more than the
+  15 minutes that the plan budgets for it, and a whole CI run took 272.4
   CPU-minutes against 160. Both are the kit's PSP model evaluated on every
   Newton iteration (design notes), and the sequence now ends with a reset
   taken in retention and all 16 rows read back.
@@ -303,7 +304,7 @@ Stretch rows, which gate nothing:
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Error-free reads at 0.9 V, tt | 0 bits | 0 bits | met |
-| Retention current at ff_hot | at most 0.5 uA | 0.926 uA | missed |
+| Retention current at ff_hot | at most 0.5 uA | 0.924 uA | missed |
 
 The retention current at ff_hot splits into 335 nA through the array header
 and clamp, 180 nA through the periphery header and 409 nA of always-on
@@ -321,6 +322,6 @@ histogram came out the same, byte for byte, as those of d492140.
 ## Layout
 
 The column is 6.035 um by 76.92 um (464.2 um2) on a 5.32 um pitch, DRC and
-LVS clean with the kit's decks (CI run of 880d26d).
+LVS clean with the kit's decks (CI run of b3e5b24).
 
 ![Column layout](napwell_column.png)

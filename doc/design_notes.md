@@ -1249,6 +1249,17 @@ at ff_hot and `make datasheet-plots` at 154246c elsewhere:
 | sf_cold | 2.78, 2.32 nA | 2.39, 1.93 nA | 0 |
 | fs_hot | 166, 126.8 nA | 89.9, 51.1 nA | 0 |
 
+The macro with the new latch, `macro_sequence` outside CI at the five corners
+and at 0.9 V (tt), made no restart and read 0 bit errors everywhere. The
+supply current at tt went from 148.26 to 148.13 uA, the wake at ss_cold from
+82.53 to 82.56 ns, and `wake_from_clamp` at ss_cold gave 82.57 ns and 0 bit
+errors. The nominal offset at ff_hot, where the latch loads SAO and SAOB,
+went from 3.80 to 3.76 mV. In the CI run of b3e5b24 the offset sigma at tt
+went from 6.77 to 6.75 mV, and the model bench's noise estimate for the
+amplifier, which takes the latch as its load, fell from 0.393 to 0.189 mV
+at tt and from 0.367 to 0.214 mV at sf_cold (model bench at 74be197 outside
+CI, against the CI run of b3e5b24). We have not traced why.
+
 At ff_hot the change is small. The old latch's share there fits SAO and SAOB
 near VSS (16 latches at 5.3 nA each), which the hot junctions pull them to,
 so the miss of the stretch lies elsewhere (next section).

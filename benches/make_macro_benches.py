@@ -10,10 +10,10 @@ import sys
 from pathlib import Path
 
 from macro_bench import (BITS, HOLD_RELEASE_NS, PERIOD, RESET_RELEASE_EDGE, RETAINED_RESET_EDGE, ROWS,
-                         SETUP_AFTER_EDGE, STROBE_AFTER_EDGE, SYNC_EDGES, WAKE_CYCLES, Host, checkerboard,
-                         clamp_level, clock_source, cycle_energy, edge, indented, last_q_crossing, macro_and_host, marks, netlist,
-                         numbers, power_up_word, read_errors, replica_then_macro, retained_state,
-                         supply_average)
+                         SETUP_AFTER_EDGE, STROBE_AFTER_EDGE, SYNC_EDGES, WAKE_CYCLES, Host, cell_levels,
+                         checkerboard, clamp_level, clock_source, cycle_energy, edge, indented, last_q_crossing,
+                         macro_and_host, marks, netlist, numbers, power_up_word, read_errors, replica_then_macro,
+                         retained_state, supply_average)
 
 SETTLE_NS = 20000.0
 WINDOW_NS = 1000.0
@@ -499,7 +499,7 @@ def read_cycle():
     accesses = [(0, False), (0, True), (0, False)]
     last = len(accesses) - 1
     written = checkerboard(0) ^ 0xFFFF
-    expected = [checkerboard(0), None, written]
+    reads = [(0, checkerboard(0)), (2, written)]
 
     def inputs(level_of):
         """PWL points of an input that takes level_of(k) 0.5 ns after the falling edge before rising edge k."""
@@ -548,20 +548,13 @@ def read_cycle():
 
     lines += ["", "* checkerboard in the cells, precharged bitlines, Q the complement of the first read",
               ".ic " + " ".join(f"v(bl{bit})={{vdd}} v(blb{bit})={{vdd}}" for bit in range(BITS))]
-    for bit in range(BITS):
-        pairs = []
-        for row in range(ROWS):
-            one = (checkerboard(row) >> bit) & 1
-            pairs.append(f"v(xcol{bit}.xcell{row}_q)={'{vdd}' if one else '0'} "
-                         f"v(xcol{bit}.xcell{row}_qb)={'0' if one else '{vdd}'}")
-        lines.append(".ic " + " ".join(pairs))
+    lines += [".ic " + levels for levels in cell_levels("xcol", "{vdd}")]
     latches = []
     for bit in range(BITS):
         held = 1 - ((checkerboard(0) >> bit) & 1)
         latches.append(f"v(xout{bit}.qi)={'{vdd}' if held else '0'} v(xout{bit}.qb)={'0' if held else '{vdd}'}")
     lines.append(".ic " + " ".join(latches))
 
-    reads = [(k, word) for k, word in enumerate(expected) if word is not None]
     write_edge = edge(1)
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines += [

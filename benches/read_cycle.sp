@@ -188,22 +188,22 @@ xload_q15 qo15 q15 vbench 0 sg13g2_buf_1
 
 * checkerboard in the cells, precharged bitlines, Q the complement of the first read
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd} v(bl4)={vdd} v(blb4)={vdd} v(bl5)={vdd} v(blb5)={vdd} v(bl6)={vdd} v(blb6)={vdd} v(bl7)={vdd} v(blb7)={vdd} v(bl8)={vdd} v(blb8)={vdd} v(bl9)={vdd} v(blb9)={vdd} v(bl10)={vdd} v(blb10)={vdd} v(bl11)={vdd} v(blb11)={vdd} v(bl12)={vdd} v(blb12)={vdd} v(bl13)={vdd} v(blb13)={vdd} v(bl14)={vdd} v(blb14)={vdd} v(bl15)={vdd} v(blb15)={vdd}
-.ic v(xcol0.xcell0_q)={vdd} v(xcol0.xcell0_qb)=0 v(xcol0.xcell1_q)=0 v(xcol0.xcell1_qb)={vdd} v(xcol0.xcell2_q)={vdd} v(xcol0.xcell2_qb)=0 v(xcol0.xcell3_q)=0 v(xcol0.xcell3_qb)={vdd} v(xcol0.xcell4_q)={vdd} v(xcol0.xcell4_qb)=0 v(xcol0.xcell5_q)=0 v(xcol0.xcell5_qb)={vdd} v(xcol0.xcell6_q)={vdd} v(xcol0.xcell6_qb)=0 v(xcol0.xcell7_q)=0 v(xcol0.xcell7_qb)={vdd} v(xcol0.xcell8_q)={vdd} v(xcol0.xcell8_qb)=0 v(xcol0.xcell9_q)=0 v(xcol0.xcell9_qb)={vdd} v(xcol0.xcell10_q)={vdd} v(xcol0.xcell10_qb)=0 v(xcol0.xcell11_q)=0 v(xcol0.xcell11_qb)={vdd} v(xcol0.xcell12_q)={vdd} v(xcol0.xcell12_qb)=0 v(xcol0.xcell13_q)=0 v(xcol0.xcell13_qb)={vdd} v(xcol0.xcell14_q)={vdd} v(xcol0.xcell14_qb)=0 v(xcol0.xcell15_q)=0 v(xcol0.xcell15_qb)={vdd}
-.ic v(xcol1.xcell0_q)=0 v(xcol1.xcell0_qb)={vdd} v(xcol1.xcell1_q)={vdd} v(xcol1.xcell1_qb)=0 v(xcol1.xcell2_q)=0 v(xcol1.xcell2_qb)={vdd} v(xcol1.xcell3_q)={vdd} v(xcol1.xcell3_qb)=0 v(xcol1.xcell4_q)=0 v(xcol1.xcell4_qb)={vdd} v(xcol1.xcell5_q)={vdd} v(xcol1.xcell5_qb)=0 v(xcol1.xcell6_q)=0 v(xcol1.xcell6_qb)={vdd} v(xcol1.xcell7_q)={vdd} v(xcol1.xcell7_qb)=0 v(xcol1.xcell8_q)=0 v(xcol1.xcell8_qb)={vdd} v(xcol1.xcell9_q)={vdd} v(xcol1.xcell9_qb)=0 v(xcol1.xcell10_q)=0 v(xcol1.xcell10_qb)={vdd} v(xcol1.xcell11_q)={vdd} v(xcol1.xcell11_qb)=0 v(xcol1.xcell12_q)=0 v(xcol1.xcell12_qb)={vdd} v(xcol1.xcell13_q)={vdd} v(xcol1.xcell13_qb)=0 v(xcol1.xcell14_q)=0 v(xcol1.xcell14_qb)={vdd} v(xcol1.xcell15_q)={vdd} v(xcol1.xcell15_qb)=0
-.ic v(xcol2.xcell0_q)={vdd} v(xcol2.xcell0_qb)=0 v(xcol2.xcell1_q)=0 v(xcol2.xcell1_qb)={vdd} v(xcol2.xcell2_q)={vdd} v(xcol2.xcell2_qb)=0 v(xcol2.xcell3_q)=0 v(xcol2.xcell3_qb)={vdd} v(xcol2.xcell4_q)={vdd} v(xcol2.xcell4_qb)=0 v(xcol2.xcell5_q)=0 v(xcol2.xcell5_qb)={vdd} v(xcol2.xcell6_q)={vdd} v(xcol2.xcell6_qb)=0 v(xcol2.xcell7_q)=0 v(xcol2.xcell7_qb)={vdd} v(xcol2.xcell8_q)={vdd} v(xcol2.xcell8_qb)=0 v(xcol2.xcell9_q)=0 v(xcol2.xcell9_qb)={vdd} v(xcol2.xcell10_q)={vdd} v(xcol2.xcell10_qb)=0 v(xcol2.xcell11_q)=0 v(xcol2.xcell11_qb)={vdd} v(xcol2.xcell12_q)={vdd} v(xcol2.xcell12_qb)=0 v(xcol2.xcell13_q)=0 v(xcol2.xcell13_qb)={vdd} v(xcol2.xcell14_q)={vdd} v(xcol2.xcell14_qb)=0 v(xcol2.xcell15_q)=0 v(xcol2.xcell15_qb)={vdd}
-.ic v(xcol3.xcell0_q)=0 v(xcol3.xcell0_qb)={vdd} v(xcol3.xcell1_q)={vdd} v(xcol3.xcell1_qb)=0 v(xcol3.xcell2_q)=0 v(xcol3.xcell2_qb)={vdd} v(xcol3.xcell3_q)={vdd} v(xcol3.xcell3_qb)=0 v(xcol3.xcell4_q)=0 v(xcol3.xcell4_qb)={vdd} v(xcol3.xcell5_q)={vdd} v(xcol3.xcell5_qb)=0 v(xcol3.xcell6_q)=0 v(xcol3.xcell6_qb)={vdd} v(xcol3.xcell7_q)={vdd} v(xcol3.xcell7_qb)=0 v(xcol3.xcell8_q)=0 v(xcol3.xcell8_qb)={vdd} v(xcol3.xcell9_q)={vdd} v(xcol3.xcell9_qb)=0 v(xcol3.xcell10_q)=0 v(xcol3.xcell10_qb)={vdd} v(xcol3.xcell11_q)={vdd} v(xcol3.xcell11_qb)=0 v(xcol3.xcell12_q)=0 v(xcol3.xcell12_qb)={vdd} v(xcol3.xcell13_q)={vdd} v(xcol3.xcell13_qb)=0 v(xcol3.xcell14_q)=0 v(xcol3.xcell14_qb)={vdd} v(xcol3.xcell15_q)={vdd} v(xcol3.xcell15_qb)=0
-.ic v(xcol4.xcell0_q)={vdd} v(xcol4.xcell0_qb)=0 v(xcol4.xcell1_q)=0 v(xcol4.xcell1_qb)={vdd} v(xcol4.xcell2_q)={vdd} v(xcol4.xcell2_qb)=0 v(xcol4.xcell3_q)=0 v(xcol4.xcell3_qb)={vdd} v(xcol4.xcell4_q)={vdd} v(xcol4.xcell4_qb)=0 v(xcol4.xcell5_q)=0 v(xcol4.xcell5_qb)={vdd} v(xcol4.xcell6_q)={vdd} v(xcol4.xcell6_qb)=0 v(xcol4.xcell7_q)=0 v(xcol4.xcell7_qb)={vdd} v(xcol4.xcell8_q)={vdd} v(xcol4.xcell8_qb)=0 v(xcol4.xcell9_q)=0 v(xcol4.xcell9_qb)={vdd} v(xcol4.xcell10_q)={vdd} v(xcol4.xcell10_qb)=0 v(xcol4.xcell11_q)=0 v(xcol4.xcell11_qb)={vdd} v(xcol4.xcell12_q)={vdd} v(xcol4.xcell12_qb)=0 v(xcol4.xcell13_q)=0 v(xcol4.xcell13_qb)={vdd} v(xcol4.xcell14_q)={vdd} v(xcol4.xcell14_qb)=0 v(xcol4.xcell15_q)=0 v(xcol4.xcell15_qb)={vdd}
-.ic v(xcol5.xcell0_q)=0 v(xcol5.xcell0_qb)={vdd} v(xcol5.xcell1_q)={vdd} v(xcol5.xcell1_qb)=0 v(xcol5.xcell2_q)=0 v(xcol5.xcell2_qb)={vdd} v(xcol5.xcell3_q)={vdd} v(xcol5.xcell3_qb)=0 v(xcol5.xcell4_q)=0 v(xcol5.xcell4_qb)={vdd} v(xcol5.xcell5_q)={vdd} v(xcol5.xcell5_qb)=0 v(xcol5.xcell6_q)=0 v(xcol5.xcell6_qb)={vdd} v(xcol5.xcell7_q)={vdd} v(xcol5.xcell7_qb)=0 v(xcol5.xcell8_q)=0 v(xcol5.xcell8_qb)={vdd} v(xcol5.xcell9_q)={vdd} v(xcol5.xcell9_qb)=0 v(xcol5.xcell10_q)=0 v(xcol5.xcell10_qb)={vdd} v(xcol5.xcell11_q)={vdd} v(xcol5.xcell11_qb)=0 v(xcol5.xcell12_q)=0 v(xcol5.xcell12_qb)={vdd} v(xcol5.xcell13_q)={vdd} v(xcol5.xcell13_qb)=0 v(xcol5.xcell14_q)=0 v(xcol5.xcell14_qb)={vdd} v(xcol5.xcell15_q)={vdd} v(xcol5.xcell15_qb)=0
-.ic v(xcol6.xcell0_q)={vdd} v(xcol6.xcell0_qb)=0 v(xcol6.xcell1_q)=0 v(xcol6.xcell1_qb)={vdd} v(xcol6.xcell2_q)={vdd} v(xcol6.xcell2_qb)=0 v(xcol6.xcell3_q)=0 v(xcol6.xcell3_qb)={vdd} v(xcol6.xcell4_q)={vdd} v(xcol6.xcell4_qb)=0 v(xcol6.xcell5_q)=0 v(xcol6.xcell5_qb)={vdd} v(xcol6.xcell6_q)={vdd} v(xcol6.xcell6_qb)=0 v(xcol6.xcell7_q)=0 v(xcol6.xcell7_qb)={vdd} v(xcol6.xcell8_q)={vdd} v(xcol6.xcell8_qb)=0 v(xcol6.xcell9_q)=0 v(xcol6.xcell9_qb)={vdd} v(xcol6.xcell10_q)={vdd} v(xcol6.xcell10_qb)=0 v(xcol6.xcell11_q)=0 v(xcol6.xcell11_qb)={vdd} v(xcol6.xcell12_q)={vdd} v(xcol6.xcell12_qb)=0 v(xcol6.xcell13_q)=0 v(xcol6.xcell13_qb)={vdd} v(xcol6.xcell14_q)={vdd} v(xcol6.xcell14_qb)=0 v(xcol6.xcell15_q)=0 v(xcol6.xcell15_qb)={vdd}
-.ic v(xcol7.xcell0_q)=0 v(xcol7.xcell0_qb)={vdd} v(xcol7.xcell1_q)={vdd} v(xcol7.xcell1_qb)=0 v(xcol7.xcell2_q)=0 v(xcol7.xcell2_qb)={vdd} v(xcol7.xcell3_q)={vdd} v(xcol7.xcell3_qb)=0 v(xcol7.xcell4_q)=0 v(xcol7.xcell4_qb)={vdd} v(xcol7.xcell5_q)={vdd} v(xcol7.xcell5_qb)=0 v(xcol7.xcell6_q)=0 v(xcol7.xcell6_qb)={vdd} v(xcol7.xcell7_q)={vdd} v(xcol7.xcell7_qb)=0 v(xcol7.xcell8_q)=0 v(xcol7.xcell8_qb)={vdd} v(xcol7.xcell9_q)={vdd} v(xcol7.xcell9_qb)=0 v(xcol7.xcell10_q)=0 v(xcol7.xcell10_qb)={vdd} v(xcol7.xcell11_q)={vdd} v(xcol7.xcell11_qb)=0 v(xcol7.xcell12_q)=0 v(xcol7.xcell12_qb)={vdd} v(xcol7.xcell13_q)={vdd} v(xcol7.xcell13_qb)=0 v(xcol7.xcell14_q)=0 v(xcol7.xcell14_qb)={vdd} v(xcol7.xcell15_q)={vdd} v(xcol7.xcell15_qb)=0
-.ic v(xcol8.xcell0_q)={vdd} v(xcol8.xcell0_qb)=0 v(xcol8.xcell1_q)=0 v(xcol8.xcell1_qb)={vdd} v(xcol8.xcell2_q)={vdd} v(xcol8.xcell2_qb)=0 v(xcol8.xcell3_q)=0 v(xcol8.xcell3_qb)={vdd} v(xcol8.xcell4_q)={vdd} v(xcol8.xcell4_qb)=0 v(xcol8.xcell5_q)=0 v(xcol8.xcell5_qb)={vdd} v(xcol8.xcell6_q)={vdd} v(xcol8.xcell6_qb)=0 v(xcol8.xcell7_q)=0 v(xcol8.xcell7_qb)={vdd} v(xcol8.xcell8_q)={vdd} v(xcol8.xcell8_qb)=0 v(xcol8.xcell9_q)=0 v(xcol8.xcell9_qb)={vdd} v(xcol8.xcell10_q)={vdd} v(xcol8.xcell10_qb)=0 v(xcol8.xcell11_q)=0 v(xcol8.xcell11_qb)={vdd} v(xcol8.xcell12_q)={vdd} v(xcol8.xcell12_qb)=0 v(xcol8.xcell13_q)=0 v(xcol8.xcell13_qb)={vdd} v(xcol8.xcell14_q)={vdd} v(xcol8.xcell14_qb)=0 v(xcol8.xcell15_q)=0 v(xcol8.xcell15_qb)={vdd}
-.ic v(xcol9.xcell0_q)=0 v(xcol9.xcell0_qb)={vdd} v(xcol9.xcell1_q)={vdd} v(xcol9.xcell1_qb)=0 v(xcol9.xcell2_q)=0 v(xcol9.xcell2_qb)={vdd} v(xcol9.xcell3_q)={vdd} v(xcol9.xcell3_qb)=0 v(xcol9.xcell4_q)=0 v(xcol9.xcell4_qb)={vdd} v(xcol9.xcell5_q)={vdd} v(xcol9.xcell5_qb)=0 v(xcol9.xcell6_q)=0 v(xcol9.xcell6_qb)={vdd} v(xcol9.xcell7_q)={vdd} v(xcol9.xcell7_qb)=0 v(xcol9.xcell8_q)=0 v(xcol9.xcell8_qb)={vdd} v(xcol9.xcell9_q)={vdd} v(xcol9.xcell9_qb)=0 v(xcol9.xcell10_q)=0 v(xcol9.xcell10_qb)={vdd} v(xcol9.xcell11_q)={vdd} v(xcol9.xcell11_qb)=0 v(xcol9.xcell12_q)=0 v(xcol9.xcell12_qb)={vdd} v(xcol9.xcell13_q)={vdd} v(xcol9.xcell13_qb)=0 v(xcol9.xcell14_q)=0 v(xcol9.xcell14_qb)={vdd} v(xcol9.xcell15_q)={vdd} v(xcol9.xcell15_qb)=0
-.ic v(xcol10.xcell0_q)={vdd} v(xcol10.xcell0_qb)=0 v(xcol10.xcell1_q)=0 v(xcol10.xcell1_qb)={vdd} v(xcol10.xcell2_q)={vdd} v(xcol10.xcell2_qb)=0 v(xcol10.xcell3_q)=0 v(xcol10.xcell3_qb)={vdd} v(xcol10.xcell4_q)={vdd} v(xcol10.xcell4_qb)=0 v(xcol10.xcell5_q)=0 v(xcol10.xcell5_qb)={vdd} v(xcol10.xcell6_q)={vdd} v(xcol10.xcell6_qb)=0 v(xcol10.xcell7_q)=0 v(xcol10.xcell7_qb)={vdd} v(xcol10.xcell8_q)={vdd} v(xcol10.xcell8_qb)=0 v(xcol10.xcell9_q)=0 v(xcol10.xcell9_qb)={vdd} v(xcol10.xcell10_q)={vdd} v(xcol10.xcell10_qb)=0 v(xcol10.xcell11_q)=0 v(xcol10.xcell11_qb)={vdd} v(xcol10.xcell12_q)={vdd} v(xcol10.xcell12_qb)=0 v(xcol10.xcell13_q)=0 v(xcol10.xcell13_qb)={vdd} v(xcol10.xcell14_q)={vdd} v(xcol10.xcell14_qb)=0 v(xcol10.xcell15_q)=0 v(xcol10.xcell15_qb)={vdd}
-.ic v(xcol11.xcell0_q)=0 v(xcol11.xcell0_qb)={vdd} v(xcol11.xcell1_q)={vdd} v(xcol11.xcell1_qb)=0 v(xcol11.xcell2_q)=0 v(xcol11.xcell2_qb)={vdd} v(xcol11.xcell3_q)={vdd} v(xcol11.xcell3_qb)=0 v(xcol11.xcell4_q)=0 v(xcol11.xcell4_qb)={vdd} v(xcol11.xcell5_q)={vdd} v(xcol11.xcell5_qb)=0 v(xcol11.xcell6_q)=0 v(xcol11.xcell6_qb)={vdd} v(xcol11.xcell7_q)={vdd} v(xcol11.xcell7_qb)=0 v(xcol11.xcell8_q)=0 v(xcol11.xcell8_qb)={vdd} v(xcol11.xcell9_q)={vdd} v(xcol11.xcell9_qb)=0 v(xcol11.xcell10_q)=0 v(xcol11.xcell10_qb)={vdd} v(xcol11.xcell11_q)={vdd} v(xcol11.xcell11_qb)=0 v(xcol11.xcell12_q)=0 v(xcol11.xcell12_qb)={vdd} v(xcol11.xcell13_q)={vdd} v(xcol11.xcell13_qb)=0 v(xcol11.xcell14_q)=0 v(xcol11.xcell14_qb)={vdd} v(xcol11.xcell15_q)={vdd} v(xcol11.xcell15_qb)=0
-.ic v(xcol12.xcell0_q)={vdd} v(xcol12.xcell0_qb)=0 v(xcol12.xcell1_q)=0 v(xcol12.xcell1_qb)={vdd} v(xcol12.xcell2_q)={vdd} v(xcol12.xcell2_qb)=0 v(xcol12.xcell3_q)=0 v(xcol12.xcell3_qb)={vdd} v(xcol12.xcell4_q)={vdd} v(xcol12.xcell4_qb)=0 v(xcol12.xcell5_q)=0 v(xcol12.xcell5_qb)={vdd} v(xcol12.xcell6_q)={vdd} v(xcol12.xcell6_qb)=0 v(xcol12.xcell7_q)=0 v(xcol12.xcell7_qb)={vdd} v(xcol12.xcell8_q)={vdd} v(xcol12.xcell8_qb)=0 v(xcol12.xcell9_q)=0 v(xcol12.xcell9_qb)={vdd} v(xcol12.xcell10_q)={vdd} v(xcol12.xcell10_qb)=0 v(xcol12.xcell11_q)=0 v(xcol12.xcell11_qb)={vdd} v(xcol12.xcell12_q)={vdd} v(xcol12.xcell12_qb)=0 v(xcol12.xcell13_q)=0 v(xcol12.xcell13_qb)={vdd} v(xcol12.xcell14_q)={vdd} v(xcol12.xcell14_qb)=0 v(xcol12.xcell15_q)=0 v(xcol12.xcell15_qb)={vdd}
-.ic v(xcol13.xcell0_q)=0 v(xcol13.xcell0_qb)={vdd} v(xcol13.xcell1_q)={vdd} v(xcol13.xcell1_qb)=0 v(xcol13.xcell2_q)=0 v(xcol13.xcell2_qb)={vdd} v(xcol13.xcell3_q)={vdd} v(xcol13.xcell3_qb)=0 v(xcol13.xcell4_q)=0 v(xcol13.xcell4_qb)={vdd} v(xcol13.xcell5_q)={vdd} v(xcol13.xcell5_qb)=0 v(xcol13.xcell6_q)=0 v(xcol13.xcell6_qb)={vdd} v(xcol13.xcell7_q)={vdd} v(xcol13.xcell7_qb)=0 v(xcol13.xcell8_q)=0 v(xcol13.xcell8_qb)={vdd} v(xcol13.xcell9_q)={vdd} v(xcol13.xcell9_qb)=0 v(xcol13.xcell10_q)=0 v(xcol13.xcell10_qb)={vdd} v(xcol13.xcell11_q)={vdd} v(xcol13.xcell11_qb)=0 v(xcol13.xcell12_q)=0 v(xcol13.xcell12_qb)={vdd} v(xcol13.xcell13_q)={vdd} v(xcol13.xcell13_qb)=0 v(xcol13.xcell14_q)=0 v(xcol13.xcell14_qb)={vdd} v(xcol13.xcell15_q)={vdd} v(xcol13.xcell15_qb)=0
-.ic v(xcol14.xcell0_q)={vdd} v(xcol14.xcell0_qb)=0 v(xcol14.xcell1_q)=0 v(xcol14.xcell1_qb)={vdd} v(xcol14.xcell2_q)={vdd} v(xcol14.xcell2_qb)=0 v(xcol14.xcell3_q)=0 v(xcol14.xcell3_qb)={vdd} v(xcol14.xcell4_q)={vdd} v(xcol14.xcell4_qb)=0 v(xcol14.xcell5_q)=0 v(xcol14.xcell5_qb)={vdd} v(xcol14.xcell6_q)={vdd} v(xcol14.xcell6_qb)=0 v(xcol14.xcell7_q)=0 v(xcol14.xcell7_qb)={vdd} v(xcol14.xcell8_q)={vdd} v(xcol14.xcell8_qb)=0 v(xcol14.xcell9_q)=0 v(xcol14.xcell9_qb)={vdd} v(xcol14.xcell10_q)={vdd} v(xcol14.xcell10_qb)=0 v(xcol14.xcell11_q)=0 v(xcol14.xcell11_qb)={vdd} v(xcol14.xcell12_q)={vdd} v(xcol14.xcell12_qb)=0 v(xcol14.xcell13_q)=0 v(xcol14.xcell13_qb)={vdd} v(xcol14.xcell14_q)={vdd} v(xcol14.xcell14_qb)=0 v(xcol14.xcell15_q)=0 v(xcol14.xcell15_qb)={vdd}
-.ic v(xcol15.xcell0_q)=0 v(xcol15.xcell0_qb)={vdd} v(xcol15.xcell1_q)={vdd} v(xcol15.xcell1_qb)=0 v(xcol15.xcell2_q)=0 v(xcol15.xcell2_qb)={vdd} v(xcol15.xcell3_q)={vdd} v(xcol15.xcell3_qb)=0 v(xcol15.xcell4_q)=0 v(xcol15.xcell4_qb)={vdd} v(xcol15.xcell5_q)={vdd} v(xcol15.xcell5_qb)=0 v(xcol15.xcell6_q)=0 v(xcol15.xcell6_qb)={vdd} v(xcol15.xcell7_q)={vdd} v(xcol15.xcell7_qb)=0 v(xcol15.xcell8_q)=0 v(xcol15.xcell8_qb)={vdd} v(xcol15.xcell9_q)={vdd} v(xcol15.xcell9_qb)=0 v(xcol15.xcell10_q)=0 v(xcol15.xcell10_qb)={vdd} v(xcol15.xcell11_q)={vdd} v(xcol15.xcell11_qb)=0 v(xcol15.xcell12_q)=0 v(xcol15.xcell12_qb)={vdd} v(xcol15.xcell13_q)={vdd} v(xcol15.xcell13_qb)=0 v(xcol15.xcell14_q)=0 v(xcol15.xcell14_qb)={vdd} v(xcol15.xcell15_q)={vdd} v(xcol15.xcell15_qb)=0
+.ic v(xcol0.xcell0_q)={vdd} v(xcol0.xcell0_qb)=0 v(xcol0.xcell1_qb)={vdd} v(xcol0.xcell1_q)=0 v(xcol0.xcell2_q)={vdd} v(xcol0.xcell2_qb)=0 v(xcol0.xcell3_qb)={vdd} v(xcol0.xcell3_q)=0 v(xcol0.xcell4_q)={vdd} v(xcol0.xcell4_qb)=0 v(xcol0.xcell5_qb)={vdd} v(xcol0.xcell5_q)=0 v(xcol0.xcell6_q)={vdd} v(xcol0.xcell6_qb)=0 v(xcol0.xcell7_qb)={vdd} v(xcol0.xcell7_q)=0 v(xcol0.xcell8_q)={vdd} v(xcol0.xcell8_qb)=0 v(xcol0.xcell9_qb)={vdd} v(xcol0.xcell9_q)=0 v(xcol0.xcell10_q)={vdd} v(xcol0.xcell10_qb)=0 v(xcol0.xcell11_qb)={vdd} v(xcol0.xcell11_q)=0 v(xcol0.xcell12_q)={vdd} v(xcol0.xcell12_qb)=0 v(xcol0.xcell13_qb)={vdd} v(xcol0.xcell13_q)=0 v(xcol0.xcell14_q)={vdd} v(xcol0.xcell14_qb)=0 v(xcol0.xcell15_qb)={vdd} v(xcol0.xcell15_q)=0
+.ic v(xcol1.xcell0_qb)={vdd} v(xcol1.xcell0_q)=0 v(xcol1.xcell1_q)={vdd} v(xcol1.xcell1_qb)=0 v(xcol1.xcell2_qb)={vdd} v(xcol1.xcell2_q)=0 v(xcol1.xcell3_q)={vdd} v(xcol1.xcell3_qb)=0 v(xcol1.xcell4_qb)={vdd} v(xcol1.xcell4_q)=0 v(xcol1.xcell5_q)={vdd} v(xcol1.xcell5_qb)=0 v(xcol1.xcell6_qb)={vdd} v(xcol1.xcell6_q)=0 v(xcol1.xcell7_q)={vdd} v(xcol1.xcell7_qb)=0 v(xcol1.xcell8_qb)={vdd} v(xcol1.xcell8_q)=0 v(xcol1.xcell9_q)={vdd} v(xcol1.xcell9_qb)=0 v(xcol1.xcell10_qb)={vdd} v(xcol1.xcell10_q)=0 v(xcol1.xcell11_q)={vdd} v(xcol1.xcell11_qb)=0 v(xcol1.xcell12_qb)={vdd} v(xcol1.xcell12_q)=0 v(xcol1.xcell13_q)={vdd} v(xcol1.xcell13_qb)=0 v(xcol1.xcell14_qb)={vdd} v(xcol1.xcell14_q)=0 v(xcol1.xcell15_q)={vdd} v(xcol1.xcell15_qb)=0
+.ic v(xcol2.xcell0_q)={vdd} v(xcol2.xcell0_qb)=0 v(xcol2.xcell1_qb)={vdd} v(xcol2.xcell1_q)=0 v(xcol2.xcell2_q)={vdd} v(xcol2.xcell2_qb)=0 v(xcol2.xcell3_qb)={vdd} v(xcol2.xcell3_q)=0 v(xcol2.xcell4_q)={vdd} v(xcol2.xcell4_qb)=0 v(xcol2.xcell5_qb)={vdd} v(xcol2.xcell5_q)=0 v(xcol2.xcell6_q)={vdd} v(xcol2.xcell6_qb)=0 v(xcol2.xcell7_qb)={vdd} v(xcol2.xcell7_q)=0 v(xcol2.xcell8_q)={vdd} v(xcol2.xcell8_qb)=0 v(xcol2.xcell9_qb)={vdd} v(xcol2.xcell9_q)=0 v(xcol2.xcell10_q)={vdd} v(xcol2.xcell10_qb)=0 v(xcol2.xcell11_qb)={vdd} v(xcol2.xcell11_q)=0 v(xcol2.xcell12_q)={vdd} v(xcol2.xcell12_qb)=0 v(xcol2.xcell13_qb)={vdd} v(xcol2.xcell13_q)=0 v(xcol2.xcell14_q)={vdd} v(xcol2.xcell14_qb)=0 v(xcol2.xcell15_qb)={vdd} v(xcol2.xcell15_q)=0
+.ic v(xcol3.xcell0_qb)={vdd} v(xcol3.xcell0_q)=0 v(xcol3.xcell1_q)={vdd} v(xcol3.xcell1_qb)=0 v(xcol3.xcell2_qb)={vdd} v(xcol3.xcell2_q)=0 v(xcol3.xcell3_q)={vdd} v(xcol3.xcell3_qb)=0 v(xcol3.xcell4_qb)={vdd} v(xcol3.xcell4_q)=0 v(xcol3.xcell5_q)={vdd} v(xcol3.xcell5_qb)=0 v(xcol3.xcell6_qb)={vdd} v(xcol3.xcell6_q)=0 v(xcol3.xcell7_q)={vdd} v(xcol3.xcell7_qb)=0 v(xcol3.xcell8_qb)={vdd} v(xcol3.xcell8_q)=0 v(xcol3.xcell9_q)={vdd} v(xcol3.xcell9_qb)=0 v(xcol3.xcell10_qb)={vdd} v(xcol3.xcell10_q)=0 v(xcol3.xcell11_q)={vdd} v(xcol3.xcell11_qb)=0 v(xcol3.xcell12_qb)={vdd} v(xcol3.xcell12_q)=0 v(xcol3.xcell13_q)={vdd} v(xcol3.xcell13_qb)=0 v(xcol3.xcell14_qb)={vdd} v(xcol3.xcell14_q)=0 v(xcol3.xcell15_q)={vdd} v(xcol3.xcell15_qb)=0
+.ic v(xcol4.xcell0_q)={vdd} v(xcol4.xcell0_qb)=0 v(xcol4.xcell1_qb)={vdd} v(xcol4.xcell1_q)=0 v(xcol4.xcell2_q)={vdd} v(xcol4.xcell2_qb)=0 v(xcol4.xcell3_qb)={vdd} v(xcol4.xcell3_q)=0 v(xcol4.xcell4_q)={vdd} v(xcol4.xcell4_qb)=0 v(xcol4.xcell5_qb)={vdd} v(xcol4.xcell5_q)=0 v(xcol4.xcell6_q)={vdd} v(xcol4.xcell6_qb)=0 v(xcol4.xcell7_qb)={vdd} v(xcol4.xcell7_q)=0 v(xcol4.xcell8_q)={vdd} v(xcol4.xcell8_qb)=0 v(xcol4.xcell9_qb)={vdd} v(xcol4.xcell9_q)=0 v(xcol4.xcell10_q)={vdd} v(xcol4.xcell10_qb)=0 v(xcol4.xcell11_qb)={vdd} v(xcol4.xcell11_q)=0 v(xcol4.xcell12_q)={vdd} v(xcol4.xcell12_qb)=0 v(xcol4.xcell13_qb)={vdd} v(xcol4.xcell13_q)=0 v(xcol4.xcell14_q)={vdd} v(xcol4.xcell14_qb)=0 v(xcol4.xcell15_qb)={vdd} v(xcol4.xcell15_q)=0
+.ic v(xcol5.xcell0_qb)={vdd} v(xcol5.xcell0_q)=0 v(xcol5.xcell1_q)={vdd} v(xcol5.xcell1_qb)=0 v(xcol5.xcell2_qb)={vdd} v(xcol5.xcell2_q)=0 v(xcol5.xcell3_q)={vdd} v(xcol5.xcell3_qb)=0 v(xcol5.xcell4_qb)={vdd} v(xcol5.xcell4_q)=0 v(xcol5.xcell5_q)={vdd} v(xcol5.xcell5_qb)=0 v(xcol5.xcell6_qb)={vdd} v(xcol5.xcell6_q)=0 v(xcol5.xcell7_q)={vdd} v(xcol5.xcell7_qb)=0 v(xcol5.xcell8_qb)={vdd} v(xcol5.xcell8_q)=0 v(xcol5.xcell9_q)={vdd} v(xcol5.xcell9_qb)=0 v(xcol5.xcell10_qb)={vdd} v(xcol5.xcell10_q)=0 v(xcol5.xcell11_q)={vdd} v(xcol5.xcell11_qb)=0 v(xcol5.xcell12_qb)={vdd} v(xcol5.xcell12_q)=0 v(xcol5.xcell13_q)={vdd} v(xcol5.xcell13_qb)=0 v(xcol5.xcell14_qb)={vdd} v(xcol5.xcell14_q)=0 v(xcol5.xcell15_q)={vdd} v(xcol5.xcell15_qb)=0
+.ic v(xcol6.xcell0_q)={vdd} v(xcol6.xcell0_qb)=0 v(xcol6.xcell1_qb)={vdd} v(xcol6.xcell1_q)=0 v(xcol6.xcell2_q)={vdd} v(xcol6.xcell2_qb)=0 v(xcol6.xcell3_qb)={vdd} v(xcol6.xcell3_q)=0 v(xcol6.xcell4_q)={vdd} v(xcol6.xcell4_qb)=0 v(xcol6.xcell5_qb)={vdd} v(xcol6.xcell5_q)=0 v(xcol6.xcell6_q)={vdd} v(xcol6.xcell6_qb)=0 v(xcol6.xcell7_qb)={vdd} v(xcol6.xcell7_q)=0 v(xcol6.xcell8_q)={vdd} v(xcol6.xcell8_qb)=0 v(xcol6.xcell9_qb)={vdd} v(xcol6.xcell9_q)=0 v(xcol6.xcell10_q)={vdd} v(xcol6.xcell10_qb)=0 v(xcol6.xcell11_qb)={vdd} v(xcol6.xcell11_q)=0 v(xcol6.xcell12_q)={vdd} v(xcol6.xcell12_qb)=0 v(xcol6.xcell13_qb)={vdd} v(xcol6.xcell13_q)=0 v(xcol6.xcell14_q)={vdd} v(xcol6.xcell14_qb)=0 v(xcol6.xcell15_qb)={vdd} v(xcol6.xcell15_q)=0
+.ic v(xcol7.xcell0_qb)={vdd} v(xcol7.xcell0_q)=0 v(xcol7.xcell1_q)={vdd} v(xcol7.xcell1_qb)=0 v(xcol7.xcell2_qb)={vdd} v(xcol7.xcell2_q)=0 v(xcol7.xcell3_q)={vdd} v(xcol7.xcell3_qb)=0 v(xcol7.xcell4_qb)={vdd} v(xcol7.xcell4_q)=0 v(xcol7.xcell5_q)={vdd} v(xcol7.xcell5_qb)=0 v(xcol7.xcell6_qb)={vdd} v(xcol7.xcell6_q)=0 v(xcol7.xcell7_q)={vdd} v(xcol7.xcell7_qb)=0 v(xcol7.xcell8_qb)={vdd} v(xcol7.xcell8_q)=0 v(xcol7.xcell9_q)={vdd} v(xcol7.xcell9_qb)=0 v(xcol7.xcell10_qb)={vdd} v(xcol7.xcell10_q)=0 v(xcol7.xcell11_q)={vdd} v(xcol7.xcell11_qb)=0 v(xcol7.xcell12_qb)={vdd} v(xcol7.xcell12_q)=0 v(xcol7.xcell13_q)={vdd} v(xcol7.xcell13_qb)=0 v(xcol7.xcell14_qb)={vdd} v(xcol7.xcell14_q)=0 v(xcol7.xcell15_q)={vdd} v(xcol7.xcell15_qb)=0
+.ic v(xcol8.xcell0_q)={vdd} v(xcol8.xcell0_qb)=0 v(xcol8.xcell1_qb)={vdd} v(xcol8.xcell1_q)=0 v(xcol8.xcell2_q)={vdd} v(xcol8.xcell2_qb)=0 v(xcol8.xcell3_qb)={vdd} v(xcol8.xcell3_q)=0 v(xcol8.xcell4_q)={vdd} v(xcol8.xcell4_qb)=0 v(xcol8.xcell5_qb)={vdd} v(xcol8.xcell5_q)=0 v(xcol8.xcell6_q)={vdd} v(xcol8.xcell6_qb)=0 v(xcol8.xcell7_qb)={vdd} v(xcol8.xcell7_q)=0 v(xcol8.xcell8_q)={vdd} v(xcol8.xcell8_qb)=0 v(xcol8.xcell9_qb)={vdd} v(xcol8.xcell9_q)=0 v(xcol8.xcell10_q)={vdd} v(xcol8.xcell10_qb)=0 v(xcol8.xcell11_qb)={vdd} v(xcol8.xcell11_q)=0 v(xcol8.xcell12_q)={vdd} v(xcol8.xcell12_qb)=0 v(xcol8.xcell13_qb)={vdd} v(xcol8.xcell13_q)=0 v(xcol8.xcell14_q)={vdd} v(xcol8.xcell14_qb)=0 v(xcol8.xcell15_qb)={vdd} v(xcol8.xcell15_q)=0
+.ic v(xcol9.xcell0_qb)={vdd} v(xcol9.xcell0_q)=0 v(xcol9.xcell1_q)={vdd} v(xcol9.xcell1_qb)=0 v(xcol9.xcell2_qb)={vdd} v(xcol9.xcell2_q)=0 v(xcol9.xcell3_q)={vdd} v(xcol9.xcell3_qb)=0 v(xcol9.xcell4_qb)={vdd} v(xcol9.xcell4_q)=0 v(xcol9.xcell5_q)={vdd} v(xcol9.xcell5_qb)=0 v(xcol9.xcell6_qb)={vdd} v(xcol9.xcell6_q)=0 v(xcol9.xcell7_q)={vdd} v(xcol9.xcell7_qb)=0 v(xcol9.xcell8_qb)={vdd} v(xcol9.xcell8_q)=0 v(xcol9.xcell9_q)={vdd} v(xcol9.xcell9_qb)=0 v(xcol9.xcell10_qb)={vdd} v(xcol9.xcell10_q)=0 v(xcol9.xcell11_q)={vdd} v(xcol9.xcell11_qb)=0 v(xcol9.xcell12_qb)={vdd} v(xcol9.xcell12_q)=0 v(xcol9.xcell13_q)={vdd} v(xcol9.xcell13_qb)=0 v(xcol9.xcell14_qb)={vdd} v(xcol9.xcell14_q)=0 v(xcol9.xcell15_q)={vdd} v(xcol9.xcell15_qb)=0
+.ic v(xcol10.xcell0_q)={vdd} v(xcol10.xcell0_qb)=0 v(xcol10.xcell1_qb)={vdd} v(xcol10.xcell1_q)=0 v(xcol10.xcell2_q)={vdd} v(xcol10.xcell2_qb)=0 v(xcol10.xcell3_qb)={vdd} v(xcol10.xcell3_q)=0 v(xcol10.xcell4_q)={vdd} v(xcol10.xcell4_qb)=0 v(xcol10.xcell5_qb)={vdd} v(xcol10.xcell5_q)=0 v(xcol10.xcell6_q)={vdd} v(xcol10.xcell6_qb)=0 v(xcol10.xcell7_qb)={vdd} v(xcol10.xcell7_q)=0 v(xcol10.xcell8_q)={vdd} v(xcol10.xcell8_qb)=0 v(xcol10.xcell9_qb)={vdd} v(xcol10.xcell9_q)=0 v(xcol10.xcell10_q)={vdd} v(xcol10.xcell10_qb)=0 v(xcol10.xcell11_qb)={vdd} v(xcol10.xcell11_q)=0 v(xcol10.xcell12_q)={vdd} v(xcol10.xcell12_qb)=0 v(xcol10.xcell13_qb)={vdd} v(xcol10.xcell13_q)=0 v(xcol10.xcell14_q)={vdd} v(xcol10.xcell14_qb)=0 v(xcol10.xcell15_qb)={vdd} v(xcol10.xcell15_q)=0
+.ic v(xcol11.xcell0_qb)={vdd} v(xcol11.xcell0_q)=0 v(xcol11.xcell1_q)={vdd} v(xcol11.xcell1_qb)=0 v(xcol11.xcell2_qb)={vdd} v(xcol11.xcell2_q)=0 v(xcol11.xcell3_q)={vdd} v(xcol11.xcell3_qb)=0 v(xcol11.xcell4_qb)={vdd} v(xcol11.xcell4_q)=0 v(xcol11.xcell5_q)={vdd} v(xcol11.xcell5_qb)=0 v(xcol11.xcell6_qb)={vdd} v(xcol11.xcell6_q)=0 v(xcol11.xcell7_q)={vdd} v(xcol11.xcell7_qb)=0 v(xcol11.xcell8_qb)={vdd} v(xcol11.xcell8_q)=0 v(xcol11.xcell9_q)={vdd} v(xcol11.xcell9_qb)=0 v(xcol11.xcell10_qb)={vdd} v(xcol11.xcell10_q)=0 v(xcol11.xcell11_q)={vdd} v(xcol11.xcell11_qb)=0 v(xcol11.xcell12_qb)={vdd} v(xcol11.xcell12_q)=0 v(xcol11.xcell13_q)={vdd} v(xcol11.xcell13_qb)=0 v(xcol11.xcell14_qb)={vdd} v(xcol11.xcell14_q)=0 v(xcol11.xcell15_q)={vdd} v(xcol11.xcell15_qb)=0
+.ic v(xcol12.xcell0_q)={vdd} v(xcol12.xcell0_qb)=0 v(xcol12.xcell1_qb)={vdd} v(xcol12.xcell1_q)=0 v(xcol12.xcell2_q)={vdd} v(xcol12.xcell2_qb)=0 v(xcol12.xcell3_qb)={vdd} v(xcol12.xcell3_q)=0 v(xcol12.xcell4_q)={vdd} v(xcol12.xcell4_qb)=0 v(xcol12.xcell5_qb)={vdd} v(xcol12.xcell5_q)=0 v(xcol12.xcell6_q)={vdd} v(xcol12.xcell6_qb)=0 v(xcol12.xcell7_qb)={vdd} v(xcol12.xcell7_q)=0 v(xcol12.xcell8_q)={vdd} v(xcol12.xcell8_qb)=0 v(xcol12.xcell9_qb)={vdd} v(xcol12.xcell9_q)=0 v(xcol12.xcell10_q)={vdd} v(xcol12.xcell10_qb)=0 v(xcol12.xcell11_qb)={vdd} v(xcol12.xcell11_q)=0 v(xcol12.xcell12_q)={vdd} v(xcol12.xcell12_qb)=0 v(xcol12.xcell13_qb)={vdd} v(xcol12.xcell13_q)=0 v(xcol12.xcell14_q)={vdd} v(xcol12.xcell14_qb)=0 v(xcol12.xcell15_qb)={vdd} v(xcol12.xcell15_q)=0
+.ic v(xcol13.xcell0_qb)={vdd} v(xcol13.xcell0_q)=0 v(xcol13.xcell1_q)={vdd} v(xcol13.xcell1_qb)=0 v(xcol13.xcell2_qb)={vdd} v(xcol13.xcell2_q)=0 v(xcol13.xcell3_q)={vdd} v(xcol13.xcell3_qb)=0 v(xcol13.xcell4_qb)={vdd} v(xcol13.xcell4_q)=0 v(xcol13.xcell5_q)={vdd} v(xcol13.xcell5_qb)=0 v(xcol13.xcell6_qb)={vdd} v(xcol13.xcell6_q)=0 v(xcol13.xcell7_q)={vdd} v(xcol13.xcell7_qb)=0 v(xcol13.xcell8_qb)={vdd} v(xcol13.xcell8_q)=0 v(xcol13.xcell9_q)={vdd} v(xcol13.xcell9_qb)=0 v(xcol13.xcell10_qb)={vdd} v(xcol13.xcell10_q)=0 v(xcol13.xcell11_q)={vdd} v(xcol13.xcell11_qb)=0 v(xcol13.xcell12_qb)={vdd} v(xcol13.xcell12_q)=0 v(xcol13.xcell13_q)={vdd} v(xcol13.xcell13_qb)=0 v(xcol13.xcell14_qb)={vdd} v(xcol13.xcell14_q)=0 v(xcol13.xcell15_q)={vdd} v(xcol13.xcell15_qb)=0
+.ic v(xcol14.xcell0_q)={vdd} v(xcol14.xcell0_qb)=0 v(xcol14.xcell1_qb)={vdd} v(xcol14.xcell1_q)=0 v(xcol14.xcell2_q)={vdd} v(xcol14.xcell2_qb)=0 v(xcol14.xcell3_qb)={vdd} v(xcol14.xcell3_q)=0 v(xcol14.xcell4_q)={vdd} v(xcol14.xcell4_qb)=0 v(xcol14.xcell5_qb)={vdd} v(xcol14.xcell5_q)=0 v(xcol14.xcell6_q)={vdd} v(xcol14.xcell6_qb)=0 v(xcol14.xcell7_qb)={vdd} v(xcol14.xcell7_q)=0 v(xcol14.xcell8_q)={vdd} v(xcol14.xcell8_qb)=0 v(xcol14.xcell9_qb)={vdd} v(xcol14.xcell9_q)=0 v(xcol14.xcell10_q)={vdd} v(xcol14.xcell10_qb)=0 v(xcol14.xcell11_qb)={vdd} v(xcol14.xcell11_q)=0 v(xcol14.xcell12_q)={vdd} v(xcol14.xcell12_qb)=0 v(xcol14.xcell13_qb)={vdd} v(xcol14.xcell13_q)=0 v(xcol14.xcell14_q)={vdd} v(xcol14.xcell14_qb)=0 v(xcol14.xcell15_qb)={vdd} v(xcol14.xcell15_q)=0
+.ic v(xcol15.xcell0_qb)={vdd} v(xcol15.xcell0_q)=0 v(xcol15.xcell1_q)={vdd} v(xcol15.xcell1_qb)=0 v(xcol15.xcell2_qb)={vdd} v(xcol15.xcell2_q)=0 v(xcol15.xcell3_q)={vdd} v(xcol15.xcell3_qb)=0 v(xcol15.xcell4_qb)={vdd} v(xcol15.xcell4_q)=0 v(xcol15.xcell5_q)={vdd} v(xcol15.xcell5_qb)=0 v(xcol15.xcell6_qb)={vdd} v(xcol15.xcell6_q)=0 v(xcol15.xcell7_q)={vdd} v(xcol15.xcell7_qb)=0 v(xcol15.xcell8_qb)={vdd} v(xcol15.xcell8_q)=0 v(xcol15.xcell9_q)={vdd} v(xcol15.xcell9_qb)=0 v(xcol15.xcell10_qb)={vdd} v(xcol15.xcell10_q)=0 v(xcol15.xcell11_q)={vdd} v(xcol15.xcell11_qb)=0 v(xcol15.xcell12_qb)={vdd} v(xcol15.xcell12_q)=0 v(xcol15.xcell13_q)={vdd} v(xcol15.xcell13_qb)=0 v(xcol15.xcell14_qb)={vdd} v(xcol15.xcell14_q)=0 v(xcol15.xcell15_q)={vdd} v(xcol15.xcell15_qb)=0
 .ic v(xout0.qi)=0 v(xout0.qb)={vdd} v(xout1.qi)={vdd} v(xout1.qb)=0 v(xout2.qi)=0 v(xout2.qb)={vdd} v(xout3.qi)={vdd} v(xout3.qb)=0 v(xout4.qi)=0 v(xout4.qb)={vdd} v(xout5.qi)={vdd} v(xout5.qb)=0 v(xout6.qi)=0 v(xout6.qb)={vdd} v(xout7.qi)={vdd} v(xout7.qb)=0 v(xout8.qi)=0 v(xout8.qb)={vdd} v(xout9.qi)={vdd} v(xout9.qb)=0 v(xout10.qi)=0 v(xout10.qb)={vdd} v(xout11.qi)={vdd} v(xout11.qb)=0 v(xout12.qi)=0 v(xout12.qb)={vdd} v(xout13.qi)={vdd} v(xout13.qb)=0 v(xout14.qi)=0 v(xout14.qb)={vdd} v(xout15.qi)={vdd} v(xout15.qb)=0
 
 .control

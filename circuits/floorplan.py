@@ -14,13 +14,11 @@ FF_PER_UM = {"Metal2": 0.1691, "Metal3": 0.1828, "Metal4": 0.1665}
 # periphery, the dummy row, rows 0 to 15. Left of the columns: the
 # sequencer, switch and control registers, then the control, then the
 # predecoders, with the wordline drivers beside the rows.
-COLUMN_PITCH = 5.32
 COLUMNS_WIDTH = 85.84
 REGISTER_ROW = (0.0, 10.0)
-LATCH_ROW = (10.0, 18.0)
 COLUMN_PERIPHERY = (18.0, 49.5)
 ROW_PITCH = 2.67
-DUMMY_ROW_BOTTOM = 49.5
+DUMMY_ROW_BOTTOM = COLUMN_PERIPHERY[1]
 PREDECODER_OUTPUT_Y = 43.0
 DRIVER_TAP = 3.0
 

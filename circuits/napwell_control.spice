@@ -72,9 +72,10 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * the wordline driver and the wordline load sit outside the interval that it
 * times. DWL's select line carries the longest predecoder line's wire. The
 * NAND2 and the driver are skewed for the rising SAE edge. The chain is sized
-* from the split that it must deliver at the worst corners (ss and sf, -40 C),
-* where the extracted column gives about 1.5 times the 90 mV row
-* (read_split at sf_cold, design notes).
+* from the split that it must deliver at the worst corners (ss and sf, -40 C).
+* On the extracted column the least split there is 139.4 mV at sf_cold, about
+* 1.5 times the 90 mV row, which leaves SAE 40.8 ps of margin (read_split in
+* the CI run of b3e5b24).
 * SAE is held by its own feedback until CLK falls, since DWL falls soon
 * after it with the read's wordline. The hold branch sits beside DWL, so the
 * timed pull-down stays two devices deep.

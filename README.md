@@ -40,7 +40,8 @@ is drawn, and every macro bench, `read_split`, `sa_offset`, `retention` and
 VDDA that the extracted array sets in retention. The decoder, control,
 registers, output latches, retention switch and sequencer are schematics.
 Every net between blocks carries its estimated wire from the floorplan
-(Blocks, Floorplan). `read_snm` and `write_margin` use the schematic
+(Blocks, Floorplan), except DWL's run from the dummy row's driver down to
+the control (`signoff/pending`). `read_snm` and `write_margin` use the schematic
 bitcell. signoff's own table
 marks every row "met on the schematic" because some blocks in each deck are
 schematics; the column netlist in each run folder (for example
@@ -186,7 +187,12 @@ and its capacitance from the kit's OpenROAD layer figures (0.169, 0.183
 and 0.167 fF/um on Metal2, Metal3 and Metal4). `circuits/floorplan.py`
 holds the lengths and prints this table, and the netlist scripts take the
 loads from it. The runs of PRE_N, WEN, SAE, DWL and the wordlines across
-the columns are drawn and come from the extraction.
+the columns are drawn and come from the extraction. DWL's run from the dummy
+row's driver down to the SAE gate in the control (about 25 um of Metal2,
+4.2 fF) is not in the netlist yet. Outside CI it moved the least split at
+sf_cold from 139.4 to 155.1 mV and the SAE margin from 40.8 to 53.0 ps,
+later and so safe, but it calls for the chain to be re-timed with it
+(`signoff/pending`).
 
 | Net | Route | Layer | Length | Load |
 |---|---|---|---|---|

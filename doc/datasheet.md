@@ -12,7 +12,8 @@ model, the schematic or the extracted layout. "Extracted" means that the
 column (16 bitcells, the dummy row, precharge, write driver and sense
 amplifier) is simulated as extracted from its layout (capacitance only),
 inside a macro whose other blocks are schematics. Every net between blocks
-carries an estimated wire load from the floorplan in the README.
+carries an estimated wire load from the floorplan in the README, except
+DWL's run down to the control (Open items).
 Unless a line says otherwise, the figures come from the CI run of b3e5b24
 (2026-12-26, ngspice 45).
 
@@ -287,6 +288,10 @@ Every row of the specification and of this project, from signoff's tables of the
 Every row of the specification is met except the retention stretch. The
 items below are open in `signoff/pending`, and CI prints them on every run.
 
+- DWL's run from the dummy row's driver down to the SAE gate in the
+  control (about 4.2 fF) carries no wire yet. With it, SAE comes later:
+  outside CI the least split at sf_cold rose from 139.4 to 155.1 mV and the
+  SAE margin from 40.8 to 53.0 ps, so the chain is to be re-timed with it.
 - The macro benches name the extracted column's nets in their initial
   conditions, so they do not run on the schematic column.
 - The supply current at tt meets the 150 uA row, but without the 5% margin

@@ -1121,6 +1121,14 @@ CPU-minutes, extracted column with the floorplan's wire and the read end):
 
 The least margin over the corners and crossings is 36.3 ps, at sf_cold_high.
 
+One net was missed: DWL runs from the dummy row's driver down to the SAE
+gate in the control, about 25 um of Metal2 (4.2 fF) that the netlist does
+not carry. With that load added (`read_split` at sf_cold outside CI, on a
+copy of acb7317), the least split rose from 139.4 to 155.1 mV and the margin
+from 40.8 to 53.0 ps, because SAE starts later. The replica then waits on a
+wire that the real path does not have, so the chain should be re-timed with
+it in; that stays open in `signoff/pending`.
+
 ## Reads that end at SAE
 
 The control now ends WLEN once SAE fires on a read. The SAE gate takes a

@@ -55,8 +55,11 @@ on 2026-12-26, with `../shared` beside it and HOME empty (40.6 minutes on
 8 cores, 272.4 CPU-minutes). `signoff/column.toml`, `signoff/napwell.toml`
 and `signoff/tile.toml` all ended SIGNOFF PASS, with every planted fault
 caught (three in circuits, one in the layout, one in the sequencer).
-`doc/datasheet.md` gives every row with its figure and the per-corner
-figures. Rows with samples use 30 fixed-seed mismatch samples, and the worst
+The CI run of acb7317, whose circuits differ only in a comment and
+whose `read_cycle` deck differs only in the order of its initial
+conditions, ended the same way with the same row figures (43.7 minutes,
+285.5 CPU-minutes, one outside run beside it). `doc/datasheet.md` gives
+every row with its figure and the per-corner figures. Rows with samples use 30 fixed-seed mismatch samples, and the worst
 corner is given.
 
 Every row of the specification is met except the retention stretch. No

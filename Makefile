@@ -107,8 +107,9 @@ CROSSING_TABLE := crossings/crossings_table.py
 CROSSING_OUT := build/crossings
 CROSSING_BENCHES := read_snm write_margin hold_snm sa_offset read_split retention wake_from_clamp
 CROSSING_PRINTED := hold_snm.vdda_retention_v retention.vdda_retention_v wake_from_clamp.vdda_clamp_v
-# hold_snm sweeps a schematic bitcell on the VDDA that the extracted array sets
-CROSSING_LABELS := hold_snm=schematic cell on the extracted array's VDDA
+# hold_snm sweeps a schematic bitcell on the VDDA that the extracted array sets;
+# read_split reads rows 0 and 15 alone, and the middle rows split less
+CROSSING_LABELS := hold_snm=schematic cell on the extracted array's VDDA;read_split=extracted column, rows 0 and 15
 CROSSING_SAMPLES := 3
 CROSSING_JOBS := $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 

@@ -73,9 +73,9 @@ xweo_n WEN wen_n VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * times. DWL's select line carries the longest predecoder line's wire. The
 * NAND2 and the driver are skewed for the rising SAE edge. The chain is sized
 * from the split that it must deliver at the worst corners (ss and sf, -40 C).
-* On the extracted column the least split there is 139.4 mV at sf_cold, about
-* 1.5 times the 90 mV row, which leaves SAE 40.8 ps of margin (read_split in
-* the CI run of b3e5b24).
+* On the extracted column the least split of rows 0 and 15 is 139.4 mV at
+* sf_cold, 1.5 times the 90 mV row, leaving SAE 40.8 ps of margin (read_split
+* in the CI run of b3e5b24); the middle rows, not read there, split less.
 * SAE is held by its own feedback until CLK falls, since DWL falls soon
 * after it with the read's wordline. The hold branch sits beside DWL, so the
 * timed pull-down stays two devices deep.

@@ -275,7 +275,8 @@ def _extracted_column(runs, crossing, group, bench):
 def _netlist_name(netlist, extracted):
     # signoff calls a run "schematic" when any block in it is one, so a run
     # on the extracted column is named for the column, or as --labels names it
-    # for a bench whose figure comes from a schematic block beside that column.
+    # for a bench whose figure comes from a schematic block beside that column
+    # or from some rows of it.
     return extracted if extracted and netlist == "schematic" else netlist
 
 
@@ -457,7 +458,7 @@ def main(argv=None):
     table.add_argument("--printed", default="")
     table.add_argument("--only", default="", help="BENCH=CROSSING,... for a bench kept to some crossings")
     table.add_argument("--labels", default="",
-                       help="BENCH=TEXT;... the netlist named for a bench run beside the extracted column")
+                       help="BENCH=TEXT;... the netlist named for a bench run on the extracted column")
     table.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     root = Path.cwd()

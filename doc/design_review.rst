@@ -396,7 +396,8 @@ Cases between the blocks
 The landed macro was read once more across its blocks (every netlist, the
 sequencer and the benches), with ``read_split`` at sf_cold and
 ``macro_sequence`` at tt run with estimated loads on the nets between
-blocks. Five cases came out of it.
+blocks. Five cases came out of it; I6 came from a later reading of the
+documents.
 
 .. list-table::
    :header-rows: 1
@@ -469,3 +470,9 @@ blocks. Five cases came out of it.
        PMOS on VSS.
      - ``make retention-clock``; the fault in ``signoff/napwell.toml``,
        failing ``read_cycle_errors`` on its bit errors at five corners
+   * - I6
+     - Split and SAE margin of rows 0 and 15 read as the array's; middle
+       rows split less. Supply current named no pattern or load.
+     - low
+     - Documents name rows, pattern, load.
+     - Split of rows 1 to 14 unmeasured

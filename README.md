@@ -75,10 +75,10 @@ the macro benches' schematic runs.
 | startup, reset release to READY | at most 200 ns | 110.2 ns (109.8 to 110.2 at five corners) | ss_cold (worst) | extracted column |
 | wake_time, wake to first correct read, after RETAIN and after a reset in retention | at most 100 ns | 82.6 ns | ss_cold | extracted column |
 | wake_from_clamp (this project's), wake from VDDA at the clamp level | at most 100 ns, 0 bit errors | 82.6 ns, 0 bit errors | ss_cold | extracted column |
-| supply_current, 50 MHz reads and writes | at most 150 uA | 148.1 uA, from the supply's charge | tt | extracted column |
+| supply_current, 50 MHz reads and writes (checkerboard, each row read then written inverted, one sg13g2_buf_1 on each Q) | at most 150 uA | 148.1 uA, from the supply's charge | tt | extracted column |
 | low_voltage_read (stretch), bit errors at 0.9 V | 0 | 0 | tt | extracted column |
-| split_slow, bitline split at SAE | at least 90 mV | 145.4 mV | ss_cold | extracted column |
-| split_corners (this project's), least split at SAE | at least 90 mV at every corner | 139.4 mV | sf_cold (worst) | extracted column |
+| split_slow, bitline split at SAE, rows 0 and 15 | at least 90 mV | 145.4 mV | ss_cold | extracted column |
+| split_corners (this project's), least split at SAE, rows 0 and 15 | at least 90 mV at every corner | 139.4 mV | sf_cold (worst) | extracted column |
 | read_cycle_errors (this project's), read, write and read through the control | 0 at every corner | 0 | every corner | extracted column |
 | sa_offset_sigma, floating bitlines | at most 12 mV | 6.75 mV | tt | extracted column |
 | sa_offset_nominal (this project's), nominal amplifier | at most 5 mV at every corner | 3.76 mV | ff_hot (worst) | extracted column |
@@ -91,7 +91,7 @@ the macro benches' schematic runs.
 | column_read_errors (column.toml), one cell written and read | 0 at tt, ss_cold, ff_hot | 0 | every corner | extracted column |
 | LU.b and wide-metal spacing (column.toml, our own script) | at most 20 um, 0 violations | 10.97 um, 0 | layout | GDS |
 | model_agreement, model split against the transistors at SAE | at most 10 mV | 3.05 mV (2.46 to 3.05) | fs_hot (worst) | model, transistors on the extracted column |
-| read_fail_sigma (stretch), importance sampling | at least 6 sigma | 10.52 sigma (10.52 to 13.33) | ss_cold (worst) | model |
+| read_fail_sigma (stretch), importance sampling at row 15's timing | at least 6 sigma | 10.52 sigma (10.52 to 13.33) | ss_cold (worst) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL and synthesised netlist, Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5% | 0, 5.263 ns, 0.112 ns, 5% | slow and fast Liberty | routed sequencer |
 
@@ -101,8 +101,8 @@ are run outside CI by `make crossings`, and `doc/crossings.md` holds the table
 that it types out. Its last run (commit 74be197, 33.4 CPU-minutes) was on
 the extracted column with every net between blocks loaded, and every figure
 met the row that judges it. Its `read_split` runs also gave the SAE timing
-margin at the crossings that can lose the split (design notes, "Wire between
-the blocks"), 36.3 ps at the least (sf_cold_high).
+margin of rows 0 and 15 at the crossings that can lose the split (design
+notes, "Wire between the blocks"), 36.3 ps at the least (sf_cold_high).
 
 ## Ports
 
@@ -116,7 +116,7 @@ the blocks"), 36.3 ps at the least (sf_cold_high).
 | CE, WE | input | access request and write enable |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read and through retention |
+| Q[15:0] | output | read data, held until the next read and through retention; the figures are taken with one sg13g2_buf_1 input on each Q |
 
 A, D, CE and WE are registered at the rising edge of CLK, and the host should
 change them about 0.5 ns after it. An access is accepted at a rising edge where
@@ -156,11 +156,12 @@ SAE is timed from a dummy wordline (DWL). The decoder drives it through a
 dummy row that is selected on every access and built like a real one, its
 select line as long as the longest predecoder line, and every column loads it
 with two access gates, so DWL rises with the open wordline at every corner. A
-NAND2 and one driver then fire SAE once the bitlines have split by about
-139 mV at the worst corner (sf_cold) on the extracted column. SAE holds itself
-high until CLK falls, and on a read its firing also ends WLEN, so the
-wordline closes about 0.5 ns after SAE rises at tt. A write keeps its wordline
-for the whole high phase.
+NAND2 and one driver then fire SAE once the bitlines of rows 0 and 15 have
+split by about 139 mV at the worst corner (sf_cold) on the extracted column.
+The middle rows (8 to 14) split less, and no bench measures their split. SAE
+holds itself high until CLK falls, and on a read its firing also ends WLEN,
+so the wordline closes about 0.5 ns after SAE rises at tt. A write keeps its
+wordline for the whole high phase.
 
 The retention switch drives the 48 um periphery header through two inverters
 of its own, so the sequencer's minimum buffer sees only a small gate.
@@ -190,12 +191,12 @@ and its capacitance from the kit's OpenROAD layer figures (0.169, 0.183
 and 0.167 fF/um on Metal2, Metal3 and Metal4). `circuits/floorplan.py`
 holds the lengths and prints this table, and the netlist scripts take the
 loads from it. The runs of PRE_N, WEN, SAE, DWL and the wordlines across
-the columns are drawn and come from the extraction. DWL's run from the dummy
-row's driver down to the SAE gate in the control (about 25 um of Metal2,
-4.2 fF) is not in the netlist yet. Outside CI it moved the least split at
-sf_cold from 139.4 to 155.1 mV and the SAE margin from 40.8 to 53.0 ps,
-later and so safe, but it calls for the chain to be re-timed with it
-(`signoff/pending`).
+the columns are drawn and come from the extraction. DWL's run from the
+dummy row's driver down to the SAE gate in the control (about 25 um of
+Metal2, 4.2 fF) is not in the netlist yet. Outside CI it moved the least
+split of rows 0 and 15 at sf_cold from 139.4 to 155.1 mV and the SAE
+margin from 40.8 to 53.0 ps, later and so safe, but it calls for the chain
+to be re-timed with it (`signoff/pending`).
 
 | Net | Route | Layer | Length | Load |
 |---|---|---|---|---|
@@ -354,16 +355,16 @@ Every parameter is simulated at the corner inside the one command bench,
 | noise | an estimate from a .noise run of the amplifier at its balanced point, plus the bitlines' kT/C |
 
 The model is compared with the third read of row 15. Rows differ in their
-wordline's timing, since each waits on predecoder lines of its own length, so
-the timing and the compared read come from the same row, the slowest one
-(design notes). The split is taken at SAE's half-supply crossing in both, and
-the least split of the columns that discharge each bitline is compared. The
-figures below come from the model bench in the CI run of b3e5b24, where its
-transistor read made no restart at any corner. The splits
-and intervals are the worse of the two bitlines, `read_fail_sigma` is the
-worse side at the real SAE, and the low and high values use the offset
-sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma). The
-90 mV column moves SAE to where the nominal split is 90 mV.
+wordline's timing, since each waits on predecoder lines of its own length,
+so the timing and the compared read come from the same row (design notes).
+The split is taken at SAE's half-supply crossing in both, and the least
+split of the columns that discharge each bitline is compared. The figures
+below come from the model bench in the CI run of b3e5b24, where its
+transistor read made no restart at any corner. The splits and intervals are
+the worse of the two bitlines, `read_fail_sigma` is the worse side at the
+real SAE, taken at row 15's timing, and the low and high values use the
+offset sigma's 95% interval from 30 samples (0.80 to 1.34 times the sigma).
+The 90 mV column moves SAE to where the nominal split is 90 mV.
 
 | Corner | Split, model | Split, transistors | Error | Wordline to SAE, model and transistors | read_fail_sigma | At a 90 mV split | Offset sigma, noise estimate | CPU |
 |---|---|---|---|---|---|---|---|---|

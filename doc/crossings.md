@@ -30,8 +30,8 @@ Some benches ran at a few crossings only, to keep the run short. A CI corner is 
 | hold_snm | ss_hot_low | vdda_retention_v = 0.89187 to 0.8938 (sigma 0.00108) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
 | sa_offset | ss_hot_low | 2.1705 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
 | sa_offset | ss_hot_low | 8.068 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | ss_hot_low | 141.54 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | ss_hot_low | 141.54 mV, extracted column | split_slow | at least 90 mV | meets |
+| read_split | ss_hot_low | 141.54 mV, extracted column, rows 0 and 15 | split_corners | at least 90 mV | meets |
+| read_split | ss_hot_low | 141.54 mV, extracted column, rows 0 and 15 | split_slow | at least 90 mV | meets |
 | wake_from_clamp | ss_hot_low | 82.726 ns, extracted column | wake_from_clamp | at most 100 ns | meets |
 | wake_from_clamp | ss_hot_low | 0 bits, extracted column | wake_from_clamp_errors | at most 0 bits | meets |
 | wake_from_clamp | ss_hot_low | vdda_clamp_v = 0.89623, extracted column | none |  | printed only |
@@ -47,16 +47,16 @@ Some benches ran at a few crossings only, to keep the run short. A CI corner is 
 | hold_snm | ff_hot_low | vdda_retention_v = 0.79726 to 0.79891 (sigma 0.000858) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
 | sa_offset | ff_hot_low | 2.827 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
 | sa_offset | ff_hot_low | 9.0613 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | ff_hot_low | 164.93 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | ff_hot_low | 164.93 mV, extracted column | split_slow | at least 90 mV | meets |
+| read_split | ff_hot_low | 164.93 mV, extracted column, rows 0 and 15 | split_corners | at least 90 mV | meets |
+| read_split | ff_hot_low | 164.93 mV, extracted column, rows 0 and 15 | split_slow | at least 90 mV | meets |
 | read_snm | sf_cold_high | 281.96 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | sf_cold_high | 261.86 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
 | hold_snm | sf_cold_high | 445.75 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
 | hold_snm | sf_cold_high | vdda_retention_v = 1.1011 to 1.1032 (sigma 0.00111) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
 | sa_offset | sf_cold_high | 3.0315 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
 | sa_offset | sf_cold_high | 9.0421 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | sf_cold_high | 175.9 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | sf_cold_high | 175.9 mV, extracted column | split_slow | at least 90 mV | meets |
+| read_split | sf_cold_high | 175.9 mV, extracted column, rows 0 and 15 | split_corners | at least 90 mV | meets |
+| read_split | sf_cold_high | 175.9 mV, extracted column, rows 0 and 15 | split_slow | at least 90 mV | meets |
 | read_snm | fs_hot_high | 186.03 mV, schematic, 3sigma of 3 samples | read_snm | at least 60 mV | meets |
 | write_margin | fs_hot_high | 422.62 mV, schematic, 3sigma of 3 samples | write_margin | at least 0 mV | meets |
 | hold_snm | fs_hot_high | 377.53 mV, schematic cell on the extracted array's VDDA, 3sigma of 3 samples | hold_snm_retention | at least 80 mV | meets |
@@ -78,8 +78,8 @@ Some benches ran at a few crossings only, to keep the run short. A CI corner is 
 | hold_snm | ss_cold_bcs | vdda_retention_v = 0.84881 to 0.85088 (sigma 0.00114) over the samples, schematic cell on the extracted array's VDDA | none |  | printed only |
 | sa_offset | ss_cold_bcs | 1.8485 mV, extracted column | sa_offset_nominal | at most 5 mV | meets |
 | sa_offset | ss_cold_bcs | 6.8056 mV, extracted column, sigma of 3 samples | sa_offset_sigma | at most 12 mV | meets |
-| read_split | ss_cold_bcs | 143.72 mV, extracted column | split_corners | at least 90 mV | meets |
-| read_split | ss_cold_bcs | 143.72 mV, extracted column | split_slow | at least 90 mV | meets |
+| read_split | ss_cold_bcs | 143.72 mV, extracted column, rows 0 and 15 | split_corners | at least 90 mV | meets |
+| read_split | ss_cold_bcs | 143.72 mV, extracted column, rows 0 and 15 | split_slow | at least 90 mV | meets |
 
 ## Misses and failures
 

@@ -43,8 +43,9 @@ Unless a line says otherwise, the figures come from the CI run of b3e5b24
 
 SAE is timed from a dummy wordline that is built and loaded like a real row,
 so the interval from wordline to sense enable follows the bitline's own
-development at every corner. It was sized for the split that the slowest
-corner must deliver (sf_cold on the extracted column), not for typical.
+development at every corner. It was sized for the split that rows 0 and 15
+must deliver at the slowest corner (sf_cold on the extracted column), not for
+typical.
 
 ## Ports
 
@@ -58,7 +59,7 @@ corner must deliver (sf_cold on the extracted column), not for typical.
 | CE, WE | input | access request and write enable |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read and through retention |
+| Q[15:0] | output | read data, held until the next read and through retention; the figures are taken with one sg13g2_buf_1 input on each Q |
 
 Q is undefined after power-on until the first read. The output latches are
 on VDD and come up in whatever state their devices settle in; the benches
@@ -147,22 +148,26 @@ No run of this table stopped on the kit model's overflow.
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | Access time (ns) | 1.75 | 2.60 | 1.37 | 2.06 | 2.30 |
-| Least split at SAE (mV) | 177.7 | 145.4 | 189.8 | 139.4 | 178.3 |
-| Split slope at SAE (mV/ps) | 1.86 | 1.02 | 2.14 | 1.21 | 1.40 |
-| SAE timing margin (ps) | 47.2 | 54.1 | 46.4 | 40.8 | 63.0 |
+| Least split at SAE, rows 0 and 15 (mV) | 177.7 | 145.4 | 189.8 | 139.4 | 178.3 |
+| Split slope at SAE, rows 0 and 15 (mV/ps) | 1.86 | 1.02 | 2.14 | 1.21 | 1.40 |
+| SAE timing margin, rows 0 and 15 (ps) | 47.2 | 54.1 | 46.4 | 40.8 | 63.0 |
 | Lowest high bitline in a read (mV) | 807 | 748 | 866 | 750 | 718 |
 | Cell flip level, mean + 6 sigma (mV) | 509 | 415 | 604 | 375 | 531 |
 | Read energy (pJ) | 4.92 | 3.79 | 6.51 | 3.75 | 4.07 |
 | Write energy (pJ) | 2.19 | 1.73 | 2.81 | 1.77 | 1.77 |
 | Reads-only current at 50 MHz (uA) | 199.1 | 169.0 | 240.3 | 166.6 | 182.9 |
-| Alternating reads and writes at 50 MHz (uA) | 148.1 | 127.9 | 176.6 | 127.8 | 135.2 |
+| Alternating reads and writes at 50 MHz, checkerboard, rows in order, one sg13g2_buf_1 on each Q (uA) | 148.1 | 127.9 | 176.6 | 127.8 | 135.2 |
 | of which VDDA, VDDP and the rest of VDD (uA) | 4.4, 135.4, 5.6 | 3.8, 117.6, 4.5 | 5.2, 157.8, 10.2 | 4.1, 116.9, 4.7 | 3.9, 123.6, 5.2 |
 | Reset release to READY (ns) | 109.9 | 110.2 | 109.8 | 110.0 | 110.0 |
 | Wake to first correct read after RETAIN (ns) | 81.5 | 82.6 | 81.0 | 81.9 | 82.1 |
 | Wake to first correct read after a reset in retention (ns) | 81.5 | 82.5 | 81.0 | 81.9 | 82.1 |
 
 The specification's supply-current row is alternating reads and writes at
-tt, 148.1 uA against 150 uA. Reads alone draw more, 199.1 uA at tt. A read's
+tt: with a checkerboard in the array, each row read and then written with its
+inverse, rows in order, and each Q driving one sg13g2_buf_1 input, the macro
+draws 148.1 uA against 150 uA. With an sg13g2_inv_1 and 5 fF on each Q, or
+with every address, data and Q bit toggling on every access, the macro draws
+more than 150 uA at tt. Reads alone draw more, 199.1 uA at tt. A read's
 wordline now closes about 0.5 ns after SAE, so the low bitline stops near
 0.15 V, but most of a read's charge is the sense amplifier's own reset after
 its decision (design notes, "Reads that end at SAE"), and the row is met
@@ -171,13 +176,15 @@ meter's (reltol 5e-4 against 5e-5 moved it by 0.07% at the last check, design
 notes, "Bench settings").
 
 The split, slope and margin are those of `read_split`: the least split over
-16 columns and three reads at SAE's half-supply crossing, its slope there,
-and the margin as (split - 90 mV) / slope. The lowest high bitline is the
-least level of the bitline that should stay high while the wordline is open,
-over 16 columns and three reads. The cell's flip level is the mean plus
-6 sigma of 30 mismatch samples of `write_margin` (schematic bitcell, CI run of
-8592e75); the high bitline must stay above it, so that the read cannot write
-the cell.
+16 columns and three reads of rows 0 and 15 at SAE's half-supply crossing,
+its slope there, and the margin as (split - 90 mV) / slope. The middle rows
+(8 to 14) split less than rows 0 and 15, so the array's least split and SAE
+margin are below these figures, and the project's benches do not measure
+them. The lowest high bitline is the least level of the bitline that should
+stay high while the wordline is open, over the same reads. The cell's flip
+level is the mean plus 6 sigma of 30 mismatch samples of `write_margin`
+(schematic bitcell, CI run of 8592e75); the high bitline must stay above it,
+so that the read cannot write the cell.
 
 ### Retention current
 
@@ -245,7 +252,7 @@ that the extracted array sets in retention, not a cell of the extracted column.
 
 ## Every row
 
-Every row of the specification and of this project, from signoff's tables of the CI run of b3e5b24 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on. The sequencer and flow rows are run once, at no corner.
+Every row of the specification and of this project, from signoff's tables of the CI run of b3e5b24 (`signoff/napwell.toml`, `signoff/column.toml` and `signoff/tile.toml`). signoff marks the napwell rows "on the schematic" because some blocks of each deck are schematics, so the Source column says what each figure rests on, and the Where column names the rows, pattern or load where a figure depends on them. The sequencer and flow rows are run once, at no corner.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -253,16 +260,16 @@ Every row of the specification and of this project, from signoff's tables of the
 | Checkerboard, inverse and sleep-wake sequence at 50 MHz, every corner, with the extracted column | at most 0 bits | 0 bits at five corners | every corner | transistors, extracted column | met |
 | Power-on start-up, reset release to READY | at most 200 ns | 110.15 ns, worst of five corners | every corner | transistors, extracted column | met |
 | Wake to first correct read, slow corner | at most 100 ns | 82.564 ns, after RETAIN and after a reset in retention | ss_cold | transistors, extracted column | met |
-| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 148.13 uA | tt | transistors, extracted column | met |
+| Supply current at 50 MHz with alternating reads and writes, typical corner | at most 150 uA | 148.13 uA | tt, checkerboard, rows in order, one sg13g2_buf_1 on each Q | transistors, extracted column | met |
 | Error-free reads at 0.9 V, typical corner | at most 0 bits | 0 bits | tt vdd=0.9 | transistors, extracted column | stretch, met |
-| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 145.35 mV | ss_cold | transistors, extracted column | met |
+| Bitline split at sense enable, slow corner, extracted column | at least 90 mV | 145.35 mV | ss_cold, rows 0 and 15 | transistors, extracted column | met |
 | Sense-amplifier offset sigma, untrimmed, extracted | at most 12 mV | 6.7527 mV | tt, sigma of 30 samples | extracted column | met |
 | Read SNM, mismatch mean minus 3 sigma, worst corner, schematic | at least 60 mV | 159.33 mV | fs_hot, 3sigma of 30 samples | schematic bitcell | met |
 | Hold SNM on the retention rail, mismatch mean minus 3 sigma, worst corner | at least 80 mV | 273.49 mV | fs_hot, 3sigma of 30 samples | schematic cell on the extracted array's VDDA | met |
 | Retention-mode macro current, fast corner | at most 1.5 uA | 0.92355 uA | ff_hot | transistors, extracted column | met |
 | Retention-mode macro current, fast corner, stretch | at most 0.5 uA | 0.92355 uA | ff_hot | transistors, extracted column | stretch, missed |
 | Model against transistors, bitline split at sense enable | at most 10 mV | 3.05 mV | fs_hot | model against the extracted column | met |
-| Read-failure sigma from the model's importance sampling | at least 6 sigma | 10.517 sigma | ss_cold | model | stretch, met |
+| Read-failure sigma from the model's importance sampling | at least 6 sigma | 10.517 sigma | ss_cold, row 15's timing | model | stretch, met |
 | Sequencer self-checking bench against its model, Icarus | at most 0 checks | 0 checks | no corner | RTL and synthesised netlist | met |
 | Sequencer outputs known after reset, Icarus | at most 0 outputs | 0 outputs | no corner | RTL and synthesised netlist | met |
 | Sequencer through the stock OpenROAD flow, routing violations | at most 0 violations | 0 violations | no corner | routed layout | met |
@@ -270,7 +277,7 @@ Every row of the specification and of this project, from signoff's tables of the
 | Sequencer hold slack, worst of slow and fast Liberty corners, 5% derate | at least 0 ns | 0.1122 ns | no corner | routed layout | met |
 | On-chip variation derate applied in the flow's timing | at least 5 % | 5 % | no corner | the flow's SDC | met |
 | Bitline write margin, mismatch mean minus 3 sigma, every corner, schematic | at least 0 mV | 150.97 mV | sf_cold, 3sigma of 30 samples | schematic bitcell | met |
-| Least bitline split at SAE over 16 columns and three reads, every corner, extracted column | at least 90 mV | 139.36 mV | sf_cold | transistors, extracted column | met |
+| Least bitline split at SAE over 16 columns and three reads of rows 0 and 15, every corner, extracted column | at least 90 mV | 139.36 mV | sf_cold | transistors, extracted column | met |
 | Sense-amplifier offset magnitude, nominal devices, floating bitlines, every corner, extracted column | at most 5 mV | 3.7615 mV | ff_hot | extracted column | met |
 | Wake to first correct read with VDDA starting at the clamp's settled level, slow corner | at most 100 ns | 82.574 ns | ss_cold | transistors, extracted column | met |
 | Bit errors of the reads after the wake from the clamp's settled level, slow corner | at most 0 bits | 0 bits | ss_cold | transistors, extracted column | met |
@@ -290,8 +297,9 @@ items below are open in `signoff/pending`, and CI prints them on every run.
 
 - DWL's run from the dummy row's driver down to the SAE gate in the
   control (about 4.2 fF) carries no wire yet. With it, SAE comes later:
-  outside CI the least split at sf_cold rose from 139.4 to 155.1 mV and the
-  SAE margin from 40.8 to 53.0 ps, so the chain is to be re-timed with it.
+  outside CI the least split of rows 0 and 15 at sf_cold rose from 139.4
+  to 155.1 mV and the SAE margin from 40.8 to 53.0 ps, so the chain is to
+  be re-timed with it.
 - The macro benches name the extracted column's nets in their initial
   conditions, so they do not run on the schematic column.
 - The supply current at tt meets the 150 uA row, but without the 5% margin

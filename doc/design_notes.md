@@ -1085,11 +1085,11 @@ predecoder sits beside the dummy row, so `dp` is drawn out to the length of
 the longest predecoder line (53.6 um of Metal2, 9.1 fF, as for p03 and p13).
 SAE gained the run along the output latches (19.9 fF in all).
 
-`read_split` before and after, extracted column, rest of the macro schematic.
-Before is the CI run of 20f8cc1. "Loads" and "loads and read end" are
-`signoff sim signoff/napwell.toml read_split --corner CORNER` outside CI on
-this change, the first with the control as it was, the second with the
-read's wordline ended at SAE (next section).
+`read_split` before and after, rows 0 and 15, extracted column, rest of the
+macro schematic. Before is the CI run of 20f8cc1. "Loads" and "loads and
+read end" are `signoff sim signoff/napwell.toml read_split --corner CORNER`
+outside CI on this change, the first with the control as it was, the second
+with the read's wordline ended at SAE (next section).
 
 | Corner | Least split, before / loads / loads and read end | SAE margin | Lowest high bitline | Access | Reads-only current |
 |---|---|---|---|---|---|
@@ -1099,18 +1099,20 @@ read's wordline ended at SAE (next section).
 | sf_cold | 122.6 / 130.4 / 139.3 mV | 27.4 / 33.7 / 40.8 ps | 692 / 694 / 750 mV | 1.93 / 2.05 / 2.05 ns | 176.5 / 182.8 / 167.1 uA |
 | fs_hot | 154.1 / 166.8 / 178.1 mV | 46.4 / 55.2 / 62.7 ps | 651 / 651 / 718 mV | 2.11 / 2.10 / 2.26 ns | 182.3 / 188.3 / 183.2 uA |
 
-With `dp` loaded like the longest line the replica tracks the slowest row,
-and the split grew instead of falling. SAE's own run along the latch row
-slows its edge, so it crosses half supply later, and the read end adds the
-WLEN gate and the hold devices to the node that drives SAE. The least margin
-is now 40.8 ps at sf_cold, above the 25 ps at which we would re-time, so the
-chain is unchanged. Rows 0 to 3 wait on shorter lines than row 15, so their
-wordlines lead DWL and get more time (186 against 171 ps from wordline to
-SAE at sf_cold). `read_split` reads rows 0, 15 and 0, so its least split
-includes the slowest row.
+With `dp` loaded like the longest line, the replica's decoder waits as long
+as row 15's, and the split grew instead of falling. SAE's own run along the
+latch row slows its edge, so it crosses half supply later, and the read end
+adds the WLEN gate and the hold devices to the node that drives SAE. The
+least margin of rows 0 and 15 is now 40.8 ps at sf_cold, above the 25 ps at
+which we would re-time, so the chain is unchanged. Rows 0 to 3 wait on
+shorter lines than row 15, so their wordlines lead DWL and get more time
+(186 against 171 ps from wordline to SAE at sf_cold). `read_split` reads
+rows 0, 15 and 0 alone. The middle rows (8 to 14) split less, and no bench
+measures their split.
 
 At the crossings that can lose the split (`make crossings` at 74be197, 33.4
-CPU-minutes, extracted column with the floorplan's wire and the read end):
+CPU-minutes, rows 0 and 15, extracted column with the floorplan's wire and
+the read end):
 
 | Crossing | Least split | Slope at SAE | SAE margin | Lowest high bitline | Access | Reads-only current |
 |---|---|---|---|---|---|---|
@@ -1119,7 +1121,8 @@ CPU-minutes, extracted column with the floorplan's wire and the read end):
 | sf_cold_high | 175.9 mV | 2.37 mV/ps | 36.3 ps | 889 mV | 1.32 ns | 215.0 uA |
 | ss_cold_bcs | 143.7 mV | 1.02 mV/ps | 52.5 ps | 753 mV | 2.54 ns | 168.7 uA |
 
-The least margin over the corners and crossings is 36.3 ps, at sf_cold_high.
+The least margin of rows 0 and 15 over the corners and crossings is 36.3 ps,
+at sf_cold_high.
 
 One net was missed: DWL runs from the dummy row's driver down to the SAE
 gate in the control, about 25 um of Metal2 (4.2 fF) that the netlist does
